@@ -1,0 +1,63 @@
+# skelvo build
+
+PDK_ROOT ?= /opt/pdk
+KIT ?= ihp-sg13g2
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+PDK := $(KIT)
+export PDK_ROOT PDK
+
+# Cells the synthesiser draws today; the rest of the library is in signoff/pending
+CELLS := csl_inv_1 csl_nand2_1 csl_tap
+
+RULES := build/rules/sg13g2.tcl
+SYNTH := synth/skelvo.tcl synth/layout.tcl synth/cdl.tcl tech/template.tcl
+MAGS := $(CELLS:%=build/mag/%.mag)
+LEFS := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all rules cells views test unit repeat signoff clean
+
+all: rules cells
+
+rules: $(RULES)
+
+$(RULES): tech/rules.tcl
+	@echo "== rule table for $(KIT)"
+	tclsh tech/rules.tcl -kit $(KIT) -pdk_root $(PDK_ROOT) -out $@ -doc doc/rules.md
+
+cells: $(MAGS) $(LEFS) build/lef/csl_site.lef
+
+build/lef/csl_site.lef: tech/site_lef.tcl tech/template.tcl
+	tclsh tech/site_lef.tcl $@
+
+# One Magic process per cell, so make -j builds cells in parallel
+build/mag/%.mag build/lef/%.lef: cells/%.cdl $(RULES) $(SYNTH)
+	@echo "== synthesise $*"
+	SKELVO_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null
+
+# Copy the built views over the committed ones
+views: cells
+	cp $(MAGS) mag/
+	cp $(LEFS) build/lef/csl_site.lef lef/
+
+unit:
+	tclsh tests/run_unit.tcl
+
+# Build every cell a second time and compare the bytes
+repeat: cells
+	@echo "== repeat build"
+	rm -rf build/repeat
+	for cell in $(CELLS); do \
+	  SKELVO_CELL=$$cell SKELVO_OUT=build/repeat/mag SKELVO_LEF=build/repeat/lef \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null >/dev/null || exit 1; \
+	  cmp build/mag/$$cell.mag build/repeat/mag/$$cell.mag || exit 1; \
+	  cmp build/lef/$$cell.lef build/repeat/lef/$$cell.lef || exit 1; \
+	done
+	@echo "== repeat build: identical"
+
+signoff: all
+	signoff run signoff/csl.toml
+
+test: unit all repeat signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,144 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< checkpaint >>
+rect -1000 -1000 1000 1000
+<< nwell >>
+rect -24 325 216 543
+<< pmos >>
+rect 46 357 146 437
+<< pdiff >>
+rect 12 414 46 437
+rect 12 398 19 414
+rect 35 398 46 414
+rect 12 380 46 398
+rect 12 364 19 380
+rect 35 364 46 380
+rect 12 357 46 364
+rect 146 414 180 437
+rect 146 398 157 414
+rect 173 398 180 414
+rect 146 380 180 398
+rect 146 364 157 380
+rect 173 364 180 380
+rect 146 357 180 364
+<< pdiffc >>
+rect 19 398 35 414
+rect 19 364 35 380
+rect 157 398 173 414
+rect 157 364 173 380
+<< psubdiff >>
+rect -15 294 207 301
+rect -15 278 16 294
+rect 32 278 64 294
+rect 80 278 112 294
+rect 128 278 160 294
+rect 176 278 207 294
+rect -15 271 207 278
+rect -15 15 15 271
+rect 177 15 207 271
+rect -15 8 207 15
+rect -15 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 207 8
+rect -15 -15 207 -8
+<< nsubdiff >>
+rect 0 512 192 519
+rect 0 496 16 512
+rect 32 496 64 512
+rect 80 496 112 512
+rect 128 496 160 512
+rect 176 496 192 512
+rect 0 489 192 496
+<< psubdiffcont >>
+rect 16 278 32 294
+rect 64 278 80 294
+rect 112 278 128 294
+rect 160 278 176 294
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
+<< nsubdiffcont >>
+rect 16 496 32 512
+rect 64 496 80 512
+rect 112 496 128 512
+rect 160 496 176 512
+<< poly >>
+rect 46 437 146 455
+rect 46 343 146 357
+rect 46 327 88 343
+rect 104 327 146 343
+rect 46 320 146 327
+<< polycont >>
+rect 88 327 104 343
+<< metal1 >>
+rect 0 512 192 526
+rect 0 496 16 512
+rect 32 496 64 512
+rect 80 496 112 512
+rect 128 496 160 512
+rect 176 496 192 512
+rect 0 482 192 496
+rect 19 414 35 482
+rect 19 380 35 398
+rect 19 359 35 364
+rect 157 414 173 482
+rect 157 380 173 398
+rect 157 359 173 364
+rect 81 345 111 350
+rect 81 325 86 345
+rect 106 325 111 345
+rect 81 320 111 325
+rect 9 294 39 301
+rect 9 278 16 294
+rect 32 278 39 294
+rect 9 271 39 278
+rect 57 294 87 301
+rect 57 278 64 294
+rect 80 278 87 294
+rect 57 271 87 278
+rect 105 294 135 301
+rect 105 278 112 294
+rect 128 278 135 294
+rect 105 271 135 278
+rect 153 294 183 301
+rect 153 278 160 294
+rect 176 278 183 294
+rect 153 271 183 278
+rect 0 69 192 99
+rect 0 8 192 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 192 8
+rect 0 -22 192 -8
+<< via1 >>
+rect 86 343 106 345
+rect 86 327 88 343
+rect 88 327 104 343
+rect 104 327 106 343
+rect 86 325 106 327
+<< metal2 >>
+rect 0 345 192 349
+rect 0 325 86 345
+rect 106 325 192 345
+rect 0 321 192 325
+<< labels >>
+rlabel metal1 96 504 96 504 0 VDD
+port 1 nsew power bidirectional
+rlabel metal1 96 84 96 84 0 GND
+port 2 nsew ground bidirectional
+rlabel metal1 96 0 96 0 0 SUB
+port 3 nsew ground bidirectional
+rlabel via1 96 335 96 335 0 VBP
+port 4 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 192 504
+string LEFclass CORE
+string LEFsite csl_site
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,1024 @@
+# Cell layout planner
+#
+# Plans every rectangle of a cell in integer nanometres from its CDL, the
+# row template and the rule table. Nothing here talks to Magic, so the
+# planner also runs under tclsh for the unit tests.
+
+namespace eval layout {
+    variable g {}
+    variable shapes {}
+    variable labels {}
+    variable rails {VDD GND SUB VBP}
+}
+
+# Shape store
+
+proc layout::reset {} {
+    variable shapes
+    variable labels
+    set shapes {}
+    set labels {}
+}
+
+proc layout::add {layer x1 y1 x2 y2 {net ""}} {
+    variable shapes
+    variable g
+    set grid [dict get $g grid]
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % $grid} {
+            error "internal: $layer edge $value is off the $grid nm grid"
+        }
+    }
+    lappend shapes [list $layer $x1 $y1 $x2 $y2 $net]
+}
+
+proc layout::label {net layer x y} {
+    variable labels
+    lappend labels [list $net $layer $x $y]
+}
+
+# Spacing between two rectangles (Euclidean, 0 when they touch)
+proc layout::distance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [tcl::mathfunc::max 0 [expr {$bx1 - $ax2}] [expr {$ax1 - $bx2}]]
+    set dy [tcl::mathfunc::max 0 [expr {$by1 - $ay2}] [expr {$ay1 - $by2}]]
+    return [expr {sqrt(double($dx) * $dx + double($dy) * $dy)}]
+}
+
+proc layout::touches {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+proc layout::width_of {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [tcl::mathfunc::min [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Required space on a metal layer for two rectangles
+proc layout::space_rule {layer a b} {
+    set wide [tcl::mathfunc::max [width_of $a] [width_of $b]]
+    switch -- $layer {
+        m1 {
+            if {$wide > [template::rule M1.e_w]} {return [template::rule M1.e]}
+            return [template::rule M1.b]
+        }
+        m2 {
+            if {$wide > [template::rule M2.e_w]} {return [template::rule M2.e]}
+            return [template::rule M2.b]
+        }
+        poly {
+            return [template::rule Gat.b]
+        }
+    }
+    error "internal: no spacing rule for $layer"
+}
+
+# True when a rectangle of a net can be added without a spacing error
+proc layout::fits {layer rect net {extra {}}} {
+    variable shapes
+    foreach shape [concat $shapes $extra] {
+        if {[lindex $shape 0] ne $layer} continue
+        set other [lrange $shape 1 4]
+        set other_net [lindex $shape 5]
+        if {[touches $rect $other]} {
+            if {$other_net eq $net && $net ne ""} continue
+            return 0
+        }
+        if {[distance $rect $other] < [space_rule $layer $rect $other]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Device analysis
+
+# Split devices into fingers, honouring ng and m
+proc layout::fingers {device} {
+    set count [expr {[dict get $device ng] * [dict get $device m]}]
+    set width [expr {[dict get $device w] / [dict get $device ng]}]
+    if {[dict get $device w] % [dict get $device ng]} {
+        error "device [dict get $device name]: w is not a whole multiple of ng"
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result [dict create name "[dict get $device name].$index" \
+            gate [dict get $device gate] drain [dict get $device drain] \
+            source [dict get $device source] w $width l [dict get $device l] \
+            type [dict get $device type]]
+    }
+    return $result
+}
+
+# Group devices into stages, or take the device-list path
+proc layout::analyse {netlist} {
+    variable rails
+    set ports [dict get $netlist ports]
+    foreach rail $rails {
+        if {$rail ni $ports} {
+            error "cell [dict get $netlist cell] has no $rail port"
+        }
+    }
+    set devices [dict get $netlist devices]
+
+    # Bodies
+    foreach device $devices {
+        set body [dict get $device bulk]
+        set expected [expr {[dict get $device type] eq "nmos" ? "SUB" : "VDD"}]
+        if {$body ne $expected} {
+            error "device [dict get $device name]: body is $body, not $expected"
+        }
+    }
+
+    # Current sources by output node
+    set sources {}
+    foreach device $devices {
+        if {[dict get $device type] ne "pmos"} continue
+        if {[dict get $device gate] ne "VBP" || [dict get $device source] ne "VDD"} continue
+        set node [dict get $device drain]
+        if {$node in {VDD VBP GND SUB}} continue
+        dict lappend sources $node $device
+    }
+
+    # Device-list path when no node has a source
+    if {![dict size $sources]} {
+        return [dict create kind list devices $devices]
+    }
+
+    set stages {}
+    set used {}
+    dict for {node list} $sources {
+        if {[llength $list] != 1} {
+            set names [lmap device $list {dict get $device name}]
+            error "node $node fits neither path: it has [llength $list] MP_SRC devices ([join $names {, }])"
+        }
+        set diodes {}
+        foreach device $devices {
+            if {[dict get $device type] eq "nmos" && [dict get $device gate] eq $node
+                && [dict get $device drain] eq $node && [dict get $device source] eq "GND"} {
+                lappend diodes $device
+            }
+        }
+        if {[llength $diodes] != 1} {
+            error "node $node fits neither path: it has [llength $diodes] MN_DIODE devices"
+        }
+        dict set stages $node [dict create source [lindex $list 0] diode [lindex $diodes 0] pulldown {}]
+        lappend used [dict get [lindex $list 0] name] [dict get [lindex $diodes 0] name]
+    }
+
+    # Pull-down networks through internal nodes
+    set stage_nodes [dict keys $stages]
+    foreach device $devices {
+        set name [dict get $device name]
+        if {$name in $used} continue
+        if {[dict get $device type] ne "nmos"} {
+            error "device $name fits neither path: a PMOS that is not a stage's MP_SRC"
+        }
+        set owner ""
+        foreach node [list [dict get $device drain] [dict get $device source]] {
+            set stage [trace_stage $node $devices $stage_nodes $ports $used]
+            if {$stage ne ""} {
+                if {$owner ne "" && $owner ne $stage} {
+                    error "device $name joins stages $owner and $stage"
+                }
+                set owner $stage
+            }
+        }
+        if {$owner eq ""} {
+            error "device $name fits neither path: it reaches no stage output"
+        }
+        dict with stages $owner {lappend pulldown $device}
+    }
+    return [dict create kind stages stages $stages]
+}
+
+# Follow a node through series devices to a stage output
+proc layout::trace_stage {node devices stage_nodes ports used {seen {}}} {
+    if {$node in $stage_nodes} {return $node}
+    if {$node in $ports || $node in $seen} {return ""}
+    lappend seen $node
+    foreach device $devices {
+        if {[dict get $device name] in $used} continue
+        if {[dict get $device type] ne "nmos"} continue
+        set drain [dict get $device drain]
+        set source [dict get $device source]
+        if {$drain eq $node} {
+            set found [trace_stage $source $devices $stage_nodes $ports $used $seen]
+        } elseif {$source eq $node} {
+            set found [trace_stage $drain $devices $stage_nodes $ports $used $seen]
+        } else {
+            continue
+        }
+        if {$found ne ""} {return $found}
+    }
+    return ""
+}
+
+# Euler trails
+
+# Every Euler trail over a list of fingers, as node/finger sequences
+proc layout::trails {fingers {limit 64}} {
+    set degree {}
+    foreach finger $fingers {
+        dict incr degree [dict get $finger drain]
+        dict incr degree [dict get $finger source]
+    }
+    set odd [lmap node [dict keys $degree] {
+        expr {[dict get $degree $node] % 2 ? $node : [continue]}
+    }]
+    if {[llength $odd] > 2} {
+        return {}
+    }
+    set starts [expr {[llength $odd] ? $odd : [lsort [dict keys $degree]]}]
+    set result {}
+    foreach start $starts {
+        walk $start $fingers [list $start] result $limit
+    }
+    return $result
+}
+
+proc layout::walk {node remaining path resultVar limit} {
+    upvar 1 $resultVar result
+    if {[llength $result] >= $limit} return
+    if {![llength $remaining]} {
+        lappend result $path
+        return
+    }
+    for {set index 0} {$index < [llength $remaining]} {incr index} {
+        set finger [lindex $remaining $index]
+        set drain [dict get $finger drain]
+        set source [dict get $finger source]
+        if {$drain eq $node} {
+            set next $source
+        } elseif {$source eq $node} {
+            set next $drain
+        } else {
+            continue
+        }
+        walk $next [lreplace $remaining $index $index] \
+            [concat $path [list $finger $next]] result $limit
+    }
+}
+
+# NMOS band placement
+
+# Place islands left to right from x; returns columns and gates
+proc layout::place_islands {islands x} {
+    variable g
+    set contact [dict get $g contact]
+    set enclosure [template::rule Cnt.c]
+    set to_gate [dict get $g gate_to_contact]
+    set internal [dict get $g internal_gap]
+    set columns {}
+    set gates {}
+    set actives {}
+    set first 1
+    foreach island $islands {
+        lassign $island path contacted
+        if {!$first} {
+            set x [expr {$x + [dict get $g island_gap]}]
+        }
+        set first 0
+        set left $x
+        set width [dict get [lindex $path 1] w]
+        if {$width > [dict get $g nmos_finger_max]} {
+            error "NMOS finger [dict get [lindex $path 1] name] of $width nm exceeds the [dict get $g nmos_finger_max] nm NMOS band"
+        }
+        set cursor [expr {$x + $enclosure}]
+        set count [llength $path]
+        for {set index 0} {$index < $count} {incr index} {
+            set item [lindex $path $index]
+            if {$index % 2 == 0} {
+                if {[dict get $contacted $index]} {
+                    if {$index > 0} {set cursor [expr {$cursor + $to_gate}]}
+                    lappend columns [dict create net $item x [expr {$cursor + $contact / 2}] \
+                        left [expr {$index == 0}] right [expr {$index == $count - 1}] \
+                        bottom [expr {[dict get $g nmos_top] - $width}] position [llength $columns]]
+                    set cursor [expr {$cursor + $contact}]
+                    if {$index < $count - 1} {set cursor [expr {$cursor + $to_gate}]}
+                } else {
+                    set cursor [expr {$cursor - 0 + $internal}]
+                }
+            } else {
+                set length [dict get $item l]
+                lappend gates [dict create net [dict get $item gate] left $cursor \
+                    right [expr {$cursor + $length}] x [expr {$cursor + $length / 2}] \
+                    w [dict get $item w] finger [dict get $item name] \
+                    diode [expr {[dict get $item gate] eq [dict get $item drain]}] \
+                    drain [dict get $item drain] column_left [llength $columns]]
+                set cursor [expr {$cursor + $length}]
+            }
+        }
+        set right [expr {$cursor + $enclosure}]
+        lappend actives [list $left [expr {[dict get $g nmos_top] - $width}] $right [dict get $g nmos_top]]
+        set x $right
+    }
+    return [dict create columns $columns gates $gates actives $actives right $x]
+}
+
+# Width of a set of islands
+proc layout::islands_width {islands} {
+    set placed [place_islands $islands 0]
+    return [dict get $placed right]
+}
+
+# Decide which trail nodes get contacts
+proc layout::contacted {path internal_nodes} {
+    set result {}
+    set count [llength $path]
+    for {set index 0} {$index < $count} {incr index 2} {
+        set node [lindex $path $index]
+        set inner [expr {$index > 0 && $index < $count - 1 && $node in $internal_nodes}]
+        dict set result $index [expr {!$inner}]
+    }
+    return $result
+}
+
+# Candidate island lists for one stage
+proc layout::stage_candidates {stage output ports} {
+    set fingers {}
+    foreach device [dict get $stage pulldown] {
+        lappend fingers {*}[fingers $device]
+    }
+    set diode [fingers [dict get $stage diode]]
+
+    # Internal nodes appear once and join two fingers
+    set count {}
+    foreach finger $fingers {
+        dict incr count [dict get $finger drain]
+        dict incr count [dict get $finger source]
+    }
+    set internal {}
+    dict for {node number} $count {
+        if {$node ni $ports && $node ne $output && $node ne "GND" && $number == 2} {
+            lappend internal $node
+        }
+    }
+
+    # Group fingers of equal width
+    set groups {}
+    foreach finger $fingers {
+        dict lappend groups [dict get $finger w] $finger
+    }
+    set network_options {{}}
+    dict for {width group} $groups {
+        set trails [trails $group]
+        if {![llength $trails]} {
+            error "stage $output: the pull-down fingers of width $width nm have no single Euler path"
+        }
+        set next {}
+        foreach option $network_options {
+            foreach trail $trails {
+                lappend next [concat $option [list [list $trail [contacted $trail $internal]]]]
+            }
+        }
+        set network_options $next
+    }
+
+    # Diode island on either side, in either direction
+    set diode_trails [trails $diode]
+    set candidates {}
+    foreach option $network_options {
+        foreach trail $diode_trails {
+            set island [list $trail [contacted $trail {}]]
+            lappend candidates [concat $option [list $island]]
+            lappend candidates [concat [list $island] $option]
+        }
+    }
+    return $candidates
+}
+
+# Row frame: rails, ring, walls, wells and the bias track
+proc layout::frame {width} {
+    variable g
+    set height [dict get $g row_height]
+    set tap [dict get $g tap_half]
+    set rail [dict get $g rail_half]
+    set contact [dict get $g contact]
+    set half [expr {$contact / 2}]
+    set site [dict get $g site_width]
+    set ring [dict get $g ring_row]
+
+    # Substrate rail and strip
+    add psd -$tap -$tap [expr {$width + $tap}] $tap SUB
+    add m1 0 -$rail $width $rail SUB
+    for {set x [expr {$site / 2}]} {$x <= $width - $site / 2} {incr x $site} {
+        add psc [expr {$x - $half}] -$half [expr {$x + $half}] $half SUB
+    }
+
+    # Supply rail and well tie
+    add nsd 0 [expr {$height - $tap}] $width [expr {$height + $tap}] VDD
+    add m1 0 [expr {$height - $rail}] $width [expr {$height + $rail}] VDD
+    for {set x [expr {$site / 2}]} {$x <= $width - $site / 2} {incr x $site} {
+        add nsc [expr {$x - $half}] [expr {$height - $half}] [expr {$x + $half}] [expr {$height + $half}] VDD
+    }
+    set side [dict get $g nwell_side]
+    add nwell -$side [dict get $g nwell_bottom] [expr {$width + $side}] [dict get $g nwell_top] VDD
+
+    # Ring strip and half walls
+    add psd -$tap [expr {$ring - $tap}] [expr {$width + $tap}] [expr {$ring + $tap}] SUB
+    add psd -$tap 0 $tap $ring SUB
+    add psd [expr {$width - $tap}] 0 [expr {$width + $tap}] $ring SUB
+
+    # GND rail and VBP track
+    add m1 0 [dict get $g gnd_rail_bottom] $width [dict get $g gnd_rail_top] GND
+    set vbp [dict get $g vbp_y]
+    set vbp_half [dict get $g vbp_half]
+    add m2 0 [expr {$vbp - $vbp_half}] $width [expr {$vbp + $vbp_half}] VBP
+
+    label VDD m1 [expr {$width / 2}] $height
+    label SUB m1 [expr {$width / 2}] 0
+    label GND m1 [expr {$width / 2}] [dict get $g gnd_rail_y]
+    label VBP m2 [expr {$width / 2}] $vbp
+}
+
+# Ring contacts wherever Metal1 has room
+proc layout::ring_contacts {width} {
+    variable g
+    set site [dict get $g site_width]
+    set ring [dict get $g ring_row]
+    set pad [dict get $g pad_half]
+    set half [expr {[dict get $g contact] / 2}]
+    for {set x [expr {$site / 2}]} {$x <= $width - $site / 2} {incr x $site} {
+        set rect [list [expr {$x - $pad}] [expr {$ring - $pad}] [expr {$x + $pad}] [expr {$ring + $pad}]]
+        if {[fits m1 $rect SUB]} {
+            add m1 {*}$rect SUB
+            add psc [expr {$x - $half}] [expr {$ring - $half}] [expr {$x + $half}] [expr {$ring + $half}] SUB
+        }
+    }
+}
+
+# Contact column over an NMOS island
+proc layout::nmos_column {column {linked 0}} {
+    variable g
+    set x [dict get $column x]
+    set half [expr {[dict get $g contact] / 2}]
+    set pitch [dict get $g contact_pitch]
+    set endcap [template::rule M1.c1]
+    set enclosure [template::rule Cnt.c]
+    set net [dict get $column net]
+    set low [expr {[dict get $column bottom] + $enclosure}]
+    set top_limit [expr {[dict get $g column_top] - $endcap}]
+    if {$net ne "GND"} {
+        set low [tcl::mathfunc::max $low [dict get $g drain_contact_low]]
+        if {$linked} {
+            set top_limit [dict get $g nmos_top]
+        } else {
+            set top_limit [expr {[dict get $g column_top] - [dict get $g via_m1_short]}]
+        }
+    }
+    set top_limit [tcl::mathfunc::min $top_limit [expr {[dict get $g nmos_top] - $enclosure}]]
+    set bottoms {}
+    for {set y $low} {$y + 2 * $half <= $top_limit} {incr y $pitch} {
+        lappend bottoms $y
+    }
+    if {![llength $bottoms]} {
+        error "no contact fits in the $net column at x $x"
+    }
+    foreach y $bottoms {
+        add ndc [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 2 * $half}] $net
+    }
+    set m1_bottom [expr {[lindex $bottoms 0] - $endcap}]
+    set m1_top [expr {[lindex $bottoms end] + 2 * $half + $endcap}]
+    if {$net eq "GND"} {
+        set m1_bottom [tcl::mathfunc::min $m1_bottom [dict get $g gnd_rail_bottom]]
+    }
+    return [list [expr {$x - $half}] $m1_bottom [expr {$x + $half}] $m1_top]
+}
+
+# Plan a cell made of one or more stages
+proc layout::plan_stages {netlist analysis width_floor} {
+    variable g
+    set stages [dict get $analysis stages]
+    if {[dict size $stages] != 1} {
+        error "cells of [dict size $stages] stages need the inter-stage router, which is not built yet"
+    }
+    set output [lindex [dict keys $stages] 0]
+    set stage [dict get $stages $output]
+    set ports [dict get $netlist ports]
+    set candidates [stage_candidates $stage $output $ports]
+    set site [dict get $g site_width]
+    set pmos_width [pmos_group_width [dict get $stage source]]
+    set reasons {}
+    foreach extra {0 1 2 3} {
+        foreach islands $candidates {
+            set nmos_width [islands_width $islands]
+            set need [tcl::mathfunc::max [expr {$nmos_width + 2 * [dict get $g wall_clearance]}] \
+                [expr {$pmos_width + 2 * [dict get $g pmos_edge]}] $width_floor]
+            set sites [expr {($need + $site - 1) / $site + $extra}]
+            set width [expr {$sites * $site}]
+            set slack [expr {$width - 2 * [dict get $g wall_clearance] - $nmos_width}]
+            set centre [expr {[dict get $g wall_clearance] + ($slack / 2) / 5 * 5}]
+            foreach offset {0 40 -40 80 -80 120 -120 160 -160 200 -200 240 -240} {
+                set start [expr {$centre + $offset}]
+                if {$start < [dict get $g wall_clearance] || $start + $nmos_width > $width - [dict get $g wall_clearance]} continue
+                if {[catch {route_stage $netlist $output $stage $islands $start $width} result]} {
+                    lappend reasons $result
+                    continue
+                }
+                return $result
+            }
+        }
+    }
+    error "cell [dict get $netlist cell]: no placement routes; first reason: [lindex $reasons 0]"
+}
+
+# Width of one MP_SRC group
+proc layout::pmos_group_width {device} {
+    variable g
+    set count [expr {[dict get $device ng] * [dict get $device m]}]
+    set contact [dict get $g contact]
+    set enclosure [template::rule Cnt.c]
+    set to_gate [dict get $g gate_to_contact]
+    return [expr {2 * $enclosure + ($count + 1) * $contact + 2 * $count * $to_gate + $count * [dict get $device l]}]
+}
+
+# Draw PMOS devices left to right; returns columns and gates
+proc layout::pmos_row {devices start} {
+    variable g
+    set contact [dict get $g contact]
+    set half [expr {$contact / 2}]
+    set enclosure [template::rule Cnt.c]
+    set to_gate [dict get $g gate_to_contact]
+    set bottom [dict get $g pmos_bottom]
+    set columns {}
+    set gates {}
+    set x $start
+    foreach entry $devices {
+        lassign $entry device flip
+        set fingers [fingers $device]
+        set width [dict get [lindex $fingers 0] w]
+        if {$width > [dict get $g pmos_finger_max] || $bottom + $width > [dict get $g pmos_top_limit]} {
+            error "PMOS [dict get $device name]: finger of $width nm exceeds the PMOS band"
+        }
+        set top [expr {$bottom + $width}]
+        set nets [list [dict get $device source] [dict get $device drain]]
+        if {$flip} {set nets [lreverse $nets]}
+        set left $x
+        set cursor [expr {$x + $enclosure}]
+        set index 0
+        foreach finger $fingers {
+            lappend columns [dict create net [lindex $nets [expr {$index % 2}]] x [expr {$cursor + $half}] top $top]
+            set cursor [expr {$cursor + $contact + $to_gate}]
+            set length [dict get $finger l]
+            lappend gates [dict create net [dict get $finger gate] left $cursor right [expr {$cursor + $length}] top $top]
+            set cursor [expr {$cursor + $length + $to_gate}]
+            incr index
+        }
+        lappend columns [dict create net [lindex $nets [expr {$index % 2}]] x [expr {$cursor + $half}] top $top]
+        set cursor [expr {$cursor + $contact + $enclosure}]
+        add pdiff $left $bottom $cursor $top
+        set x $cursor
+    }
+    return [dict create columns $columns gates $gates right $x]
+}
+
+# Contacts, Metal1 and gates of a PMOS row
+proc layout::pmos_wiring {row connector_nets} {
+    variable g
+    set half [expr {[dict get $g contact] / 2}]
+    set pitch [dict get $g contact_pitch]
+    set endcap [template::rule M1.c1]
+    set enclosure [template::rule Cnt.c]
+    set bottom [dict get $g pmos_bottom]
+    set height [dict get $g row_height]
+    set rail [dict get $g rail_half]
+    set drains {}
+    foreach column [dict get $row columns] {
+        set x [dict get $column x]
+        set net [dict get $column net]
+        set bottoms {}
+        for {set y [expr {$bottom + $enclosure}]} {$y + 2 * $half <= [dict get $column top] - $enclosure} {incr y $pitch} {
+            lappend bottoms $y
+        }
+        foreach y $bottoms {
+            add pdc [expr {$x - $half}] $y [expr {$x + $half}] [expr {$y + 2 * $half}] $net
+        }
+        set m1_bottom [expr {[lindex $bottoms 0] - $endcap}]
+        set m1_top [expr {[lindex $bottoms end] + 2 * $half + $endcap}]
+        if {$net eq "VDD"} {
+            add m1 [expr {$x - $half}] $m1_bottom [expr {$x + $half}] [expr {$height - $rail}] VDD
+        } elseif {$net in $connector_nets} {
+            add m1 [expr {$x - $half}] [dict get $g connector_bottom] [expr {$x + $half}] $m1_top $net
+            dict lappend drains $net $x
+        } else {
+            error "PMOS column on net $net needs a route that is not built yet"
+        }
+    }
+
+    # Gates and the poly bar to VBP
+    set bar_bottom [expr {[dict get $g vbp_y] - [dict get $g poly_pad_half]}]
+    set bar_top [expr {[dict get $g vbp_y] + [dict get $g poly_pad_half]}]
+    set lefts {}
+    set rights {}
+    foreach gate [dict get $row gates] {
+        if {[dict get $gate net] ne "VBP"} {
+            error "PMOS gate on net [dict get $gate net] needs a route that is not built yet"
+        }
+        add poly [dict get $gate left] $bar_bottom [dict get $gate right] \
+            [expr {[dict get $gate top] + [dict get $g endcap]}] VBP
+        lappend lefts [dict get $gate left]
+        lappend rights [dict get $gate right]
+    }
+    if {[llength $lefts]} {
+        add poly [tcl::mathfunc::min {*}$lefts] $bar_bottom [tcl::mathfunc::max {*}$rights] $bar_top VBP
+    }
+    return $drains
+}
+
+# Poly contact to VBP where Metal1 has room
+proc layout::vbp_contact {row} {
+    variable g
+    set pad [dict get $g pad_half]
+    set half [expr {[dict get $g contact] / 2}]
+    set y [dict get $g vbp_y]
+    set via_half [expr {[dict get $g via_size] / 2}]
+    foreach gate [dict get $row gates] {
+        set left [expr {[dict get $gate left] + $pad}]
+        set right [expr {[dict get $gate right] - $pad}]
+        set middle [expr {(($left + $right) / 2) / 5 * 5}]
+        set positions [list $middle]
+        for {set step 50} {$middle - $step >= $left || $middle + $step <= $right} {incr step 50} {
+            if {$middle - $step >= $left} {lappend positions [expr {$middle - $step}]}
+            if {$middle + $step <= $right} {lappend positions [expr {$middle + $step}]}
+        }
+        foreach x $positions {
+            set rect [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+            if {[fits m1 $rect VBP]} {
+                add m1 {*}$rect VBP
+                add pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] VBP
+                add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] VBP
+                return $x
+            }
+        }
+    }
+    return ""
+}
+
+# Nearest contact columns on each side of a gate
+proc layout::neighbours {gate columns} {
+    set left ""
+    set right ""
+    foreach column $columns {
+        set dx [expr {[dict get $column x] - [dict get $gate x]}]
+        if {$dx < 0 && ($left eq "" || $dx > [dict get $left x] - [dict get $gate x])} {
+            set left $column
+        }
+        if {$dx > 0 && ($right eq "" || $dx < [dict get $right x] - [dict get $gate x])} {
+            set right $column
+        }
+    }
+    return [list $left $right]
+}
+
+# Track positions of the Metal2 pin columns inside a span
+proc layout::tracks_in {low high} {
+    variable g
+    set site [dict get $g site_width]
+    set result {}
+    set first [expr {int(ceil(double($low - $site / 2) / $site))}]
+    for {set n $first} {$n * $site + $site / 2 <= $high} {incr n} {
+        lappend result [expr {$n * $site + $site / 2}]
+    }
+    return $result
+}
+
+# Route one single-stage cell for a given island order and position
+proc layout::route_stage {netlist output stage islands start width} {
+    variable g
+    variable labels
+    reset
+    set reserved {}
+    set contact [dict get $g contact]
+    set half [expr {$contact / 2}]
+    set pad [dict get $g pad_half]
+    set poly_pad [dict get $g poly_pad_half]
+    set row [dict get $g gate_row]
+    set via_half [expr {[dict get $g via_size] / 2}]
+    set m1_space [dict get $g m1_space]
+    set m2_half [expr {[dict get $g m2_width] / 2}]
+    set m2_long [expr {[dict get $g via_m2_long] / 2}]
+    set m1_long [expr {[dict get $g via_m1_long] / 2}]
+    set m1_short [expr {[dict get $g via_m1_short] / 2}]
+
+    frame $width
+    set placed [place_islands $islands $start]
+    foreach active [dict get $placed actives] {
+        add ndiff {*}$active
+    }
+    set columns [dict get $placed columns]
+    set gates [dict get $placed gates]
+
+    # Contact columns
+    set out_vias {}
+    set column_rects {}
+    set diode_columns {}
+    foreach gate $gates {
+        if {![dict get $gate diode]} continue
+        foreach column [neighbours $gate $columns] {
+            if {$column ne "" && [dict get $column net] eq $output} {
+                lappend diode_columns [dict get $column x]
+            }
+        }
+    }
+    foreach column $columns {
+        set net [dict get $column net]
+        if {$net ne "GND" && $net ne $output} {
+            error "node $net needs a route inside the NMOS band"
+        }
+        set rect [nmos_column $column [expr {[dict get $column x] in $diode_columns}]]
+        dict set column_rects [dict get $column x] $rect
+        if {$net eq "GND"} {
+            add m1 {*}$rect GND
+        }
+    }
+
+    # Gates, pads and the diode link
+    set pads {}
+    foreach gate $gates {
+        set x [dict get $gate x]
+        set bottom [expr {[dict get $g nmos_top] - [dict get $gate w]}]
+        add poly [dict get $gate left] [expr {$bottom - [dict get $g endcap]}] [dict get $gate right] $row [dict get $gate net]
+        set pad_x $x
+        set link ""
+        if {[dict get $gate diode]} {
+            lassign [neighbours $gate $columns] left right
+            if {$left ne "" && [dict get $left net] eq $output} {
+                set near $left
+                set far $right
+            } else {
+                set near $right
+                set far $left
+            }
+            set gap [expr {abs([dict get $gate x] - [dict get $far x]) - $half}]
+            set shift [tcl::mathfunc::max 0 [expr {$m1_space + $pad - $gap}]]
+            set side [expr {[dict get $near x] > $x ? 1 : -1}]
+            set pad_x [expr {$x + $side * $shift}]
+            set link $near
+        }
+        add poly [expr {$pad_x - $poly_pad}] [expr {$row - $poly_pad}] [expr {$pad_x + $poly_pad}] [expr {$row + $poly_pad}] [dict get $gate net]
+        add poly [tcl::mathfunc::min [dict get $gate left] $pad_x] [expr {$row - $half}] \
+            [tcl::mathfunc::max [dict get $gate right] $pad_x] [expr {$row + $half}] [dict get $gate net]
+        add pc [expr {$pad_x - $half}] [expr {$row - $half}] [expr {$pad_x + $half}] [expr {$row + $half}] [dict get $gate net]
+        lappend pads [list [dict get $gate net] $pad_x $link]
+    }
+    set pads [lsort -integer -index 1 $pads]
+
+    # Drain columns of the output: via at the top, or through the diode pad
+    set linked {}
+    foreach entry $pads {
+        lassign $entry net pad_x link
+        if {$link ne ""} {
+            lappend linked [dict get $link x]
+            set column_x [dict get $link x]
+            set rect [dict get $column_rects $column_x]
+            # Widen the link where it meets the pad, to keep the neck at M1.a
+            set link_left [expr {$column_x - $half}]
+            set link_right [expr {$column_x + $half}]
+            if {$column_x > $pad_x} {
+                set link_left [tcl::mathfunc::min $link_left [expr {$pad_x + $pad - [template::rule M1.a]}]]
+            } else {
+                set link_right [tcl::mathfunc::max $link_right [expr {$pad_x - $pad + [template::rule M1.a]}]]
+            }
+            add m1 $link_left [lindex $rect 1] $link_right [expr {$row - $pad}] $output
+            add m1 [expr {$pad_x - $pad}] [expr {$row - $pad}] [expr {$pad_x + $pad}] [expr {$row + $pad}] $output
+            add v1 [expr {$pad_x - $via_half}] [expr {$row - $via_half}] [expr {$pad_x + $via_half}] [expr {$row + $via_half}] $output
+            lappend out_vias [list $pad_x $row]
+        }
+    }
+    foreach column $columns {
+        if {[dict get $column net] ne $output || [dict get $column x] in $linked} continue
+        set x [dict get $column x]
+        set rect [dict get $column_rects $x]
+        set top [dict get $g column_top]
+        set y [expr {$top - $m1_short}]
+        add m1 [expr {$x - $half}] [lindex $rect 1] [expr {$x + $half}] $top $output
+        add m1 [expr {$x - $m1_long}] [expr {$top - 2 * $m1_short}] [expr {$x + $m1_long}] $top $output
+        add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $output
+        lappend out_vias [list $x $y]
+    }
+
+    # Input runs along the pad row
+    set runs {}
+    set current ""
+    foreach entry $pads {
+        lassign $entry net pad_x link
+        if {$net eq $output} {
+            set current ""
+            continue
+        }
+        if {$current ne "" && [lindex $current 0] eq $net} {
+            lset current 2 $pad_x
+            lset runs end $current
+        } else {
+            set current [list $net $pad_x $pad_x]
+            lappend runs $current
+        }
+    }
+    set run_rects {}
+    foreach run $runs {
+        lassign $run net first last
+        set rect [list [expr {$first - $pad}] [expr {$row - $pad}] [expr {$last + $pad}] [expr {$row + $pad}]]
+        add m1 {*}$rect $net
+        lappend run_rects [list $net $rect]
+    }
+
+    # Metal2 access for every input: one landing, or verticals and a bridge
+    set landings {}
+    set by_net {}
+    foreach entry $run_rects {
+        dict lappend by_net [lindex $entry 0] [lindex $entry 1]
+    }
+    dict for {net rects} $by_net {
+        set points {}
+        foreach rect $rects {
+            set point [access_point $net $rect [expr {[llength $rects] > 1}] $reserved]
+            if {$point eq ""} {
+                error "input $net has no free Metal2 access on its pad row"
+            }
+            lappend points $point
+            if {[llength $rects] == 1} {
+                lappend reserved [list m2 [expr {$point - $m2_long}] [expr {$row - $m2_half}] \
+                    [expr {$point + $m2_long}] [expr {$row + $m2_half}] $net]
+                dict set landings $net $point
+            }
+        }
+        if {[llength $rects] > 1} {
+            bridge $net $points $reserved
+            dict set landings $net [lindex $points 0]
+        }
+        label $net m1 [dict get $landings $net] $row
+    }
+
+    # Output risers to the ring row
+    set riser_xs {}
+    foreach via $out_vias {
+        lassign $via x y
+        set riser [riser $output $x $y $reserved]
+        if {$riser eq ""} {
+            error "output $output at x $x has no free riser"
+        }
+        lappend riser_xs $riser
+    }
+
+    # MP_SRC, drain connector and VBP
+    set device [dict get $stage source]
+    set pmos_width [pmos_group_width $device]
+    set pmos_start [expr {(($width - $pmos_width) / 2) / 5 * 5}]
+    set saved_shapes $layout::shapes
+    foreach flip {0 1} {
+        set layout::shapes $saved_shapes
+        set row_plan [pmos_row [list [list $device $flip]] $pmos_start]
+        set drains [pmos_wiring $row_plan [list $output]]
+        set xs [concat [dict get $drains $output] $riser_xs]
+        set low [expr {[tcl::mathfunc::min {*}$xs] - $m1_short}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + $m1_short}]
+        set connector [list $low [dict get $g connector_bottom] $high [dict get $g connector_top]]
+        if {![fits m1 $connector $output]} continue
+        add m1 {*}$connector $output
+        if {[vbp_contact $row_plan] ne ""} {
+            ring_contacts $width
+            label $output m1 [expr {(($low + $high) / 2) / 5 * 5}] [expr {([dict get $g connector_bottom] + [dict get $g connector_top]) / 2}]
+            return [dict create width $width landings $landings reserved $reserved]
+        }
+    }
+    error "no room for the VBP contact beside the drain connector"
+}
+
+# A point on a pad-row bar where Metal2 can reach the input
+proc layout::access_point {net rect bridged reserved} {
+    variable g
+    set row [dict get $g gate_row]
+    set m1_short [expr {[dict get $g via_m1_short] / 2}]
+    set m2_half [expr {[dict get $g m2_width] / 2}]
+    set m2_long [expr {[dict get $g via_m2_long] / 2}]
+    lassign $rect left bottom right top
+    set candidates [tracks_in [expr {$left - 480}] [expr {$right + 480}]]
+    set middle [expr {(($left + $right) / 2) / 5 * 5}]
+    set candidates [lsort -command [list layout::closer $middle] $candidates]
+    if {$bridged} {
+        for {set step 0} {$step <= $right - $left} {incr step 5} {
+            foreach x [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+                if {$x - $m1_short >= $left && $x + $m1_short <= $right} {lappend candidates $x}
+            }
+        }
+    }
+    foreach x $candidates {
+        set m2 [list [expr {$x - $m2_long}] [expr {$row - $m2_half}] [expr {$x + $m2_long}] [expr {$row + $m2_half}]]
+        if {$bridged} {
+            set m2 [list [expr {$x - $m2_half}] [expr {[dict get $g bridge_y] - $m2_half}] \
+                [expr {$x + $m2_half}] [expr {$row + $m2_long}]]
+        }
+        if {![fits m2 $m2 $net $reserved]} continue
+        set low [expr {$x - $m1_short}]
+        set high [expr {$x + $m1_short}]
+        if {$low < $left || $high > $right} {
+            set grown [list [tcl::mathfunc::min $left $low] $bottom [tcl::mathfunc::max $right $high] $top]
+            if {![fits m1 $grown $net]} continue
+            add m1 {*}$grown $net
+        }
+        if {$bridged} {
+            add m2 {*}$m2 $net
+            set via_half [expr {[dict get $g via_size] / 2}]
+            add v1 [expr {$x - $via_half}] [expr {$row - $via_half}] [expr {$x + $via_half}] [expr {$row + $via_half}] $net
+        }
+        return $x
+    }
+    return ""
+}
+
+proc layout::closer {middle a b} {
+    return [expr {abs($a - $middle) - abs($b - $middle)}]
+}
+
+# Join the verticals of a bridged input on the bridge row
+proc layout::bridge {net points reserved} {
+    variable g
+    set m2_half [expr {[dict get $g m2_width] / 2}]
+    set y [dict get $g bridge_y]
+    set rect [list [expr {[tcl::mathfunc::min {*}$points] - $m2_half}] [expr {$y - $m2_half}] \
+        [expr {[tcl::mathfunc::max {*}$points] + $m2_half}] [expr {$y + $m2_half}]]
+    if {![fits m2 $rect $net $reserved]} {
+        error "input $net: the Metal2 bridge row is blocked"
+    }
+    add m2 {*}$rect $net
+}
+
+# Metal2 riser from an output via to the ring row, then Metal1 up
+proc layout::riser {net x y reserved} {
+    variable g
+    set m2_half [expr {[dict get $g m2_width] / 2}]
+    set m2_long [expr {[dict get $g via_m2_long] / 2}]
+    set m1_short [expr {[dict get $g via_m1_short] / 2}]
+    set m1_long [expr {[dict get $g via_m1_long] / 2}]
+    set via_half [expr {[dict get $g via_size] / 2}]
+    set top [dict get $g riser_via]
+    set offsets {0}
+    for {set step 50} {$step <= 800} {incr step 50} {
+        lappend offsets $step -$step
+    }
+    foreach offset $offsets {
+        set column [expr {$x + $offset}]
+        set jog [list [expr {[tcl::mathfunc::min $x $column] - $m2_long}] [expr {$y - $m2_half}] \
+            [expr {[tcl::mathfunc::max $x $column] + $m2_long}] [expr {$y + $m2_half}]]
+        set vertical [list [expr {$column - $m2_half}] [expr {$y - $m2_half}] \
+            [expr {$column + $m2_half}] [expr {$top + $m2_long}]]
+        set upper [list [expr {$column - $m1_short}] [expr {$top - $m1_long}] \
+            [expr {$column + $m1_short}] [dict get $g connector_top]]
+        if {![fits m2 $jog $net $reserved] || ![fits m2 $vertical $net $reserved]} continue
+        if {![fits m1 $upper $net]} continue
+        add m2 {*}$jog $net
+        add m2 {*}$vertical $net
+        add m1 {*}$upper $net
+        add v1 [expr {$column - $via_half}] [expr {$top - $via_half}] [expr {$column + $via_half}] [expr {$top + $via_half}] $net
+        return $column
+    }
+    return ""
+}
+
+# Plan a cell on the device-list path
+proc layout::plan_list {netlist analysis width_floor} {
+    variable g
+    set devices [dict get $analysis devices]
+    set pmos {}
+    foreach device $devices {
+        if {[dict get $device type] eq "nmos"} {
+            error "device [dict get $device name]: NMOS on the device-list path needs a route that is not built yet"
+        }
+        lappend pmos [list $device 0]
+    }
+    set site [dict get $g site_width]
+    set pmos_width 0
+    foreach entry $pmos {
+        incr pmos_width [pmos_group_width [lindex $entry 0]]
+    }
+    set need [tcl::mathfunc::max [expr {$pmos_width + 2 * [dict get $g pmos_edge]}] \
+        [expr {2 * [dict get $g wall_clearance]}] $width_floor]
+    set width [expr {(($need + $site - 1) / $site) * $site}]
+    reset
+    frame $width
+    set start [expr {(($width - $pmos_width) / 2) / 5 * 5}]
+    set row_plan [pmos_row $pmos $start]
+    pmos_wiring $row_plan {}
+    if {[vbp_contact $row_plan] eq ""} {
+        error "no room for the VBP contact"
+    }
+    ring_contacts $width
+    return [dict create width $width landings {} reserved {}]
+}
+
+# Plan any cell
+proc layout::plan {netlist geometry {width_floor 0}} {
+    variable g
+    set g $geometry
+    set analysis [analyse $netlist]
+    if {[dict get $analysis kind] eq "list"} {
+        return [plan_list $netlist $analysis $width_floor]
+    }
+    return [plan_stages $netlist $analysis $width_floor]
+}

@@ -1,0 +1,7 @@
+* csl_inv_1 with two current sources on Y
+.SUBCKT csl_inv_1 Y A VDD GND SUB VBP
+MP_SRC0 Y VBP VDD VDD sg13_lv_pmos m=1 w=2.4u l=1.5u ng=3
+MP_SRC1 Y VBP VDD VDD sg13_lv_pmos m=1 w=2.4u l=1.5u ng=3
+MN_DIODE Y Y GND SUB sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN_IN Y A GND SUB sg13_lv_nmos m=1 w=1.68u l=130n ng=1
+.ENDS

@@ -1,0 +1,409 @@
+# Synthesiser tests
+
+package require Tcl 8.6
+package require tcltest
+tcltest::configure -verbose {start pass error}
+
+# Flush every line, because a runner reading a pipe would otherwise see
+# the progress only at the end
+fconfigure stdout -buffering line
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+set cells [file join $root cells]
+set table_path [file join $root build rules sg13g2.tcl]
+set driver [file join $root synth skelvo.tcl]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set magicrc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set output [file join $temporary test_synth.[pid]]
+file mkdir $output
+
+# Keep settings of the calling shell away from the driver runs
+foreach name [array names env SKELVO_*] {
+    unset env($name)
+}
+
+source [file join $root tech template.tcl]
+source [file join $root tech rules.tcl]
+source [file join $root synth cdl.tcl]
+source [file join $root synth layout.tcl]
+
+proc read_file {path} {
+    set channel [open $path r]
+    fconfigure $channel -translation binary
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Derive the row on the real table, and stop every test that needs it when it is missing
+proc real_rules {} {
+    if {![file readable $::table_path]} {
+        error "rule table $::table_path is missing: build it with tclsh tech/rules.tcl"
+    }
+    return [template::load_rules $::table_path]
+}
+
+proc geometry {} {
+    set geometry [template::derive [real_rules]]
+    set layout::g $geometry
+    return $geometry
+}
+
+proc cell_netlist {cell} {
+    cdl::read [file join $::cells $cell.cdl] $cell
+}
+
+proc case_path {name} {
+    file join $::cases cdl $name.cdl
+}
+
+proc names {devices} {
+    lmap device $devices {dict get $device name}
+}
+
+# Every file under a folder, hidden ones included
+proc files_under {folder} {
+    set found {}
+    foreach path [glob -nocomplain -directory $folder -types f * .*] {
+        lappend found $path
+    }
+    foreach path [glob -nocomplain -directory $folder -types d * .*] {
+        if {[file tail $path] in {. ..}} continue
+        lappend found {*}[files_under $path]
+    }
+    return $found
+}
+
+puts "synth: cases in $cases, scratch output in $output"
+
+# CDL reader
+puts "synth: CDL reader"
+
+tcltest::test cdl-inv {csl_inv_1 reads as three devices on six ports} -body {
+    set netlist [cell_netlist csl_inv_1]
+    set device [lindex [dict get $netlist devices] 0]
+    list [dict get $netlist ports] [names [dict get $netlist devices]] \
+        [dict get $device type] [dict get $device w] [dict get $device l] [dict get $device ng]
+} -result {{Y A VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN} pmos 2400 1500 3}
+
+tcltest::test cdl-nand2 {csl_nand2_1 reads as six devices on seven ports} -body {
+    set netlist [cell_netlist csl_nand2_1]
+    list [dict get $netlist ports] [names [dict get $netlist devices]]
+} -result {{Y A B VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN_A0 MN_IN_B0 MN_IN_A1 MN_IN_B1}}
+
+tcltest::test cdl-tap {csl_tap reads as one PMOS capacitor} -body {
+    set netlist [cell_netlist csl_tap]
+    set device [lindex [dict get $netlist devices] 0]
+    list [dict get $netlist ports] [names [dict get $netlist devices]] \
+        [dict get $device drain] [dict get $device gate] [dict get $device w] [dict get $device l]
+} -result {{VDD GND SUB VBP} MP_CAP VDD VBP 800 1000}
+
+tcltest::test cdl-continued {continued lines read the same as the hand CDL} -body {
+    set continued [cdl::read [case_path continued] csl_inv_1]
+    set hand [cell_netlist csl_inv_1]
+    list [expr {[dict get $continued ports] eq [dict get $hand ports]}] \
+        [expr {[dict get $continued devices] eq [dict get $hand devices]}]
+} -result {1 1}
+
+# Every entry: test name, case file, cell, expected message
+set cdl_errors [list \
+    cdl-garbled [file join $cases garbled.cdl] csl_inv_1 \
+        "[file join $cases garbled.cdl]:5: device 'MN_IN' needs drain, gate, source, bulk and a model" \
+    cdl-not-mos [case_path not_mos] csl_inv_1 \
+        "[case_path not_mos]:5: 'RLOAD Y GND 10k' is not a MOS device" \
+    cdl-bad-parameter [case_path bad_parameter] csl_inv_1 \
+        "[case_path bad_parameter]:4: cannot read the parameter 'ng' of MN_DIODE" \
+    cdl-unknown-model [case_path unknown_model] csl_inv_1 \
+        "[case_path unknown_model]:5: device MN_IN uses the unknown model 'sg13_hv_nmos'" \
+    cdl-no-length [case_path no_length] csl_inv_1 \
+        "[case_path no_length]:5: device MN_IN has no l" \
+    cdl-bad-number [case_path bad_number] csl_inv_1 \
+        "[case_path bad_number]:5 (MN_IN w): cannot read the number '1.6.8u'" \
+    cdl-continued-bad [case_path continued_bad] csl_inv_1 \
+        "[case_path continued_bad]:5 (MN_IN w): cannot read the number '1.6x8u'" \
+    cdl-no-ends [case_path no_ends] csl_inv_1 \
+        "[case_path no_ends]: subcircuit csl_inv_1 has no .ENDS" \
+    cdl-not-found [file join $cells csl_inv_1.cdl] csl_absent \
+        "[file join $cells csl_inv_1.cdl]: subcircuit csl_absent not found" \
+    cdl-file-missing [case_path absent] csl_inv_1 \
+        "CDL file [case_path absent] is missing"]
+
+foreach {name path cell message} $cdl_errors {
+    tcltest::test $name "[file tail $path] is refused with its cause" -body {
+        cdl::read $path $cell
+    } -returnCodes error -result $message
+}
+
+tcltest::test cdl-negative-width {a negative width is refused naming its line} -body {
+    if {[catch {cdl::read [case_path negative_width] csl_inv_1} message]} {
+        return "refused: $message"
+    }
+    set device [lindex [dict get $message devices] end]
+    return "read: [dict get $device name] w [dict get $device w]"
+} -match glob -result "refused: [case_path negative_width]:5*"
+
+# Device analysis
+puts "synth: device analysis"
+
+tcltest::test analyse-inv {csl_inv_1 is one stage on Y} -body {
+    geometry
+    set analysis [layout::analyse [cell_netlist csl_inv_1]]
+    set stages [dict get $analysis stages]
+    set stage [dict get $stages Y]
+    list [dict get $analysis kind] [dict keys $stages] [dict get $stage source name] \
+        [dict get $stage diode name] [names [dict get $stage pulldown]]
+} -result {stages Y MP_SRC MN_DIODE MN_IN}
+
+tcltest::test analyse-nand2 {csl_nand2_1 is one stage with four pull-down devices} -body {
+    geometry
+    set analysis [layout::analyse [cell_netlist csl_nand2_1]]
+    set stages [dict get $analysis stages]
+    set stage [dict get $stages Y]
+    list [dict get $analysis kind] [dict keys $stages] [dict get $stage source name] \
+        [dict get $stage diode name] [lsort [names [dict get $stage pulldown]]]
+} -result {stages Y MP_SRC MN_DIODE {MN_IN_A0 MN_IN_A1 MN_IN_B0 MN_IN_B1}}
+
+tcltest::test analyse-tap {csl_tap takes the device-list path} -body {
+    geometry
+    set analysis [layout::analyse [cell_netlist csl_tap]]
+    list [dict get $analysis kind] [names [dict get $analysis devices]]
+} -result {list MP_CAP}
+
+tcltest::test analyse-two-sources {a node with two MP_SRC devices is refused naming the node} -body {
+    geometry
+    layout::analyse [cdl::read [file join $cases two_sources.cdl] csl_inv_1]
+} -returnCodes error -result {node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)}
+
+# Euler trails
+puts "synth: Euler trails"
+
+proc finger {name drain source} {
+    dict create name $name drain $drain source $source gate G w 420 l 130 type nmos
+}
+
+# Problems of one trail: a finger used twice or not at all, or a broken link
+proc trail_problems {trail fingers} {
+    set problems {}
+    set used {}
+    if {[llength $trail] != 2 * [llength $fingers] + 1} {
+        lappend problems "length [llength $trail]"
+    }
+    for {set index 1} {$index < [llength $trail]} {incr index 2} {
+        set finger [lindex $trail $index]
+        set ends [list [dict get $finger drain] [dict get $finger source]]
+        set link [list [lindex $trail [expr {$index - 1}]] [lindex $trail [expr {$index + 1}]]]
+        if {$ends ne $link && [lreverse $ends] ne $link} {
+            lappend problems "[dict get $finger name] does not join $link"
+        }
+        lappend used [dict get $finger name]
+    }
+    if {[lsort $used] ne [lsort [names $fingers]]} {
+        lappend problems "fingers used: $used"
+    }
+    return $problems
+}
+
+tcltest::test trails-chain {every trail of a chain uses each finger exactly once} -body {
+    set fingers [list [finger F1 a b] [finger F2 b c] [finger F3 c d]]
+    set trails [layout::trails $fingers]
+    set problems {}
+    foreach trail $trails {
+        lappend problems {*}[trail_problems $trail $fingers]
+    }
+    list [llength $trails] [lsort [lmap trail $trails {lindex $trail 0}]] $problems
+} -result {2 {a d} {}}
+
+tcltest::test trails-legs {the two legs of csl_nand2_1 close into trails over all four fingers} -body {
+    set fingers [list [finger A0 Y X0] [finger B0 X0 GND] [finger A1 Y X1] [finger B1 X1 GND]]
+    set trails [layout::trails $fingers]
+    set problems {}
+    foreach trail $trails {
+        lappend problems {*}[trail_problems $trail $fingers]
+        if {[lindex $trail 0] ne [lindex $trail end]} {
+            lappend problems "open trail from [lindex $trail 0]"
+        }
+    }
+    list [expr {[llength $trails] > 0}] $problems
+} -result {1 {}}
+
+tcltest::test trails-split {two separate fingers have no trail} -body {
+    layout::trails [list [finger F1 a b] [finger F2 c d]]
+} -result {}
+
+# Planner
+puts "synth: planner"
+
+foreach cell {csl_inv_1 csl_nand2_1 csl_tap} {
+    tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
+        set plan [layout::plan [cell_netlist $cell] [geometry]]
+        set width [dict get $plan width]
+        set off_grid {}
+        foreach shape $layout::shapes {
+            foreach value [lrange $shape 1 4] {
+                if {![string is integer -strict $value] || $value % 5} {
+                    lappend off_grid $shape
+                    break
+                }
+            }
+        }
+        list [expr {$width > 0 && $width % 480 == 0}] [expr {[llength $layout::shapes] > 0}] $off_grid
+    } -result {1 1 {}}
+
+    tcltest::test plan-repeat-$cell "$cell plans to the same shapes twice" -body {
+        set first [layout::plan [cell_netlist $cell] [geometry]]
+        set shapes $layout::shapes
+        set labels $layout::labels
+        set second [layout::plan [cell_netlist $cell] [geometry]]
+        list [expr {$first eq $second}] [expr {$shapes eq $layout::shapes}] [expr {$labels eq $layout::labels}]
+    } -result {1 1 1}
+}
+
+tcltest::test plan-wide-finger {an NMOS finger wider than the NMOS band is refused naming the device} -body {
+    set geometry [geometry]
+    if {[catch {layout::plan [cdl::read [case_path wide_finger] csl_inv_1] $geometry} message]} {
+        return "refused: $message"
+    }
+    set lowest [tcl::mathfunc::min {*}[lmap shape $layout::shapes {
+        expr {[lindex $shape 0] eq "ndiff" ? [lindex $shape 2] : [continue]}
+    }]]
+    return "planned: NMOS active from y $lowest nm, band from [dict get $geometry nmos_bottom] nm"
+} -match glob -result {refused: *MN_IN*}
+
+tcltest::test needed-list {every rule that the planner reads is on the needed list of the rule builder} -body {
+    set full [real_rules]
+    set rules {}
+    foreach name $rules::needed {
+        dict set rules $name [dict get $full $name]
+    }
+
+    # Add back each rule that is asked for, to list them all in one run
+    set missing {}
+    while {[catch {
+        set geometry [template::derive $rules]
+        foreach cell {csl_inv_1 csl_nand2_1 csl_tap} {
+            layout::plan [cell_netlist $cell] $geometry
+        }
+    } message]} {
+        if {![regexp {rule (\S+) is missing from the rule table} $message -> name]
+                || ![dict exists $full $name] || $name in $missing} {
+            return -code error $message
+        }
+        lappend missing $name
+        dict set rules $name [dict get $full $name]
+    }
+    return $missing
+} -result {}
+
+# Magic driver
+puts "synth: Magic driver, kit setup $magicrc"
+
+# Run the driver on one cell: exit code, seconds, stderr and the output folders
+proc run_skelvo {name settings} {
+    set folder [file join $::output $name]
+    set mag [file join $folder mag]
+    set lef [file join $folder lef]
+    file mkdir $mag $lef
+    set command [list env SKELVO_CELL=csl_inv_1 SKELVO_OUT=$mag SKELVO_LEF=$lef]
+    foreach {key value} $settings {
+        lappend command $key=$value
+    }
+    lappend command timeout 60 magic -dnull -noconsole -rcfile $::magicrc $::driver
+    puts "  running skelvo: $name"
+    set start [clock milliseconds]
+    set code 0
+    if {[catch {exec {*}$command < /dev/null > [file join $folder stdout.txt] 2> [file join $folder stderr.txt]} \
+            message options]} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
+            return -options $options $message
+        }
+        set code [lindex $errorcode 2]
+    }
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    set errors [string trim [read_file [file join $folder stderr.txt]]]
+    return [dict create code $code seconds $seconds stderr $errors mag $mag lef $lef]
+}
+
+# Outcome of a run that must fail: exit, time, message and any .mag left behind
+proc failed_run {name settings} {
+    set run [run_skelvo $name $settings]
+    set left [lsearch -all -inline -glob [files_under [dict get $run mag]] *.mag]
+    list exit [dict get $run code] quick [expr {[dict get $run seconds] < 20}] \
+        [dict get $run stderr] left $left
+}
+
+tcltest::test magic-setup {Magic and the kit setup file are present} -body {
+    list [expr {[auto_execok magic] ne ""}] [expr {[auto_execok timeout] ne ""}] [file readable $magicrc]
+} -result {1 1 1}
+
+tcltest::test magic-garbled {a garbled CDL line stops the run naming the line} -body {
+    set path [file join $cases garbled.cdl]
+    failed_run garbled [list SKELVO_CDL $path]
+} -result [list exit 1 quick 1 \
+    "skelvo: error: [file join $cases garbled.cdl]:5: device 'MN_IN' needs drain, gate, source, bulk and a model" \
+    left {}]
+
+tcltest::test magic-two-sources {a node with two MP_SRC devices stops the run naming the node} -body {
+    failed_run two_sources [list SKELVO_CDL [file join $cases two_sources.cdl]]
+} -result {exit 1 quick 1 {skelvo: error: node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)} left {}}
+
+tcltest::test magic-missing-rule {a rule table without NW.f stops the run naming the rule} -body {
+    set lines [split [read_file $table_path] \n]
+    set kept [lsearch -all -inline -not -glob $lines "dict set rules NW.f *"]
+    set path [file join $output no_nw_f.tcl]
+    write_file $path [join $kept \n]
+    list [expr {[llength $lines] - [llength $kept]}] {*}[failed_run missing_rule [list SKELVO_RULES $path]]
+} -result {1 exit 1 quick 1 {skelvo: error: rule NW.f is missing from the rule table} left {}}
+
+tcltest::test magic-table-missing {an absent rule table stops the run naming its path} -body {
+    failed_run table_missing [list SKELVO_RULES [file join $output absent.tcl]]
+} -result [list exit 1 quick 1 "skelvo: error: rule table [file join $output absent.tcl] is missing" left {}]
+
+tcltest::test magic-nokit {the kit name nokit stops the run naming the kit} -body {
+    failed_run nokit {SKELVO_KIT nokit}
+} -result {exit 1 quick 1 {skelvo: error: kit 'nokit' is not supported: skelvo draws for ihp-sg13g2 only} left {}}
+
+tcltest::test magic-inv {csl_inv_1 is drawn with its .mag and LEF} -body {
+    set run [run_skelvo inv {}]
+    set mag [file join [dict get $run mag] csl_inv_1.mag]
+    set lef [file join [dict get $run lef] csl_inv_1.lef]
+    set width [dict get [layout::plan [cell_netlist csl_inv_1] [geometry]] width]
+    set size [format "SIZE %.3f BY %.3f ;" [expr {$width / 1000.0}] 5.04]
+    list exit [dict get $run code] [file exists $mag] [file exists $lef] \
+        [lindex [split [read_file $mag] \n] 0] \
+        [string match "*MACRO csl_inv_1*" [read_file $lef]] \
+        [string match "*$size*" [read_file $lef]]
+} -result {exit 0 1 1 magic 1 1}
+
+tcltest::test magic-repeat {a second run of csl_inv_1 gives identical bytes} -body {
+    set first [file join $output inv]
+    set run [run_skelvo inv_again {}]
+    list exit [dict get $run code] \
+        [expr {[read_file [file join $first mag csl_inv_1.mag]] eq [read_file [file join [dict get $run mag] csl_inv_1.mag]]}] \
+        [expr {[read_file [file join $first lef csl_inv_1.lef]] eq [read_file [file join [dict get $run lef] csl_inv_1.lef]]}]
+} -result {exit 0 1 1}
+
+# Count the results before cleanupTests resets them
+set total $tcltest::numTests(Total)
+set failed $tcltest::numTests(Failed)
+set skipped $tcltest::numTests(Skipped)
+tcltest::cleanupTests
+file delete -force $output
+
+if {$total == 0 || $failed > 0 || $skipped > 0} {
+    puts "synth: FAILED ($failed failed, $skipped skipped of $total)"
+    exit 1
+}
+puts "synth: all $total tests passed"
+exit 0

@@ -1,0 +1,59 @@
+# skelvo
+
+skelvo is a library of current steering logic (CSL) cells for IHP SG13G2 and the layout synthesiser that draws them. A CSL stage draws a constant current from VDD whatever its state, so its supply current hardly changes when it switches. Mixed-signal teams place the library's small state machines beside an ADC front end for that reason, from -40 to 125 C.
+
+You write each cell by hand as a transistor netlist (cells/CELL.cdl). The synthesiser, a Magic Tcl script, turns it into a guard-ringed layout on a 5.04 um row (mag/CELL.mag) and Magic writes the abstract (lef/CELL.lef). Every geometric value comes from the kit's rule table or from the row template (tech/template.tcl), so a raised rule moves the layout.
+
+## Getting started
+
+```
+make
+make test
+```
+
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests, builds every cell a second time and compares the bytes, and runs the sign-off. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+
+## Tools
+
+| Tool | Used for | Where it comes from |
+|---|---|---|
+| Magic 8.3 | synthesiser, extraction, LEF | the machine image (PATH) |
+| Netgen | LVS inside the sign-off | the machine image (PATH) |
+| KLayout | the kit's DRC deck inside the sign-off | the machine image (PATH) |
+| ngspice 45 | benches and characterisation | the machine image (PATH) |
+| Yosys, OpenROAD | the block flow | the machine image (PATH) |
+| Tcl 8.6 and tcllib | rule table, template, tests | the machine image, or Debian's tcl and tcllib packages |
+| IHP SG13G2 PDK | rules, models, Magic technology | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
+| signoff | the project's sign-off | the machine image (PATH) |
+
+.ci/run installs Debian's tcl and tcllib packages when the image lacks them, and stops with a message naming any other tool that is missing. ngspice needs `PDK=ihp-sg13g2`, which the Makefile and .ci/run export.
+
+## Sign-off
+
+`signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
+
+## Cells
+
+| Cell | Function | Width (sites of 0.48 um) | Area (um²) |
+|---|---|---|---|
+| csl_inv_1 | Y = !A | 13 | 31.45 |
+| csl_nand2_1 | Y = !(A & B) | 13 | 31.45 |
+| csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
+
+The areas are the figures of `signoff run signoff/csl.toml`. Every cell has the ports VDD, GND, SUB and VBP. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+
+## Row
+
+The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rail over a substrate tie strip, the GND rail, the NMOS band, the gate pad row, the top ring strip, the NWell edge, the VBP track on Metal2, the PMOS band with the stage current sources (MP_SRC), and the VDD rail over the well tie strip. Half-width tie walls at both sides close the ring, so every cell alone is ringed and abutted cells share walls. tech/template.tcl derives every band edge from the rule table and checks the band limits.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| cells/ | hand CDL |
+| tech/ | rule table reader, row template, site abstract writer |
+| synth/ | the Magic Tcl synthesiser |
+| mag/, lef/ | committed views |
+| signoff/ | sign-off configuration and the pending list |
+| tests/ | unit tests, tests/cases (own inputs) |
+| doc/ | rule table report, design review table |
