@@ -14,7 +14,7 @@ SYNTH := synth/skelvo.tcl synth/layout.tcl synth/cdl.tcl tech/template.tcl
 MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all rules cells views test unit repeat signoff clean
+.PHONY: all rules cells views test unit repeat review signoff clean
 
 all: rules cells
 
@@ -54,10 +54,20 @@ repeat: cells
 	done
 	@echo "== repeat build: identical"
 
+# Inverter chain of the design review, with its own checks
+review:
+	benches/review/run_chain.sh build/review
+
 signoff: all
 	signoff run signoff/csl.toml
 
-test: unit all repeat signoff
+# Run each part of the test and print its wall time
+test:
+	@for target in unit all repeat review signoff; do \
+	  begin=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$target || exit 1; \
+	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \
+	done
 
 clean:
 	rm -rf build

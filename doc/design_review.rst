@@ -147,32 +147,35 @@ review gave no severities, and the cases have not been rated here.
      - tpHL (ps)
      - tpLH (ps)
    * - tt, 1.2 V, 27 C
-     - 0.654
+     - 0.653
      - 0.022
-     - 251
-     - 150
+     - 252
+     - 148
    * - ss, 1.08 V, -40 C
-     - 0.740
+     - 0.739
      - 0.019
-     - 290
-     - 176
+     - 291
+     - 174
    * - ss, 1.08 V, 125 C
-     - 0.671
+     - 0.670
      - 0.023
-     - 253
-     - 160
+     - 254
+     - 159
    * - ff, 1.32 V, -40 C
-     - 0.623
+     - 0.622
      - 0.021
-     - 249
-     - 136
+     - 250
+     - 134
    * - ff, 1.32 V, 125 C
-     - 0.544
+     - 0.543
      - 0.025
      - 200
-     - 130
+     - 129
 
-VOL is the lowest value of the transient, not a DC level. At ss the stage is
+VOH and VOL are the extremes of the transient. run_chain.sh compares them
+with the DC levels of the same chain, and compares tpLH with a hand estimate
+from the node capacitance of an AC run, at every corner, and stops when they
+disagree. At ss the stage is
 15% slower falling and 10% slower rising at -40 C than at 125 C, so case 1
 holds. At ff, 125 C the swing of the first-cut sizes is 0.52 V, which meets
 the 0.35 V limit, but no check runs there yet, so case 4 holds as a gap in

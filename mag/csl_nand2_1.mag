@@ -445,6 +445,7 @@ rlabel metal2 624 670 624 670 0 VBP
 port 7 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 1248 1008
+string generated_by synth/skelvo.tcl from cells/csl_nand2_1.cdl
 string LEFclass CORE
 string LEFsite csl_site
 string LEFsymmetry X Y

@@ -138,6 +138,7 @@ rlabel via1 96 335 96 335 0 VBP
 port 4 nsew signal input
 << properties >>
 string FIXED_BBOX 0 0 192 504
+string generated_by synth/skelvo.tcl from cells/csl_tap.cdl
 string LEFclass CORE
 string LEFsite csl_site
 string LEFsymmetry X Y

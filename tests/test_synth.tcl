@@ -394,6 +394,64 @@ tcltest::test magic-repeat {a second run of csl_inv_1 gives identical bytes} -bo
         [expr {[read_file [file join $first lef csl_inv_1.lef]] eq [read_file [file join [dict get $run lef] csl_inv_1.lef]]}]
 } -result {exit 0 1 1}
 
+# Spacing checker of the planner
+puts "synth: spacing checker"
+
+proc spacing_case {layer first second} {
+    geometry
+    layout::reset
+    layout::add $layer {*}$first A
+    layout::fits $layer $second B
+}
+
+tcltest::test fits-m1-at-space {Metal1 exactly M1.b apart fits} -body {
+    spacing_case m1 {0 0 160 1000} {340 0 500 1000}
+} -result 1
+
+tcltest::test fits-m1-past-space {Metal1 one grid step under M1.b apart is refused} -body {
+    spacing_case m1 {0 0 160 1000} {335 0 495 1000}
+} -result 0
+
+tcltest::test fits-m1-wide-past {next to a line wider than M1.e_w the wide space M1.e applies} -body {
+    list [spacing_case m1 {0 0 310 1000} {490 0 650 1000}] \
+        [spacing_case m1 {0 0 310 1000} {530 0 690 1000}]
+} -result {0 1}
+
+tcltest::test fits-m1-wide-both-orders {the wide rule applies whichever rectangle is the wide one} -body {
+    list [spacing_case m1 {490 0 650 1000} {0 0 310 1000}] \
+        [spacing_case m1 {530 0 690 1000} {0 0 310 1000}]
+} -result {0 1}
+
+tcltest::test fits-m2-past-space {Metal2 one grid step under M2.b apart is refused, at M2.b it fits} -body {
+    list [spacing_case m2 {0 0 200 1000} {405 0 605 1000}] \
+        [spacing_case m2 {0 0 200 1000} {410 0 610 1000}]
+} -result {0 1}
+
+tcltest::test fits-diagonal {corners are spaced by Euclidean distance} -body {
+    list [spacing_case m1 {0 0 160 160} {285 285 445 445}] \
+        [spacing_case m1 {0 0 160 160} {290 290 450 450}]
+} -result {0 1}
+
+tcltest::test fits-other-net-touching {touching shapes of two nets are refused, of one net they merge} -body {
+    geometry
+    layout::reset
+    layout::add m1 0 0 160 1000 A
+    list [layout::fits m1 {160 0 320 1000} B] [layout::fits m1 {160 0 320 1000} A]
+} -result {0 1}
+
+tcltest::test fits-reserved {a reserved landing blocks Metal2 as a drawn shape does} -body {
+    geometry
+    layout::reset
+    layout::fits m2 {0 0 200 200} B [list {m2 300 0 500 200 A}]
+} -result 0
+
+tcltest::test fits-unknown-layer {a layer with no spacing rule is an error, not a pass} -body {
+    geometry
+    layout::reset
+    layout::add nwell 0 0 100 100 VDD
+    layout::fits nwell {300 0 400 100} VDD
+} -returnCodes error -match glob -result {internal: no spacing rule for nwell}
+
 # Count the results before cleanupTests resets them
 set total $tcltest::numTests(Total)
 set failed $tcltest::numTests(Failed)

@@ -24,6 +24,15 @@ x3 n3 n2 vdd 0 0 vbp csl_inv
 x4 n4 n3 vdd 0 0 vbp csl_inv
 x5 n5 n4 vdd 0 0 vbp csl_inv
 
+* Second chain held high at its input, for the DC low level
+x21 n21 vdd vdd 0 0 vbp csl_inv
+x22 n22 n21 vdd 0 0 vbp csl_inv
+x23 n23 n22 vdd 0 0 vbp csl_inv
+x24 n24 n23 vdd 0 0 vbp csl_inv
+
+* Test current into stage 3 output for its capacitance, zero outside AC
+iprobe 0 n3 dc 0 ac 1
+
 .control
 foreach temperature TEMPERATURES
   option temp=$temperature
@@ -37,8 +46,34 @@ foreach temperature TEMPERATURES
   meas tran out_rise when v(n3)=middle cross=2
   let tphl_ps = (out_fall - in_rise) * 1e12
   let tplh_ps = (out_rise - in_fall) * 1e12
+
+  * Direction of each measured output edge
+  let before_fall = out_fall - 20p
+  let after_fall = out_fall + 20p
+  let before_rise = out_rise - 20p
+  let after_rise = out_rise + 20p
+  meas tran fall_start find v(n3) at=before_fall
+  meas tran fall_end find v(n3) at=after_fall
+  meas tran rise_start find v(n3) at=before_rise
+  meas tran rise_end find v(n3) at=after_rise
+  let fall_sense = fall_end - fall_start
+  let rise_sense = rise_end - rise_start
+  let half_swing = (voh - vol) / 2
+  set half_swing_value = "$&half_swing"
   echo "temp = $temperature"
-  print voh vol tphl_ps tplh_ps
+  print voh vol tphl_ps tplh_ps fall_sense rise_sense
+
+  * Second simulation: DC levels of both chains
+  op
+  let voh_dc = v(n3)
+  let vol_dc = v(n23)
+  print voh_dc vol_dc
+
+  * Second simulation: capacitance of stage 3 output while high
+  ac lin 1 1e9 1e9
+  let node_ff = real(imag(1 / v(n3)) / (2 * 3.14159265 * 1e9) * 1e15)
+  let tplh_hand_ps = node_ff * 1e-15 * $half_swing_value / 10u * 1e12
+  print node_ff tplh_hand_ps
 end
 .endc
 .end
