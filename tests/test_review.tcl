@@ -1,9 +1,6 @@
 # Review chain check tests
 
-package require Tcl 8.6
-package require tcltest
-tcltest::configure -verbose {start pass error}
-fconfigure stdout -buffering line
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -43,14 +40,4 @@ tcltest::test empty {an empty log fails} -body {check empty} -result 1
 tcltest::test first-temperature-bad {a bad first temperature fails though the second is good} -body {check first_temperature_bad} -result 1
 tcltest::test second-temperature-bad {a bad second temperature fails though the first is good} -body {check second_temperature_bad} -result 1
 
-# Count the results before cleanupTests resets them
-set total $tcltest::numTests(Total)
-set failed $tcltest::numTests(Failed)
-set skipped $tcltest::numTests(Skipped)
-tcltest::cleanupTests
-if {$total == 0 || $failed > 0 || $skipped > 0} {
-    puts "review: FAILED ($failed failed, $skipped skipped of $total)"
-    exit 1
-}
-puts "review: all $total tests passed"
-exit 0
+common::finish review

@@ -1,9 +1,6 @@
 # Rule table tests
 
-package require Tcl 8.6
-package require tcltest
-tcltest::configure -verbose {start pass error}
-fconfigure stdout -buffering line
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set script [file join [file dirname $here] tech rules.tcl]
@@ -14,22 +11,6 @@ set output [file join $temporary test_rules.[pid]]
 file mkdir $cases $output
 
 source $script
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Write a top tech file and the drc file it includes
 proc write_deck {name body} {
@@ -299,16 +280,4 @@ tcltest::test kit-unknown {a kit other than ihp-sg13g2 stops the run} -body {
     list "exit $code: $stderr" [file exists [file join $output nokit.tcl]]
 } -match glob -result {{exit [1-9]*: rules: error: unknown kit 'nokit': rules can be built for ihp-sg13g2 only} 0}
 
-# Count the results before cleanupTests resets them
-set total $tcltest::numTests(Total)
-set failed $tcltest::numTests(Failed)
-set skipped $tcltest::numTests(Skipped)
-tcltest::cleanupTests
-file delete -force $output
-
-if {$total == 0 || $failed > 0 || $skipped > 0} {
-    puts "rules: FAILED ($failed failed, $skipped skipped of $total)"
-    exit 1
-}
-puts "rules: all $total tests passed"
-exit 0
+common::finish rules {file delete -force $::output}

@@ -1,12 +1,6 @@
 # Synthesiser tests
 
-package require Tcl 8.6
-package require tcltest
-tcltest::configure -verbose {start pass error}
-
-# Flush every line, because a runner reading a pipe would otherwise see
-# the progress only at the end
-fconfigure stdout -buffering line
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -29,22 +23,6 @@ source [file join $root tech template.tcl]
 source [file join $root tech rules.tcl]
 source [file join $root synth cdl.tcl]
 source [file join $root synth layout.tcl]
-
-proc read_file {path} {
-    set channel [open $path r]
-    fconfigure $channel -translation binary
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # Derive the row on the real table, and stop every test that needs it when it is missing
 proc real_rules {} {
@@ -288,21 +266,12 @@ tcltest::test needed-list {every rule that the planner reads is on the needed li
     }
 
     # Add back each rule that is asked for, to list them all in one run
-    set missing {}
-    while {[catch {
+    common::rules_asked $full $rules {
         set geometry [template::derive $rules]
         foreach cell {csl_inv_1 csl_nand2_1 csl_tap} {
             layout::plan [cell_netlist $cell] $geometry
         }
-    } message]} {
-        if {![regexp {rule (\S+) is missing from the rule table} $message -> name]
-                || ![dict exists $full $name] || $name in $missing} {
-            return -code error $message
-        }
-        lappend missing $name
-        dict set rules $name [dict get $full $name]
     }
-    return $missing
 } -result {}
 
 # Magic driver
@@ -452,16 +421,4 @@ tcltest::test fits-unknown-layer {a layer with no spacing rule is an error, not 
     layout::fits nwell {300 0 400 100} VDD
 } -returnCodes error -match glob -result {internal: no spacing rule for nwell}
 
-# Count the results before cleanupTests resets them
-set total $tcltest::numTests(Total)
-set failed $tcltest::numTests(Failed)
-set skipped $tcltest::numTests(Skipped)
-tcltest::cleanupTests
-file delete -force $output
-
-if {$total == 0 || $failed > 0 || $skipped > 0} {
-    puts "synth: FAILED ($failed failed, $skipped skipped of $total)"
-    exit 1
-}
-puts "synth: all $total tests passed"
-exit 0
+common::finish synth {file delete -force $::output}

@@ -1,12 +1,6 @@
 # Row template tests
 
-package require Tcl 8.6
-package require tcltest
-tcltest::configure -verbose {start pass error}
-
-# Flush every line, because a runner reading a pipe would otherwise see
-# the progress only at the end
-fconfigure stdout -buffering line
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -174,16 +168,7 @@ tcltest::test needed-list {every rule that derive reads is on the needed list of
     }
 
     # Add back each rule that derive asks for, to list them all in one run
-    set missing {}
-    while {[catch {template::derive $rules} message]} {
-        if {![regexp {^rule (\S+) is missing from the rule table$} $message -> name]
-                || ![dict exists $full $name] || $name in $missing} {
-            return -code error $message
-        }
-        lappend missing $name
-        dict set rules $name [dict get $full $name]
-    }
-    return $missing
+    common::rules_asked $full $rules {template::derive $rules}
 } -result {}
 
 # Raised rules
@@ -211,16 +196,4 @@ tcltest::test raised-nw-f {raising NW.f by 0.05 um moves the NWell edge by 50 nm
     expr {[dict get $after nwell_bottom] - [dict get $before nwell_bottom]}
 } -result 50
 
-# Count the results before cleanupTests resets them
-set total $tcltest::numTests(Total)
-set failed $tcltest::numTests(Failed)
-set skipped $tcltest::numTests(Skipped)
-tcltest::cleanupTests
-file delete -force $output
-
-if {$total == 0 || $failed > 0 || $skipped > 0} {
-    puts "template: FAILED ($failed failed, $skipped skipped of $total)"
-    exit 1
-}
-puts "template: all $total tests passed"
-exit 0
+common::finish template {file delete -force $::output}
