@@ -328,20 +328,24 @@ tcltest::test magic-two-sources {a node with two MP_SRC devices stops the run na
 } -result {exit 1 quick 1 {skelvo: error: node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)} left {}}
 
 tcltest::test magic-missing-rule {a rule table without NW.f stops the run naming the rule} -body {
-    set lines [split [read_file $table_path] \n]
-    set kept [lsearch -all -inline -not -glob $lines "dict set rules NW.f *"]
-    set path [file join $output no_nw_f.tcl]
-    write_file $path [join $kept \n]
-    list [expr {[llength $lines] - [llength $kept]}] {*}[failed_run missing_rule [list SKELVO_RULES $path]]
-} -result {1 exit 1 quick 1 {skelvo: error: rule NW.f is missing from the rule table} left {}}
+    set path [file join $cases missing_rule.tcl]
+    set table [template::load_rules $path]
+    list [dict exists $table NW.f] {*}[failed_run missing_rule [list SKELVO_RULES $path]]
+} -result {0 exit 1 quick 1 {skelvo: error: rule NW.f is missing from the rule table} left {}}
 
 tcltest::test magic-table-missing {an absent rule table stops the run naming its path} -body {
     failed_run table_missing [list SKELVO_RULES [file join $output absent.tcl]]
 } -result [list exit 1 quick 1 "skelvo: error: rule table [file join $output absent.tcl] is missing" left {}]
 
 tcltest::test magic-nokit {the kit name nokit stops the run naming the kit} -body {
-    failed_run nokit {SKELVO_KIT nokit}
-} -result {exit 1 quick 1 {skelvo: error: kit 'nokit' is not supported: skelvo draws for ihp-sg13g2 only} left {}}
+    set settings {}
+    foreach line [split [read_file [file join $cases nokit.env]] \n] {
+        if {[regexp {^(SKELVO_[A-Z]+)=(\S+)$} $line -> key value]} {
+            lappend settings $key $value
+        }
+    }
+    list $settings {*}[failed_run nokit $settings]
+} -result {{SKELVO_KIT nokit} exit 1 quick 1 {skelvo: error: kit 'nokit' is not supported: skelvo draws for ihp-sg13g2 only} left {}}
 
 tcltest::test magic-inv {csl_inv_1 is drawn with its .mag and LEF} -body {
     set run [run_skelvo inv {}]
