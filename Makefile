@@ -4,7 +4,10 @@ PDK_ROOT ?= /opt/pdk
 KIT ?= ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
 PDK := $(KIT)
-export PDK_ROOT PDK
+
+# Magic 8.3 crashes at start-up when HOME is unset
+HOME ?= /tmp
+export PDK_ROOT PDK HOME
 
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
 CELLS := csl_inv_1 csl_nand2_1 csl_tap

@@ -543,7 +543,7 @@ proc rules::write_doc {path needed table magic klayout derived units disagreemen
     append text "The table is built by `tech/rules.tcl` from two parts of the IHP SG13G2 PDK: "
     append text "the drc section of the Magic tech file and the KLayout DRC rule table. "
     append text "Where both give a value for a rule, the larger value is taken. "
-    append text "Lengths are in µm and areas in µm².\n\n"
+    append text "Lengths are in \u00b5m and areas in \u00b5m\u00b2.\n\n"
     append text "You rebuild the table and this page from the PDK with:\n\n"
     append text "```\ntclsh tech/rules.tcl -kit ihp-sg13g2 -pdk_root \$PDK_ROOT "
     append text "-out build/rules/sg13g2.tcl -doc doc/rules.md\n```\n\n"
@@ -555,7 +555,7 @@ proc rules::write_doc {path needed table magic klayout derived units disagreemen
     append text "| Rule | Value | Unit | Magic | KLayout |\n"
     append text "|------|------:|------|------:|--------:|\n"
     foreach name $needed {
-        set unit [expr {[dict exists $units $name] && [dict get $units $name] eq "area" ? "µm²" : "µm"}]
+        set unit [expr {[dict exists $units $name] && [dict get $units $name] eq "area" ? "\u00b5m\u00b2" : "\u00b5m"}]
         set first -
         if {[dict exists $magic $name]} {
             set first [format_value [dict get $magic $name]]

@@ -9,6 +9,11 @@ fconfigure stdout -buffering line
 
 namespace eval common {}
 
+# Give Magic a HOME, because Magic 8.3 crashes at start-up without one
+if {![info exists ::env(HOME)]} {
+    set ::env(HOME) [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+}
+
 # Report the totals and leave with a non-zero status on any failure or skip
 proc common::finish {label {cleanup {}}} {
     set total $tcltest::numTests(Total)
