@@ -297,20 +297,18 @@ proc layout::place_islands {islands x} {
                 if {[dict get $contacted $index]} {
                     if {$index > 0} {set cursor [expr {$cursor + $to_gate}]}
                     lappend columns [dict create net $item x [expr {$cursor + $contact / 2}] \
-                        left [expr {$index == 0}] right [expr {$index == $count - 1}] \
-                        bottom [expr {[dict get $g nmos_top] - $width}] position [llength $columns]]
+                        bottom [expr {[dict get $g nmos_top] - $width}]]
                     set cursor [expr {$cursor + $contact}]
                     if {$index < $count - 1} {set cursor [expr {$cursor + $to_gate}]}
                 } else {
-                    set cursor [expr {$cursor - 0 + $internal}]
+                    set cursor [expr {$cursor + $internal}]
                 }
             } else {
                 set length [dict get $item l]
                 lappend gates [dict create net [dict get $item gate] left $cursor \
                     right [expr {$cursor + $length}] x [expr {$cursor + $length / 2}] \
-                    w [dict get $item w] finger [dict get $item name] \
-                    diode [expr {[dict get $item gate] eq [dict get $item drain]}] \
-                    drain [dict get $item drain] column_left [llength $columns]]
+                    w [dict get $item w] \
+                    diode [expr {[dict get $item gate] eq [dict get $item drain]}]]
                 set cursor [expr {$cursor + $length}]
             }
         }
@@ -691,7 +689,6 @@ proc layout::tracks_in {low high} {
 # Route one single-stage cell for a given island order and position
 proc layout::route_stage {netlist output stage islands start width} {
     variable g
-    variable labels
     reset
     set reserved {}
     set contact [dict get $g contact]
