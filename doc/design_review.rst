@@ -84,8 +84,8 @@ Findings
      - The architecture budgets its runs for 2 cores (section Build and
        CI), and .ci/run prints the wall time of every step.
      - The step times in the CI log. A landing that adds cells is also run
-       under ``taskset -c 0,1`` by hand, and its closing note gives those
-       step times. The characterisation budget cannot be timed before the
+       under ``taskset -c 0,1``, and its closing note gives those step
+       times. The characterisation budget cannot be timed before the
        characteriser exists (plan:ci:characterisation_budget).
    * - R7
      - Magic exits 0 after a Tcl error, so a broken build would pass and
