@@ -494,7 +494,7 @@ proc layout::plan_stages {netlist analysis width_floor} {
     variable g
     set stages [dict get $analysis stages]
     if {[dict size $stages] != 1} {
-        error "cells of [dict size $stages] stages need the inter-stage router, which is not built yet"
+        return [plan_multistage $netlist $analysis $width_floor]
     }
     set output [lindex [dict keys $stages] 0]
     set stage [dict get $stages $output]

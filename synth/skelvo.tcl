@@ -67,6 +67,7 @@ proc skelvo_main {} {
     source [file join $root tech template.tcl]
     source [file join $root synth cdl.tcl]
     source [file join $root synth layout.tcl]
+    source [file join $root synth stages.tcl]
 
     # Plan
     set rules [template::load_rules $rule_path]
