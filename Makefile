@@ -17,7 +17,7 @@ SYNTH := synth/skelvo.tcl synth/layout.tcl synth/cdl.tcl tech/template.tcl
 MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all rules cells views test unit repeat review signoff clean
+.PHONY: all rules cells views test unit repeat review mirror signoff clean
 
 all: rules cells
 
@@ -61,12 +61,16 @@ repeat: cells
 review:
 	benches/review/run_chain.sh build/review
 
+# Mirror of csl_bias on its hand CDL, with its own check
+mirror:
+	benches/bias/run_mirror.sh build/bias
+
 signoff: all
 	signoff run signoff/csl.toml
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit all repeat review signoff; do \
+	@for target in unit all repeat review mirror signoff; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \

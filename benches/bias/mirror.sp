@@ -1,0 +1,29 @@
+* csl_bias mirror at tt, 27 C, 1.2 V
+
+.lib cornerMOSlv.lib mos_tt
+.include csl_bias.spice
+.option temp=27
+
+* Feed csl_bias from an ideal 10 uA reference
+vdd vdd 0 1.2
+iref vdd iref 10u
+xbias iref vdd 0 0 vbp csl_bias
+
+* Load VBP with one MP_SRC, its drain held by a source
+vout out 0 0.35
+xsrc out vbp vdd vdd sg13_lv_pmos w=2.4u l=1.5u ng=3
+
+.control
+op
+let vbp_v = v(vbp)
+print vbp_v
+
+* Sweep the MP_SRC drain over VOL, the middle and VOH
+dc vout 0.07 0.63 0.28
+let isrc_ua = i(vout) * 1e6
+let isrc_vol_ua = isrc_ua[0]
+let isrc_mid_ua = isrc_ua[1]
+let isrc_voh_ua = isrc_ua[2]
+print isrc_vol_ua isrc_mid_ua isrc_voh_ua
+.endc
+.end

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, and runs the sign-off. Each part prints its wall time. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC 10 uA within 2% (`benches/bias/run_mirror.sh`), and runs the sign-off. Each part prints its wall time. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -55,6 +55,6 @@ The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rai
 | synth/ | the Magic Tcl synthesiser |
 | mag/, lef/ | committed views |
 | signoff/ | sign-off configuration and the pending list |
-| benches/ | SPICE testbenches (benches/review holds the chain run of the design review) |
+| benches/ | SPICE testbenches (benches/review holds the chain run of the design review, benches/bias the csl_bias mirror) |
 | tests/ | unit tests, tests/cases (own inputs) |
 | doc/ | rule table report, design review table |
