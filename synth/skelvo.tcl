@@ -85,6 +85,12 @@ proc skelvo_main {} {
     skelvo_paint $layout::shapes
 
     # Label and order the ports as the CDL does
+    set vbp_class input
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device drain] eq "VBP"} {
+            set vbp_class output
+        }
+    }
     set index 0
     foreach port [dict get $netlist ports] {
         set found 0
@@ -97,7 +103,7 @@ proc skelvo_main {} {
             switch -- $net {
                 VDD {port use power; port class inout}
                 GND - SUB {port use ground; port class inout}
-                VBP {port use signal; port class input}
+                VBP {port use signal; port class $vbp_class}
                 default {
                     port use signal
                     port class [expr {$net in [dict keys [dict get $plan landings]] ? "input" : "output"}]

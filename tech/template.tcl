@@ -170,6 +170,10 @@ proc template::derive {rule_dict {overrides {}}} {
         [expr {$tap_psd_edge + [rule pSD.d]}]]]
     dict set g wall_gate_clearance [expr {$tap_psd_edge + [rule pSD.j]}]
     dict set g pmos_edge [up [expr {([rule Act.b] + 1) / 2}]]
+
+    # The implant grows pSD.i around every PMOS gate, so gates of abutted
+    # cells sit either close enough to merge or pSD.b apart
+    dict set g pmos_gate_edge [up [expr {[rule pSD.i] + ([rule pSD.b] + 1) / 2}]]
     dict set g m1_space $m1_space
     dict set g m1_wide_space $m1_wide_space
     dict set g m2_space $m2_space
