@@ -10,7 +10,7 @@ HOME ?= /tmp
 export PDK_ROOT PDK HOME
 
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
-CELLS := csl_inv_1 csl_nand2_1 csl_tap
+CELLS := csl_inv_1 csl_nand2_1 csl_bias csl_tap
 
 RULES := build/rules/sg13g2.tcl
 SYNTH := synth/skelvo.tcl synth/layout.tcl synth/cdl.tcl tech/template.tcl

@@ -38,9 +38,10 @@ make test
 |---|---|---|---|
 | csl_inv_1 | Y = !A | 13 | 31.45 |
 | csl_nand2_1 | Y = !(A & B) | 13 | 31.45 |
+| csl_bias | VBP from IREF (K = 1) | 14 | 33.87 |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
 
-The areas are the figures of `signoff run signoff/csl.toml`. Every cell has the ports VDD, GND, SUB and VBP. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+The areas are the figures of `signoff run signoff/csl.toml`. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
 ## Row
 
