@@ -87,6 +87,12 @@ tcltest::test cdl-tap {csl_tap reads as one PMOS capacitor} -body {
         [dict get $device drain] [dict get $device gate] [dict get $device w] [dict get $device l]
 } -result {{VDD GND SUB VBP} MP_CAP VDD VBP 800 1000}
 
+tcltest::test cdl-bias {csl_bias reads as two NMOS and two PMOS devices on five ports} -body {
+    set netlist [cell_netlist csl_bias]
+    list [dict get $netlist ports] [names [dict get $netlist devices]] \
+        [lmap device [dict get $netlist devices] {dict get $device type}]
+} -result {{IREF VDD GND SUB VBP} {MN_REF MN_MIR MP_BIAS MP_CAP} {nmos nmos pmos pmos}}
+
 tcltest::test cdl-continued {continued lines read the same as the hand CDL} -body {
     set continued [cdl::read [case_path continued] csl_inv_1]
     set hand [cell_netlist csl_inv_1]
@@ -158,6 +164,12 @@ tcltest::test analyse-tap {csl_tap takes the device-list path} -body {
     list [dict get $analysis kind] [names [dict get $analysis devices]]
 } -result {list MP_CAP}
 
+tcltest::test analyse-bias {csl_bias takes the device-list path with all four devices} -body {
+    geometry
+    set analysis [layout::analyse [cell_netlist csl_bias]]
+    list [dict get $analysis kind] [names [dict get $analysis devices]]
+} -result {list {MN_REF MN_MIR MP_BIAS MP_CAP}}
+
 tcltest::test analyse-two-sources {a node with two MP_SRC devices is refused naming the node} -body {
     geometry
     layout::analyse [cdl::read [file join $cases two_sources.cdl] csl_inv_1]
@@ -222,7 +234,7 @@ tcltest::test trails-split {two separate fingers have no trail} -body {
 # Planner
 puts "synth: planner"
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_tap} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_bias csl_tap} {
     tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
         set plan [layout::plan [cell_netlist $cell] [geometry]]
         set width [dict get $plan width]
@@ -258,6 +270,70 @@ tcltest::test plan-wide-finger {an NMOS finger wider than the NMOS band is refus
     return "planned: NMOS active from y $lowest nm, band from [dict get $geometry nmos_bottom] nm"
 } -match glob -result {refused: *MN_IN*}
 
+# Device-list path
+puts "synth: device-list path"
+
+tcltest::test plan-bias-devices {csl_bias has two NMOS islands of gates and four PMOS fingers in one diffusion} -body {
+    set geometry [geometry]
+    layout::plan [cell_netlist csl_bias] $geometry
+    set counts {}
+    foreach shape $layout::shapes {
+        dict incr counts [lindex $shape 0]
+    }
+    set nmos_gates 0
+    foreach shape $layout::shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer eq "poly" && $net eq "IREF" && $x2 - $x1 == 2000} {incr nmos_gates}
+    }
+    list ndiff [dict get $counts ndiff] pdiff [dict get $counts pdiff] nmos_gates $nmos_gates
+} -result {ndiff 1 pdiff 1 nmos_gates 2}
+
+tcltest::test plan-bias-iref {IREF is labelled on Metal1 on the pad row with a free Metal2 landing over it} -body {
+    set geometry [geometry]
+    set plan [layout::plan [cell_netlist csl_bias] $geometry]
+    set point [dict get $plan landings IREF]
+    lassign [lsearch -inline -index 0 $layout::labels IREF] net layer x y
+    set landing [lindex [dict get $plan reserved] 0]
+    set blocked {}
+    foreach shape $layout::shapes {
+        if {[lindex $shape 0] eq "m2" && [layout::distance [lrange $shape 1 4] [lrange $landing 1 4]] < [template::rule M2.b]} {
+            lappend blocked $shape
+        }
+    }
+    set site [dict get $geometry site_width]
+    list $layer [expr {$x == $point}] [expr {$y == [dict get $geometry gate_row]}] \
+        [expr {($point - $site / 2) % $site}] [lindex $landing 0] [lindex $landing 5] $blocked
+} -result {m1 1 1 0 m2 IREF {}}
+
+tcltest::test plan-pmos-gate-edge {the outer PMOS gates of the device-list cells keep pmos_gate_edge from the cell sides} -body {
+    set geometry [geometry]
+    set result {}
+    foreach cell {csl_bias csl_tap} {
+        set plan [layout::plan [cell_netlist $cell] $geometry]
+        set lefts {}
+        set rights {}
+        foreach shape $layout::shapes {
+            lassign $shape layer x1 y1 x2 y2 net
+            if {$layer eq "poly" && $y1 < [dict get $geometry pmos_bottom] && $y2 > [dict get $geometry pmos_bottom]} {
+                lappend lefts $x1
+                lappend rights $x2
+            }
+        }
+        set margin [tcl::mathfunc::min [tcl::mathfunc::min {*}$lefts] \
+            [expr {[dict get $plan width] - [tcl::mathfunc::max {*}$rights]}]]
+        lappend result $cell [expr {$margin >= [dict get $geometry pmos_gate_edge]}]
+    }
+    return $result
+} -result {csl_bias 1 csl_tap 1}
+
+tcltest::test plan-bias-wide-finger {a mirror finger taller than the NMOS band is refused naming the device} -body {
+    layout::plan [cdl::read [case_path bias_wide_finger] csl_bias] [geometry]
+} -returnCodes error -result {NMOS finger MN_MIR.0 of 2000 nm exceeds the 1680 nm NMOS band}
+
+tcltest::test plan-bias-open-drain {an NMOS drain on a net with no list-path route is refused naming the net} -body {
+    layout::plan [cdl::read [case_path bias_open_drain] csl_bias] [geometry]
+} -returnCodes error -match glob -result {*net OUT: an NMOS drain that is neither GND, VBP nor a diode has no route*}
+
 tcltest::test needed-list {every rule that the planner reads is on the needed list of the rule builder} -body {
     set full [real_rules]
     set rules {}
@@ -268,7 +344,7 @@ tcltest::test needed-list {every rule that the planner reads is on the needed li
     # Add back each rule that is asked for, to list them all in one run
     common::rules_asked $full $rules {
         set geometry [template::derive $rules]
-        foreach cell {csl_inv_1 csl_nand2_1 csl_tap} {
+        foreach cell {csl_inv_1 csl_nand2_1 csl_bias csl_tap} {
             layout::plan [cell_netlist $cell] $geometry
         }
     }
