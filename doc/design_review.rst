@@ -104,11 +104,15 @@ Findings
      - medium
      - layout::analyse takes the device-list path when no node has an
        MP_SRC. A node with two MP_SRC stops the build with an error that
-       names the node.
-     - csl_tap is built on the device-list path and passes signoff drc and
-       lvs. tests/test_synth.tcl runs tests/cases/two_sources.cdl, which
-       must fail. csl_bias is not drawn yet (csl:drc:csl_bias,
-       csl:lvs:csl_bias).
+       names the node. The device-list path places each device by type in
+       its band, honouring m and ng, and routes GND, diode-connected gates
+       such as IREF, and VBP. It stops with an error that names the net or
+       device it cannot place or route.
+     - csl_tap and csl_bias are built on the device-list path and pass
+       signoff drc, abutment, lvs, pex and lef. tests/test_synth.tcl plans
+       both and runs tests/cases/two_sources.cdl and the csl_bias cases in
+       tests/cases/cdl (a mirror finger taller than the NMOS band and a
+       drain on an unroutable net), each of which must fail.
    * - R9
      - The kit's block platform puts Metal2 tracks at 0.42 um, so most pin
        columns are off the router's tracks.
