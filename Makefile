@@ -10,14 +10,14 @@ HOME ?= /tmp
 export PDK_ROOT PDK HOME
 
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
-CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_tap
+CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap
 
 RULES := build/rules/sg13g2.tcl
 SYNTH := synth/skelvo.tcl synth/layout.tcl synth/stages.tcl synth/cdl.tcl tech/template.tcl
 MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all rules cells views test unit repeat review signoff clean
+.PHONY: all rules cells views test unit repeat review mirror signoff clean
 
 all: rules cells
 
@@ -61,12 +61,16 @@ repeat: cells
 review:
 	benches/review/run_chain.sh build/review
 
+# Mirror of csl_bias on its hand CDL, with its own check
+mirror:
+	benches/bias/run_mirror.sh build/bias
+
 signoff: all
 	signoff run signoff/csl.toml
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit all repeat review signoff; do \
+	@for target in unit all repeat review mirror signoff; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \
