@@ -35,7 +35,7 @@ def point_to_segment(point, start, end):
     return math.dist(point, nearest), nearest
 
 
-# Smallest distance between two edges, with the points where it is taken
+# Find the smallest distance between two edges and the points where it is taken
 def closest_points(first, second):
     a = ((first.p1.x, first.p1.y), (first.p2.x, first.p2.y))
     b = ((second.p1.x, second.p1.y), (second.p2.x, second.p2.y))
@@ -49,7 +49,7 @@ def closest_points(first, second):
     return min(candidates)
 
 
-# Verdict, cell, smallest spacing, spacings under the value and a message
+# Measure one file: verdict, cell, smallest spacing, spacings under the value, message
 def measure(path, space_um):
     if not os.path.isfile(path):
         return False, None, None, [], "file is missing"

@@ -12,7 +12,7 @@ set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set output [file join $temporary test_m1_space.[pid]]
 file mkdir $output
 
-# The value of the raised table (M1.b of 0.18 um plus 0.05 um)
+# Measure at the value of the raised table (M1.b of 0.18 um plus 0.05 um)
 set space 0.23
 
 # Run a command, print it, and return its exit status and output lines
@@ -66,7 +66,7 @@ proc measure_case {name {value ""}} {
     measure [list [case_gds $name]] $value
 }
 
-# Output lines of one measure of a case
+# Return the output lines of one measure of a case
 proc measure_lines {name} {
     lindex [run [list $::python $::measure --space $::space [case_gds $name]]] 1
 }
