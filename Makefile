@@ -12,12 +12,16 @@ export PDK_ROOT PDK HOME
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
 CELLS := csl_inv_1 csl_nand2_1 csl_tap
 
+# Central cells of the raised-spacing run. A central cell without its CDL
+# fails the run, so the list is never cut down to the drawn cells.
+CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap
+
 RULES := build/rules/sg13g2.tcl
 SYNTH := synth/skelvo.tcl synth/layout.tcl synth/cdl.tcl tech/template.tcl
 MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all rules cells views test unit repeat review signoff clean
+.PHONY: all rules cells views test unit repeat review signoff raised clean
 
 all: rules cells
 
@@ -64,9 +68,13 @@ review:
 signoff: all
 	signoff run signoff/csl.toml
 
+# Central cells on a rule table with M1.b raised by 0.05 um
+raised: rules
+	tclsh tests/raised_spacing.tcl $(CENTRAL)
+
 # Run each part of the test and print its wall time
 test:
-	@for target in unit all repeat review signoff; do \
+	@for target in unit all repeat review signoff raised; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \
