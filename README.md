@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, and runs the sign-off. Each part prints its wall time. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, runs the sign-off, and ends with the raised-spacing run. Each part prints its wall time. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -31,6 +31,26 @@ make test
 ## Sign-off
 
 `signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
+
+## Raised spacing
+
+`make raised` checks that a raised rule moves the layout. It copies the rule table to build/raised/rules/sg13g2.tcl with M1.b raised by 0.05 um, synthesises the central cells into build/raised/mag and build/raised/lef, and has Magic write their GDS into build/raised/gds. It then runs `signoff run signoff/csl.toml -D variant=raised --only drc,lvs,abutment`, with its report in build/signoff/csl-raised, and measures the GDS with `tech/measure_m1_space.py` at the raised value. The run passes only when every drc, lvs and abutment item of the central cells passes and no Metal1 spacing is under the raised value. Each step prints its progress and wall time, and the last line is RAISED PASS or RAISED FAIL.
+
+The central cells are listed once, in the Makefile's CENTRAL. A central cell without its CDL fails the run, so it fails until csl_dffr_1 and csl_bias are drawn. You can try the run on fewer cells with `make raised CENTRAL="csl_inv_1 csl_nand2_1 csl_tap"`.
+
+The sign-off variant chooses the views. signoff/csl.toml includes signoff/csl.$variant.toml, and the default variant base names mag/ and lef/, while raised names build/raised.
+
+The measure takes Metal1 drawing (8/0) of the top cell, flattened and merged, and reports every spacing between shapes and inside one shape (Euclidean) that is under the value, with its cell, place and distance. It prints one verdict line per file with the smallest spacing found. You run it with `$PYTHON_EXE`, or python3 when that is unset, and that Python must import the klayout module:
+
+```
+$PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
+```
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every file was measured and no spacing is under the value |
+| 1 | a spacing is under the value, or a file is missing, unreadable, has no single top cell or has no Metal1 |
+| 2 | the measure cannot run (no klayout module, or a value that is not positive) |
 
 ## Cells
 
@@ -54,7 +74,7 @@ The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rai
 | tech/ | rule table reader, row template, site abstract writer |
 | synth/ | the Magic Tcl synthesiser |
 | mag/, lef/ | committed views |
-| signoff/ | sign-off configuration and the pending list |
+| signoff/ | sign-off configuration, its variants and the pending list |
 | benches/ | SPICE testbenches (benches/review holds the chain run of the design review) |
-| tests/ | unit tests, tests/cases (own inputs) |
+| tests/ | unit tests, the raised-spacing run, tests/cases (own inputs) |
 | doc/ | rule table report, design review table |
