@@ -541,11 +541,6 @@ proc layout::draw_block {block} {
 
 # PMOS band
 
-# Least distance from a cell side to a PMOS gate
-proc layout::pmos_gate_edge {} {
-    return [expr {[template::rule pSD.i] + [template::up [expr {([template::rule pSD.b] + 1) / 2}]]}]
-}
-
 # Place each stage's MP_SRC over its riser; returns the right edge or "" when one cannot be placed
 proc layout::place_sources {stages placed riser_xs} {
     variable g
@@ -553,7 +548,7 @@ proc layout::place_sources {stages placed riser_xs} {
 
     # Keep the gate's pSD enclosure half a pSD space inside the cell, for the neighbour's
     set to_first_gate [expr {[template::rule Cnt.c] + [dict get $g contact] + [dict get $g gate_to_contact]}]
-    set edge [tcl::mathfunc::max [dict get $g pmos_edge] [expr {[pmos_gate_edge] - $to_first_gate}]]
+    set edge [tcl::mathfunc::max [dict get $g pmos_edge] [expr {[dict get $g pmos_gate_edge] - $to_first_gate}]]
     set previous [expr {$edge - $gap}]
     set saved $layout::shapes
     set vbp_xs {}
@@ -1047,7 +1042,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         set to_last_gate [expr {[template::rule Cnt.c] + [dict get $g contact] + [dict get $g gate_to_contact]}]
         set need [tcl::mathfunc::max [expr {$nmos_right + [dict get $g wall_clearance]}] \
             [expr {$pmos_right + [dict get $g pmos_edge]}] \
-            [expr {$pmos_right - $to_last_gate + [pmos_gate_edge]}] $width_floor]
+            [expr {$pmos_right - $to_last_gate + [dict get $g pmos_gate_edge]}] $width_floor]
         set width [expr {(($need + $site - 1) / $site) * $site}]
 
         # Frame and devices below what was placed
