@@ -5,7 +5,7 @@ timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>
-rect -48 650 1392 1086
+rect -48 652 1392 1086
 << nmos >>
 rect 234 96 634 432
 rect 710 96 1110 432
@@ -103,25 +103,25 @@ rect 1165 728 1197 760
 rect 1275 796 1307 828
 rect 1275 728 1307 760
 << psubdiff >>
-rect -30 588 1374 602
-rect -30 556 32 588
-rect 64 556 128 588
-rect 160 556 224 588
-rect 256 556 320 588
-rect 352 556 416 588
-rect 448 556 512 588
-rect 544 556 608 588
-rect 640 556 704 588
-rect 736 556 800 588
-rect 832 556 896 588
-rect 928 556 992 588
-rect 1024 556 1088 588
-rect 1120 556 1184 588
-rect 1216 556 1280 588
-rect 1312 556 1374 588
-rect -30 542 1374 556
-rect -30 30 30 542
-rect 1314 30 1374 542
+rect -30 590 1374 604
+rect -30 558 32 590
+rect 64 558 128 590
+rect 160 558 224 590
+rect 256 558 320 590
+rect 352 558 416 590
+rect 448 558 512 590
+rect 544 558 608 590
+rect 640 558 704 590
+rect 736 558 800 590
+rect 832 558 896 590
+rect 928 558 992 590
+rect 1024 558 1088 590
+rect 1120 558 1184 590
+rect 1216 558 1280 590
+rect 1312 558 1374 590
+rect -30 544 1374 558
+rect -30 30 30 544
+rect 1314 30 1374 544
 rect -30 16 1374 30
 rect -30 -16 32 16
 rect 64 -16 128 16
@@ -158,20 +158,20 @@ rect 1216 992 1280 1024
 rect 1312 992 1344 1024
 rect 0 978 1344 992
 << psubdiffcont >>
-rect 32 556 64 588
-rect 128 556 160 588
-rect 224 556 256 588
-rect 320 556 352 588
-rect 416 556 448 588
-rect 512 556 544 588
-rect 608 556 640 588
-rect 704 556 736 588
-rect 800 556 832 588
-rect 896 556 928 588
-rect 992 556 1024 588
-rect 1088 556 1120 588
-rect 1184 556 1216 588
-rect 1280 556 1312 588
+rect 32 558 64 590
+rect 128 558 160 590
+rect 224 558 256 590
+rect 320 558 352 590
+rect 416 558 448 590
+rect 512 558 544 590
+rect 608 558 640 590
+rect 704 558 736 590
+rect 800 558 832 590
+rect 896 558 928 590
+rect 992 558 1024 590
+rect 1088 558 1120 590
+rect 1184 558 1216 590
+rect 1280 558 1312 590
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -264,62 +264,62 @@ rect 1275 760 1307 796
 rect 1275 718 1307 728
 rect 261 650 821 672
 rect 37 640 821 650
-rect 18 588 78 602
-rect 18 556 32 588
-rect 64 556 78 588
-rect 18 542 78 556
-rect 114 588 174 602
-rect 114 556 128 588
-rect 160 556 174 588
-rect 114 542 174 556
-rect 210 588 270 602
-rect 210 556 224 588
-rect 256 556 270 588
-rect 210 542 270 556
-rect 306 588 366 602
-rect 306 556 320 588
-rect 352 556 366 588
-rect 306 542 366 556
-rect 402 588 462 602
-rect 402 556 416 588
-rect 448 556 462 588
-rect 402 542 462 556
-rect 498 588 558 602
-rect 498 556 512 588
-rect 544 556 558 588
-rect 498 542 558 556
-rect 594 588 654 602
-rect 594 556 608 588
-rect 640 556 654 588
-rect 594 542 654 556
-rect 690 588 750 602
-rect 690 556 704 588
-rect 736 556 750 588
-rect 690 542 750 556
-rect 786 588 846 602
-rect 786 556 800 588
-rect 832 556 846 588
-rect 786 542 846 556
-rect 882 588 942 602
-rect 882 556 896 588
-rect 928 556 942 588
-rect 882 542 942 556
-rect 978 588 1038 602
-rect 978 556 992 588
-rect 1024 556 1038 588
-rect 978 542 1038 556
-rect 1074 588 1134 602
-rect 1074 556 1088 588
-rect 1120 556 1134 588
-rect 1074 542 1134 556
-rect 1170 588 1230 602
-rect 1170 556 1184 588
-rect 1216 556 1230 588
-rect 1170 542 1230 556
-rect 1266 588 1326 602
-rect 1266 556 1280 588
-rect 1312 556 1326 588
-rect 1266 542 1326 556
+rect 18 590 78 604
+rect 18 558 32 590
+rect 64 558 78 590
+rect 18 544 78 558
+rect 114 590 174 604
+rect 114 558 128 590
+rect 160 558 174 590
+rect 114 544 174 558
+rect 210 590 270 604
+rect 210 558 224 590
+rect 256 558 270 590
+rect 210 544 270 558
+rect 306 590 366 604
+rect 306 558 320 590
+rect 352 558 366 590
+rect 306 544 366 558
+rect 402 590 462 604
+rect 402 558 416 590
+rect 448 558 462 590
+rect 402 544 462 558
+rect 498 590 558 604
+rect 498 558 512 590
+rect 544 558 558 590
+rect 498 544 558 558
+rect 594 590 654 604
+rect 594 558 608 590
+rect 640 558 654 590
+rect 594 544 654 558
+rect 690 590 750 604
+rect 690 558 704 590
+rect 736 558 750 590
+rect 690 544 750 558
+rect 786 590 846 604
+rect 786 558 800 590
+rect 832 558 846 590
+rect 786 544 846 558
+rect 882 590 942 604
+rect 882 558 896 590
+rect 928 558 942 590
+rect 882 544 942 558
+rect 978 590 1038 604
+rect 978 558 992 590
+rect 1024 558 1038 590
+rect 978 544 1038 558
+rect 1074 590 1134 604
+rect 1074 558 1088 590
+rect 1120 558 1134 590
+rect 1074 544 1134 558
+rect 1170 590 1230 604
+rect 1170 558 1184 590
+rect 1216 558 1230 590
+rect 1170 544 1230 558
+rect 1266 590 1326 604
+rect 1266 558 1280 590
+rect 1312 558 1326 590
+rect 1266 544 1326 558
 rect 166 492 261 506
 rect 166 460 180 492
 rect 212 460 261 492

@@ -5,10 +5,10 @@ timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>
-rect -48 650 1296 1086
+rect -48 652 1296 1086
 << nmos >>
 rect 509 96 535 432
-rect 713 348 739 432
+rect 713 330 739 414
 << pmos >>
 rect 98 714 398 874
 rect 474 714 774 874
@@ -22,16 +22,16 @@ rect 441 244 455 276
 rect 487 244 509 276
 rect 441 96 509 244
 rect 535 346 603 432
-rect 645 394 713 432
-rect 645 362 659 394
-rect 691 362 713 394
-rect 645 348 713 362
-rect 739 394 807 432
-rect 739 362 761 394
-rect 793 362 807 394
-rect 739 348 807 362
 rect 535 314 557 346
 rect 589 314 603 346
+rect 645 376 713 414
+rect 645 344 659 376
+rect 691 344 713 376
+rect 645 330 713 344
+rect 739 376 807 414
+rect 739 344 761 376
+rect 793 344 807 376
+rect 739 330 807 344
 rect 535 278 603 314
 rect 535 246 557 278
 rect 589 246 603 278
@@ -74,9 +74,9 @@ rect 1150 714 1218 728
 << ndiffc >>
 rect 455 312 487 344
 rect 455 244 487 276
-rect 659 362 691 394
-rect 761 362 793 394
 rect 557 314 589 346
+rect 659 344 691 376
+rect 761 344 793 376
 rect 557 246 589 278
 rect 557 178 589 210
 rect 557 110 589 142
@@ -90,21 +90,21 @@ rect 796 728 828 760
 rect 1172 796 1204 828
 rect 1172 728 1204 760
 << psubdiff >>
-rect -30 588 1278 602
-rect -30 556 32 588
-rect 64 556 128 588
-rect 160 556 224 588
-rect 256 556 320 588
-rect 352 556 512 588
-rect 544 556 800 588
-rect 832 556 896 588
-rect 928 556 992 588
-rect 1024 556 1088 588
-rect 1120 556 1184 588
-rect 1216 556 1278 588
-rect -30 542 1278 556
-rect -30 30 30 542
-rect 1218 30 1278 542
+rect -30 590 1278 604
+rect -30 558 32 590
+rect 64 558 128 590
+rect 160 558 224 590
+rect 256 558 320 590
+rect 352 558 512 590
+rect 544 558 800 590
+rect 832 558 896 590
+rect 928 558 992 590
+rect 1024 558 1088 590
+rect 1120 558 1184 590
+rect 1216 558 1278 590
+rect -30 544 1278 558
+rect -30 30 30 544
+rect 1218 30 1278 544
 rect -30 16 1278 30
 rect -30 -16 32 16
 rect 64 -16 128 16
@@ -139,16 +139,16 @@ rect 1120 992 1184 1024
 rect 1216 992 1248 1024
 rect 0 978 1248 992
 << psubdiffcont >>
-rect 32 556 64 588
-rect 128 556 160 588
-rect 224 556 256 588
-rect 320 556 352 588
-rect 512 556 544 588
-rect 800 556 832 588
-rect 896 556 928 588
-rect 992 556 1024 588
-rect 1088 556 1120 588
-rect 1184 556 1216 588
+rect 32 558 64 590
+rect 128 558 160 590
+rect 224 558 256 590
+rect 320 558 352 590
+rect 512 558 544 590
+rect 800 558 832 590
+rect 896 558 928 590
+rect 992 558 1024 590
+rect 1088 558 1120 590
+rect 1184 558 1216 590
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -196,8 +196,8 @@ rect 665 460 679 492
 rect 711 460 739 492
 rect 665 446 739 460
 rect 509 432 535 446
-rect 713 432 739 446
-rect 713 312 739 348
+rect 713 414 739 446
+rect 713 294 739 330
 rect 509 60 535 96
 << polycont >>
 rect 232 654 264 686
@@ -237,54 +237,54 @@ rect 1172 760 1204 796
 rect 1172 672 1204 728
 rect 218 640 278 650
 rect 410 640 1209 672
-rect 18 588 78 602
-rect 18 556 32 588
-rect 64 556 78 588
-rect 18 542 78 556
-rect 114 588 174 602
-rect 114 556 128 588
-rect 160 556 174 588
-rect 114 542 174 556
-rect 210 588 270 602
-rect 210 556 224 588
-rect 256 556 270 588
-rect 210 542 270 556
-rect 306 588 366 602
-rect 306 556 320 588
-rect 352 556 366 588
-rect 306 542 366 556
+rect 18 590 78 604
+rect 18 558 32 590
+rect 64 558 78 590
+rect 18 544 78 558
+rect 114 590 174 604
+rect 114 558 128 590
+rect 160 558 174 590
+rect 114 544 174 558
+rect 210 590 270 604
+rect 210 558 224 590
+rect 256 558 270 590
+rect 210 544 270 558
+rect 306 590 366 604
+rect 306 558 320 590
+rect 352 558 366 590
+rect 306 544 366 558
 rect 410 591 452 640
 rect 410 551 411 591
 rect 451 551 452 591
 rect 410 542 452 551
-rect 498 588 558 602
-rect 498 556 512 588
-rect 544 556 558 588
-rect 498 542 558 556
+rect 498 590 558 604
+rect 498 558 512 590
+rect 544 558 558 590
+rect 498 544 558 558
 rect 674 591 716 640
 rect 674 551 675 591
 rect 715 551 716 591
 rect 674 542 716 551
-rect 786 588 846 602
-rect 786 556 800 588
-rect 832 556 846 588
-rect 786 542 846 556
-rect 882 588 942 602
-rect 882 556 896 588
-rect 928 556 942 588
-rect 882 542 942 556
-rect 978 588 1038 602
-rect 978 556 992 588
-rect 1024 556 1038 588
-rect 978 542 1038 556
-rect 1074 588 1134 602
-rect 1074 556 1088 588
-rect 1120 556 1134 588
-rect 1074 542 1134 556
-rect 1170 588 1230 602
-rect 1170 556 1184 588
-rect 1216 556 1230 588
-rect 1170 542 1230 556
+rect 786 590 846 604
+rect 786 558 800 590
+rect 832 558 846 590
+rect 786 544 846 558
+rect 882 590 942 604
+rect 882 558 896 590
+rect 928 558 942 590
+rect 882 544 942 558
+rect 978 590 1038 604
+rect 978 558 992 590
+rect 1024 558 1038 590
+rect 978 544 1038 558
+rect 1074 590 1134 604
+rect 1074 558 1088 590
+rect 1120 558 1134 590
+rect 1074 544 1134 558
+rect 1170 590 1230 604
+rect 1170 558 1184 590
+rect 1216 558 1230 590
+rect 1170 544 1230 558
 rect 492 492 552 506
 rect 492 460 506 492
 rect 538 460 552 492
@@ -297,18 +297,18 @@ rect 442 409 500 410
 rect 442 369 451 409
 rect 491 369 500 409
 rect 442 368 500 369
-rect 659 394 697 446
+rect 659 376 697 446
 rect 455 344 487 368
-rect 691 362 697 394
 rect 455 276 487 312
 rect 455 234 487 244
 rect 557 346 589 356
-rect 659 352 697 362
-rect 761 394 793 404
+rect 691 344 697 376
+rect 659 334 697 344
+rect 761 376 793 386
 rect 557 278 589 314
 rect 557 210 589 246
 rect 0 178 557 198
-rect 761 198 793 362
+rect 761 198 793 344
 rect 589 178 1248 198
 rect 0 142 1248 178
 rect 0 138 557 142

@@ -5,13 +5,13 @@ timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>
-rect -48 650 1296 1086
+rect -48 652 1296 1086
 << nmos >>
 rect 362 96 388 432
 rect 458 96 484 432
 rect 560 96 586 432
 rect 656 96 682 432
-rect 860 348 886 432
+rect 860 330 886 414
 << pmos >>
 rect 98 714 398 874
 rect 474 714 774 874
@@ -40,16 +40,16 @@ rect 538 244 560 276
 rect 484 96 560 244
 rect 586 96 656 432
 rect 682 346 750 432
-rect 792 394 860 432
-rect 792 362 806 394
-rect 838 362 860 394
-rect 792 348 860 362
-rect 886 394 954 432
-rect 886 362 908 394
-rect 940 362 954 394
-rect 886 348 954 362
 rect 682 314 704 346
 rect 736 314 750 346
+rect 792 376 860 414
+rect 792 344 806 376
+rect 838 344 860 376
+rect 792 330 860 344
+rect 886 376 954 414
+rect 886 344 908 376
+rect 940 344 954 376
+rect 886 330 954 344
 rect 682 278 750 314
 rect 682 246 704 278
 rect 736 246 750 278
@@ -96,9 +96,9 @@ rect 308 178 340 210
 rect 308 110 340 142
 rect 506 312 538 344
 rect 506 244 538 276
-rect 806 362 838 394
-rect 908 362 940 394
 rect 704 314 736 346
+rect 806 344 838 376
+rect 908 344 940 376
 rect 704 246 736 278
 rect 704 178 736 210
 rect 704 110 736 142
@@ -112,21 +112,21 @@ rect 796 728 828 760
 rect 1172 796 1204 828
 rect 1172 728 1204 760
 << psubdiff >>
-rect -30 588 1278 602
-rect -30 556 32 588
-rect 64 556 128 588
-rect 160 556 224 588
-rect 256 556 320 588
-rect 352 556 512 588
-rect 544 556 608 588
-rect 640 556 704 588
-rect 736 556 992 588
-rect 1024 556 1088 588
-rect 1120 556 1184 588
-rect 1216 556 1278 588
-rect -30 542 1278 556
-rect -30 30 30 542
-rect 1218 30 1278 542
+rect -30 590 1278 604
+rect -30 558 32 590
+rect 64 558 128 590
+rect 160 558 224 590
+rect 256 558 320 590
+rect 352 558 512 590
+rect 544 558 608 590
+rect 640 558 704 590
+rect 736 558 992 590
+rect 1024 558 1088 590
+rect 1120 558 1184 590
+rect 1216 558 1278 590
+rect -30 544 1278 558
+rect -30 30 30 544
+rect 1218 30 1278 544
 rect -30 16 1278 30
 rect -30 -16 32 16
 rect 64 -16 128 16
@@ -161,16 +161,16 @@ rect 1120 992 1184 1024
 rect 1216 992 1248 1024
 rect 0 978 1248 992
 << psubdiffcont >>
-rect 32 556 64 588
-rect 128 556 160 588
-rect 224 556 256 588
-rect 320 556 352 588
-rect 512 556 544 588
-rect 608 556 640 588
-rect 704 556 736 588
-rect 992 556 1024 588
-rect 1088 556 1120 588
-rect 1184 556 1216 588
+rect 32 558 64 590
+rect 128 558 160 590
+rect 224 558 256 590
+rect 320 558 352 590
+rect 512 558 544 590
+rect 608 558 640 590
+rect 704 558 736 590
+rect 992 558 1024 590
+rect 1088 558 1120 590
+rect 1184 558 1216 590
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -233,8 +233,8 @@ rect 362 432 388 446
 rect 458 432 484 446
 rect 560 432 586 446
 rect 656 432 682 446
-rect 860 432 886 446
-rect 860 312 886 348
+rect 860 414 886 446
+rect 860 294 886 330
 rect 362 60 388 96
 rect 458 60 484 96
 rect 560 60 586 96
@@ -280,54 +280,54 @@ rect 1172 760 1204 796
 rect 1172 672 1204 728
 rect 218 640 278 650
 rect 411 640 1209 672
-rect 18 588 78 602
-rect 18 556 32 588
-rect 64 556 78 588
-rect 18 542 78 556
-rect 114 588 174 602
-rect 114 556 128 588
-rect 160 556 174 588
-rect 114 542 174 556
-rect 210 588 270 602
-rect 210 556 224 588
-rect 256 556 270 588
-rect 210 542 270 556
-rect 306 588 366 602
-rect 306 556 320 588
-rect 352 556 366 588
-rect 306 542 366 556
+rect 18 590 78 604
+rect 18 558 32 590
+rect 64 558 78 590
+rect 18 544 78 558
+rect 114 590 174 604
+rect 114 558 128 590
+rect 160 558 174 590
+rect 114 544 174 558
+rect 210 590 270 604
+rect 210 558 224 590
+rect 256 558 270 590
+rect 210 544 270 558
+rect 306 590 366 604
+rect 306 558 320 590
+rect 352 558 366 590
+rect 306 544 366 558
 rect 411 591 453 640
 rect 411 551 412 591
 rect 452 551 453 591
 rect 411 542 453 551
-rect 498 588 558 602
-rect 498 556 512 588
-rect 544 556 558 588
-rect 498 542 558 556
-rect 594 588 654 602
-rect 594 556 608 588
-rect 640 556 654 588
-rect 594 542 654 556
-rect 690 588 750 602
-rect 690 556 704 588
-rect 736 556 750 588
-rect 690 542 750 556
+rect 498 590 558 604
+rect 498 558 512 590
+rect 544 558 558 590
+rect 498 544 558 558
+rect 594 590 654 604
+rect 594 558 608 590
+rect 640 558 654 590
+rect 594 544 654 558
+rect 690 590 750 604
+rect 690 558 704 590
+rect 736 558 750 590
+rect 690 544 750 558
 rect 821 591 863 640
 rect 821 551 822 591
 rect 862 551 863 591
 rect 821 542 863 551
-rect 978 588 1038 602
-rect 978 556 992 588
-rect 1024 556 1038 588
-rect 978 542 1038 556
-rect 1074 588 1134 602
-rect 1074 556 1088 588
-rect 1120 556 1134 588
-rect 1074 542 1134 556
-rect 1170 588 1230 602
-rect 1170 556 1184 588
-rect 1216 556 1230 588
-rect 1170 542 1230 556
+rect 978 590 1038 604
+rect 978 558 992 590
+rect 1024 558 1038 590
+rect 978 544 1038 558
+rect 1074 590 1134 604
+rect 1074 558 1088 590
+rect 1120 558 1134 590
+rect 1074 544 1134 558
+rect 1170 590 1230 604
+rect 1170 558 1184 590
+rect 1216 558 1230 590
+rect 1170 544 1230 558
 rect 315 496 405 506
 rect 315 456 316 496
 rect 356 492 405 496
@@ -355,22 +355,22 @@ rect 493 409 551 410
 rect 493 369 502 409
 rect 542 369 551 409
 rect 493 368 551 369
-rect 806 394 844 446
+rect 806 376 844 446
 rect 308 346 340 356
 rect 308 278 340 314
 rect 308 210 340 246
 rect 506 344 538 368
-rect 838 362 844 394
 rect 506 276 538 312
 rect 506 234 538 244
 rect 704 346 736 356
-rect 806 352 844 362
-rect 908 394 940 404
+rect 838 344 844 376
+rect 806 334 844 344
+rect 908 376 940 386
 rect 704 278 736 314
 rect 0 178 308 198
 rect 704 210 736 246
 rect 340 178 704 198
-rect 908 198 940 362
+rect 908 198 940 344
 rect 736 178 1248 198
 rect 0 142 1248 178
 rect 0 138 308 142

@@ -4,7 +4,7 @@ timestamp 0
 << checkpaint >>
 rect -1000 -1000 1000 1000
 << nwell >>
-rect -24 325 216 543
+rect -24 326 216 543
 << pmos >>
 rect 46 357 146 437
 << pdiff >>
@@ -28,15 +28,15 @@ rect 19 364 35 380
 rect 157 398 173 414
 rect 157 364 173 380
 << psubdiff >>
-rect -15 294 207 301
-rect -15 278 16 294
-rect 32 278 64 294
-rect 80 278 112 294
-rect 128 278 160 294
-rect 176 278 207 294
-rect -15 271 207 278
-rect -15 15 15 271
-rect 177 15 207 271
+rect -15 295 207 302
+rect -15 279 16 295
+rect 32 279 64 295
+rect 80 279 112 295
+rect 128 279 160 295
+rect 176 279 207 295
+rect -15 272 207 279
+rect -15 15 15 272
+rect 177 15 207 272
 rect -15 8 207 15
 rect -15 -8 16 8
 rect 32 -8 64 8
@@ -53,10 +53,10 @@ rect 128 496 160 512
 rect 176 496 192 512
 rect 0 489 192 496
 << psubdiffcont >>
-rect 16 278 32 294
-rect 64 278 80 294
-rect 112 278 128 294
-rect 160 278 176 294
+rect 16 279 32 295
+rect 64 279 80 295
+rect 112 279 128 295
+rect 160 279 176 295
 rect 16 -8 32 8
 rect 64 -8 80 8
 rect 112 -8 128 8
@@ -92,22 +92,22 @@ rect 81 345 111 350
 rect 81 325 86 345
 rect 106 325 111 345
 rect 81 320 111 325
-rect 9 294 39 301
-rect 9 278 16 294
-rect 32 278 39 294
-rect 9 271 39 278
-rect 57 294 87 301
-rect 57 278 64 294
-rect 80 278 87 294
-rect 57 271 87 278
-rect 105 294 135 301
-rect 105 278 112 294
-rect 128 278 135 294
-rect 105 271 135 278
-rect 153 294 183 301
-rect 153 278 160 294
-rect 176 278 183 294
-rect 153 271 183 278
+rect 9 295 39 302
+rect 9 279 16 295
+rect 32 279 39 295
+rect 9 272 39 279
+rect 57 295 87 302
+rect 57 279 64 295
+rect 80 279 87 295
+rect 57 272 87 279
+rect 105 295 135 302
+rect 105 279 112 295
+rect 128 279 135 295
+rect 105 272 135 279
+rect 153 295 183 302
+rect 153 279 160 295
+rect 176 279 183 295
+rect 153 272 183 279
 rect 0 69 192 99
 rect 0 8 192 22
 rect 0 -8 16 8

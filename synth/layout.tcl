@@ -267,6 +267,14 @@ proc layout::walk {node remaining path resultVar limit} {
 
 # NMOS band placement
 
+# Top of an NMOS active: a narrow finger sits low enough for a contact under the column tops
+proc layout::active_top {width} {
+    variable g
+    set low [expr {[dict get $g column_top] - [template::rule M1.c1] + [template::rule Cnt.c]}]
+    return [tcl::mathfunc::min [dict get $g nmos_top] \
+        [tcl::mathfunc::max [expr {[dict get $g nmos_bottom] + $width}] $low]]
+}
+
 # Place islands left to right from x; returns columns and gates
 proc layout::place_islands {islands x} {
     variable g
@@ -297,7 +305,7 @@ proc layout::place_islands {islands x} {
                 if {[dict get $contacted $index]} {
                     if {$index > 0} {set cursor [expr {$cursor + $to_gate}]}
                     lappend columns [dict create net $item x [expr {$cursor + $contact / 2}] \
-                        bottom [expr {[dict get $g nmos_top] - $width}]]
+                        bottom [expr {[active_top $width] - $width}] top [active_top $width]]
                     set cursor [expr {$cursor + $contact}]
                     if {$index < $count - 1} {set cursor [expr {$cursor + $to_gate}]}
                 } else {
@@ -313,7 +321,7 @@ proc layout::place_islands {islands x} {
             }
         }
         set right [expr {$cursor + $enclosure}]
-        lappend actives [list $left [expr {[dict get $g nmos_top] - $width}] $right [dict get $g nmos_top]]
+        lappend actives [list $left [expr {[active_top $width] - $width}] $right [active_top $width]]
         set x $right
     }
     return [dict create columns $columns gates $gates actives $actives right $x]
@@ -465,12 +473,12 @@ proc layout::nmos_column {column {linked 0}} {
     if {$net ne "GND"} {
         set low [tcl::mathfunc::max $low [dict get $g drain_contact_low]]
         if {$linked} {
-            set top_limit [dict get $g nmos_top]
+            set top_limit [dict get $column top]
         } else {
             set top_limit [expr {[dict get $g column_top] - [dict get $g via_m1_short]}]
         }
     }
-    set top_limit [tcl::mathfunc::min $top_limit [expr {[dict get $g nmos_top] - $enclosure}]]
+    set top_limit [tcl::mathfunc::min $top_limit [expr {[dict get $column top] - $enclosure}]]
     set bottoms {}
     for {set y $low} {$y + 2 * $half <= $top_limit} {incr y $pitch} {
         lappend bottoms $y
@@ -739,7 +747,7 @@ proc layout::route_stage {netlist output stage islands start width} {
     set pads {}
     foreach gate $gates {
         set x [dict get $gate x]
-        set bottom [expr {[dict get $g nmos_top] - [dict get $gate w]}]
+        set bottom [expr {[active_top [dict get $gate w]] - [dict get $gate w]}]
         add poly [dict get $gate left] [expr {$bottom - [dict get $g endcap]}] [dict get $gate right] $row [dict get $gate net]
         set pad_x $x
         set link ""
@@ -1313,7 +1321,7 @@ proc layout::list_nmos {netlist islands start width} {
         set lefts {}
         set rights {}
         foreach gate $list {
-            set bottom [expr {[dict get $g nmos_top] - [dict get $gate w]}]
+            set bottom [expr {[active_top [dict get $gate w]] - [dict get $gate w]}]
             add poly [dict get $gate left] [expr {$bottom - [dict get $g endcap]}] [dict get $gate right] $row $net
             lappend lefts [dict get $gate left]
             lappend rights [dict get $gate right]

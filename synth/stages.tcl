@@ -55,8 +55,8 @@ proc layout::legs {stage output ports} {
     if {![llength $legs]} {
         error "stage $output has no pull-down"
     }
-    set widths [lsort -unique [lmap leg $legs {dict get $leg w}]]
-    set lengths [lsort -unique [lmap leg $legs {dict get $leg l}]]
+    set widths [lsort -integer -unique [lmap leg $legs {dict get $leg w}]]
+    set lengths [lsort -integer -unique [lmap leg $legs {dict get $leg l}]]
     if {[llength $widths] > 1 || [llength $lengths] > 1} {
         error "stage $output: pull-down fingers differ in size ($widths nm wide, $lengths nm long)"
     }
@@ -204,7 +204,8 @@ proc layout::place_island {island x stage} {
     set after [expr {$span - $contact - $before}]
     set items [dict get $island items]
     set count [llength $items]
-    set bottom [expr {[dict get $g nmos_top] - $width}]
+    set top [active_top $width]
+    set bottom [expr {$top - $width}]
 
     set columns {}
     set gates {}
@@ -216,7 +217,7 @@ proc layout::place_island {island x stage} {
                 if {$index > 0} {
                     set cursor [expr {$cursor + ($index < $count - 1 ? $before : $to_gate)}]
                 }
-                lappend columns [dict create net [lindex $item 1] x [expr {$cursor + $half}] bottom $bottom]
+                lappend columns [dict create net [lindex $item 1] x [expr {$cursor + $half}] bottom $bottom top $top]
                 set cursor [expr {$cursor + $contact}]
                 if {$index < $count - 1} {
                     set cursor [expr {$cursor + ($index > 0 ? $after : $to_gate)}]
@@ -233,7 +234,7 @@ proc layout::place_island {island x stage} {
         }
     }
     set right [expr {$cursor + $enclosure}]
-    return [dict create columns $columns gates $gates active [list $x $bottom $right [dict get $g nmos_top]] right $right]
+    return [dict create columns $columns gates $gates active [list $x $bottom $right $top] right $right]
 }
 
 # Pad x of a gate: the diode's pad leans toward its output column
@@ -477,7 +478,7 @@ proc layout::draw_block {block} {
         set x [dict get $column x]
         set net [dict get $column net]
         set active_low [expr {[dict get $column bottom] + $enclosure}]
-        set active_high [expr {[dict get $g nmos_top] - $enclosure}]
+        set active_high [expr {[dict get $column top] - $enclosure}]
         if {$net eq "GND"} {
             if {$x > $strap_left && $x < $strap_right} {
                 set bottoms [contact_stack $active_low [expr {[dict get $g gnd_rail_top] - $endcap}]]
@@ -514,7 +515,7 @@ proc layout::draw_block {block} {
     foreach gate [dict get $block gates] pad_entry [dict get $block pads] {
         set net [dict get $gate net]
         set pad_x [dict get $pad_entry x]
-        set bottom [expr {[dict get $g nmos_top] - [dict get $gate w]}]
+        set bottom [expr {[active_top [dict get $gate w]] - [dict get $gate w]}]
         add poly [dict get $gate left] [expr {$bottom - [dict get $g endcap]}] [dict get $gate right] $row $net
         set poly_pad [dict get $g poly_pad_half]
         add poly [expr {$pad_x - $poly_pad}] [expr {$row - $poly_pad}] [expr {$pad_x + $poly_pad}] [expr {$row + $poly_pad}] $net
@@ -557,10 +558,25 @@ proc layout::place_sources {stages placed riser_xs} {
         set device [dict get [dict get $stages $output] source]
         set width [pmos_group_width $device]
         set riser [dict get $riser_xs $output]
-        set low [tcl::mathfunc::max [expr {$previous + $gap}] [expr {$riser - $width}]]
-        set low [template::up $low]
+        set saved_here $layout::shapes
+        set floor [template::up [expr {$previous + $gap}]]
+        set low [tcl::mathfunc::max $floor [template::up [expr {$riser - $width}]]]
+
+        # Try the places that put the riser on a drain column first, then a coarse sweep
+        set trial [pmos_row [list [list $device 0]] 0]
+        set offsets [lmap column [dict get $trial columns] {dict get $column x}]
+        set layout::shapes $saved_here
+        set places {}
+        foreach offset $offsets {
+            lappend places [expr {$riser - $offset}]
+        }
+        for {set x0 $low} {$x0 <= $riser} {incr x0 120} {
+            lappend places $x0
+        }
+        set places [lsort -integer -unique [lmap x0 $places {expr {$x0 >= $low && $x0 <= $riser ? $x0 : [continue]}}]]
         set done 0
-        for {set x0 $low} {$x0 <= $riser && !$done} {incr x0 40} {
+        foreach x0 $places {
+            if {$done} break
             foreach flip {0 1} {
                 set before $layout::shapes
                 set row_plan [pmos_row [list [list $device $flip]] $x0]
@@ -571,10 +587,10 @@ proc layout::place_sources {stages placed riser_xs} {
                     [expr {[tcl::mathfunc::max {*}$xs] + $m1_short}] [dict get $g connector_top]]
                 if {[fits m1 $connector $output]} {
                     add m1 {*}$connector $output
-                    set vbp [vbp_contact $row_plan]
-                    if {$vbp ne ""} {
+                    set jumpers [vbp_contact_aside $row_plan]
+                    if {$jumpers ne ""} {
                         set previous [dict get $row_plan right]
-                        dict set vbp_xs $output $vbp
+                        dict set vbp_xs $output [lindex $jumpers 1]
                         set done 1
                         break
                     }
@@ -584,10 +600,46 @@ proc layout::place_sources {stages placed riser_xs} {
         }
         if {!$done} {
             set layout::shapes $saved
-            return [list "" $output]
+
+            # Ask for the NMOS of this stage to move right by what its riser lacks, at least a site
+            set lack [expr {$floor + [lindex $offsets 0] - $riser}]
+            return [list "" $output [tcl::mathfunc::max [dict get $g site_width] [template::up $lack]]]
         }
     }
     return [list $previous $vbp_xs]
+}
+
+# VBP contact at one end of a free MP_SRC gate; returns "placed" and the jumper places left beside it
+proc layout::vbp_contact_aside {row} {
+    variable g
+    set pad [dict get $g pad_half]
+    set half [expr {[dict get $g contact] / 2}]
+    set y [dict get $g vbp_y]
+    set via_half [expr {[dict get $g via_size] / 2}]
+    set space [dict get $g m1_space]
+    set jumper_half [expr {[dict get $g via_m1_short] / 2}]
+    set to_gate [dict get $g gate_to_contact]
+    foreach gate [dict get $row gates] {
+        set left [dict get $gate left]
+        set right [dict get $gate right]
+        for {set x [expr {$left + $pad}]} {$x <= $right - $pad} {incr x 10} {
+            set rect [list [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]]
+            if {![fits m1 $rect VBP]} continue
+            add m1 {*}$rect VBP
+            add pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] VBP
+            add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] VBP
+
+            # Jumper places between the pad and the next column
+            set places {}
+            set low [expr {$x + $pad + $space + $jumper_half}]
+            set high [expr {$right + $to_gate - $space - $jumper_half}]
+            for {set place $low} {$place <= $high} {incr place [expr {2 * $jumper_half + $space}]} {
+                lappend places $place
+            }
+            return [list placed $places]
+        }
+    }
+    return ""
 }
 
 # Channel router
@@ -987,6 +1039,46 @@ proc layout::route_channel {runs jumper_xs reserved} {
     return $failed
 }
 
+# Ring contacts so that no point of the ring strip is further than LU.d from one
+proc layout::ring_ties {width risers} {
+    variable g
+    set site [dict get $g site_width]
+    set ring [dict get $g ring_row]
+    set pad [dict get $g pad_half]
+    set half [expr {[dict get $g contact] / 2}]
+    set reach [expr {[template::rule LU.d] - $pad - $site}]
+
+    # Flat Metal1 over each contact, to stay clear of the connectors above
+    set flat [expr {2 * [template::up [tcl::mathfunc::max [expr {$half + [template::rule M1.c1]}] \
+        [expr {[template::rule_raw M1.d] * 1e6 / (4 * $half)}]]]}]
+    set covered [expr {-[dict get $g tap_half]}]
+    set last -$width
+    while {$covered < $width + [dict get $g tap_half]} {
+        # Try the sites next to a riser first, where the riser cuts the T track anyway
+        set candidates {}
+        for {set x [expr {(($covered + $reach - $site / 2) / $site) * $site + $site / 2}]} {$x >= $covered - $reach && $x > $last} {incr x -$site} {
+            if {$x < $site / 2 || $x > $width - $site / 2} continue
+            set nearest [tcl::mathfunc::min {*}[lmap riser $risers {expr {abs($riser - $x)}}]]
+            lappend candidates [list $x $nearest]
+        }
+        set placed ""
+        foreach candidate [lsort -integer -index 1 $candidates] {
+            set x [lindex $candidate 0]
+            set rect [list [expr {$x - $flat / 2}] [expr {$ring - $half}] [expr {$x + $flat / 2}] [expr {$ring + $half}]]
+            if {![fits m1 $rect SUB]} continue
+            add m1 {*}$rect SUB
+            add psc [expr {$x - $half}] [expr {$ring - $half}] [expr {$x + $half}] [expr {$ring + $half}] SUB
+            set placed $x
+            break
+        }
+        if {$placed eq ""} {
+            error "no ring contact fits within LU.d of x $covered"
+        }
+        set covered [expr {$placed + $reach}]
+        set last $placed
+    }
+}
+
 # Whole cell
 
 # Plan a cell of two or more stages
@@ -1024,10 +1116,9 @@ proc layout::plan_multistage {netlist analysis width_floor} {
                 dict set riser_xs $output $x
                 add m1 [expr {$x - $half}] [expr {$row + $pad}] [expr {$x + $half}] [dict get $g connector_top] $output
             }
-            lassign [place_sources $stages $placed $riser_xs] pmos_right vbp_xs
+            lassign [place_sources $stages $placed $riser_xs] pmos_right vbp_xs shift
             if {$pmos_right eq ""} {
-                set output $vbp_xs
-                dict incr extra $output 240
+                dict incr extra $vbp_xs $shift
                 continue
             }
             break
@@ -1084,12 +1175,11 @@ proc layout::plan_multistage {netlist analysis width_floor} {
             label $net m1 $landing $row
         }
 
-        # Jumper places beside each VBP contact
-        set jumper_xs {}
-        set offset [expr {[dict get $g pad_half] + [dict get $g m1_space] + [dict get $g via_m1_short] / 2 + 70}]
-        dict for {output x} $vbp_xs {
-            lappend jumper_xs [expr {$x - $offset}] [expr {$x + $offset}]
-        }
+        # Ring contacts close enough for LU.d, placed before the tracks that would crowd them out
+        ring_ties $width [dict values $riser_xs]
+
+        # Jumper places beside the VBP contacts
+        set jumper_xs [concat {*}[dict values $vbp_xs]]
 
         set failed [route_channel $runs $jumper_xs $reserved]
         if {$failed ne ""} {

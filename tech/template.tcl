@@ -152,6 +152,17 @@ proc template::derive {rule_dict {overrides {}}} {
         [expr {$vbp_y + $contact / 2 + $poly_contact_to_diff}] \
         [expr {$vbp_y + [dict get $g poly_pad_half] + [rule Gat.d]}]]]
     dict set g pmos_bottom $pmos_bottom
+
+    # Lift the ring strip to NW.f under the NWell edge. Its pSD and the PMOS
+    # band's then stay NW.c + NW.f - pSD.c - pSD.c1 apart whatever the pad row
+    # does, a gap that Magic's GDS output closes. A wider gap is left open,
+    # and the PMOS gates' pSD then encloses small pSD holes at the cell sides
+    # (pSD.l).
+    set ring_row [max $ring_row [down [expr {$pmos_bottom - [rule NW.c] - [rule NW.f] - $tap_half}]]]
+    set ring_top [expr {$ring_row + $tap_half}]
+    dict set g ring_row $ring_row
+    set nwell_bottom [up [expr {$ring_top + [rule NW.f]}]]
+    dict set g nwell_bottom $nwell_bottom
     set ntap_bottom [expr {$row_height - $tap_half}]
     dict set g pmos_top_limit [down [expr {$ntap_bottom - [rule pSD.d1] - [rule pSD.i]}]]
     dict set g nwell_top [expr {$row_height + $tap_half + [rule NW.e]}]
@@ -216,6 +227,9 @@ proc template::check {g} {
     set ring_top [expr {[dict get $g ring_row] + $tap_half}]
     if {[dict get $g nwell_bottom] - $ring_top < [rule NW.f]} {
         lappend problems "NWell edge is closer than NW.f to the ring strip"
+    }
+    if {[dict get $g vbp_y] - [dict get $g poly_pad_half] - $ring_top < [rule Gat.d]} {
+        lappend problems "VBP poly bar is closer than Gat.d to the ring strip"
     }
     if {[dict get $g pmos_bottom] - [dict get $g nwell_bottom] < [rule NW.c]} {
         lappend problems "PMOS band starts closer than NW.c to the NWell edge"

@@ -23,6 +23,7 @@ source [file join $root tech template.tcl]
 source [file join $root tech rules.tcl]
 source [file join $root synth cdl.tcl]
 source [file join $root synth layout.tcl]
+source [file join $root synth stages.tcl]
 
 # Derive the row on the real table, and stop every test that needs it when it is missing
 proc real_rules {} {
@@ -234,7 +235,7 @@ tcltest::test trails-split {two separate fingers have no trail} -body {
 # Planner
 puts "synth: planner"
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_bias csl_tap} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap} {
     tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
         set plan [layout::plan [cell_netlist $cell] [geometry]]
         set width [dict get $plan width]
@@ -334,6 +335,112 @@ tcltest::test plan-bias-open-drain {an NMOS drain on a net with no list-path rou
     layout::plan [cdl::read [case_path bias_open_drain] csl_bias] [geometry]
 } -returnCodes error -match glob -result {*net OUT: an NMOS drain that is neither GND, VBP nor a diode has no route*}
 
+# Multi-stage planner
+puts "synth: multi-stage planner"
+
+proc dffr_stage {output} {
+    geometry
+    set netlist [cell_netlist csl_dffr_1]
+    set analysis [layout::analyse $netlist]
+    return [list [dict get [dict get $analysis stages] $output] [dict get $netlist ports]]
+}
+
+tcltest::test analyse-dffr {csl_dffr_1 is six stages, each with its MP_SRC and diode} -body {
+    geometry
+    set stages [dict get [layout::analyse [cell_netlist csl_dffr_1]] stages]
+    lmap node [lsort [dict keys $stages]] {
+        list $node [dict get $stages $node source name] [dict get $stages $node diode name] \
+            [llength [dict get $stages $node pulldown]]
+    }
+} -result {{CKB MP_CKB MN_CKB_DIODE 1} {M MP_M MN_M_DIODE 2} {MB MP_MB MN_MB_DIODE 12} {Q MP_Q MN_Q_DIODE 2} {R MP_R MN_R_DIODE 1} {SB MP_SB MN_SB_DIODE 12}}
+
+tcltest::test legs-master {the master AOI splits into six legs of two 1.68 um fingers} -body {
+    lassign [dffr_stage MB] stage ports
+    lmap leg [layout::legs $stage MB $ports] {list [dict get $leg gates] [dict get $leg w]}
+} -result {{{D CKB} 1680} {{D CKB} 1680} {{M CLK} 1680} {{M CLK} 1680} {{D M} 1680} {{D M} 1680}}
+
+tcltest::test legs-inner-node {a contacted node under three branches is refused naming the stage and the node} -body {
+    geometry
+    set netlist [cdl::read [case_path inner_node] csl_aoi_inner]
+    set stage [dict get [dict get [layout::analyse $netlist] stages] MB]
+    layout::legs $stage MB [dict get $netlist ports]
+} -returnCodes error -match glob -result {stage MB: finger * ends on X, so the pull-down is not a set of legs from MB to GND}
+
+tcltest::test legs-mixed-widths {legs of two widths in one stage are refused with both sizes} -body {
+    geometry
+    set netlist [cdl::read [case_path mixed_legs] csl_mixed]
+    set stage [dict get [dict get [layout::analyse $netlist] stages] Y]
+    layout::legs $stage Y [dict get $netlist ports]
+} -returnCodes error -result {stage Y: pull-down fingers differ in size (840 1680 nm wide, 130 nm long)}
+
+tcltest::test runs-hand-count {pad groups of a hand-counted sequence: neighbours of one net share a bar} -body {
+    list [layout::sequence_runs {{D CKB} {CKB D} {D M} {M D}}] [layout::sequence_runs {{A B} {C D}}] \
+        [layout::sequence_runs {{A A} {A A}}]
+} -result {5 4 1}
+
+tcltest::test arrange-master-either-order {the master legs arrange to 8 pad groups from the CDL order and from its reverse} -body {
+    lassign [dffr_stage MB] stage ports
+    set legs [layout::legs $stage MB $ports]
+    list [layout::sequence_runs [layout::leg_sequence $legs]] \
+        [layout::sequence_runs [layout::leg_sequence [layout::arrange_legs $legs]]] \
+        [layout::sequence_runs [layout::leg_sequence [layout::arrange_legs [lreverse $legs]]]]
+} -result {9 8 8}
+
+tcltest::test island-pitch-raised {at M1.b raised by 0.05 um the gates of a contacted pair keep two pad halves and M1.b apart} -body {
+    set rules [real_rules]
+    dict set rules M1.b [expr {[dict get $rules M1.b] + 0.05}]
+    set layout::g [template::derive $rules]
+    lassign [dffr_stage MB] stage ports
+    set layout::g [template::derive $rules]
+    set island [lindex [layout::stage_islands $stage MB $ports] 0]
+    set placed [layout::place_island $island 0 MB]
+    set xs [lmap gate [dict get $placed gates] {dict get $gate x}]
+    set pitches {}
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        lappend pitches [expr {$b - $a}]
+    }
+    expr {[tcl::mathfunc::min {*}$pitches] >= 2 * [dict get $layout::g pad_half] + 230}
+} -result 1
+
+tcltest::test plan-dffr-ring-ties {no point of the csl_dffr_1 ring strip is further than LU.d from a ring contact} -body {
+    set geometry [geometry]
+    set plan [layout::plan [cell_netlist csl_dffr_1] $geometry]
+    set width [dict get $plan width]
+    set ring [dict get $geometry ring_row]
+    set xs {}
+    foreach shape $layout::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {$layer eq "psc" && $y1 < $ring && $y2 > $ring} {
+            lappend xs [expr {($x1 + $x2) / 2}]
+        }
+    }
+    set xs [lsort -integer $xs]
+    set tap [dict get $geometry tap_half]
+    set gaps [list [expr {[lindex $xs 0] + $tap}] [expr {$width + $tap - [lindex $xs end]}]]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        lappend gaps [expr {($b - $a) / 2}]
+    }
+    expr {[tcl::mathfunc::max {*}$gaps] <= round([dict get [real_rules] LU.d] * 1000)}
+} -result 1
+
+tcltest::test plan-dffr-metal2 {csl_dffr_1 keeps Metal2 off the rails and off the VBP track but for VBP itself} -body {
+    set geometry [geometry]
+    layout::plan [cell_netlist csl_dffr_1] $geometry
+    set vbp_low [expr {[dict get $geometry vbp_y] - [dict get $geometry vbp_half]}]
+    set vbp_high [expr {[dict get $geometry vbp_y] + [dict get $geometry vbp_half]}]
+    set bad {}
+    foreach shape $layout::shapes {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer ne "m2" || $net eq "VBP"} continue
+        if {$y1 < [dict get $geometry gnd_rail_top] + [dict get $geometry m2_space]
+                || ($y2 > $vbp_low - [dict get $geometry m2_space] && $y1 < $vbp_high + [dict get $geometry m2_space])
+                || $y2 > [dict get $geometry row_height] - [dict get $geometry rail_half] - [dict get $geometry m2_space]} {
+            lappend bad $shape
+        }
+    }
+    set bad
+} -result {}
+
 tcltest::test needed-list {every rule that the planner reads is on the needed list of the rule builder} -body {
     set full [real_rules]
     set rules {}
@@ -344,7 +451,7 @@ tcltest::test needed-list {every rule that the planner reads is on the needed li
     # Add back each rule that is asked for, to list them all in one run
     common::rules_asked $full $rules {
         set geometry [template::derive $rules]
-        foreach cell {csl_inv_1 csl_nand2_1 csl_bias csl_tap} {
+        foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap} {
             layout::plan [cell_netlist $cell] $geometry
         }
     }

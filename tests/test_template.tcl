@@ -185,15 +185,33 @@ tcltest::test raised-m1-space {raising M1.b by 0.05 um moves the rows above the 
             lappend still $key
         }
     }
-    list [expr {[dict get $after ring_row] - [dict get $before ring_row]}] $still
-} -result {50 {}}
+    list [expr {[dict get $after ring_row] - [dict get $before ring_row] >= 50}] $still
+} -result {1 {}}
 
-tcltest::test raised-nw-f {raising NW.f by 0.05 um moves the NWell edge by 50 nm} -body {
+tcltest::test raised-nw-f {raising NW.f by 0.05 um keeps the NWell edge NW.f over the ring strip and NW.c under the PMOS band} -body {
     set rules [real_rules]
     set before [template::derive $rules]
     dict set rules NW.f [expr {[dict get $rules NW.f] + 0.05}]
     set after [template::derive $rules]
-    expr {[dict get $after nwell_bottom] - [dict get $before nwell_bottom]}
-} -result 50
+    set ring_top [expr {[dict get $after ring_row] + [dict get $after tap_half]}]
+    list [expr {[dict get $after nwell_bottom] - $ring_top}] \
+        [expr {[dict get $after pmos_bottom] - [dict get $after nwell_bottom]}] \
+        [expr {[dict get $after pmos_bottom] > [dict get $before pmos_bottom]}]
+} -result {290 310 1}
+
+# Ring strip pSD to PMOS band pSD, as Magic grows them (pSD.c1 and pSD.c)
+proc psd_gap {geometry rules} {
+    set ring_psd [expr {[dict get $geometry ring_row] + [dict get $geometry tap_half] + round([dict get $rules pSD.c1] * 1000)}]
+    set band_psd [expr {[dict get $geometry pmos_bottom] - round([dict get $rules pSD.c] * 1000)}]
+    return [expr {$band_psd - $ring_psd}]
+}
+
+tcltest::test psd-gap-steady {the ring strip and PMOS band pSD stay NW.c + NW.f - pSD.c - pSD.c1 apart at the real and at a raised M1.b} -body {
+    set rules [real_rules]
+    set first [psd_gap [template::derive $rules] $rules]
+    dict set rules M1.b [expr {[dict get $rules M1.b] + 0.05}]
+    set second [psd_gap [template::derive $rules] $rules]
+    list $first $second
+} -result {340 340}
 
 common::finish template {file delete -force $::output}
