@@ -28,12 +28,15 @@ Findings
        flip-flop can lose a held Q = 1 (the master latch has the same gap).
      - high
      - The consensus branches (D & M on MB, M & Q on SB) are part of the
-       flip-flop equations in the architecture, section Cells. csl_dffr_1
-       is not drawn yet.
-     - Not built yet. Bench hold comes with the flip-flop. Its rows hold_q1
-       and hold_q0 are in signoff/csl.limits.toml and stay open as
-       csl:spec:hold_q1 and csl:spec:hold_q0. Driving D to the complement
-       of Q is kept open as plan:bench:hold_d_complement.
+       flip-flop equations in the architecture, section Cells, and
+       cells/csl_dffr_1.cdl draws them as two legs each (MN_MB_DC0/MC0,
+       MN_MB_DC1/MC1, MN_SB_QC0/MC0 and MN_SB_QC1/MC1).
+     - signoff lvs matches the drawn csl_dffr_1 to that CDL, so the
+       consensus legs are in the layout. No simulation covers the hold
+       case yet. Bench hold belongs to the next part, and its rows hold_q1
+       and hold_q0 stay open as csl:spec:hold_q1 and csl:spec:hold_q0.
+       Driving D to the complement of Q is kept open as
+       plan:bench:hold_d_complement.
    * - R2
      - At Gv = 2 a stage driven by a like stage has almost no high noise
        margin, and below zero at ff, -40 C.
@@ -70,13 +73,22 @@ Findings
      - Metal1 alone leaves three free tracks in csl_dffr_1, where four or
        five nets must cross between the latch stages.
      - high
-     - The synthesiser routes outputs on Metal2 risers and bridges inputs
-       on a Metal2 row just above the GND rail, all below the VBP track,
-       and it reserves a free Metal2 landing on every input pin.
-     - signoff lvs, lef and abutment, which pass on csl_inv_1 and
-       csl_nand2_1. The flip-flops are not drawn yet, so their rows stay
-       open (csl:lvs:csl_dffr_1, csl:lef:csl_dffr_1,
-       csl:abutment:csl_dffr_1).
+     - Single-stage cells route outputs on Metal2 risers and bridge inputs
+       on a Metal2 row just above the GND rail. Cells of several stages
+       (synth/stages.tcl) join each stage's output columns with a Metal1
+       strap under the drain contacts and route between the gate pads on
+       six tracks: two Metal2 tracks in the NMOS band, one Metal1 and one
+       Metal2 track between the pad row and the VBP track, and two Metal2
+       tracks over the PMOS band above the VBP track, reached by Metal1
+       jumpers beside each VBP contact. The flip-flop needs the two upper
+       tracks, because each AOI stage alone fills the four below the VBP
+       track. Metal2 never crosses the VBP track, and a free Metal2
+       landing is reserved on one pad of every signal pin.
+     - signoff lvs, lef and abutment pass on csl_inv_1, csl_nand2_1 and
+       csl_dffr_1, and tests/test_synth.tcl checks that the planned
+       csl_dffr_1 keeps Metal2 off the rails and off the VBP track. Pin
+       access by a block router is not proven until the routed block
+       exists (csl:routed:run).
    * - R6
      - On a CI machine with 2 cores the 8-core time budget grows to about
        98 min, most of it characterisation.

@@ -1380,13 +1380,11 @@ rect 1331 650 1341 690
 rect 1381 650 1391 690
 rect 1331 640 1391 650
 rect 18 590 78 604
-rect 210 590 270 604
 rect 18 558 32 590
 rect 64 558 78 590
 rect 183 558 224 590
 rect 256 558 297 590
 rect 18 544 78 558
-rect 210 544 270 558
 rect 406 506 438 640
 rect 498 590 558 604
 rect 498 558 512 590
@@ -1485,13 +1483,11 @@ rect 392 446 452 456
 rect 1362 492 1422 546
 rect 1554 544 1614 558
 rect 1651 506 1683 640
-rect 1746 590 1806 604
 rect 1938 590 1998 604
 rect 1719 558 1760 590
 rect 1792 558 1833 590
 rect 1938 558 1952 590
 rect 1984 558 1998 590
-rect 1746 544 1806 558
 rect 1938 544 1998 558
 rect 2034 590 2094 604
 rect 2034 558 2048 590
@@ -1534,20 +1530,15 @@ rect 2898 558 2912 590
 rect 2944 558 2958 590
 rect 2898 544 2958 558
 rect 3073 506 3105 640
-rect 3186 590 3246 604
 rect 3378 590 3438 604
-rect 3570 590 3630 604
 rect 3159 558 3200 590
 rect 3232 558 3273 590
 rect 3378 558 3392 590
 rect 3424 558 3438 590
 rect 3543 558 3584 590
 rect 3616 558 3657 590
-rect 3186 544 3246 558
 rect 3378 544 3438 558
-rect 3570 544 3630 558
 rect 3727 506 3759 640
-rect 3858 590 3918 604
 rect 3831 558 3872 590
 rect 3904 558 3945 590
 rect 4649 588 4691 740
@@ -1586,7 +1577,6 @@ rect 6251 650 6261 690
 rect 6301 650 6311 690
 rect 6251 640 6311 650
 rect 4818 590 4878 604
-rect 3858 544 3918 558
 rect 4084 546 4700 588
 rect 4818 558 4832 590
 rect 4864 558 4878 590
@@ -1600,7 +1590,6 @@ rect 5010 590 5070 604
 rect 5010 558 5024 590
 rect 5056 558 5070 590
 rect 5195 588 5253 640
-rect 5394 590 5454 604
 rect 5010 544 5070 558
 rect 5186 546 5267 588
 rect 5367 558 5408 590
@@ -1616,7 +1605,6 @@ rect 7315 760 7347 796
 rect 7315 672 7347 728
 rect 6558 640 7352 672
 rect 6715 588 6747 640
-rect 6834 590 6894 604
 rect 7026 590 7086 604
 rect 1362 460 1376 492
 rect 1408 460 1422 492
@@ -1684,7 +1672,6 @@ rect 4972 456 4982 496
 rect 5022 456 5032 496
 rect 4972 446 5032 456
 rect 5207 492 5267 546
-rect 5394 544 5454 558
 rect 5578 546 6761 588
 rect 6807 558 6848 590
 rect 6880 558 6921 590
@@ -1731,7 +1718,6 @@ rect 6466 456 6476 496
 rect 6516 456 6526 496
 rect 6466 446 6526 456
 rect 6701 492 6761 546
-rect 6834 544 6894 558
 rect 7026 544 7086 558
 rect 7122 590 7182 604
 rect 7122 558 7136 590

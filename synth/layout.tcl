@@ -450,7 +450,14 @@ proc layout::ring_contacts {width} {
     set ring [dict get $g ring_row]
     set pad [dict get $g pad_half]
     set half [expr {[dict get $g contact] / 2}]
+    set taken {}
+    foreach shape $layout::shapes {
+        if {[lindex $shape 0] eq "psc" && [lindex $shape 2] < $ring && [lindex $shape 4] > $ring} {
+            lappend taken [expr {([lindex $shape 1] + [lindex $shape 3]) / 2}]
+        }
+    }
     for {set x [expr {$site / 2}]} {$x <= $width - $site / 2} {incr x $site} {
+        if {$x in $taken} continue
         set rect [list [expr {$x - $pad}] [expr {$ring - $pad}] [expr {$x + $pad}] [expr {$ring + $pad}]]
         if {[fits m1 $rect SUB]} {
             add m1 {*}$rect SUB

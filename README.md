@@ -36,7 +36,7 @@ make test
 
 `make raised` checks that a raised rule moves the layout. It copies the rule table to build/raised/rules/sg13g2.tcl with M1.b raised by 0.05 um, synthesises the central cells into build/raised/mag and build/raised/lef, and has Magic write their GDS into build/raised/gds. It then runs `signoff run signoff/csl.toml -D variant=raised --only drc,lvs,abutment`, with its report in build/signoff/csl-raised, and measures the GDS with `tech/measure_m1_space.py` at the raised value. The run passes only when every drc, lvs and abutment item of the central cells passes and no Metal1 spacing is under the raised value. Each step prints its progress and wall time, and the last line is RAISED PASS or RAISED FAIL.
 
-The central cells are listed once, in the Makefile's CENTRAL. A central cell without its CDL fails the run, so it fails until csl_dffr_1 and csl_bias are drawn. You can try the run on fewer cells with `make raised CENTRAL="csl_inv_1 csl_nand2_1 csl_tap"`.
+The central cells are listed once, in the Makefile's CENTRAL, and a central cell without its CDL fails the run. You can try the run on fewer cells with `make raised CENTRAL="csl_inv_1 csl_nand2_1 csl_tap"`.
 
 The sign-off variant chooses the views. signoff/csl.toml includes signoff/csl.$variant.toml, and the default variant base names mag/ and lef/, while raised names build/raised.
 
@@ -58,24 +58,38 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 |---|---|---|---|
 | csl_inv_1 | Y = !A | 13 | 31.45 |
 | csl_nand2_1 | Y = !(A & B) | 13 | 31.45 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 77 | 186.28 |
 | csl_bias | VBP from IREF (K = 1) | 14 | 33.87 |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
 
-The areas are the figures of `signoff run signoff/csl.toml`. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um². Every stage carries an MP_SRC of W 2.4 um and L 1.5 um, 5.94 um wide, so csl_dffr_1 with its six stages is set by its PMOS band, and the stage sizes are still the first cut of the plan.
+
+csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs, and drawn as legs it needs 27 fingers and five input nets across each AOI, more than the routing tracks over an AOI carry. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
 ## Row
 
-The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rail over a substrate tie strip, the GND rail, the NMOS band, the gate pad row, the top ring strip, the NWell edge, the VBP track on Metal2, the PMOS band with the stage current sources (MP_SRC), and the VDD rail over the well tie strip. Half-width tie walls at both sides close the ring, so every cell alone is ringed and abutted cells share walls. tech/template.tcl derives every band edge from the rule table and checks the band limits.
+The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rail over a substrate tie strip, the GND rail, the NMOS band, the gate pad row, the top ring strip, the NWell edge, the VBP track on Metal2, the PMOS band with the stage current sources (MP_SRC), and the VDD rail over the well tie strip. Half-width tie walls at both sides close the ring, so every cell alone is ringed and abutted cells share walls. tech/template.tcl derives every band edge from the rule table and checks the band limits. The top ring strip sits NW.f under the NWell edge, so its pSD and the PMOS band's stay a fixed 0.34 um apart whatever the pad row does.
+
+Cells of several stages (synth/stages.tcl) place each stage's pull-down legs and diode in the NMOS band and its MP_SRC above, join each stage's output columns with a Metal1 strap under the drain contacts, and take a Metal1 riser from the diode's pad up to the drain connector. Nets between the gate pads are routed on six tracks:
+
+| Track | Layer | Where |
+|---|---|---|
+| L1, L2 | Metal2 | in the NMOS band, clear of the GND rail |
+| T | Metal1 | between the pad row and the drain connectors |
+| U | Metal2 | at the height of T, under the VBP track |
+| P1, P2 | Metal2 | over the PMOS band, above the VBP track |
+
+P1 and P2 are reached through Metal1 jumpers beside each stage's VBP contact, which sits at one end of a free MP_SRC gate. The plan kept Metal2 below the VBP track, but each AOI stage of the flip-flop fills the four lower tracks with its own inputs, so the clock and data nets between the stages need the upper two. Metal2 never crosses the VBP track. Ring contacts are placed first, next to the risers, so that no point of the ring strip is further than LU.d from one.
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | cells/ | hand CDL |
-| tech/ | rule table reader, row template, site abstract writer |
+| tech/ | rule table reader, row template, site abstract writer, Metal1 and contact spacing measures |
 | synth/ | the Magic Tcl synthesiser |
 | mag/, lef/ | committed views |
 | signoff/ | sign-off configuration, its variants and the pending list |
 | benches/ | SPICE testbenches (benches/review holds the chain run of the design review, benches/bias the csl_bias mirror) |
-| tests/ | unit tests, the raised-spacing run, tests/cases (own inputs) |
+| tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | rule table report, design review table |
