@@ -64,7 +64,7 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 
 The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um². Every stage carries an MP_SRC of W 2.4 um and L 1.5 um, 5.94 um wide, so csl_dffr_1 with its six stages is set by its PMOS band, and the stage sizes are still the first cut of the plan.
 
-csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs, and drawn as legs it needs 27 fingers and five input nets across each AOI, more than the routing tracks over an AOI carry. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner, which found no stage order that routes, so it has no generated width to set against the 77 sites of the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
 ## Row
 
