@@ -93,20 +93,6 @@ proc layout::sequence_runs {sequence} {
     return $runs
 }
 
-proc layout::permutations {items} {
-    if {[llength $items] <= 1} {
-        return [list $items]
-    }
-    set result {}
-    for {set index 0} {$index < [llength $items]} {incr index} {
-        set rest [lreplace $items $index $index]
-        foreach tail [permutations $rest] {
-            lappend result [concat [list [lindex $items $index]] $tail]
-        }
-    }
-    return $result
-}
-
 # Order the legs for the fewest pad groups
 proc layout::arrange_legs {legs} {
     if {[llength $legs] > 7} {
