@@ -55,8 +55,8 @@ proc layout::legs {stage output ports} {
     if {![llength $legs]} {
         error "stage $output has no pull-down"
     }
-    set widths [lsort -integer -unique [lmap leg $legs {dict get $leg w}]]
-    set lengths [lsort -integer -unique [lmap leg $legs {dict get $leg l}]]
+    set widths [lsort -integer -unique [lmap finger $fingers {dict get $finger w}]]
+    set lengths [lsort -integer -unique [lmap finger $fingers {dict get $finger l}]]
     if {[llength $widths] > 1 || [llength $lengths] > 1} {
         error "stage $output: pull-down fingers differ in size ($widths nm wide, $lengths nm long)"
     }
@@ -452,12 +452,6 @@ proc layout::draw_block {block} {
     add m1 $strap_left $strap_bottom $strap_right $strap_top $output
 
     # Contact columns
-    set diode_gate ""
-    foreach gate [dict get $block gates] {
-        if {[dict get $gate diode]} {
-            set diode_gate $gate
-        }
-    }
     set diode_pad [diode_pad $block]
     set link_column ""
     foreach column [dict get $block columns] {
