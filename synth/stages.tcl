@@ -522,7 +522,7 @@ proc layout::draw_block {block} {
 
 # PMOS band
 
-# Place each stage's MP_SRC over its riser; returns the right edge or "" when one cannot be placed
+# Place each stage's MP_SRC over its riser; returns the right edge and the jumper places, or "", the stage and the shift its NMOS needs
 proc layout::place_sources {stages placed riser_xs} {
     variable g
     set gap [template::rule Act.b]
@@ -1096,11 +1096,12 @@ proc layout::plan_multistage {netlist analysis width_floor} {
                 dict set riser_xs $output $x
                 add m1 [expr {$x - $half}] [expr {$row + $pad}] [expr {$x + $half}] [dict get $g connector_top] $output
             }
-            lassign [place_sources $stages $placed $riser_xs] pmos_right vbp_xs shift
+            lassign [place_sources $stages $placed $riser_xs] pmos_right placement shift
             if {$pmos_right eq ""} {
-                dict incr extra $vbp_xs $shift
+                dict incr extra $placement $shift
                 continue
             }
+            set vbp_xs $placement
             break
         }
         if {$pmos_right eq ""} {
