@@ -553,42 +553,7 @@ proc layout::pmos_group_width {device} {
 
 # Draw PMOS devices left to right; returns columns and gates
 proc layout::pmos_row {devices start} {
-    variable g
-    set contact [dict get $g contact]
-    set half [expr {$contact / 2}]
-    set enclosure [template::rule Cnt.c]
-    set to_gate [dict get $g gate_to_contact]
-    set bottom [dict get $g pmos_bottom]
-    set columns {}
-    set gates {}
-    set x $start
-    foreach entry $devices {
-        lassign $entry device flip
-        set fingers [fingers $device]
-        set width [dict get [lindex $fingers 0] w]
-        if {$width > [dict get $g pmos_finger_max] || $bottom + $width > [dict get $g pmos_top_limit]} {
-            error "PMOS [dict get $device name]: finger of $width nm exceeds the PMOS band"
-        }
-        set top [expr {$bottom + $width}]
-        set nets [list [dict get $device source] [dict get $device drain]]
-        if {$flip} {set nets [lreverse $nets]}
-        set left $x
-        set cursor [expr {$x + $enclosure}]
-        set index 0
-        foreach finger $fingers {
-            lappend columns [dict create net [lindex $nets [expr {$index % 2}]] x [expr {$cursor + $half}] top $top]
-            set cursor [expr {$cursor + $contact + $to_gate}]
-            set length [dict get $finger l]
-            lappend gates [dict create net [dict get $finger gate] left $cursor right [expr {$cursor + $length}] top $top]
-            set cursor [expr {$cursor + $length + $to_gate}]
-            incr index
-        }
-        lappend columns [dict create net [lindex $nets [expr {$index % 2}]] x [expr {$cursor + $half}] top $top]
-        set cursor [expr {$cursor + $contact + $enclosure}]
-        add pdiff $left $bottom $cursor $top
-        set x $cursor
-    }
-    return [dict create columns $columns gates $gates right $x]
+    return [pmos_chain $devices $start]
 }
 
 # Contacts, Metal1 and gates of a PMOS row
