@@ -1,0 +1,34 @@
+* CSL stage delay: csl_inv_1 driven by a like stage and loading one
+
+* Supply and bias from the unit reference current
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vdd 0 0 vbp csl_bias
+
+* Chain from a rail-driven first stage: n3 is driven by n2 and loads x4
+vin in 0 pulse(0 {vdd} 2n 50p 50p 10n 20n)
+x1 n1 in vdd 0 0 vbp csl_inv_1
+x2 n2 n1 vdd 0 0 vbp csl_inv_1
+x3 n3 n2 vdd 0 0 vbp csl_inv_1
+x4 n4 n3 vdd 0 0 vbp csl_inv_1
+x5 n5 n4 vdd 0 0 vbp csl_inv_1
+
+.control
+tran 2p 24n
+
+* Thresholds at half of the stage's settled swing
+meas tran voh find v(n3) at=1.9n
+meas tran vol find v(n3) at=11.9n
+let middle = (voh + vol) / 2
+set middle = $&middle
+
+* n2 rises and n3 falls after the first input edge, the reverse after the second
+meas tran in_rise when v(n2)=$middle rise=1
+meas tran out_fall when v(n3)=$middle fall=1
+meas tran in_fall when v(n2)=$middle fall=1
+meas tran out_rise when v(n3)=$middle rise=1
+let tphl_ns = (out_fall - in_rise) * 1e9
+let tplh_ns = (out_rise - in_fall) * 1e9
+print tphl_ns tplh_ns
+.endc
+.end

@@ -1,0 +1,43 @@
+* CSL stage levels: csl_inv_1 driven by a like stage and loading one
+
+* Supply and bias from the unit reference current
+vsup vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vdd 0 0 vbp csl_bias
+
+* Chain held low at its input: n3 is a high output and n4 a low one, each
+* driven by a like stage and loading one
+vlow in 0 0
+x1 n1 in vdd 0 0 vbp csl_inv_1
+x2 n2 n1 vdd 0 0 vbp csl_inv_1
+x3 n3 n2 vdd 0 0 vbp csl_inv_1
+x4 n4 n3 vdd 0 0 vbp csl_inv_1
+x5 n5 n4 vdd 0 0 vbp csl_inv_1
+x6 n6 n5 vdd 0 0 vbp csl_inv_1
+
+* Transfer curve of a stage that loads a like stage
+vsweep a 0 0
+xdut y a vdd 0 0 vbp csl_inv_1
+xload z y vdd 0 0 vbp csl_inv_1
+
+.control
+op
+let voh = v(n3)
+let vol = v(n4)
+let swing = voh - vol
+print voh vol swing
+set high = $&voh
+set low = $&vol
+
+* Sweep the input and find the unity-gain points and the threshold
+dc vsweep 0 1 1m
+let gain = deriv(v(y))
+let diagonal = v(y) - v(a)
+meas dc vil when gain=-1 cross=1
+meas dc vih when gain=-1 cross=2
+meas dc vth when diagonal=0 cross=1
+let nm_l = vil - $low
+let nm_h = $high - vih
+print vil vih vth nm_l nm_h
+.endc
+.end
