@@ -279,10 +279,12 @@ proc layout::walk {node remaining path resultVar limit} {
 
 # NMOS band placement
 
-# Top of an NMOS active: a narrow finger sits low enough for a contact under the column tops
+# Top of an NMOS active: a narrow finger reaches just high enough for a
+# drain contact over the output strap, so that it also reaches down to
+# GND contacts on the rail
 proc layout::active_top {width} {
     variable g
-    set low [expr {[dict get $g column_top] - [template::rule M1.c1] + [template::rule Cnt.c]}]
+    set low [expr {[dict get $g drain_contact_low] + [dict get $g contact] + [template::rule Cnt.c]}]
     return [tcl::mathfunc::min [dict get $g nmos_top] \
         [tcl::mathfunc::max [expr {[dict get $g nmos_bottom] + $width}] $low]]
 }

@@ -71,7 +71,11 @@ proc skelvo_main {} {
 
     # Plan
     set rules [template::load_rules $rule_path]
-    set geometry [template::derive $rules]
+    set overrides {}
+    if {[info exists ::env(SKELVO_TEMPLATE)]} {
+        set overrides $::env(SKELVO_TEMPLATE)
+    }
+    set geometry [template::derive $rules $overrides]
     set netlist [cdl::read $cdl_path $cell]
     set plan [layout::plan $netlist $geometry]
     set width [dict get $plan width]
