@@ -1,0 +1,5 @@
+# Stage model entry point
+
+from .cli import main
+
+raise SystemExit(main())
