@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit repeat review mirror block signoff raised clean
+.PHONY: all rules cells views test unit model repeat review mirror block signoff raised clean
 
 all: rules cells
 
@@ -53,6 +53,10 @@ views: cells
 
 unit:
 	tclsh tests/run_unit.tcl
+
+# Stage model formulas, sweep log checks and a tt extraction against ngspice
+model:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 # Build every cell a second time and compare the bytes
 repeat: cells
@@ -87,7 +91,7 @@ raised: rules
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit all repeat review mirror block signoff raised; do \
+	@for target in unit model all repeat review mirror block signoff raised; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \

@@ -18,9 +18,9 @@ def evaluate(corner, iunit, diode, input_size, load, source=SOURCE_SIZE, out="bu
     """
     if corner not in CORNERS:
         raise ValueError(f"unknown corner '{corner}', expected one of {', '.join(CORNERS)}")
-    csl.beta(1.0, *diode)
-    csl.beta(1.0, *input_size)
-    csl.beta(1.0, *source)
+    for name, value in (("iunit", iunit), ("load", load), *zip(("W", "L") * 3, (*diode, *input_size, *source))):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, got {value}")
 
     # Fit MN_IN at the diode's current density and MP_SRC at I
     density = iunit * diode[1] / diode[0]
