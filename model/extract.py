@@ -94,10 +94,13 @@ def run_sweep(folder, text):
     log = folder / "deck.log"
     try:
         with open(log, "w") as handle:
-            subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                           stdout=handle, stderr=subprocess.STDOUT, timeout=300)
+            completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                       stdout=handle, stderr=subprocess.STDOUT, timeout=300)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise ExtractionError(f"{log}: ngspice did not run ({error})") from error
+    if completed.returncode != 0:
+        errors = [line for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+        raise ExtractionError(f"{log}: ngspice exited with {completed.returncode}: {errors[:1]}")
     return log
 
 
