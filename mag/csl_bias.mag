@@ -5,105 +5,65 @@ timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>
-rect -48 652 1392 1086
+rect -48 652 1296 1086
 << nmos >>
-rect 234 96 634 432
-rect 710 96 1110 432
+rect 186 156 586 290
+rect 662 156 1062 290
 << pmos >>
-rect 91 714 391 874
-rect 467 714 767 874
-rect 843 714 1143 874
-rect 1219 714 1253 874
+rect 419 714 719 874
+rect 795 714 829 874
 << ndiff >>
-rect 166 412 234 432
-rect 166 380 180 412
-rect 212 380 234 412
-rect 166 344 234 380
-rect 166 312 180 344
-rect 212 312 234 344
-rect 166 276 234 312
-rect 166 244 180 276
-rect 212 244 234 276
-rect 166 96 234 244
-rect 634 346 710 432
-rect 634 314 656 346
-rect 688 314 710 346
-rect 634 278 710 314
-rect 634 246 656 278
-rect 688 246 710 278
-rect 634 210 710 246
-rect 634 178 656 210
-rect 688 178 710 210
-rect 634 142 710 178
-rect 634 110 656 142
-rect 688 110 710 142
-rect 634 96 710 110
-rect 1110 344 1178 432
-rect 1110 312 1132 344
-rect 1164 312 1178 344
-rect 1110 276 1178 312
-rect 1110 244 1132 276
-rect 1164 244 1178 276
-rect 1110 96 1178 244
+rect 118 276 186 290
+rect 118 244 132 276
+rect 164 244 186 276
+rect 118 156 186 244
+rect 586 270 662 290
+rect 586 238 608 270
+rect 640 238 662 270
+rect 586 202 662 238
+rect 586 170 608 202
+rect 640 170 662 202
+rect 586 156 662 170
+rect 1062 276 1130 290
+rect 1062 244 1084 276
+rect 1116 244 1130 276
+rect 1062 156 1130 244
 << pdiff >>
-rect 23 828 91 874
-rect 23 796 37 828
-rect 69 796 91 828
-rect 23 760 91 796
-rect 23 728 37 760
-rect 69 728 91 760
-rect 23 714 91 728
-rect 391 828 467 874
-rect 391 796 413 828
-rect 445 796 467 828
-rect 391 760 467 796
-rect 391 728 413 760
-rect 445 728 467 760
-rect 391 714 467 728
-rect 767 828 843 874
-rect 767 796 789 828
-rect 821 796 843 828
-rect 767 760 843 796
-rect 767 728 789 760
-rect 821 728 843 760
-rect 767 714 843 728
-rect 1143 828 1219 874
-rect 1143 796 1165 828
-rect 1197 796 1219 828
-rect 1143 760 1219 796
-rect 1143 728 1165 760
-rect 1197 728 1219 760
-rect 1143 714 1219 728
-rect 1253 828 1321 874
-rect 1253 796 1275 828
-rect 1307 796 1321 828
-rect 1253 760 1321 796
-rect 1253 728 1275 760
-rect 1307 728 1321 760
-rect 1253 714 1321 728
+rect 351 828 419 874
+rect 351 796 365 828
+rect 397 796 419 828
+rect 351 760 419 796
+rect 351 728 365 760
+rect 397 728 419 760
+rect 351 714 419 728
+rect 719 828 795 874
+rect 719 796 741 828
+rect 773 796 795 828
+rect 719 760 795 796
+rect 719 728 741 760
+rect 773 728 795 760
+rect 719 714 795 728
+rect 829 828 897 874
+rect 829 796 851 828
+rect 883 796 897 828
+rect 829 760 897 796
+rect 829 728 851 760
+rect 883 728 897 760
+rect 829 714 897 728
 << ndiffc >>
-rect 180 380 212 412
-rect 180 312 212 344
-rect 180 244 212 276
-rect 656 314 688 346
-rect 656 246 688 278
-rect 656 178 688 210
-rect 656 110 688 142
-rect 1132 312 1164 344
-rect 1132 244 1164 276
+rect 132 244 164 276
+rect 608 238 640 270
+rect 608 170 640 202
+rect 1084 244 1116 276
 << pdiffc >>
-rect 37 796 69 828
-rect 37 728 69 760
-rect 413 796 445 828
-rect 413 728 445 760
-rect 789 796 821 828
-rect 789 728 821 760
-rect 1165 796 1197 828
-rect 1165 728 1197 760
-rect 1275 796 1307 828
-rect 1275 728 1307 760
+rect 365 796 397 828
+rect 365 728 397 760
+rect 741 796 773 828
+rect 741 728 773 760
+rect 851 796 883 828
+rect 851 728 883 760
 << psubdiff >>
-rect -30 590 1374 604
+rect -30 590 1278 604
 rect -30 558 32 590
 rect 64 558 128 590
 rect 160 558 224 590
@@ -117,12 +77,11 @@ rect 832 558 896 590
 rect 928 558 992 590
 rect 1024 558 1088 590
 rect 1120 558 1184 590
-rect 1216 558 1280 590
-rect 1312 558 1374 590
-rect -30 544 1374 558
+rect 1216 558 1278 590
+rect -30 544 1278 558
 rect -30 30 30 544
-rect 1314 30 1374 544
-rect -30 16 1374 30
+rect 1218 30 1278 544
+rect -30 16 1278 30
 rect -30 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -136,11 +95,10 @@ rect 832 -16 896 16
 rect 928 -16 992 16
 rect 1024 -16 1088 16
 rect 1120 -16 1184 16
-rect 1216 -16 1280 16
-rect 1312 -16 1374 16
-rect -30 -30 1374 -16
+rect 1216 -16 1278 16
+rect -30 -30 1278 -16
 << nsubdiff >>
-rect 0 1024 1344 1038
+rect 0 1024 1248 1038
 rect 0 992 32 1024
 rect 64 992 128 1024
 rect 160 992 224 1024
@@ -154,9 +112,8 @@ rect 832 992 896 1024
 rect 928 992 992 1024
 rect 1024 992 1088 1024
 rect 1120 992 1184 1024
-rect 1216 992 1280 1024
-rect 1312 992 1344 1024
-rect 0 978 1344 992
+rect 1216 992 1248 1024
+rect 0 978 1248 992
 << psubdiffcont >>
 rect 32 558 64 590
 rect 128 558 160 590
@@ -171,7 +128,6 @@ rect 896 558 928 590
 rect 992 558 1024 590
 rect 1088 558 1120 590
 rect 1184 558 1216 590
-rect 1280 558 1312 590
 rect 32 -16 64 16
 rect 128 -16 160 16
 rect 224 -16 256 16
@@ -185,7 +141,6 @@ rect 896 -16 928 16
 rect 992 -16 1024 16
 rect 1088 -16 1120 16
 rect 1184 -16 1216 16
-rect 1280 -16 1312 16
 << nsubdiffcont >>
 rect 32 992 64 1024
 rect 128 992 160 1024
@@ -200,33 +155,28 @@ rect 896 992 928 1024
 rect 992 992 1024 1024
 rect 1088 992 1120 1024
 rect 1184 992 1216 1024
-rect 1280 992 1312 1024
 << poly >>
-rect 91 874 391 910
-rect 467 874 767 910
-rect 843 874 1143 910
-rect 1219 874 1253 910
-rect 91 700 391 714
-rect 467 700 767 714
-rect 843 700 1143 714
-rect 1219 700 1253 714
-rect 91 686 1253 700
-rect 91 654 225 686
-rect 257 654 1253 686
-rect 91 640 1253 654
-rect 166 492 1110 506
-rect 166 460 180 492
-rect 212 460 1110 492
-rect 166 446 1110 460
-rect 234 432 634 446
-rect 710 432 1110 446
-rect 234 60 634 96
-rect 710 60 1110 96
+rect 419 874 719 910
+rect 795 874 829 910
+rect 419 700 719 714
+rect 795 700 829 714
+rect 419 686 829 700
+rect 419 654 553 686
+rect 585 654 829 686
+rect 419 640 829 654
+rect 118 492 1062 506
+rect 118 460 132 492
+rect 164 460 1062 492
+rect 118 446 1062 460
+rect 186 290 586 446
+rect 662 290 1062 446
+rect 186 120 586 156
+rect 662 120 1062 156
 << polycont >>
-rect 225 654 257 686
-rect 180 460 212 492
+rect 553 654 585 686
+rect 132 460 164 492
 << metal1 >>
-rect 0 1024 1344 1052
+rect 0 1024 1248 1052
 rect 0 992 32 1024
 rect 64 992 128 1024
 rect 160 992 224 1024
@@ -240,30 +190,22 @@ rect 832 992 896 1024
 rect 928 992 992 1024
 rect 1024 992 1088 1024
 rect 1120 992 1184 1024
-rect 1216 992 1280 1024
-rect 1312 992 1344 1024
-rect 0 964 1344 992
-rect 37 828 69 838
-rect 37 760 69 796
-rect 37 672 69 728
-rect 413 828 445 964
-rect 413 760 445 796
-rect 413 718 445 728
-rect 789 828 821 838
-rect 789 760 821 796
-rect 211 690 271 700
-rect 211 672 221 690
-rect 37 650 221 672
-rect 261 672 271 690
-rect 789 672 821 728
-rect 1165 828 1197 964
-rect 1165 760 1197 796
-rect 1165 718 1197 728
-rect 1275 828 1307 964
-rect 1275 760 1307 796
-rect 1275 718 1307 728
-rect 261 650 821 672
-rect 37 640 821 650
+rect 1216 992 1248 1024
+rect 0 964 1248 992
+rect 365 828 397 838
+rect 365 760 397 796
+rect 365 672 397 728
+rect 741 828 773 964
+rect 741 760 773 796
+rect 741 718 773 728
+rect 851 828 883 964
+rect 851 760 883 796
+rect 851 718 883 728
+rect 539 690 599 700
+rect 539 672 549 690
+rect 365 650 549 672
+rect 589 650 599 690
+rect 365 640 599 650
 rect 18 590 78 604
 rect 18 558 32 590
 rect 64 558 78 590
@@ -316,38 +258,24 @@ rect 1170 590 1230 604
 rect 1170 558 1184 590
 rect 1216 558 1230 590
 rect 1170 544 1230 558
-rect 1266 590 1326 604
-rect 1266 558 1280 590
-rect 1312 558 1326 590
-rect 1266 544 1326 558
-rect 166 496 269 506
-rect 166 492 220 496
-rect 166 460 180 492
-rect 212 460 220 492
-rect 166 456 220 460
-rect 260 456 269 496
-rect 166 446 269 456
-rect 180 412 212 446
-rect 180 344 212 380
-rect 1119 409 1177 410
-rect 1119 369 1128 409
-rect 1168 369 1177 409
-rect 1119 368 1177 369
-rect 180 276 212 312
-rect 180 234 212 244
-rect 656 346 688 356
-rect 656 278 688 314
-rect 656 210 688 246
-rect 1132 344 1164 368
-rect 1132 276 1164 312
-rect 1132 234 1164 244
-rect 0 178 656 198
-rect 688 178 1344 198
-rect 0 142 1344 178
-rect 0 138 656 142
-rect 688 138 1344 142
-rect 656 100 688 110
-rect 0 16 1344 44
+rect 115 496 178 506
+rect 115 456 124 496
+rect 164 456 178 496
+rect 115 446 178 456
+rect 132 276 164 446
+rect 1071 409 1129 410
+rect 1071 369 1080 409
+rect 1120 369 1129 409
+rect 1071 368 1129 369
+rect 132 234 164 244
+rect 608 270 640 280
+rect 608 202 640 238
+rect 1084 276 1116 368
+rect 1084 234 1116 244
+rect 0 170 608 198
+rect 640 170 1248 198
+rect 0 138 1248 170
+rect 0 16 1248 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -361,43 +289,45 @@ rect 832 -16 896 16
 rect 928 -16 992 16
 rect 1024 -16 1088 16
 rect 1120 -16 1184 16
-rect 1216 -16 1280 16
-rect 1312 -16 1344 16
-rect 0 -44 1344 -16
+rect 1216 -16 1248 16
+rect 0 -44 1248 -16
 << via1 >>
-rect 221 686 261 690
-rect 221 654 225 686
-rect 225 654 257 686
-rect 257 654 261 686
-rect 221 650 261 654
-rect 220 456 260 496
-rect 1128 369 1168 409
+rect 549 686 589 690
+rect 549 654 553 686
+rect 553 654 585 686
+rect 585 654 589 686
+rect 549 650 589 654
+rect 124 492 164 496
+rect 124 460 132 492
+rect 132 460 164 492
+rect 124 456 164 460
+rect 1080 369 1120 409
 << metal2 >>
-rect 0 690 1344 698
-rect 0 650 221 690
-rect 261 650 1344 690
-rect 0 642 1344 650
-rect 211 496 269 504
-rect 211 456 220 496
-rect 260 456 269 496
-rect 211 404 269 456
-rect 1128 409 1168 642
-rect 1119 369 1128 409
-rect 1168 369 1177 409
-rect 1128 360 1168 369
+rect 0 690 1248 698
+rect 0 650 549 690
+rect 589 650 1248 690
+rect 0 642 1248 650
+rect 115 496 173 504
+rect 115 456 124 496
+rect 164 456 173 496
+rect 115 404 173 456
+rect 1080 409 1120 642
+rect 1071 369 1080 409
+rect 1120 369 1129 409
+rect 1080 360 1120 369
 << labels >>
-rlabel metal2 211 404 269 504 0 IREF
+rlabel metal2 115 404 173 504 0 IREF
 port 1 nsew signal input
-rlabel metal1 0 964 1344 1052 0 VDD
+rlabel metal1 0 964 1248 1052 0 VDD
 port 2 nsew power bidirectional
-rlabel metal1 0 138 1344 198 0 GND
+rlabel metal1 0 138 1248 198 0 GND
 port 3 nsew ground bidirectional
-rlabel metal1 0 -44 1344 44 0 SUB
+rlabel metal1 0 -44 1248 44 0 SUB
 port 4 nsew ground bidirectional
-rlabel metal2 0 642 1344 698 0 VBP
+rlabel metal2 0 642 1248 698 0 VBP
 port 5 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1344 1008
+string FIXED_BBOX 0 0 1248 1008
 string generated_by synth/skelvo.tcl from cells/csl_bias.cdl
 string LEFclass CORE
 string LEFsite csl_site

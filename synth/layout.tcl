@@ -573,6 +573,28 @@ proc layout::plan_stages {netlist analysis width_floor} {
     error "cell [dict get $netlist cell]: no placement routes; first reason: [lindex $reasons 0]"
 }
 
+# Stretch the outer PMOS actives of a stage cell to the side margins. The
+# implant then crosses the cell side and merges with a neighbour's, as it
+# does where the PMOS band is full; an implant edge left a little inside
+# the side would sit under pSD.b from the neighbour's.
+proc layout::pmos_to_sides {width} {
+    variable g
+    variable shapes
+    set edge [dict get $g pmos_edge]
+    set actives [lmap shape $shapes {expr {[lindex $shape 0] eq "pdiff" ? $shape : [continue]}}]
+    if {![llength $actives]} return
+    set first [lindex [lsort -integer -index 1 $actives] 0]
+    set last [lindex [lsort -integer -index 3 $actives] end]
+    lassign $first layer left bottom right top
+    if {$left > $edge} {
+        add pdiff $edge $bottom $left $top
+    }
+    lassign $last layer left bottom right top
+    if {$right < $width - $edge} {
+        add pdiff $right $bottom [expr {$width - $edge}] $top
+    }
+}
+
 # Width of one MP_SRC group
 proc layout::pmos_group_width {device} {
     variable g
@@ -907,6 +929,7 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         if {![fits m1 $connector $output]} continue
         add m1 {*}$connector $output
         if {[vbp_contact $row_plan] ne ""} {
+            pmos_to_sides $width
             ring_contacts $width
             return [dict create width $width landings $landings reserved $reserved]
         }

@@ -1118,11 +1118,16 @@ proc layout::plan_multistage {netlist analysis width_floor} {
     }
     set inputs [lmap port $ports {expr {$port in {VDD GND SUB VBP} || [dict exists $stages $port] ? [continue] : $port}}]
 
+    # Spread the stages a site further apart each round when no order routes,
+    # because close stages leave the channel too few free columns
     set reasons {}
-    foreach blocks [stage_orders $stage_islands 12] {
+    set orders [stage_orders $stage_islands 12]
+    foreach {spread blocks} [concat {*}[lmap spread {0 0.5 1 1.5 2 3} {concat {*}[lmap order $orders {list $spread $order}]}]] {
         set extra {}
+        set first 1
         foreach block $blocks {
-            dict set extra [lindex $block 0] 0
+            dict set extra [lindex $block 0] [expr {$first ? 0 : round($spread * $site)}]
+            set first 0
         }
         for {set attempt 0} {$attempt < 40} {incr attempt} {
             reset
@@ -1259,6 +1264,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
             }
             label $net m2 {*}[dict get $bars $net]
         }
+        pmos_to_sides $width
         ring_contacts $width
         return [dict create width $width landings $landings reserved $reserved]
     }
