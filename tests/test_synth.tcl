@@ -74,7 +74,7 @@ tcltest::test cdl-inv {csl_inv_1 reads as three devices on six ports} -body {
     set device [lindex [dict get $netlist devices] 0]
     list [dict get $netlist ports] [names [dict get $netlist devices]] \
         [dict get $device type] [dict get $device w] [dict get $device l] [dict get $device ng]
-} -result {{Y A VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN} pmos 2400 1500 3}
+} -result {{Y A VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN} pmos 800 1500 1}
 
 tcltest::test cdl-nand2 {csl_nand2_1 reads as six devices on seven ports} -body {
     set netlist [cell_netlist csl_nand2_1]
@@ -582,10 +582,10 @@ tcltest::test analyse-dffr {csl_dffr_1 is six stages, each with its MP_SRC and d
     }
 } -result {{CKB MP_CKB MN_CKB_DIODE 1} {M MP_M MN_M_DIODE 2} {MB MP_MB MN_MB_DIODE 12} {Q MP_Q MN_Q_DIODE 2} {R MP_R MN_R_DIODE 1} {SB MP_SB MN_SB_DIODE 12}}
 
-tcltest::test legs-master {the master AOI splits into six legs of two 1.68 um fingers} -body {
+tcltest::test legs-master {the master AOI splits into six legs of two 1.56 um fingers} -body {
     lassign [dffr_stage MB] stage ports
     lmap leg [layout::legs $stage MB $ports] {list [dict get $leg gates] [dict get $leg w]}
-} -result {{{D CKB} 1680} {{D CKB} 1680} {{M CLK} 1680} {{M CLK} 1680} {{D M} 1680} {{D M} 1680}}
+} -result {{{D CKB} 1560} {{D CKB} 1560} {{M CLK} 1560} {{M CLK} 1560} {{D M} 1560} {{D M} 1560}}
 
 tcltest::test legs-inner-node {a contacted node under three branches is refused naming the stage and the node} -body {
     geometry

@@ -4,14 +4,14 @@
 .include csl_bias.spice
 .option temp=27
 
-* Feed csl_bias from an ideal 10 uA reference
+* Feed csl_bias from an ideal 4 uA reference
 vdd vdd 0 1.2
-iref vdd iref 10u
+iref vdd iref 4u
 xbias iref vdd 0 0 vbp csl_bias
 
 * Load VBP with one MP_SRC, its drain held by a source
-vout out 0 0.35
-xsrc out vbp vdd vdd sg13_lv_pmos w=2.4u l=1.5u ng=3
+vout out 0 0.31
+xsrc out vbp vdd vdd sg13_lv_pmos w=0.8u l=1.5u ng=1
 
 .control
 op
@@ -19,7 +19,7 @@ let vbp_v = v(vbp)
 print vbp_v
 
 * Sweep the MP_SRC drain over VOL, the middle and VOH
-dc vout 0.07 0.63 0.28
+dc vout 0.02 0.6 0.29
 let isrc_ua = i(vout) * 1e6
 let isrc_vol_ua = isrc_ua[0]
 let isrc_mid_ua = isrc_ua[1]

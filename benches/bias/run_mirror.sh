@@ -2,7 +2,7 @@
 # csl_bias mirror check
 #
 # Runs mirror.sp on the hand CDL of csl_bias and fails unless the MP_SRC
-# on VBP carries 10 uA within 2% at VOL, the middle and VOH.
+# on VBP carries the 4 uA of IREF within 2% at VOL, the middle and VOH.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$here/../..
@@ -28,7 +28,7 @@ grep -E '^(vbp_v|isrc_[a-z]+_ua) = ' "$run/mirror.log" || true
 awk '
 /^isrc_[a-z]+_ua = / {
     count++
-    if ($3 < 9.8 || $3 > 10.2) { print "check: " $1 " is " $3 " uA, outside 9.8 to 10.2 uA"; bad = 1 }
+    if ($3 < 3.92 || $3 > 4.08) { print "check: " $1 " is " $3 " uA, outside 3.92 to 4.08 uA"; bad = 1 }
 }
 END {
     if (count != 3) { print "check: found " count " of 3 source currents in the log"; exit 1 }
