@@ -1,17 +1,25 @@
-"""Stage sizing study"""
+# Stage sizing study
 
 import argparse
 import concurrent.futures
 import csv
-import itertools
+import io
 import os
 import re
 import shutil
 import subprocess
 import sys
+import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/csl.limits.toml"
+RULES = ROOT / "build/rules/sg13g2.tcl"
+MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+SITE_AREA = 0.48 * 5.04
+CELLS = ("csl_inv_1", "csl_dffr_1")
+SYNTH_TIMEOUT = 600
 
 CORNERS = {
     "tt": ("tt", 1.2, 27),
@@ -22,7 +30,61 @@ CORNERS = {
 }
 
 BENCHES = ("levels", "headroom", "delay")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+NEEDED = {
+    "levels": ("voh", "vol", "swing", "nm_l", "nm_h"),
+    "headroom": ("ratio_pct",),
+    "delay": ("tphl_ns", "tplh_ns"),
+}
+DELAYS = ("tphl_ns", "tplh_ns")
+ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+
+# Abutted cells keep pSD.b only with PMOS fingers up to 800 nm (a 0.99 um
+# MP_SRC finger breaks it). The study runs no abutment check, so a point
+# drawn with a wider PMOS band fails its abutment row.
+ABUTTED_PMOS_MAX = 800
+LIBRARY_TEMPLATE = {"pmos_finger_max": 800, "nmos_finger_max": 1680}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+def point(name, iunit_ua, diode, input_w, source, bias_w=0.67, template=LIBRARY_TEMPLATE):
+    """One named point: diode (W, L) and source (W, L, fingers) in um, current in uA"""
+    return dict(name=name, iunit=iunit_ua * 1e-6, diode_w=diode[0], diode_l=diode[1], input_w=input_w,
+                src_w=source[0], src_l=source[1], src_ng=source[2], bias_w=bias_w, template=dict(template))
+
+
+SPLIT_P990 = {"pmos_finger_max": 990, "nmos_finger_max": 1680}
+SPLIT_N1260 = {"pmos_finger_max": 990, "nmos_finger_max": 1260}
+
+# Points in output order
+POINTS = [
+    point("first_cut", 10, (0.42, 0.13), 1.68, (2.4, 1.5, 3), bias_w=1.68),
+    point("i10_d030_g52", 10, (0.30, 0.13), 1.56, (2.4, 1.5, 3), bias_w=1.68),
+    point("i10_d030_g4", 10, (0.30, 0.13), 1.20, (2.4, 1.5, 3), bias_w=1.68),
+    point("i10_s08", 10, (0.30, 0.13), 1.56, (0.8, 1.5, 1), bias_w=1.68),
+    point("i5_d030_g52", 5, (0.30, 0.13), 1.56, (0.8, 1.5, 1)),
+    point("i5_d030_g4", 5, (0.30, 0.13), 1.20, (0.8, 1.5, 1)),
+    point("i5_d042_g4", 5, (0.42, 0.13), 1.68, (0.8, 1.5, 1)),
+    point("i5_s16", 5, (0.30, 0.13), 1.56, (1.6, 1.5, 2)),
+    point("chosen", 4, (0.30, 0.13), 1.56, (0.8, 1.5, 1)),
+    point("i4_d030_g4", 4, (0.30, 0.13), 1.20, (0.8, 1.5, 1)),
+    point("i4_d042_g4", 4, (0.42, 0.13), 1.68, (0.8, 1.5, 1)),
+    point("i4_s08_l10", 4, (0.30, 0.13), 1.56, (0.8, 1.0, 1)),
+    point("i4_s16", 4, (0.30, 0.13), 1.56, (1.6, 1.5, 2)),
+    point("i4_s24", 4, (0.30, 0.13), 1.56, (2.4, 1.5, 3)),
+    point("i3_d030_g52", 3, (0.30, 0.13), 1.56, (0.8, 1.5, 1)),
+    point("i3_d030_g4", 3, (0.30, 0.13), 1.20, (0.8, 1.5, 1)),
+    point("i3_s08_l10", 3, (0.30, 0.13), 1.56, (0.8, 1.0, 1)),
+    point("i3_d042_g4", 3, (0.42, 0.13), 1.68, (0.8, 1.5, 1)),
+    point("i3_long_diode", 3, (0.30, 0.19), 1.20, (0.8, 1.5, 1)),
+    point("i25_long_diode", 2.5, (0.30, 0.19), 1.20, (0.8, 1.5, 1)),
+    point("i4_d021", 4, (0.21, 0.13), 1.09, (0.8, 1.5, 1)),
+    point("split_p990", 4, (0.30, 0.13), 1.56, (0.8, 1.5, 1), template=SPLIT_P990),
+    point("split_p990_s099", 4, (0.30, 0.13), 1.56, (0.99, 1.5, 1), template=SPLIT_P990),
+    point("split_n1260", 4, (0.30, 0.13), 1.20, (0.99, 1.5, 1), template=SPLIT_N1260),
+]
 
 
 def stage_netlists(point):
@@ -46,6 +108,37 @@ XMN_IN y a gnd sub sg13_lv_nmos {single}
 """
 
 
+def read_log(text, bench, status=0):
+    """Figures of one bench log, or a StudyError naming every problem"""
+    problems = []
+    if status != 0:
+        problems.append(f"ngspice exited with status {status}")
+    figures = {}
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            problems.append(f"ngspice error '{line.strip()}'")
+            continue
+        match = ASSIGNMENT.match(line)
+        if not match or match.group(1) not in NEEDED[bench]:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            problems.append(f"garbled line '{line.strip()}'")
+    for name in NEEDED[bench]:
+        if name not in figures and not any(name in problem for problem in problems):
+            problems.append(f"missing figure {bench}.{name}")
+
+    # Reject a delay that is not positive, because the bench measures it at
+    # half the settled swing and a stage with a collapsed swing crosses early
+    for name in DELAYS:
+        if figures.get(name, 1) <= 0:
+            problems.append(f"{bench}.{name} of {figures[name]:.4g} ns is not positive")
+    if problems:
+        raise StudyError(f"{bench}: {'; '.join(problems)}")
+    return figures
+
+
 def run_bench(bench, point, corner, folder):
     """One ngspice run of a bench deck on the point's schematic"""
     process, vdd, temp = CORNERS[corner]
@@ -57,52 +150,314 @@ def run_bench(bench, point, corner, folder):
 
     # Deck with the point's reference current and the corner's header
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck = re.sub(r"^iref vdd iref \S+", f"iref vdd iref {point['iunit'] * 1e6:.4g}u", deck, flags=re.M)
+    deck, count = re.subn(r"^iref vdd iref \S+", f"iref vdd iref {point['iunit'] * 1e6:.4g}u", deck, flags=re.M)
+    if count != 1:
+        raise StudyError(f"{bench}: benches/{bench}.sp has no iref line")
     deck = deck.replace("{vdd}", f"{vdd}")
     title, body = deck.split("\n", 1)
     header = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n{stage_netlists(point)}\n"
     (folder / "run.sp").write_text(f"{title}\n{header}{body}")
 
+    # Run one ngspice on one thread
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=300)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{bench}: ngspice timed out after 300 s in {folder}") from None
+    except FileNotFoundError:
+        raise StudyError(f"{bench}: ngspice is not installed") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
+    return read_log(log, bench, result.returncode)
+
+
+def electrical(point, folder, corners=CORNERS):
+    """Figures of every bench at the given corners, and the problems met"""
     figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or "Error" in log:
-        raise RuntimeError(f"ngspice failed in {folder}")
-    return figures
-
-
-def electrical(point, folder):
-    """Every bench at every corner, or the first failure's message"""
-    rows = {}
-    for corner in CORNERS:
+    problems = []
+    for corner in corners:
+        figures[corner] = {}
         for bench in BENCHES:
-            figures = run_bench(bench, point, corner, folder / corner / bench)
-            for name, value in figures.items():
-                rows[f"{corner}.{bench}.{name}"] = value
+            try:
+                values = run_bench(bench, point, corner, folder / corner / bench)
+            except StudyError as error:
+                problems.append(f"{corner} {error}")
+                continue
+            for name, value in values.items():
+                figures[corner][f"{bench}.{name}"] = value
+    return figures, problems
+
+
+def load_rows(path=LIMITS):
+    """Rows of the limits file that the stage benches measure"""
+    with open(path, "rb") as handle:
+        specs = tomllib.load(handle)["spec"]
+    rows = []
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        if "cell" in spec or bench not in BENCHES:
+            continue
+        if ("min" in spec) == ("max" in spec):
+            raise StudyError(f"{path}: row {spec['name']} needs exactly one of min and max")
+        rows.append(dict(name=spec["name"], figure=spec["figure"], bound="min" if "min" in spec else "max",
+                         limit=spec.get("min", spec.get("max")), corners=tuple(spec.get("corners", CORNERS)),
+                         stretch=spec.get("stretch", False), unit=spec.get("unit", "")))
     return rows
 
 
-def worst(rows):
-    """Worst corner of each specification figure"""
-    pick = lambda key, func: func(value for name, value in rows.items() if name.endswith(key))
-    return {
-        "vol_max": pick(".levels.vol", max),
-        "swing_min": pick(".levels.swing", min),
-        "nm_l_min": pick(".levels.nm_l", min),
-        "nm_h_min": pick(".levels.nm_h", min),
-        "headroom_min": pick(".headroom.ratio_pct", min),
-        "tphl_cold": rows["ss_cold.delay.tphl_ns"],
-        "tplh_cold": rows["ss_cold.delay.tplh_ns"],
-        "voh_max": pick(".levels.voh", max),
-        "voh_min": pick(".levels.voh", min),
-    }
+def extreme(figures, figure, corners, bound):
+    """Worst value of one figure over the corners and the corner where it occurs"""
+    found = None
+    for corner in corners:
+        if figure not in figures.get(corner, {}):
+            raise StudyError(f"missing figure {figure} at {corner}")
+        value = figures[corner][figure]
+        if found is None or (value > found[0] if bound == "max" else value < found[0]):
+            found = (value, corner)
+    if found is None:
+        raise StudyError(f"no corner for figure {figure}")
+    return found
+
+
+def worst(figures, rows):
+    """Worst value and corner of every row"""
+    return {row["name"]: extreme(figures, row["figure"], row["corners"], row["bound"]) for row in rows}
+
+
+def judge(values, rows):
+    """Rows that fail and stretch rows that are missed"""
+    failed, missed = [], []
+    for row in rows:
+        value = values[row["name"]][0]
+        good = value >= row["limit"] if row["bound"] == "min" else value <= row["limit"]
+        if not good:
+            (missed if row["stretch"] else failed).append(row["name"])
+    return failed, missed
+
+
+def abutment(point):
+    """Problem of the point's PMOS band with abutted cells, or None"""
+    band = point["template"]["pmos_finger_max"]
+    finger = round(point["src_w"] / point["src_ng"] * 1000)
+    if max(band, finger) > ABUTTED_PMOS_MAX:
+        return f"abutment: PMOS band {band} nm and MP_SRC finger {finger} nm, over {ABUTTED_PMOS_MAX} nm (pSD.b)"
+    return None
+
+
+def choose(results):
+    """Least csl_dffr_1 area among points that pass, ties by csl_inv_1 area and name"""
+    passing = [result for result in results if result["passed"]]
+    if not passing:
+        return None
+    return min(passing, key=lambda result: (result["csl_dffr_1_area"], result["csl_inv_1_area"], result["name"]))
+
+
+def template_text(template):
+    return " ".join(f"{key} {value}" for key, value in sorted(template.items(), reverse=True))
+
+
+def read_synth(text, status, cell):
+    """Width in sites of one synthesiser log, or a StudyError with its error line"""
+    errors = [line.strip() for line in text.splitlines() if line.startswith("skelvo: error:")]
+    match = re.search(rf"^skelvo: {cell} is (\d+) sites wide$", text, re.MULTILINE)
+    if status != 0 or errors or not match:
+        reason = errors[0] if errors else f"exit status {status} and no width line"
+        raise StudyError(f"{cell}: {reason}")
+    return int(match.group(1))
+
+
+def synthesise(point, cell, folder):
+    """Width in sites of one cell at the point's sizes and template"""
+    folder.mkdir(parents=True, exist_ok=True)
+    finger_max = point["template"]["nmos_finger_max"] / 1000
+    cdl = inv_cdl(point) if cell == "csl_inv_1" else dffr_cdl(point, finger_max)
+    (folder / f"{cell}.cdl").write_text(cdl)
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, HOME=os.environ.get("HOME") or "/tmp", PDK_ROOT=pdk_root,
+                       SKELVO_CELL=cell, SKELVO_CDL=str(folder / f"{cell}.cdl"),
+                       SKELVO_OUT=str(folder / "mag"), SKELVO_LEF=str(folder / "lef"),
+                       SKELVO_TEMPLATE=template_text(point["template"]))
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", f"{pdk_root}/{MAGICRC}", "synth/skelvo.tcl"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=SYNTH_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{cell}: synthesiser timed out after {SYNTH_TIMEOUT} s") from None
+    except FileNotFoundError:
+        raise StudyError(f"{cell}: magic is not installed") from None
+    text = result.stdout + result.stderr
+    (folder / "synth.log").write_text(text)
+    return read_synth(text, result.returncode, cell)
+
+
+def run_job(job, point, folder):
+    """One job: a corner of the electrical figures or one cell's synthesis"""
+    kind, target = job
+    if kind == "corner":
+        return electrical(point, folder, (target,))
+    try:
+        return synthesise(point, target, folder), None
+    except StudyError as error:
+        return None, str(error)
+
+
+def summarise(point, figures, problems, widths, rows):
+    """One result row of a point, with its verdict"""
+    result = dict(name=point["name"], passed=False)
+    failures = list(problems)
+    values = {}
+    try:
+        values = worst(figures, rows)
+    except StudyError as error:
+        if not problems:
+            failures.append(str(error))
+    failed, missed = judge(values, rows) if values else ([], [])
+    failures[:0] = failed
+    for cell in CELLS:
+        sites, error = widths[cell]
+        result[f"{cell}_sites"] = sites
+        result[f"{cell}_area"] = None if sites is None else sites * SITE_AREA
+        if error:
+            failures.append(error)
+    problem = abutment(point)
+    if problem:
+        failures.append(problem)
+    result.update(values=values, missed=missed, failures=failures, passed=not failures)
+    return result
+
+
+def gain(point):
+    return (point["input_w"] / 0.13) / (point["diode_w"] / point["diode_l"])
+
+
+def table(points, results, rows, header):
+    """CSV text of the study, one row per point"""
+    output = io.StringIO()
+    output.write(header + "\n")
+    writer = csv.writer(output, lineterminator="\n")
+    columns = ["point", "iunit_ua", "diode_w_um", "diode_l_um", "input_w_um", "gv", "src_w_um", "src_l_um",
+               "src_fingers", "src_finger_w_um", "bias_w_um", "pmos_finger_max_nm", "nmos_finger_max_nm"]
+    shown = [row for row in rows if not row["stretch"]]
+    for row in shown:
+        columns += [f"{row['name']}_{row['unit'].replace('%', 'pct')}", f"{row['name']}_corner"]
+    columns += ["inv_sites", "inv_area_um2", "dffr_sites", "dffr_area_um2", "stretch_missed", "verdict"]
+    writer.writerow(columns)
+    for point, result in zip(points, results):
+        line = [point["name"], f"{point['iunit'] * 1e6:g}", f"{point['diode_w']:.2f}", f"{point['diode_l']:.2f}",
+                f"{point['input_w']:.2f}", f"{gain(point):.2f}", f"{point['src_w']:.2f}", f"{point['src_l']:.2f}",
+                point["src_ng"], f"{point['src_w'] / point['src_ng']:.2f}", f"{point['bias_w']:.2f}",
+                point["template"]["pmos_finger_max"], point["template"]["nmos_finger_max"]]
+        for row in shown:
+            value, corner = result["values"].get(row["name"], (None, ""))
+            line += ["" if value is None else f"{value:.4g}", corner]
+        for cell in CELLS:
+            sites, area = result[f"{cell}_sites"], result[f"{cell}_area"]
+            line += ["" if sites is None else sites, "" if area is None else f"{area:.2f}"]
+        line.append(" ".join(result["missed"]))
+        line.append("meets every row" if result["passed"] else "fails: " + "; ".join(result["failures"]))
+        writer.writerow(line)
+    return output.getvalue()
+
+
+def commit_text():
+    """HEAD commit, marked when the study code differs from it"""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "model", "benches", "synth", "tech"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown commit"
+    return f"commit {head}" + (" with local changes" if dirty else "")
+
+
+def say(text):
+    print(f"study: {text}", flush=True)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m model.study", description="CSL stage sizing study")
+    parser.add_argument("--out", default="build/study", help="folder of the run folders")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="jobs run at once")
+    parser.add_argument("--points", help="comma-separated point names (default: every point)")
+    parser.add_argument("--csv", help="table path (default: doc/sizing.csv, or OUT/sizing.csv with --points)")
+    options = parser.parse_args(argv)
+    if options.workers < 1:
+        parser.error("--workers must be at least 1")
+
+    # Select the points
+    names = [point["name"] for point in POINTS]
+    points = POINTS
+    if options.points:
+        wanted = [name.strip() for name in options.points.split(",") if name.strip()]
+        unknown = [name for name in wanted if name not in names]
+        if unknown or not wanted:
+            parser.error(f"unknown points {', '.join(unknown) or '(none given)'}; known: {', '.join(names)}")
+        points = [point for point in POINTS if point["name"] in wanted]
+    out = (ROOT / options.out) if not Path(options.out).is_absolute() else Path(options.out)
+    csv_path = Path(options.csv) if options.csv else (out / "sizing.csv" if options.points else ROOT / "doc/sizing.csv")
+    if not RULES.exists():
+        say(f"error: {RULES.relative_to(ROOT)} is missing, run make rules first")
+        return 1
+    rows = load_rows()
+
+    # Queue the slow syntheses first, then the corners
+    jobs = [(point["name"], ("synth", "csl_dffr_1")) for point in points]
+    jobs += [(point["name"], ("synth", "csl_inv_1")) for point in points]
+    jobs += [(point["name"], ("corner", corner)) for point in points for corner in CORNERS]
+    by_name = {point["name"]: point for point in points}
+    say(f"{len(points)} points, {len(jobs)} jobs on {options.workers} workers in {out}")
+    shutil.rmtree(out / "runs", ignore_errors=True)
+    outcomes = {}
+    begin = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
+        futures = {}
+        for name, job in jobs:
+            folder = out / "runs" / name / job[1]
+            futures[pool.submit(run_job, job, by_name[name], folder)] = (name, job)
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            name, job = futures[future]
+            try:
+                outcomes[name, job] = future.result()
+            except Exception as error:
+                outcomes[name, job] = ({}, [f"{job[1]}: {type(error).__name__}: {error}"]) if job[0] == "corner" \
+                    else (None, f"{job[1]}: {type(error).__name__}: {error}")
+            first, second = outcomes[name, job]
+            if job[0] == "synth":
+                state = f"{first} sites" if second is None else second
+            else:
+                state = "; ".join(second) if second else "figures read"
+            say(f"[{done}/{len(jobs)}] {time.monotonic() - begin:5.0f} s {name} {job[1]}: {state}")
+
+    # Collect each point's figures, problems and widths
+    results = []
+    for point in points:
+        figures, problems = {}, []
+        for corner in CORNERS:
+            values, errors = outcomes[point["name"], ("corner", corner)]
+            figures.update(values)
+            problems += errors
+        widths = {cell: outcomes[point["name"], ("synth", cell)] for cell in CELLS}
+        results.append(summarise(point, figures, problems, widths, rows))
+
+    # Write the table and name the chosen point
+    command = " ".join(["python3 -m model.study", *argv])
+    header = f"# Generated by {command} at {commit_text()}; edits are lost when the study runs again"
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    csv_path.write_text(table(points, results, rows, header))
+    say(f"wrote {csv_path}")
+    for result in results:
+        say(f"{result['name']}: " + ("meets every row" if result["passed"] else "fails: " + "; ".join(result["failures"])))
+    chosen = choose(results)
+    if chosen is None:
+        say("no point meets every row at every corner")
+        return 1
+    say(f"chosen point {chosen['name']}: csl_dffr_1 {chosen['csl_dffr_1_sites']} sites "
+        f"({chosen['csl_dffr_1_area']:.2f} um^2), csl_inv_1 {chosen['csl_inv_1_sites']} sites "
+        f"({chosen['csl_inv_1_area']:.2f} um^2)")
+    return 0
 
 
 def nanometres(value_um):
@@ -155,3 +510,7 @@ def dffr_cdl(point, finger_max_um=1.68):
     stage("Q", "Q", ["SB", "R"], [])
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
