@@ -306,13 +306,16 @@ def summarise(point, figures, problems, widths, rows):
     """One result row of a point, with its verdict"""
     result = dict(name=point["name"], passed=False)
     failures = list(problems)
+
+    # Judge every row whose figures are all there, and name the rest
     values = {}
-    try:
-        values = worst(figures, rows)
-    except StudyError as error:
-        if not problems:
-            failures.append(str(error))
-    failed, missed = judge(values, rows) if values else ([], [])
+    for row in rows:
+        try:
+            values.update(worst(figures, [row]))
+        except StudyError as error:
+            if not problems:
+                failures.append(str(error))
+    failed, missed = judge(values, [row for row in rows if row["name"] in values])
     failures[:0] = failed
     for cell in CELLS:
         sites, error = widths[cell]
