@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit model repeat review mirror block signoff raised clean
+.PHONY: all rules cells views test unit model study repeat review mirror block signoff raised clean
 
 all: rules cells
 
@@ -54,9 +54,13 @@ views: cells
 unit:
 	tclsh tests/run_unit.tcl
 
-# Stage model formulas, sweep log checks and a tt extraction against ngspice
+# Stage model and sizing study tests, each with a short ngspice run at tt
 model:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Sizing study over the named points, written to doc/sizing.csv
+study: rules
+	python3 -m model.study --workers 6
 
 # Build every cell a second time and compare the bytes
 repeat: cells

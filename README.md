@@ -33,6 +33,21 @@ make test
 
 `signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
 
+## Sizing study
+
+`python3 -m model.study --workers 6` sizes the CSL stage against the stage rows of signoff/csl.limits.toml and writes doc/sizing.csv. Every point of the fixed list in model/study.py sets the unit current, MN_DIODE, MN_IN, MP_SRC (with its finger count), the csl_bias NMOS width and the template's NMOS and PMOS band limits. For each point the study runs benches/levels.sp, headroom.sp and delay.sp at the five corners on a schematic csl_bias and csl_inv_1 of the point's sizes, and it runs the synthesiser on csl_inv_1 and csl_dffr_1 with the point's sizes and template. You need the rule table first (`make rules`).
+
+Each row of the table holds the sizes, the worst value of every stage row with the corner where it occurs, the widths and areas of both cells, the missed noise margin targets and a verdict. A point meets every row only when every figure was read and passes, both cells were synthesised and its PMOS band is no wider than 800 nm. Abutted cells break pSD.b with a 0.99 um MP_SRC finger and the study runs no abutment check, so a wider band fails the point. A failed or timed-out ngspice or synthesiser run, a missing figure and a garbled log line are written into the verdict. The study prints the chosen point, which has the least csl_dffr_1 area among the points that meet every row, with ties broken by csl_inv_1 area and then by name.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--out` | build/study | folder of the run folders, one per job |
+| `--workers` | number of cores | jobs run at once (one ngspice or Magic each) |
+| `--points` | every point | comma-separated point names |
+| `--csv` | doc/sizing.csv, or OUT/sizing.csv with `--points` | table path |
+
+The run takes 15 to 30 minutes on 6 workers, most of it in the csl_dffr_1 syntheses. tests/test_study.py checks the limits, the worst-corner and chosen-point rules and the log checks without ngspice, and simulates the chosen point once at tt.
+
 ## Raised spacing
 
 `make raised` checks that a raised rule moves the layout. It copies the rule table to build/raised/rules/sg13g2.tcl with M1.b raised by 0.05 um, synthesises the central cells into build/raised/mag and build/raised/lef, and has Magic write their GDS into build/raised/gds. It then runs `signoff run signoff/csl.toml -D variant=raised --only drc,lvs,abutment`, with its report in build/signoff/csl-raised, and measures the GDS with `tech/measure_m1_space.py` at the raised value. The run passes only when every drc, lvs and abutment item of the central cells passes and no Metal1 spacing is under the raised value. Each step prints its progress and wall time, and the last line is RAISED PASS or RAISED FAIL.
@@ -162,4 +177,4 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 | signoff/ | sign-off configuration, its variants and the pending list |
 | benches/ | SPICE testbenches (benches/review holds the chain run of the design review, benches/bias the csl_bias mirror) |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | rule table report, design review table |
+| doc/ | rule table report, design review table, sizing study table (generated) |
