@@ -248,11 +248,19 @@ def abutment(point):
 
 
 def choose(results):
-    """Least csl_dffr_1 area among points that pass, ties by csl_inv_1 area and name"""
+    """Least csl_dffr_1 area among points that pass.
+
+    Equal areas are common, because the synthesiser's widths come in whole
+    sites. Ties go to the smaller csl_inv_1, then to a point that also meets
+    the stretch targets, then to the lower I_unit (less supply current),
+    then to the greater worst-case headroom, and last to the name.
+    """
     passing = [result for result in results if result["passed"]]
     if not passing:
         return None
-    return min(passing, key=lambda result: (result["csl_dffr_1_area"], result["csl_inv_1_area"], result["name"]))
+    return min(passing, key=lambda result: (
+        result["csl_dffr_1_area"], result["csl_inv_1_area"], bool(result["missed"]),
+        result["iunit"], -result["values"]["headroom"][0], result["name"]))
 
 
 def template_text(template):
@@ -306,7 +314,7 @@ def run_job(job, point, folder):
 
 def summarise(point, figures, problems, widths, rows):
     """One result row of a point, with its verdict"""
-    result = dict(name=point["name"], passed=False)
+    result = dict(name=point["name"], iunit=point["iunit"], passed=False)
     failures = list(problems)
 
     # Judge every row whose figures are all there, and name the rest
@@ -468,7 +476,7 @@ def main(argv=None):
     area = lambda result: (result["csl_dffr_1_area"], result["csl_inv_1_area"])
     ties = [result["name"] for result in results if result["passed"] and area(result) == area(chosen)]
     if len(ties) > 1:
-        say(f"{len(ties)} points tie on both areas and the name decides: {', '.join(sorted(ties))}")
+        say(f"{len(ties)} points tie on both areas: {', '.join(sorted(ties))}")
     return 0
 
 

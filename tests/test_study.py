@@ -140,8 +140,9 @@ class Worst(unittest.TestCase):
 
 class Choice(unittest.TestCase):
     @staticmethod
-    def result(name, dffr, inv, passed=True):
-        return dict(name=name, passed=passed, csl_dffr_1_area=dffr, csl_inv_1_area=inv)
+    def result(name, dffr, inv, passed=True, missed=(), iunit=4e-6, headroom=96.0):
+        return dict(name=name, passed=passed, csl_dffr_1_area=dffr, csl_inv_1_area=inv,
+                    missed=list(missed), iunit=iunit, values={"headroom": (headroom, "ss_cold")})
 
     def test_unequal_areas(self):
         small, large = self.result("small", 120.0, 14.5), self.result("large", 130.6, 14.5)
@@ -154,6 +155,18 @@ class Choice(unittest.TestCase):
         for order in ([narrow, wide], [wide, narrow]):
             say("equal csl_dffr_1 areas, unequal csl_inv_1 areas")
             self.assertEqual(study.choose(order)["name"], "wide_inv")
+        met, missed = self.result("met", 130.6, 14.5), self.result("a_missed", 130.6, 14.5, missed=["nm_h_target"])
+        for order in ([met, missed], [missed, met]):
+            say("equal areas, one point misses a stretch target")
+            self.assertEqual(study.choose(order)["name"], "met")
+        low, high = self.result("z_low", 130.6, 14.5, iunit=3e-6), self.result("high", 130.6, 14.5, iunit=5e-6)
+        for order in ([low, high], [high, low]):
+            say("equal areas and targets, unequal I_unit")
+            self.assertEqual(study.choose(order)["name"], "z_low")
+        roomy, tight = self.result("z_roomy", 130.6, 14.5, headroom=96.4), self.result("tight", 130.6, 14.5, headroom=95.5)
+        for order in ([roomy, tight], [tight, roomy]):
+            say("equal areas, targets and I_unit, unequal headroom")
+            self.assertEqual(study.choose(order)["name"], "z_roomy")
         first, second = self.result("alpha", 130.6, 14.5), self.result("beta", 130.6, 14.5)
         for order in ([first, second], [second, first]):
             say("equal areas, ties broken by name")
