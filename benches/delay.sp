@@ -13,6 +13,9 @@ x3 n3 n2 vdd 0 0 vbp csl_inv_1
 x4 n4 n3 vdd 0 0 vbp csl_inv_1
 x5 n5 n4 vdd 0 0 vbp csl_inv_1
 
+* Test current into n3 for its capacitance, zero outside the AC run
+iprobe 0 n3 dc 0 ac 1
+
 .control
 tran 2p 24n
 
@@ -30,5 +33,10 @@ meas tran out_rise when v(n3)=$middle rise=1
 let tphl_ns = (out_fall - in_rise) * 1e9
 let tplh_ns = (out_rise - in_fall) * 1e9
 print tphl_ns tplh_ns
+
+* Capacitance at n3 while it is high, the load that the model takes
+ac lin 1 1e9 1e9
+let node_ff = imag(1 / v(n3)) / (2 * 3.14159265 * 1e9) * 1e15
+print node_ff
 .endc
 .end

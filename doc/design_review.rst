@@ -41,13 +41,14 @@ Findings
      - At Gv = 2 a stage driven by a like stage has almost no high noise
        margin, and below zero at ff, -40 C.
      - high
-     - Every pull-down network in cells/\*.cdl has Gv = 4. csl_inv_1 has
-       MN_IN 1.68 um against MN_DIODE 0.42 um, and csl_nand2_1 has two
-       legs of two 1.68 um devices in series.
-     - Not built yet. The rows vol, swing, nm_h and nm_l are in
-       signoff/csl.limits.toml and stay open (csl:spec:vol, csl:spec:swing,
-       csl:spec:nm_h, csl:spec:nm_l) until bench levels is written. No
-       check computes Gv from the netlists yet (plan:spec:gv_every_network).
+     - Every pull-down network in cells/\*.cdl has Gv = 5.2 by width.
+       csl_inv_1 has MN_IN 1.56 um against MN_DIODE 0.30 um, and every
+       two-deep branch is two legs of two 1.56 um devices in series.
+     - Bench levels (benches/levels.sp) gives the rows vol, swing, nm_h
+       and nm_l on the extracted cells at all five corners of
+       signoff/csl.limits.toml. NM_H is 0.055 V at its worst corner (ff,
+       1.32 V, -40 C). No check computes Gv from the netlists yet
+       (plan:spec:gv_every_network).
    * - R3
      - Two 1.0 um MP_SRC fingers do not fit the PMOS band, and the ring
        strip's pSD was closer than pSD.b to the PMOS band's pSD.
@@ -64,11 +65,12 @@ Findings
      - At ss, -40 C a W 2 um, L 1 um source delivers less than 95% of its
        VOL current at VOH + 50 mV.
      - medium
-     - MP_SRC is W 2.4 um, L 1.5 um in three fingers in the CDL of
-       csl_inv_1 and csl_nand2_1.
-     - Not built yet. The headroom row, run at -40 C and 125 C, is in
-       signoff/csl.limits.toml and stays open as csl:spec:headroom until
-       bench headroom is written.
+     - The sizing study (doc/sizing.csv) chose I_unit 4 uA with MP_SRC
+       W 0.8 um, L 1.5 um in one finger, which keeps the source's overdrive
+       low at a quarter of its first-cut area.
+     - Bench headroom (benches/headroom.sp) gives the headroom row on the
+       extracted cells at all five corners, -40 C and 125 C among them.
+       The worst is 96.4% at ss, 1.08 V, -40 C.
    * - R5
      - Metal1 alone leaves three free tracks in csl_dffr_1, where four or
        five nets must cross between the latch stages.
@@ -148,8 +150,8 @@ Findings
      - medium
      - The project writes Gv = beta(MN_IN) / beta(MN_DIODE), the ratio of
        the slides (the architecture, section Circuit family).
-     - Not built yet. The analytical model and its unit test are a later
-       part (plan:model).
+     - tests/test_model.py checks VOL at Gv = 4, and every other formula,
+       against a hand calculation, and checks that Gv = 1 is refused.
 
 Second review
 -------------
@@ -246,9 +248,109 @@ coverage.
      - Levels are never checked at ff, 125 C, where VOH is lowest, and
        NM_L and swing had no spec row.
      - not rated
-     - The nm_l and swing rows are now in signoff/csl.limits.toml. Bench
-       levels must also run at ff, 125 C and ss, -40 C within
-       ``make test``.
-     - benches/review/run_chain.sh shows VOH and VOL at ff, 125 C but not
-       NM_L. Not built yet (plan:spec:levels_every_corner, csl:spec:nm_l,
-       csl:spec:swing).
+     - signoff/csl.limits.toml has the corners ss_cold (ss, 1.08 V,
+       -40 C), ff_hot (ff, 1.32 V, 125 C) and ff_cold (ff, 1.32 V, -40 C)
+       beside tt and ss, and every stage row holds at each.
+     - Bench levels in ``signoff run signoff/csl.toml`` within ``make
+       test``. At ff, 125 C the re-sized stage has VOH 0.467 V, swing
+       0.448 V and NM_L 0.263 V on the extracted cells.
+
+Review of the re-sized stage
+----------------------------
+
+The stage was re-sized from the first cut to I_unit 4 uA, MN_DIODE 0.30 um,
+MN_IN 1.56 um and a single 0.8 um MP_SRC finger (doc/model.md). A reviewer
+who had not designed it was given the requirements and the change and asked
+to break the stage at its worst corner with real loads. The reviewer ran
+short ngspice decks on copies of the extracted cells (at most three at once,
+one thread each), first reproducing the sign-off's own figures. The decks were
+run in a scratch folder and are not part of this repository, except the
+fan-out case, which is now benches/fanout.sp. The findings are below, each
+with what covers it today. Every finding is still open, each with its row in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 31 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A stage driving four like gates at ss, 1.08 V, -40 C has tpHL of
+       1.98 ns and tpLH of 0.39 ns, and 2.47 ns and 0.73 ns with 5 fF of
+       route more. The 1.0 ns limit is met only at a fan-out of one.
+     - high
+     - Stronger cells (csl_inv_2 and a buffer of twice or four times the
+       unit current, which keep Gv and the levels), and a fan-out bound in
+       the Liberty.
+     - benches/fanout.sp and the stretch rows fanout_delay_hl and
+       fanout_delay_lh at ss_cold, which print the miss in every sign-off.
+       Open as plan:review:fanout_delay.
+   * - S2
+     - In csl_dffr_1 at ss, 1.08 V, -40 C the clock inverter (CKB) drives
+       every clocked gate of both latches on the unit current: its tpHL is
+       1.82 ns, clock to Q is 4.1 ns rising and 5.1 ns falling, and a
+       two-flop shift register fails at a 5 ns period.
+     - high
+     - Give the clock inverter stage two or three times the unit current,
+       and publish the flip-flop's clock rate and hold time in the Liberty.
+     - Open as plan:review:clock_inverter. Function at temperature is the
+       logic check's, which waits for the Verilog models and the Liberty.
+   * - S3
+     - One csl_inv_1 driving the CLK pins of two flip-flops: CLK takes
+       about 4.2 ns to reach 0.5 V at ss, -40 C, and the register fails at
+       a 5 ns period. A CLK pin is five 1.56 um gates and 5.9 fF of wire.
+     - high
+     - A clock buffer cell, and the CLK pin capacitance in the Liberty so
+       that the block's timing sees it.
+     - Open as plan:review:clock_buffer.
+   * - S4
+     - NM_H under mismatch at ff, 1.32 V, -40 C: from the kit's mismatch
+       data one sigma of NM_H is 20.6 mV, most of it from the 0.30 um
+       diode, so NM_H reaches 0 V at 2.7 sigma against 55 mV nominal.
+     - medium
+     - A wider diode with a wider input device at the same Gv, weighed
+       against the input capacitance of S1, or a mismatch run on the levels
+       rows with a yield bound.
+     - Open as plan:review:nm_h_mismatch. The levels rows run without
+       mismatch.
+   * - S5
+     - With the whole block on a drooped VDD at ss, -40 C the headroom is
+       94.2% at 1.00 V and 90.8% at 0.95 V, and it crosses 95% near 1.03 V.
+     - medium
+     - State a supply floor of 1.03 V for the 95% headroom, or lengthen
+       MP_SRC and MP_BIAS together.
+     - Open as plan:review:supply_floor. The headroom row runs at the
+       corners' own supplies.
+   * - S6
+     - A stage whose VDD sits lower than that of csl_bias loses 5.6% of its
+       current for each 10 mV of drop at ss, -40 C.
+     - medium
+     - A VDD drop budget between csl_bias and any stage in the block, and
+       one csl_bias per region on a strong VDD strap.
+     - Open as plan:review:bias_supply_drop.
+   * - S7
+     - At ss, -40 C a stage carries 3.74 uA for an IREF of 4 uA (K = 0.94),
+       because VBP and the gate of MN_REF sit at different voltages (0.31 V
+       and 0.55 V), so the two NMOS see different VDS.
+     - low
+     - Match the VDS of MN_MIR to that of MN_REF, or state K per corner.
+     - benches/bias/run_mirror.sh checks the copy at tt only. Open as
+       plan:review:mirror_ratio.
+   * - S8
+     - An IREF taken from a resistor to VDD (175 kOhm, 4 uA at tt) gives
+       about 3.17 uA at ss, -40 C, a hand figure from the operating point.
+     - low
+     - IREF is a current source of the block's user, and the datasheet
+       must say so.
+     - Open as plan:review:iref_source.
+
+The reviewer found these held: csl_nand2_1 levels at all five corners (VOL
+0.013 to 0.019 V, NM_H 0.079 V at ff, -40 C); the inverter's NM_H without
+mismatch; the flip-flop's data at ff, 1.32 V, 125 C; a first flip-flop's Q
+driving the second's D directly at ss, -40 C and at ff; and 64 stages
+switching at once at the far end of a 1 kOhm VBP route with one csl_tap,
+where VBP moved 13 mV peak to peak and quiet stages kept their levels.

@@ -31,9 +31,9 @@ CORNERS = {
 
 BENCHES = ("levels", "headroom", "delay")
 NEEDED = {
-    "levels": ("voh", "vol", "swing", "nm_l", "nm_h"),
+    "levels": ("voh", "vol", "swing", "vth", "nm_l", "nm_h"),
     "headroom": ("ratio_pct",),
-    "delay": ("tphl_ns", "tplh_ns"),
+    "delay": ("tphl_ns", "tplh_ns", "node_ff"),
 }
 DELAYS = ("tphl_ns", "tplh_ns")
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")

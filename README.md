@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC 10 uA within 2% (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 10e-6 --diode 0.42,0.13 --input 1.68,0.13 --cl 3e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC the 4 uA of IREF within 2% (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -37,7 +37,7 @@ make test
 
 `python3 -m model.study --workers 6` sizes the CSL stage against the stage rows of signoff/csl.limits.toml and writes doc/sizing.csv. Every point of the fixed list in model/study.py sets the unit current, MN_DIODE, MN_IN, MP_SRC (with its finger count), the csl_bias NMOS width and the template's NMOS and PMOS band limits. For each point the study runs benches/levels.sp, headroom.sp and delay.sp at the five corners on a schematic csl_bias and csl_inv_1 of the point's sizes, and it runs the synthesiser on csl_inv_1 and csl_dffr_1 with the point's sizes and template. You need the rule table first (`make rules`).
 
-Each row of the table holds the sizes, the worst value of every stage row with the corner where it occurs, the widths and areas of both cells, the missed noise margin targets and a verdict. A point meets every row only when every figure was read and passes, both cells were synthesised and its PMOS band is no wider than 800 nm. Abutted cells break pSD.b with a 0.99 um MP_SRC finger and the study runs no abutment check, so a wider band fails the point. A failed or timed-out ngspice or synthesiser run, a missing figure and a garbled log line are written into the verdict. The study prints the chosen point, which has the least csl_dffr_1 area among the points that meet every row, with ties broken by csl_inv_1 area and then by name.
+Each row of the table holds the sizes, the worst value of every stage row with the corner where it occurs, the widths and areas of both cells, the missed noise margin targets and a verdict. A point meets every row only when every figure was read and passes, both cells were synthesised and its PMOS band is no wider than 800 nm. Abutted cells break pSD.b with a 0.99 um MP_SRC finger and the study runs no abutment check, so a wider band fails the point. A failed or timed-out ngspice or synthesiser run, a missing figure and a garbled log line are written into the verdict. The study prints the chosen point, which has the least csl_dffr_1 area among the points that meet every row. Ties go to the smaller csl_inv_1, then to a point that also meets the noise margin targets, then to the lower I_unit, then to the greater headroom, and last to the name.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -46,7 +46,7 @@ Each row of the table holds the sizes, the worst value of every stage row with t
 | `--points` | every point | comma-separated point names |
 | `--csv` | doc/sizing.csv, or OUT/sizing.csv with `--points` | table path |
 
-The run takes 15 to 30 minutes on 6 workers, most of it in the csl_dffr_1 syntheses. tests/test_study.py checks the limits, the worst-corner and chosen-point rules and the log checks without ngspice, and simulates the chosen point once at tt.
+The run takes about 5 to 10 minutes on 4 to 6 workers, most of it in the csl_dffr_1 syntheses. `python3 -m model.report` then simulates the chosen point at every corner, evaluates the model there and writes doc/model.md with the model, the schematic and the extracted figures side by side. It reads the extracted figures from the logs of the last `signoff run signoff/csl.toml`, so you run the sign-off first. tests/test_study.py checks the limits, the worst-corner and chosen-point rules and the log checks without ngspice, and simulates the chosen point once at tt.
 
 ## Raised spacing
 
@@ -72,16 +72,29 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 
 | Cell | Function | Width (sites of 0.48 um) | Area (um²) |
 |---|---|---|---|
-| csl_inv_1 | Y = !A | 13 | 31.45 |
-| csl_nand2_1 | Y = !(A & B) | 13 | 31.45 |
-| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 77 | 186.28 |
-| csl_bias | VBP from IREF (K = 1) | 14 | 33.87 |
+| csl_inv_1 | Y = !A | 6 | 14.52 |
+| csl_nand2_1 | Y = !(A & B) | 9 | 21.77 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 54 | 130.64 |
+| csl_bias | VBP from IREF (K = 1) | 13 | 31.45 |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
 | csl_fill | row filler, no devices | 1 | 2.42 |
 
-The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um². Every stage carries an MP_SRC of W 2.4 um and L 1.5 um, 5.94 um wide, so csl_dffr_1 with its six stages is set by its PMOS band, and the stage sizes are still the first cut of the plan.
+The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 2.7 times, csl_nand2_1 3.0 times and csl_dffr_1 2.5 times the kit's cell.
 
-csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner, which found no stage order that routes, so it has no generated width to set against the 77 sites of the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+Every stage runs on a unit current of 4 uA, which csl_bias copies from an IREF of 4 uA. MP_SRC is one finger of W 0.8 um and L 1.5 um, MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.13 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md). With one source finger per stage, the NMOS fingers set the width of csl_dffr_1, and its six stages stand half a site apart, which the router needs to carry its nets between them.
+
+| Stage figure (extracted) | Worst value | Corner | Limit |
+|---|---|---|---|
+| VOL | 0.019 V | ff, 1.32 V, 125 C | at most 0.12 V |
+| Swing | 0.448 V | ff, 1.32 V, 125 C | at least 0.35 V |
+| NM_H | 0.055 V | ff, 1.32 V, -40 C | above 0 V |
+| NM_L | 0.263 V | ff, 1.32 V, 125 C | above 0 V |
+| Headroom | 96.4 % | ss, 1.08 V, -40 C | at least 95 % |
+| tpHL, tpLH | 0.649 ns, 0.468 ns | ss, 1.08 V, -40 C | at most 1.0 ns |
+
+These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage (2c6f422). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four it is about 2 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
+
+csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
 ## Row
 
@@ -114,7 +127,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 |---|---|---|
 | CLK | input | counts on the rising edge |
 | RESET_B | input | clears the count while low |
-| IREF | input | reference current of csl_bias (10 uA nominal) |
+| IREF | input | reference current of csl_bias (4 uA nominal) |
 | Q[3:0] | output | the count |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
