@@ -916,24 +916,45 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
     # MP_SRC, drain connector and VBP
     set device [dict get $stage source]
     set pmos_width [pmos_group_width $device]
-    set pmos_start [expr {(($width - $pmos_width) / 2) / 5 * 5}]
     set saved_shapes $layout::shapes
+
+    # Centre the sources first, then put a drain column over each riser, so
+    # that the drain connector can leave the gate free for the VBP contact
+    set starts [list [expr {(($width - $pmos_width) / 2) / 5 * 5}]]
     foreach flip {0 1} {
+        set trial [pmos_row [list [list $device $flip]] 0]
         set layout::shapes $saved_shapes
-        set row_plan [pmos_row [list [list $device $flip]] $pmos_start]
-        set drains [pmos_wiring $row_plan [list $output]]
-        set xs [concat [dict get $drains $output] $riser_xs]
-        set low [expr {[tcl::mathfunc::min {*}$xs] - $m1_short}]
-        set high [expr {[tcl::mathfunc::max {*}$xs] + $m1_short}]
-        set connector [list $low [dict get $g connector_bottom] $high [dict get $g connector_top]]
-        if {![fits m1 $connector $output]} continue
-        add m1 {*}$connector $output
-        if {[vbp_contact $row_plan] ne ""} {
-            pmos_to_sides $width
-            ring_contacts $width
-            return [dict create width $width landings $landings reserved $reserved]
+        foreach column [dict get $trial columns] {
+            if {[dict get $column net] ne $output} continue
+            foreach riser $riser_xs {
+                lappend starts [template::down [expr {$riser - [dict get $column x]}]]
+            }
         }
     }
+    set first [dict get $g pmos_edge]
+    set last [expr {$width - [dict get $g pmos_edge] - $pmos_width}]
+    set tried {}
+    foreach pmos_start $starts {
+        if {$pmos_start < $first || $pmos_start > $last || $pmos_start in $tried} continue
+        lappend tried $pmos_start
+        foreach flip {0 1} {
+            set layout::shapes $saved_shapes
+            set row_plan [pmos_row [list [list $device $flip]] $pmos_start]
+            set drains [pmos_wiring $row_plan [list $output]]
+            set xs [concat [dict get $drains $output] $riser_xs]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - $m1_short}]
+            set high [expr {[tcl::mathfunc::max {*}$xs] + $m1_short}]
+            set connector [list $low [dict get $g connector_bottom] $high [dict get $g connector_top]]
+            if {![fits m1 $connector $output]} continue
+            add m1 {*}$connector $output
+            if {[vbp_contact $row_plan] ne ""} {
+                pmos_to_sides $width
+                ring_contacts $width
+                return [dict create width $width landings $landings reserved $reserved]
+            }
+        }
+    }
+    set layout::shapes $saved_shapes
     error "no room for the VBP contact beside the drain connector"
 }
 

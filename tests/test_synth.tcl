@@ -669,6 +669,24 @@ tcltest::test plan-dffr-metal2 {csl_dffr_1 keeps Metal2 off the rails and off th
     set bad
 } -result {}
 
+# Outer PMOS actives of every stage cell reach pmos_edge at both sides
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1} {
+    tcltest::test pmos-sides-$cell "$cell stretches its outer PMOS actives to the side margins" -body {
+        set geometry [geometry]
+        set plan [layout::plan [cell_netlist $cell] $geometry]
+        set lefts {}
+        set rights {}
+        foreach shape $layout::shapes {
+            lassign $shape layer x1 y1 x2 y2
+            if {$layer ne "pdiff"} continue
+            lappend lefts $x1
+            lappend rights $x2
+        }
+        set edge [dict get $geometry pmos_edge]
+        list [expr {[tcl::mathfunc::min {*}$lefts] - $edge}] [expr {[dict get $plan width] - $edge - [tcl::mathfunc::max {*}$rights]}]
+    } -result {0 0}
+}
+
 tcltest::test needed-list {every rule that the planner reads is on the needed list of the rule builder} -body {
     set full [real_rules]
     set rules {}

@@ -24,10 +24,11 @@ make test
 | OpenROAD | the block flow | the machine image (PATH) |
 | Yosys | the block's synthesis, once the Liberty exists | the machine image (PATH) |
 | Tcl 8.6 and tcllib | rule table, template, tests | the machine image, or Debian's tcl and tcllib packages |
+| Python 3.11 or later with NumPy | stage model, sizing study and their tests (unittest) | the machine image, or Debian's python3 and python3-numpy packages |
 | IHP SG13G2 PDK | rules, models, Magic technology | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
 | signoff | the project's sign-off | the machine image (PATH) |
 
-.ci/run installs Debian's tcl and tcllib packages when the image lacks them, and stops with a message naming any other tool that is missing. ngspice needs `PDK=ihp-sg13g2`, which the Makefile and .ci/run export.
+.ci/run installs Debian's tcl, tcllib, python3 and python3-numpy packages when the image lacks them, and stops with a message naming any other tool that is missing. ngspice needs `PDK=ihp-sg13g2`, which the Makefile and .ci/run export.
 
 ## Sign-off
 
