@@ -931,11 +931,14 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
             }
         }
     }
-    set first [dict get $g pmos_edge]
-    set last [expr {$width - [dict get $g pmos_edge] - $pmos_width}]
+    # Keep each end gate's pSD enclosure half a pSD space inside the cell
+    set to_end_gate [expr {[template::rule Cnt.c] + [dict get $g contact] + [dict get $g gate_to_contact]}]
+    set edge [tcl::mathfunc::max [dict get $g pmos_edge] [expr {[dict get $g pmos_gate_edge] - $to_end_gate}]]
+    set first $edge
+    set last [expr {$width - $edge - $pmos_width}]
     set tried {}
     foreach pmos_start $starts {
-        if {$pmos_start < $first || $pmos_start > $last || $pmos_start in $tried} continue
+        if {$pmos_start in $tried || ($pmos_start != [lindex $starts 0] && ($pmos_start < $first || $pmos_start > $last))} continue
         lappend tried $pmos_start
         foreach flip {0 1} {
             set layout::shapes $saved_shapes
