@@ -996,9 +996,13 @@ proc layout::route_channel {runs jumper_xs reserved} {
     set nets [lsort -integer -decreasing -index 1 $nets]
     set order [lmap entry $nets {lindex $entry 0}]
 
-    # Route, moving a net that fails to the front and starting again
+    # Route, moving a net that fails to the front and starting again. The
+    # route is fixed by the order, so an order seen before fails again.
     set saved $layout::shapes
+    set seen {}
     for {set attempt 0} {$attempt < 2 * [llength $order] + 2} {incr attempt} {
+        if {[dict exists $seen $order]} break
+        dict set seen $order 1
         set layout::shapes $saved
         index_reset $reserved
         set failed ""

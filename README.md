@@ -34,6 +34,17 @@ make test
 
 `signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
 
+The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (1.2 V, 27 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C) and ff_cold (1.32 V, -40 C). Each bench feeds csl_bias from an ideal 4 uA IREF.
+
+| Bench | Prints | Rows |
+|---|---|---|
+| benches/levels.sp | VOH and VOL of a stage driven by a like stage and loading one, and VIL, VIH, VTH, NM_L and NM_H from the transfer curve of a stage that loads a like stage | vol, swing, nm_h, nm_l (and the 0.05 V targets) |
+| benches/headroom.sp | the VDD current of a csl_inv_1 on its own supply with Y forced to VOL and to VOH + 50 mV, and their ratio | headroom |
+| benches/delay.sp | tpHL and tpLH of the third stage of a chain at half its swing, and its node capacitance from an AC run | stage_delay_hl, stage_delay_lh (ss_cold) |
+| benches/fanout.sp | the same delays with every stage loaded by four | fanout_delay_hl, fanout_delay_lh (ss_cold, stretch) |
+
+The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows are stretch rows, which are printed but gate nothing, because the 4 uA stage misses them (plan:review:fanout_delay).
+
 ## Sizing study
 
 `python3 -m model.study --workers 6` sizes the CSL stage against the stage rows of signoff/csl.limits.toml and writes doc/sizing.csv. Every point of the fixed list in model/study.py sets the unit current, MN_DIODE, MN_IN, MP_SRC (with its finger count), the csl_bias NMOS width and the template's NMOS and PMOS band limits. For each point the study runs benches/levels.sp, headroom.sp and delay.sp at the five corners on a schematic csl_bias and csl_inv_1 of the point's sizes, and it runs the synthesiser on csl_inv_1 and csl_dffr_1 with the point's sizes and template. You need the rule table first (`make rules`).
@@ -189,6 +200,7 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 | mag/, lef/ | committed views |
 | block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, and the platform scripts (block/platform) |
 | signoff/ | sign-off configuration, its variants and the pending list |
-| benches/ | SPICE testbenches (benches/review holds the chain run of the design review, benches/bias the csl_bias mirror) |
+| model/ | stage model (Python, NumPy), sizing study and the writer of doc/model.md |
+| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, benches/review the chain run of the design review, benches/bias the csl_bias mirror |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | rule table report, design review table, sizing study table (generated) |
+| doc/ | rule table report, design review table, sizing study table and model report (both generated) |
