@@ -121,7 +121,8 @@ def render(point, model, simulated, signed, rows, sizing_line, commit):
         "in build/report. The extracted figures are read from the logs of `signoff run signoff/csl.toml` "
         f"in build/signoff/csl/spec, run at the same commit. The sign-off runs the delay bench at ss_cold alone. "
         "The model takes as its load CL the capacitance at the stage output that the delay bench measures with "
-        "an AC run on the schematic.",
+        "an AC run on the schematic. The extraction adds wiring capacitance and no resistance, so the DC figures "
+        "of the schematic and of the extracted cells agree.",
         "",
     ]
     for corner, (process, vdd, temp) in study.CORNERS.items():
