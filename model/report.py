@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import study
 from .cli import evaluate
-from .extract import ExtractionError
+from .extract import CORNERS, ExtractionError, extract_device
 
 CHOSEN = "i4_d030_g52"
 FIGURES = (
@@ -75,6 +75,17 @@ def modelled(point, simulated, folder, workers):
     return result
 
 
+def lengths(point, folder, workers):
+    """VT0 and KP of a diode-width NMOS at three lengths at tt, at the diode's current density"""
+    result = []
+    for length in (0.13, 0.19, 0.26):
+        current = point["iunit"] * point["diode_l"] / point["diode_w"] * point["diode_w"] / length
+        device = extract_device("nmos", point["diode_w"], length, CORNERS["tt"], current,
+                                folder=str(folder / f"l{round(length * 1000)}"), workers=workers)
+        result.append((length, float(device.vt0), float(device.kp)))
+    return result
+
+
 def sizing(path):
     """Rows of the committed sizing table"""
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
@@ -87,7 +98,7 @@ def number(value, digits=3):
     return "–" if value is None else f"{value:.{digits}f}"
 
 
-def render(point, model, simulated, signed, rows, sizing_line, commit):
+def render(point, model, simulated, signed, rows, sizing_line, commit, by_length):
     """Text of doc/model.md"""
     lines = [
         "# Stage model",
@@ -175,7 +186,15 @@ def render(point, model, simulated, signed, rows, sizing_line, commit):
         "contact. The template accepts no NMOS band other than 1680 nm, because the pin landings and channel tracks "
         "are laid out for it, and PMOS fingers over 800 nm break pSD.b between abutted cells.",
         "",
+        f"The threshold's fall with length comes from the model's extraction of a {point['diode_w']:.2f} um "
+        "sg13_lv_nmos at tt, made by the same run of `python3 -m model.report`:",
+        "",
+        "| L (um) | VT0 (V) | KP (uA/V^2) |",
+        "|---|---|---|",
     ]
+    for length, vt0, kp in by_length:
+        lines.append(f"| {length:.2f} | {vt0:.3f} | {kp * 1e6:.0f} |")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -204,8 +223,9 @@ def main(argv=None):
         signed = extracted(root / arguments.signoff)
         say("evaluating the model")
         model = modelled(point, simulated, root / arguments.out / "model", arguments.workers)
+        by_length = lengths(point, root / arguments.out / "lengths", arguments.workers)
         rows, sizing_line = sizing(root / "doc" / "sizing.csv")
-        text = render(point, model, simulated, signed, rows, sizing_line, commit)
+        text = render(point, model, simulated, signed, rows, sizing_line, commit, by_length)
     except (ReportError, study.StudyError, ExtractionError, ValueError) as error:
         print(f"report: error: {error}", file=sys.stderr)
         return 1
