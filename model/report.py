@@ -184,7 +184,9 @@ def render(point, model, simulated, signed, rows, sizing_line, commit, by_length
         "headroom. A diode longer than the input device sits under the input's threshold, because the kit's NMOS "
         "threshold falls with length, and VOL rises past its limit. A diode under 0.30 um leaves no room for its "
         "contact. The template accepts no NMOS band other than 1680 nm, because the pin landings and channel tracks "
-        "are laid out for it, and PMOS fingers over 800 nm break pSD.b between abutted cells.",
+        "are laid out for it. A sign-off abutment run on cells drawn with 0.99 um MP_SRC fingers (pmos_finger_max "
+        "990) failed pSD.b where a tall finger's implant met a neighbour's, so the study fails any point with a PMOS "
+        "band over 800 nm rather than checking it.",
         "",
         f"The threshold's fall with length comes from the model's extraction of a {point['diode_w']:.2f} um "
         "sg13_lv_nmos at tt, made by the same run of `python3 -m model.report`:",
