@@ -71,6 +71,7 @@ proc skelvo_main {} {
 
     # Plan
     set rules [template::load_rules $rule_path]
+    # Template choices of a sizing study point replace the committed ones
     set overrides {}
     if {[info exists ::env(SKELVO_TEMPLATE)]} {
         set overrides $::env(SKELVO_TEMPLATE)

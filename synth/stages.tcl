@@ -1122,8 +1122,8 @@ proc layout::plan_multistage {netlist analysis width_floor} {
     }
     set inputs [lmap port $ports {expr {$port in {VDD GND SUB VBP} || [dict exists $stages $port] ? [continue] : $port}}]
 
-    # Spread the stages a site further apart each round when no order routes,
-    # because close stages leave the channel too few free columns
+    # Spread the stages half a site further apart each round when no order
+    # routes, because close stages leave the channel too few free columns
     set reasons {}
     set orders [stage_orders $stage_islands 12]
     foreach {spread blocks} [concat {*}[lmap spread {0 0.5 1 1.5 2 3} {concat {*}[lmap order $orders {list $spread $order}]}]] {
