@@ -289,12 +289,17 @@ proc layout::active_top {width} {
         [tcl::mathfunc::max [expr {[dict get $g nmos_bottom] + $width}] $low]]
 }
 
-# Place islands left to right from x; returns columns and gates
+# Place islands left to right from x; returns columns and gates. An island
+# may hold fingers of two widths, such as a diode that shares a contact
+# column with a wider input device. The active then steps down beside the
+# shared column, and the narrow gate keeps Gat.d from the wider active.
 proc layout::place_islands {islands x} {
     variable g
     set contact [dict get $g contact]
+    set half [expr {$contact / 2}]
     set enclosure [template::rule Cnt.c]
     set to_gate [dict get $g gate_to_contact]
+    set to_step [tcl::mathfunc::max $to_gate [expr {$enclosure + [template::rule Gat.d]}]]
     set internal [dict get $g internal_gap]
     set columns {}
     set gates {}
@@ -307,22 +312,36 @@ proc layout::place_islands {islands x} {
         }
         set first 0
         set left $x
-        set width [dict get [lindex $path 1] w]
-        if {$width > [dict get $g nmos_finger_max]} {
-            error "NMOS finger [dict get [lindex $path 1] name] of $width nm exceeds the [dict get $g nmos_finger_max] nm NMOS band"
+        set count [llength $path]
+        set widths {}
+        for {set index 1} {$index < $count} {incr index 2} {
+            set finger [lindex $path $index]
+            if {[dict get $finger w] > [dict get $g nmos_finger_max]} {
+                error "NMOS finger [dict get $finger name] of [dict get $finger w] nm exceeds the [dict get $g nmos_finger_max] nm NMOS band"
+            }
+            lappend widths [dict get $finger w]
         }
         set cursor [expr {$x + $enclosure}]
-        set count [llength $path]
+        set edges {}
         for {set index 0} {$index < $count} {incr index} {
             set item [lindex $path $index]
             if {$index % 2 == 0} {
+                set before [expr {$index > 0 ? [lindex $widths [expr {$index / 2 - 1}]] : 0}]
+                set after [expr {$index < $count - 1 ? [lindex $widths [expr {$index / 2}]] : 0}]
                 if {[dict get $contacted $index]} {
-                    if {$index > 0} {set cursor [expr {$cursor + $to_gate}]}
-                    lappend columns [dict create net $item x [expr {$cursor + $contact / 2}] \
+                    if {$index > 0} {
+                        set cursor [expr {$cursor + ($before < $after ? $to_step : $to_gate)}]
+                    }
+                    set width [tcl::mathfunc::max $before $after]
+                    lappend columns [dict create net $item x [expr {$cursor + $half}] \
                         bottom [expr {[active_top $width] - $width}] top [active_top $width]]
+                    lappend edges [expr {$cursor - $enclosure}] [expr {$cursor + $contact + $enclosure}]
                     set cursor [expr {$cursor + $contact}]
-                    if {$index < $count - 1} {set cursor [expr {$cursor + $to_gate}]}
+                    if {$index < $count - 1} {
+                        set cursor [expr {$cursor + ($after < $before ? $to_step : $to_gate)}]
+                    }
                 } else {
+                    lappend edges $cursor [expr {$cursor + $internal}]
                     set cursor [expr {$cursor + $internal}]
                 }
             } else {
@@ -335,7 +354,18 @@ proc layout::place_islands {islands x} {
             }
         }
         set right [expr {$cursor + $enclosure}]
-        lappend actives [list $left [expr {[active_top $width] - $width}] $right [active_top $width]]
+
+        # One active for one width, else one piece per finger between its nodes
+        if {[llength [lsort -unique $widths]] == 1} {
+            set width [lindex $widths 0]
+            lappend actives [list $left [expr {[active_top $width] - $width}] $right [active_top $width]]
+        } else {
+            foreach width $widths index [lsearch -all $widths *] {
+                set from [lindex $edges [expr {2 * $index}]]
+                set to [lindex $edges [expr {2 * $index + 3}]]
+                lappend actives [list $from [expr {[active_top $width] - $width}] $to [active_top $width]]
+            }
+        }
         set x $right
     }
     return [dict create columns $columns gates $gates actives $actives right $x]
@@ -400,9 +430,23 @@ proc layout::stage_candidates {stage output ports} {
         set network_options $next
     }
 
-    # Diode island on either side, in either direction
+    # Diode sharing an end column of a one-island network first, because
+    # the shared column saves a contact and the gap between two actives
     set diode_trails [trails $diode]
     set candidates {}
+    foreach option $network_options {
+        if {[llength $option] != 1} continue
+        set trail [lindex $option 0 0]
+        foreach path [list $trail [lreverse $trail]] {
+            foreach diode_path [concat $diode_trails [lmap trail $diode_trails {lreverse $trail}]] {
+                if {[lindex $diode_path 0] ne [lindex $path end]} continue
+                set merged [concat $path [lrange $diode_path 1 end]]
+                lappend candidates [list [list $merged [contacted $merged $internal]]]
+            }
+        }
+    }
+
+    # Diode island on either side, in either direction
     foreach option $network_options {
         foreach trail $diode_trails {
             set island [list $trail [contacted $trail {}]]

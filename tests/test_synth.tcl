@@ -601,6 +601,41 @@ tcltest::test legs-mixed-widths {legs of two widths in one stage are refused wit
     layout::legs $stage Y [dict get $netlist ports]
 } -returnCodes error -result {stage Y: pull-down fingers differ in size (840 1680 nm wide, 130 nm long)}
 
+# Diode and input device in one stepped active
+proc stepped_island {} {
+    set netlist [cell_netlist csl_nand2_1]
+    set stages [dict get [layout::analyse $netlist] stages]
+    set output [lindex [dict keys $stages] 0]
+    set candidates [layout::stage_candidates [dict get $stages $output] $output [dict get $netlist ports]]
+    return [layout::place_islands [lindex $candidates 0] 0]
+}
+
+tcltest::test stepped-island-first {csl_nand2_1's first candidate puts its diode in the network's active, beside a shared column} -body {
+    set geometry [geometry]
+    set placed [stepped_island]
+    set widths [lsort -unique -integer [lmap gate [dict get $placed gates] {dict get $gate w}]]
+    list [llength $widths] [llength [dict get $placed actives]]
+} -result {2 5}
+
+tcltest::test stepped-island-gap {the narrow gate keeps Gat.d from the wide active, its neighbours Cnt.f} -body {
+    set geometry [geometry]
+    set placed [stepped_island]
+    set half [expr {[dict get $geometry contact] / 2}]
+    set gaps {}
+    foreach gate [dict get $placed gates] {
+        if {![dict get $gate diode]} continue
+        lassign [layout::neighbours $gate [dict get $placed columns]] left right
+        foreach column [list $left $right] {
+            if {$column eq ""} continue
+            set gap [expr {$column eq $left ? [dict get $gate left] - [dict get $column x] - $half : [dict get $column x] - $half - [dict get $gate right]}]
+            set shared [expr {[dict get $column top] - [dict get $column bottom] > [dict get $gate w]}]
+            lappend gaps $shared $gap
+        }
+    }
+    set step [expr {max([template::rule Cnt.f], [template::rule Cnt.c] + [template::rule Gat.d])}]
+    list [lsort -stride 2 -integer -index 0 $gaps] $step
+} -result {{0 110 1 140} 140}
+
 tcltest::test runs-hand-count {pad groups of a hand-counted sequence: neighbours of one net share a bar} -body {
     list [layout::sequence_runs {{D CKB} {CKB D} {D M} {M D}}] [layout::sequence_runs {{A B} {C D}}] \
         [layout::sequence_runs {{A A} {A A}}]

@@ -85,15 +85,17 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | Cell | Function | Width (sites of 0.48 um) | Area (um²) |
 |---|---|---|---|
 | csl_inv_1 | Y = !A | 6 | 14.52 |
-| csl_nand2_1 | Y = !(A & B) | 9 | 21.77 |
+| csl_nand2_1 | Y = !(A & B) | 8 | 19.35 |
 | csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 54 | 130.64 |
 | csl_bias | VBP from IREF (K = 1) | 13 | 31.45 |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
 | csl_fill | row filler, no devices | 1 | 2.42 |
 
-The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 2.7 times, csl_nand2_1 3.0 times and csl_dffr_1 2.5 times the kit's cell.
+The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 2.7 times, csl_nand2_1 2.7 times and csl_dffr_1 2.5 times the kit's cell.
 
 Every stage runs on a unit current of 4 uA, which csl_bias copies from an IREF of 4 uA. MP_SRC is one finger of W 0.8 um and L 1.5 um, MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.13 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md). With one source finger per stage, the NMOS fingers set the width of csl_dffr_1, and its six stages stand half a site apart, which the router needs to carry its nets between them.
+
+In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. csl_nand2_1 is drawn so and saves a site. csl_inv_1 would fit five sites so, but its pins find no landing there, and it keeps two actives at six.
 
 | Stage figure (extracted) | Worst value | Corner | Limit |
 |---|---|---|---|
