@@ -183,8 +183,9 @@ def render(point, model, simulated, signed, rows, sizing_line, commit, by_length
         "to a point that also meets the 0.05 V noise margin targets, then to the lower I_unit, then to the greater "
         "headroom. A diode longer than the input device sits under the input's threshold, because the kit's NMOS "
         "threshold falls with length, and VOL rises past its limit. A diode under 0.30 um leaves no room for its "
-        "contact. The template accepts no NMOS band other than 1680 nm, because the pin landings and channel tracks "
-        "are laid out for it. A sign-off abutment run on cells drawn with 0.99 um MP_SRC fingers (pmos_finger_max "
+        "contact. The template refused each shorter NMOS band that was tried (1260 nm in the study, and 1470, 1050 "
+        "and 840 nm in a check of the template alone), because the pin landings and channel tracks are laid out "
+        "for 1680 nm. A sign-off abutment run on cells drawn with 0.99 um MP_SRC fingers (pmos_finger_max "
         "990) failed pSD.b where a tall finger's implant met a neighbour's, so the study fails any point with a PMOS "
         "band over 800 nm rather than checking it.",
         "",
