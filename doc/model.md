@@ -16,7 +16,7 @@ I_unit is 4 uA, fed by csl_bias from an IREF of the same value, and Gv is 5.2 by
 
 ## Model beside simulation
 
-Model and schematic figures were made by `python3 -m model.report` at commit 40eb31c079ea, whose schematic runs are the study's benches (benches/levels.sp and benches/delay.sp) on the point's schematic cells, in build/report. The extracted figures are read from the logs of `signoff run signoff/csl.toml` in build/signoff/csl/spec, run at the same commit. The sign-off runs the delay bench at ss_cold alone. The model takes as its load CL the capacitance at the stage output that the delay bench measures with an AC run on the schematic. The extraction adds wiring capacitance and no resistance, so the DC figures of the schematic and of the extracted cells agree.
+Model and schematic figures were made by `python3 -m model.report` at commit eab987af8a05, whose schematic runs are the study's benches (benches/levels.sp and benches/delay.sp) on the point's schematic cells, in build/report. The extracted figures are read from the logs of `signoff run signoff/csl.toml` in build/signoff/csl/spec, run at the same commit. The sign-off runs the delay bench at ss_cold alone. The model takes as its load CL the capacitance at the stage output that the delay bench measures with an AC run on the schematic. The extraction adds wiring capacitance and no resistance, so the DC figures of the schematic and of the extracted cells agree.
 
 ### tt: tt, 1.20 V, 27 C
 
@@ -121,7 +121,7 @@ The levels follow the simulation within a few tens of millivolts. The delay form
 | split_p990_s099 | 4 | 0.30/0.13 | 1.56 | 0.99/1.50 x 1 | 0.019 | 0.449 | 0.055 | 0.264 | 96.45 | 0.530 / 0.384 | 6 / 54 | fails: abutment: MP_SRC finger of 990 nm is over 800 nm and breaks pSD.b |
 | split_n1260 | 4 | 0.30/0.13 | 1.20 | 0.99/1.50 x 1 | 0.027 | 0.441 | 0.038 | 0.276 | 96.46 | 0.486 / 0.275 | – / – | fails: csl_inv_1: skelvo: error: template: pin landing at Metal3 track 1890 is under M2.d; pin landing at Metal3 track 1890 does not hold a Via2; pin landing at Metal3 track 2310 is under M2.d; csl_dffr_1: skelvo: error: template: pin landing at Metal3 track 1890 is under M2.d; pin landing at Metal3 track 1890 does not hold a Via2; pin landing at Metal3 track 2310 is under M2.d; abutment: MP_SRC finger of 990 nm is over 800 nm and breaks pSD.b |
 
-The chosen point is the one with the least csl_dffr_1 area that meets every row at every corner. Many points share that area, because the synthesiser's widths come in whole sites and the flip-flop's NMOS fingers, not its sources, set its width once MP_SRC is one finger. Ties go to the smaller csl_inv_1, then to a point that also meets the 0.05 V noise margin targets, then to the lower I_unit, then to the greater headroom. A diode longer than the input device sits under the input's threshold, because the kit's NMOS threshold falls with length, and VOL rises past its limit. A diode under 0.30 um leaves no room for its contact. The template accepts no NMOS band other than 1680 nm, because the pin landings and channel tracks are laid out for it. A sign-off abutment run on cells drawn with 0.99 um MP_SRC fingers (pmos_finger_max 990) failed pSD.b where a tall finger's implant met a neighbour's, so the study fails any point with a PMOS band over 800 nm rather than checking it.
+The chosen point is the one with the least csl_dffr_1 area that meets every row at every corner. Many points share that area, because the synthesiser's widths come in whole sites and the flip-flop's NMOS fingers, not its sources, set its width once MP_SRC is one finger. Ties go to the smaller csl_inv_1, then to a point that also meets the 0.05 V noise margin targets, then to the lower I_unit, then to the greater headroom. A diode longer than the input device sits under the input's threshold, because the kit's NMOS threshold falls with length, and VOL rises past its limit. A diode under 0.30 um leaves no room for its contact. The template refused each shorter NMOS band that was tried (1260 nm in the study, and 1470, 1050 and 840 nm in a check of the template alone), because the pin landings and channel tracks are laid out for 1680 nm. A sign-off abutment run on cells drawn with 0.99 um MP_SRC fingers (pmos_finger_max 990) failed pSD.b where a tall finger's implant met a neighbour's, so the study fails any point with a PMOS band over 800 nm rather than checking it.
 
 The threshold's fall with length comes from the model's extraction of a 0.30 um sg13_lv_nmos at tt, made by the same run of `python3 -m model.report`:
 
