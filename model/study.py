@@ -160,16 +160,22 @@ def run_bench(bench, point, corner, folder):
 
     # Run one ngspice on one thread
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    log, status = run_logged(["ngspice", "-b", "run.sp"], folder, environment, 300, folder / "run.log", bench)
+    return read_log(log, bench, status)
+
+
+def run_logged(command, cwd, environment, timeout, log_path, what):
+    """Output and exit status of a tool run, its output kept in log_path"""
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=300)
+        result = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise StudyError(f"{bench}: ngspice timed out after 300 s in {folder}") from None
+        raise StudyError(f"{what}: {command[0]} timed out after {timeout} s in {cwd}") from None
     except FileNotFoundError:
-        raise StudyError(f"{bench}: ngspice is not installed") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    return read_log(log, bench, result.returncode)
+        raise StudyError(f"{what}: {command[0]} is not installed") from None
+    text = result.stdout + result.stderr
+    log_path.write_text(text)
+    return text, result.returncode
 
 
 def electrical(point, folder, corners=CORNERS):
@@ -289,16 +295,8 @@ def synthesise(point, cell, folder):
                        SKELVO_OUT=str(folder / "mag"), SKELVO_LEF=str(folder / "lef"),
                        SKELVO_TEMPLATE=template_text(point["template"]))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", f"{pdk_root}/{MAGICRC}", "synth/skelvo.tcl"]
-    try:
-        result = subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=SYNTH_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{cell}: synthesiser timed out after {SYNTH_TIMEOUT} s") from None
-    except FileNotFoundError:
-        raise StudyError(f"{cell}: magic is not installed") from None
-    text = result.stdout + result.stderr
-    (folder / "synth.log").write_text(text)
-    return read_synth(text, result.returncode, cell)
+    text, status = run_logged(command, ROOT, environment, SYNTH_TIMEOUT, folder / "synth.log", cell)
+    return read_synth(text, status, cell)
 
 
 def run_job(job, point, folder):
@@ -429,7 +427,7 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
         futures = {}
         for name, job in jobs:
-            folder = out / "runs" / name / job[1]
+            folder = out / "runs" / name / (job[1] if job[0] == "synth" else "")
             futures[pool.submit(run_job, job, by_name[name], folder)] = (name, job)
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             name, job = futures[future]
