@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit model study repeat review mirror block signoff raised clean
+.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised clean
 
 all: rules cells
 
@@ -89,13 +89,22 @@ block: cells $(GDS)
 signoff: all
 	signoff run signoff/csl.toml
 
+# CSL levels of every corner against the levels bench of the last sign-off
+levels:
+	python3 benches/levels_params.py check
+
+# Logic and spec rows alone, at every corner of the limits, with every item
+# printed. The sign-off of make test runs them at the same five corners.
+corners: all
+	signoff run signoff/csl.toml --only logic,spec -v
+
 # Central cells on a rule table with M1.b raised by 0.05 um
 raised: rules
 	tclsh tests/raised_spacing.tcl $(CENTRAL)
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit model all repeat review mirror block signoff raised; do \
+	@for target in unit model all repeat review mirror block signoff levels raised; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \

@@ -32,11 +32,13 @@ Findings
        cells/csl_dffr_1.cdl draws them as two legs each (MN_MB_DC0/MC0,
        MN_MB_DC1/MC1, MN_SB_QC0/MC0 and MN_SB_QC1/MC1).
      - signoff lvs matches the drawn csl_dffr_1 to that CDL, so the
-       consensus legs are in the layout. No simulation covers the hold
-       case yet. Bench hold belongs to the next part, and its rows hold_q1
-       and hold_q0 stay open as csl:spec:hold_q1 and csl:spec:hold_q0.
-       Driving D to the complement of Q is kept open as
-       plan:bench:hold_d_complement.
+       consensus legs are in the layout. Bench hold (benches/hold.sp) holds
+       Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on
+       CKB, with Q alone and with Q into eight csl_inv_1, and gives the
+       rows hold_q1 and hold_q0 on the extracted cell at all five corners.
+       The planted fault dffr_no_slave_consensus removes the M & Q legs
+       from the CDL, and with it hold_q1 fails at all five corners of the
+       sign-off's faults check.
    * - R2
      - At Gv = 2 a stage driven by a like stage has almost no high noise
        margin, and below zero at ff, -40 C.
@@ -242,8 +244,12 @@ coverage.
      - Bench hold must drive D to the complement of Q before every falling
        edge and run at the extreme corners, and the CKB stage must be sized
        to pass.
-     - Not built yet (plan:bench:hold_d_complement, with csl:spec:hold_q1
-       and csl:spec:hold_q0).
+     - Bench hold drives D to the complement of Q from 5 ns before each
+       falling edge to 5 ns after it, at all five corners, and its figure
+       is 1 only when D was at the complement at the first and the last
+       falling edge. hold_q1 and hold_q0 pass with the unit CKB stage: the
+       least Q = 1 is 0.665 V against VIH 0.604 V at ss, 1.08 V, -40 C, and
+       0.463 V against 0.398 V at ff, 1.32 V, 125 C.
    * - 4
      - Levels are never checked at ff, 125 C, where VOH is lowest, and
        NM_L and swing had no spec row.
@@ -338,7 +344,11 @@ signoff/pending.
        and 0.55 V), so the two NMOS see different VDS.
      - low
      - Match the VDS of MN_MIR to that of MN_REF, or state K per corner.
-     - benches/bias/run_mirror.sh checks the copy at tt only. Open as
+     - Bench bias (benches/bias.sp) measures the copy on the extracted
+       csl_bias and csl_inv_1 at all five corners: 0.913 to 1.058 times
+       IREF, worst at ss, 1.08 V, 125 C with the output at VOH. The rows
+       bias_copy_low and bias_copy_high hold it within 10%, and their 3%
+       stretch targets are missed at four corners, so it stays open as
        plan:review:mirror_ratio.
    * - S8
      - An IREF taken from a resistor to VDD (175 kOhm, 4 uA at tt) gives

@@ -1,0 +1,77 @@
+* csl_dffr_1 holds Q = 1 and Q = 0 across falling CLK edges, with 10 fF more on CKB
+
+* Supply and bias from the unit reference current
+vsup vdd 0 {vdd}
+iref vdd iref 4u
+xbias iref vdd 0 0 vbp csl_bias
+
+* Rail sources, each through two like stages so every pin sees CSL levels.
+* CLK rises at 20, 56 and 92 ns and falls at 38, 74 and 110 ns.
+* D of the Q = 1 flops is high at each rising edge and low from 5 ns
+* before each falling edge to 5 ns after it, the complement of Q there.
+* D of the Q = 0 flops is the reverse.
+vrst rst 0 pwl(0 0 6n 0 6.1n {vdd})
+vclk clk 0 pulse(0 {vdd} 20n 100p 100p 18n 36n)
+vdone done 0 pulse({vdd} 0 33n 100p 100p 10n 36n)
+vdzero dzero 0 pulse(0 {vdd} 33n 100p 100p 10n 36n)
+xr1 rst1 rst vdd 0 0 vbp csl_inv_1
+xr2 reset_b rst1 vdd 0 0 vbp csl_inv_1
+xd1a done1 done vdd 0 0 vbp csl_inv_1
+xd1b d1 done1 vdd 0 0 vbp csl_inv_1
+xd0a dzero1 dzero vdd 0 0 vbp csl_inv_1
+xd0b d0 dzero1 vdd 0 0 vbp csl_inv_1
+
+* One clock driver per flop, as one csl_inv_1 drives a CLK pin in a block
+xc1s clk1s clkb vdd 0 0 vbp csl_inv_1
+xc1l clk1l clkb vdd 0 0 vbp csl_inv_1
+xc0s clk0s clkb vdd 0 0 vbp csl_inv_1
+xc0l clk0l clkb vdd 0 0 vbp csl_inv_1
+xcb clkb clk vdd 0 0 vbp csl_inv_1
+
+* Flops at the smallest load (Q alone) and the largest (eight like inputs)
+xq1s q1s clk1s d1 reset_b vdd 0 0 vbp csl_dffr_1
+xq1l q1l clk1l d1 reset_b vdd 0 0 vbp csl_dffr_1
+xq0s q0s clk0s d0 reset_b vdd 0 0 vbp csl_dffr_1
+xq0l q0l clk0l d0 reset_b vdd 0 0 vbp csl_dffr_1
+xl1 l1 q1l vdd 0 0 vbp csl_inv_1 m=8
+xl0 l0 q0l vdd 0 0 vbp csl_inv_1 m=8
+
+* 10 fF more on every clock inverter output, which widens the gap after CLK falls
+c1s xq1s.ckb 0 10f
+c1l xq1l.ckb 0 10f
+c0s xq0s.ckb 0 10f
+c0l xq0l.ckb 0 10f
+
+* The receiving stage's unity-gain points, readable after the run
+vvil vil 0 {csl_vil}
+vvih vih 0 {csl_vih}
+
+.control
+tran 50p 125n
+
+* Q = 1 from just before the first falling edge on, Q = 0 from reset on
+meas tran q1s_min min v(q1s) from=37n to=125n
+meas tran q1l_min min v(q1l) from=37n to=125n
+meas tran q0s_max max v(q0s) from=10n to=125n
+meas tran q0l_max max v(q0l) from=10n to=125n
+
+* D at every falling edge, to show that the race was run
+meas tran d1_fall max v(d1) from=37n to=39n
+meas tran d1_fall2 max v(d1) from=109n to=111n
+meas tran d0_fall min v(d0) from=37n to=39n
+meas tran d0_fall2 min v(d0) from=109n to=111n
+
+let low_in = v(vil)[0]
+let high_in = v(vih)[0]
+print q1s_min q1l_min q0s_max q0l_max low_in high_in
+let q1_held = 0
+if q1s_min > high_in & q1l_min > high_in & d1_fall < low_in & d1_fall2 < low_in
+  let q1_held = 1
+end
+let q0_held = 0
+if q0s_max < low_in & q0l_max < low_in & d0_fall > high_in & d0_fall2 > high_in
+  let q0_held = 1
+end
+print q1_held q0_held
+.endc
+.end

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC the 4 uA of IREF within 2% (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC the 4 uA of IREF within 2% (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -26,9 +26,10 @@ make test
 | Tcl 8.6 and tcllib | rule table, template, tests | the machine image, or Debian's tcl and tcllib packages |
 | Python 3.11 or later with NumPy | stage model, sizing study and their tests (unittest) | the machine image, or Debian's python3 and python3-numpy packages |
 | IHP SG13G2 PDK | rules, models, Magic technology | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
+| Icarus Verilog | the Verilog models inside the sign-off's logic check | the machine image (PATH) |
 | signoff | the project's sign-off | the machine image (PATH) |
 
-.ci/run installs Debian's tcl, tcllib, python3 and python3-numpy packages when the image lacks them, and stops with a message naming any other tool that is missing. ngspice needs `PDK=ihp-sg13g2`, which the Makefile and .ci/run export.
+.ci/run installs Debian's tcl, tcllib, iverilog, python3 and python3-numpy packages when the image lacks them, and stops with a message naming any other tool that is missing. ngspice needs `PDK=ihp-sg13g2`, which the Makefile and .ci/run export.
 
 ## Sign-off
 
@@ -44,6 +45,36 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 | benches/fanout.sp | the same delays with every stage loaded by four | fanout_delay_hl, fanout_delay_lh (ss_cold, stretch) |
 
 The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows are stretch rows, which are printed but gate nothing, because the 4 uA stage misses them (plan:review:fanout_delay).
+
+Three more benches judge csl_bias, csl_tap and csl_dffr_1 at the same five corners.
+
+| Bench | Prints | Rows |
+|---|---|---|
+| benches/bias.sp | the VDD current of a csl_inv_1 on its own supply over IREF, with its output at VOL (k_low) and at VOH (k_high), and the time after a 100 ns power-up ramp of VDD and IREF until VBP stays within 1 mV of its level, with 64 stages and one csl_tap on VBP | bias_copy_low, bias_copy_high (0.9 to 1.1, and 0.97 to 1.03 as stretch rows), bias_settle (at most 500 ns) |
+| benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
+| benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on its CKB node, with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
+
+The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails.
+
+## Function
+
+Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. The paths carry zero delays until the characteriser writes the typical Liberty (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
+
+signoff's logic check simulates each extracted cell through every input vector and state and compares its outputs with the model. A CSL input is never driven to a rail and a CSL output never reaches one, so each corner of signoff/csl.limits.toml carries the CSL levels as params, and the `levels` key of signoff/csl.toml names them for every pin. Inputs are driven between csl_vol and csl_voh, the VOL and VOH of a stage driven by a like stage. A low output must stay under csl_vil and a high one over csl_vih, the unity-gain points of the stage that would receive it. The fixture feeds csl_bias from an ideal 4 uA IREF for VBP, and the `bias` key ties GND and SUB to 0 V.
+
+| Corner | csl_vol (V) | csl_voh (V) | csl_vil (V) | csl_vih (V) |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.016 | 0.582 | 0.408 | 0.517 |
+| ss, 1.08 V, 125 C | 0.016 | 0.593 | 0.392 | 0.513 |
+| ss, 1.08 V, -40 C | 0.013 | 0.672 | 0.505 | 0.604 |
+| ff, 1.32 V, 125 C | 0.019 | 0.468 | 0.282 | 0.398 |
+| ff, 1.32 V, -40 C | 0.017 | 0.554 | 0.400 | 0.499 |
+
+The params are written by `python3 benches/levels_params.py write` from the levels bench of the last sign-off. VIL is rounded down and VIH up to the mV, so an output is judged no more loosely than the bench's own threshold. `make test` runs `python3 benches/levels_params.py check` after the sign-off, which fails when a param differs from the bench by more than 5 mV, so after a change to the stage you write the params again and commit them.
+
+csl_bias and csl_tap have no logic, so signoff/csl.toml gives each a bench that stands in for the logic check: benches/bias.sp and benches/tap.sp, whose rows must pass. csl_fill has no output and nothing to simulate.
+
+The logic check runs at all five corners in every sign-off, so the tt and ss corners of the plan are covered along with ss_cold, ff_hot and ff_cold. `make corners` runs the logic and spec checks alone with every item printed, which is quicker when you only changed a cell or a bench.
 
 ## Sizing study
 
@@ -200,9 +231,10 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 | tech/ | rule table reader, row template, site abstract writer, cell GDS writer, Metal1 and contact spacing measures |
 | synth/ | the Magic Tcl synthesiser |
 | mag/, lef/ | committed views |
+| verilog/ | Verilog models, one per drawn cell |
 | block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, and the platform scripts (block/platform) |
 | signoff/ | sign-off configuration, its variants and the pending list |
 | model/ | stage model (Python, NumPy), sizing study and the writer of doc/model.md |
-| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, benches/review the chain run of the design review, benches/bias the csl_bias mirror |
+| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap and hold for csl_bias, csl_tap and csl_dffr_1, the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | rule table report, design review table, sizing study table and model report (both generated) |
