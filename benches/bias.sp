@@ -2,7 +2,7 @@
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 
 * Inputs at the levels of a stage driven by a like stage
@@ -19,15 +19,18 @@ xhigh yhigh n2 vhi 0 0 vbp csl_inv_1
 * Power-up: VDD and IREF ramp together over 100 ns, and VBP carries the
 * gates of 64 stages and one csl_tap
 vramp vup 0 pwl(0 0 100n {vdd})
-iramp vup irefup pwl(0 0 100n 4u)
+iramp vup irefup pwl(0 0 100n {iunit})
 xbiasup irefup vup 0 0 vbpup csl_bias
 xtapup vup 0 0 vbpup csl_tap
 xinup yup 0 vup 0 0 vbpup csl_inv_1 m=64
 
+* The unit current, readable in the control section
+vunit unit 0 {iunit}
+
 .control
 op
-let k_low = -i(vlowsup) / 4e-6
-let k_high = -i(vhighsup) / 4e-6
+let k_low = -i(vlowsup) / v(unit)
+let k_high = -i(vhighsup) / v(unit)
 let vol = v(ylow)
 let voh = v(yhigh)
 print vol voh k_low k_high

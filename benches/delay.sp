@@ -2,7 +2,7 @@
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 
 * Chain from a rail-driven first stage: n3 is driven by n2 and loads x4

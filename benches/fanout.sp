@@ -2,7 +2,7 @@
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 
 * Chain of five stages, each loading the next and three more like stages

@@ -2,7 +2,7 @@
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 
 * Chain held low at its input: n3 is a high output and n4 a low one, each

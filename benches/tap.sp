@@ -2,7 +2,7 @@
 
 * VBP at its working level, from csl_bias on a quiet supply
 vsup vdd 0 {vdd}
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 ecopy vbpc 0 vbp 0 1
 

@@ -5,7 +5,7 @@
 * inverter (Q). Reset is the parallel branch on the two inverter stages,
 * M = !(MB | R) and Q = !(SB | R), not RESET_B in series in the AOI
 * stacks. In series every AOI stack is three devices deep, so each device
-* grows to 4.68 um and each AOI to seven devices (21 fingers of 1.56 um),
+* grows to three times 1.56 um and each AOI to seven devices (21 fingers),
 * with five input nets and a contacted inner node across it, which the
 * four routing tracks over an AOI cannot carry. The parallel form keeps
 * the AOI stacks at two and costs one more stage (one more MP_SRC).
@@ -23,56 +23,56 @@
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B GND:B SUB:B VBP:I
 
 * Clock inverter
-MP_CKB CKB VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_CKB_DIODE CKB CKB GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_CKB_CLK CKB CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_CKB CKB VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_CKB_DIODE CKB CKB GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_CKB_CLK CKB CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Reset inverter
-MP_R R VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_R_DIODE R R GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_R_RESET R RESET_B GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_R R VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_R_DIODE R R GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_R_RESET R RESET_B GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Master AOI
-MP_MB MB VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_MB_DIODE MB MB GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_MB_D0 MB D MA0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_CKB0 MA0 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_D1 MB D MA1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_CKB1 MA1 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_M0 MB M MB0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_CLK0 MB0 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_M1 MB M MB1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_CLK1 MB1 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_DC0 MB D MC0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_MC0 MC0 M GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_DC1 MB D MC1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_MB_MC1 MC1 M GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_MB MB VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_MB_DIODE MB MB GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_MB_D0 MB D MA0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CKB0 MA0 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_D1 MB D MA1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CKB1 MA1 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_M0 MB M MB0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CLK0 MB0 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_M1 MB M MB1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CLK1 MB1 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_DC0 MB D MC0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_MC0 MC0 M GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_DC1 MB D MC1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_MC1 MC1 M GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Master inverter with reset
-MP_M M VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_M_DIODE M M GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_M_MB M MB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_M_R M R GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_M M VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_M_DIODE M M GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_M_MB M MB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_M_R M R GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Slave AOI
-MP_SB SB VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_SB_DIODE SB SB GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_SB_Q0 SB Q SA0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_CKB0 SA0 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_Q1 SB Q SA1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_CKB1 SA1 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_QC0 SB Q SC0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_MC0 SC0 M GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_QC1 SB Q SC1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_MC1 SC1 M GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_M0 SB M SB0 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_CLK0 SB0 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_M1 SB M SB1 SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_SB_CLK1 SB1 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_SB SB VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_SB_DIODE SB SB GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_SB_Q0 SB Q SA0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_CKB0 SA0 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_Q1 SB Q SA1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_CKB1 SA1 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_QC0 SB Q SC0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_MC0 SC0 M GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_QC1 SB Q SC1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_MC1 SC1 M GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_M0 SB M SB0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_CLK0 SB0 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_M1 SB M SB1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_SB_CLK1 SB1 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Slave inverter with reset, the output
-MP_Q Q VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.5u ng=1
-MN_Q_DIODE Q Q GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_Q_SB Q SB GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
-MN_Q_R Q R GND SUB sg13_lv_nmos m=1 w=1.56u l=130n ng=1
+MP_Q Q VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_Q_DIODE Q Q GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_Q_SB Q SB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_Q_R Q R GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 .ENDS

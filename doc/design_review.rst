@@ -37,8 +37,8 @@ Findings
        CKB, with Q alone and with Q into eight csl_inv_1, and gives the
        rows hold_q1 and hold_q0 on the extracted cell at all five corners.
        The planted fault dffr_no_slave_consensus removes the M & Q legs
-       from the CDL, and with it hold_q1 fails at all five corners of the
-       sign-off's faults check.
+       from the CDL, and with it hold_q1 fails at two of the five corners
+       of the sign-off's faults check, ss, 1.08 V, -40 C among them.
    * - R2
      - At Gv = 2 a stage driven by a like stage has almost no high noise
        margin, and below zero at ff, -40 C.
@@ -57,7 +57,7 @@ Findings
      - high
      - tech/template.tcl derives the PMOS band from NW.f, NW.c, pSD.i and
        pSD.d1 and stops the build when pmos_finger_max (800 nm) does not
-       fit it. MP_SRC is drawn as three 0.80 um fingers. The ring strip and
+       fit it. MP_SRC is drawn as two 0.80 um fingers. The ring strip and
        PMOS band implants are less than 2 x 185 nm apart, so the kit's
        Magic output rules merge them into one pSD region.
      - signoff drc, which passes on csl_inv_1, csl_nand2_1 and csl_tap.
@@ -67,12 +67,13 @@ Findings
      - At ss, -40 C a W 2 um, L 1 um source delivers less than 95% of its
        VOL current at VOH + 50 mV.
      - medium
-     - The sizing study (doc/sizing.csv) chose I_unit 4 uA with MP_SRC
-       W 0.8 um, L 1.5 um in one finger, which keeps the source's overdrive
-       low at a quarter of its first-cut area.
+     - The sizing study (doc/sizing.csv) chose I_unit 8 uA with MP_SRC
+       W 1.6 um, L 1.5 um in two 0.8 um fingers, the current density of
+       the first cut's source at two thirds of its area. The 0.26 um NMOS
+       lengths keep VOH low enough for the source at 8 uA.
      - Bench headroom (benches/headroom.sp) gives the headroom row on the
        extracted cells at all five corners, -40 C and 125 C among them.
-       The worst is 96.4% at ss, 1.08 V, -40 C.
+       The worst is 96.7% at ss, 1.08 V, -40 C.
    * - R5
      - Metal1 alone leaves three free tracks in csl_dffr_1, where four or
        five nets must cross between the latch stages.
@@ -248,8 +249,10 @@ coverage.
        falling edge to 5 ns after it, at all five corners, and its figure
        is 1 only when D was at the complement at the first and the last
        falling edge. hold_q1 and hold_q0 pass with the unit CKB stage: the
-       least Q = 1 is 0.665 V against VIH 0.604 V at ss, 1.08 V, -40 C, and
-       0.463 V against 0.398 V at ff, 1.32 V, 125 C.
+       least Q = 1 is 0.650 V against VIH 0.550 V at ss, 1.08 V, -40 C, and
+       0.470 V against 0.363 V at ff, 1.32 V, 125 C, with the 8 uA stage.
+       hold_q1_mismatch and hold_q0_mismatch hold in each of 30 mismatch
+       samples at ss, 1.08 V, -40 C.
    * - 4
      - Levels are never checked at ff, 125 C, where VOH is lowest, and
        NM_L and swing had no spec row.
@@ -294,7 +297,9 @@ signoff/pending.
        the Liberty.
      - benches/fanout.sp and the stretch rows fanout_delay_hl and
        fanout_delay_lh at ss_cold, which print the miss in every sign-off.
-       Open as plan:review:fanout_delay.
+       The 8 uA stage chosen for S4 gives 1.18 ns and 0.28 ns on the
+       extracted cells, so the fall still misses. Open as
+       plan:review:fanout_delay.
    * - S2
      - In csl_dffr_1 at ss, 1.08 V, -40 C the clock inverter (CKB) drives
        every clocked gate of both latches on the unit current: its tpHL is
@@ -321,8 +326,14 @@ signoff/pending.
      - A wider diode with a wider input device at the same Gv, weighed
        against the input capacitance of S1, or a mismatch run on the levels
        rows with a yield bound.
-     - Open as plan:review:nm_h_mismatch. The levels rows run without
-       mismatch.
+     - The row nm_h_mismatch runs benches/levels.sp on the extracted cells
+       with 200 mismatch samples at tt and at ff, 1.32 V, -40 C, and bounds
+       the mean less three sigma at 0.03 V. The sizing study chose the
+       point i8_l26_g52 for it: 8 uA, MN_DIODE 0.30 um and MN_IN 1.56 um,
+       both at L 0.26 um. At ff, 1.32 V, -40 C NM_H is 79 mV nominal with a
+       sampled sigma of 15 mV on the schematic, and the sign-off gives a
+       mean less three sigma of 34.5 mV. The model's Pelgrom sigma is
+       15.2 mV there (doc/model.md).
    * - S5
      - With the whole block on a drooped VDD at ss, -40 C the headroom is
        94.2% at 1.00 V and 90.8% at 0.95 V, and it crosses 95% near 1.03 V.
@@ -345,7 +356,7 @@ signoff/pending.
      - low
      - Match the VDS of MN_MIR to that of MN_REF, or state K per corner.
      - Bench bias (benches/bias.sp) measures the copy on the extracted
-       csl_bias and csl_inv_1 at all five corners: 0.913 to 1.058 times
+       csl_bias and csl_inv_1 at all five corners: 0.911 to 1.059 times
        IREF, worst at ss, 1.08 V, 125 C with the output at VOH. The rows
        bias_copy_low and bias_copy_high hold it within 10%, and their 3%
        stretch targets are missed at four corners, so it stays open as

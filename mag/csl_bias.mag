@@ -7,61 +7,87 @@ rect -2000 -2000 2001 2001
 << nwell >>
 rect -48 652 1296 1086
 << nmos >>
-rect 186 156 586 290
-rect 662 156 1062 290
+rect 186 96 586 364
+rect 662 96 1062 364
 << pmos >>
-rect 419 714 719 874
-rect 795 714 829 874
+rect 231 714 531 874
+rect 607 714 907 874
+rect 983 714 1017 874
 << ndiff >>
-rect 118 276 186 290
+rect 118 344 186 364
+rect 118 312 132 344
+rect 164 312 186 344
+rect 118 276 186 312
 rect 118 244 132 276
 rect 164 244 186 276
-rect 118 156 186 244
-rect 586 270 662 290
-rect 586 238 608 270
-rect 640 238 662 270
-rect 586 202 662 238
-rect 586 170 608 202
-rect 640 170 662 202
-rect 586 156 662 170
-rect 1062 276 1130 290
+rect 118 96 186 244
+rect 586 346 662 364
+rect 586 314 608 346
+rect 640 314 662 346
+rect 586 278 662 314
+rect 586 246 608 278
+rect 640 246 662 278
+rect 586 210 662 246
+rect 586 178 608 210
+rect 640 178 662 210
+rect 586 142 662 178
+rect 586 110 608 142
+rect 640 110 662 142
+rect 586 96 662 110
+rect 1062 344 1130 364
+rect 1062 312 1084 344
+rect 1116 312 1130 344
+rect 1062 276 1130 312
 rect 1062 244 1084 276
 rect 1116 244 1130 276
-rect 1062 156 1130 244
+rect 1062 96 1130 244
 << pdiff >>
-rect 351 828 419 874
-rect 351 796 365 828
-rect 397 796 419 828
-rect 351 760 419 796
-rect 351 728 365 760
-rect 397 728 419 760
-rect 351 714 419 728
-rect 719 828 795 874
-rect 719 796 741 828
-rect 773 796 795 828
-rect 719 760 795 796
-rect 719 728 741 760
-rect 773 728 795 760
-rect 719 714 795 728
-rect 829 828 897 874
-rect 829 796 851 828
-rect 883 796 897 828
-rect 829 760 897 796
-rect 829 728 851 760
-rect 883 728 897 760
-rect 829 714 897 728
+rect 163 828 231 874
+rect 163 796 177 828
+rect 209 796 231 828
+rect 163 760 231 796
+rect 163 728 177 760
+rect 209 728 231 760
+rect 163 714 231 728
+rect 531 828 607 874
+rect 531 796 553 828
+rect 585 796 607 828
+rect 531 760 607 796
+rect 531 728 553 760
+rect 585 728 607 760
+rect 531 714 607 728
+rect 907 828 983 874
+rect 907 796 929 828
+rect 961 796 983 828
+rect 907 760 983 796
+rect 907 728 929 760
+rect 961 728 983 760
+rect 907 714 983 728
+rect 1017 828 1085 874
+rect 1017 796 1039 828
+rect 1071 796 1085 828
+rect 1017 760 1085 796
+rect 1017 728 1039 760
+rect 1071 728 1085 760
+rect 1017 714 1085 728
 << ndiffc >>
+rect 132 312 164 344
 rect 132 244 164 276
-rect 608 238 640 270
-rect 608 170 640 202
+rect 608 314 640 346
+rect 608 246 640 278
+rect 608 178 640 210
+rect 608 110 640 142
+rect 1084 312 1116 344
 rect 1084 244 1116 276
 << pdiffc >>
-rect 365 796 397 828
-rect 365 728 397 760
-rect 741 796 773 828
-rect 741 728 773 760
-rect 851 796 883 828
-rect 851 728 883 760
+rect 177 796 209 828
+rect 177 728 209 760
+rect 553 796 585 828
+rect 553 728 585 760
+rect 929 796 961 828
+rect 929 728 961 760
+rect 1039 796 1071 828
+rect 1039 728 1071 760
 << psubdiff >>
 rect -30 590 1278 604
 rect -30 558 32 590
@@ -156,24 +182,26 @@ rect 992 992 1024 1024
 rect 1088 992 1120 1024
 rect 1184 992 1216 1024
 << poly >>
-rect 419 874 719 910
-rect 795 874 829 910
-rect 419 700 719 714
-rect 795 700 829 714
-rect 419 686 829 700
-rect 419 654 553 686
-rect 585 654 829 686
-rect 419 640 829 654
+rect 231 874 531 910
+rect 607 874 907 910
+rect 983 874 1017 910
+rect 231 700 531 714
+rect 607 700 907 714
+rect 983 700 1017 714
+rect 231 686 1017 700
+rect 231 654 365 686
+rect 397 654 1017 686
+rect 231 640 1017 654
 rect 118 492 1062 506
 rect 118 460 132 492
 rect 164 460 1062 492
 rect 118 446 1062 460
-rect 186 290 586 446
-rect 662 290 1062 446
-rect 186 120 586 156
-rect 662 120 1062 156
+rect 186 364 586 446
+rect 662 364 1062 446
+rect 186 60 586 96
+rect 662 60 1062 96
 << polycont >>
-rect 553 654 585 686
+rect 365 654 397 686
 rect 132 460 164 492
 << metal1 >>
 rect 0 1024 1248 1052
@@ -192,20 +220,23 @@ rect 1024 992 1088 1024
 rect 1120 992 1184 1024
 rect 1216 992 1248 1024
 rect 0 964 1248 992
-rect 365 828 397 838
-rect 365 760 397 796
-rect 365 672 397 728
-rect 741 828 773 964
-rect 741 760 773 796
-rect 741 718 773 728
-rect 851 828 883 964
-rect 851 760 883 796
-rect 851 718 883 728
-rect 539 690 599 700
-rect 539 672 549 690
-rect 365 650 549 672
-rect 589 650 599 690
-rect 365 640 599 650
+rect 177 828 209 964
+rect 177 760 209 796
+rect 177 718 209 728
+rect 553 828 585 838
+rect 553 760 585 796
+rect 351 690 411 700
+rect 351 650 361 690
+rect 401 672 411 690
+rect 553 672 585 728
+rect 929 828 961 964
+rect 929 760 961 796
+rect 929 718 961 728
+rect 1039 828 1071 964
+rect 1039 760 1071 796
+rect 1039 718 1071 728
+rect 401 650 585 672
+rect 351 640 585 650
 rect 18 590 78 604
 rect 18 558 32 590
 rect 64 558 78 590
@@ -262,19 +293,25 @@ rect 115 496 178 506
 rect 115 456 124 496
 rect 164 456 178 496
 rect 115 446 178 456
-rect 132 276 164 446
+rect 132 344 164 446
 rect 1071 409 1129 410
 rect 1071 369 1080 409
 rect 1120 369 1129 409
 rect 1071 368 1129 369
+rect 132 276 164 312
 rect 132 234 164 244
-rect 608 270 640 280
-rect 608 202 640 238
-rect 1084 276 1116 368
+rect 608 346 640 356
+rect 608 278 640 314
+rect 608 210 640 246
+rect 1084 344 1116 368
+rect 1084 276 1116 312
 rect 1084 234 1116 244
-rect 0 170 608 198
-rect 640 170 1248 198
-rect 0 138 1248 170
+rect 0 178 608 198
+rect 640 178 1248 198
+rect 0 142 1248 178
+rect 0 138 608 142
+rect 640 138 1248 142
+rect 608 100 640 110
 rect 0 16 1248 44
 rect 0 -16 32 16
 rect 64 -16 128 16
@@ -292,11 +329,11 @@ rect 1120 -16 1184 16
 rect 1216 -16 1248 16
 rect 0 -44 1248 -16
 << via1 >>
-rect 549 686 589 690
-rect 549 654 553 686
-rect 553 654 585 686
-rect 585 654 589 686
-rect 549 650 589 654
+rect 361 686 401 690
+rect 361 654 365 686
+rect 365 654 397 686
+rect 397 654 401 686
+rect 361 650 401 654
 rect 124 492 164 496
 rect 124 460 132 492
 rect 132 460 164 492
@@ -304,8 +341,8 @@ rect 124 456 164 460
 rect 1080 369 1120 409
 << metal2 >>
 rect 0 690 1248 698
-rect 0 650 549 690
-rect 589 650 1248 690
+rect 0 650 361 690
+rect 401 650 1248 690
 rect 0 642 1248 650
 rect 115 496 173 504
 rect 115 456 124 496

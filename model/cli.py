@@ -5,7 +5,7 @@ import os
 import sys
 
 from . import csl
-from .extract import CORNERS, ExtractionError, extract_devices
+from .extract import CORNERS, ExtractionError, extract_devices, mismatch_avt
 
 SOURCE_SIZE = (2.4, 1.5)
 
@@ -38,6 +38,7 @@ def evaluate(corner, iunit, diode, input_size, load, source=SOURCE_SIZE, out="bu
         result[f"{name}_n"] = device.n
         result[f"{name}_kp"] = device.kp
     result.update(csl.figures(extracted["diode"], extracted["input"], iunit, load))
+    result["nm_h_sigma"] = csl.nm_high_sigma(mismatch_avt("nmos"), *diode, *input_size)
     return result
 
 

@@ -82,6 +82,19 @@ def tplh(vt0_diode, vt0_input, beta_diode, beta_input, n, current, load):
         + load / (beta_diode * math.sqrt(2 * n * current / beta_diode)) * math.log(c)
 
 
+def nm_high_sigma(avt, diode_w, diode_l, input_w, input_l):
+    """One sigma of NM_H of a stage pair from threshold mismatch, in V.
+
+    NM_H is the driver's VOH less the receiver's VIH. VOH follows the
+    driver's diode threshold and VIH the receiver's input threshold one for
+    one, so the two Pelgrom sigmas, A_VT / sqrt(W L), add in quadrature.
+    avt is in V um and the sizes in um. The sources, the receiver's diode
+    and the beta mismatch are left out.
+    """
+    _check(avt=avt, diode_w=diode_w, diode_l=diode_l, input_w=input_w, input_l=input_l)
+    return avt * math.sqrt(1 / (diode_w * diode_l) + 1 / (input_w * input_l))
+
+
 def figures(diode, input_device, current, load):
     """Every figure of a stage from two extracted devices (model.extract.Device).
 

@@ -75,6 +75,31 @@ print id
 """
 
 
+def mismatch_avt(kind="nmos", library=None):
+    """Pelgrom A_VT of a device kind in V um, from the kit's mismatch library"""
+    if kind not in MODELS:
+        raise ExtractionError(f"unknown device kind '{kind}'")
+    if library is None:
+        root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        library = Path(root) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+    library = Path(library)
+    if not library.is_file():
+        raise ExtractionError(f"{library}: mismatch library is missing")
+
+    # The kit divides delvto_mm by sqrt(m l w) with l and w in um
+    name = f"sg13g2_lv_{kind}_delvto_mm"
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", library.read_text(errors="replace"), re.M)
+    if len(found) != 1:
+        raise ExtractionError(f"{library}: {len(found)} definitions of {name}, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ExtractionError(f"{library}: cannot read {name} = {found[0]}") from None
+    if not value > 0:
+        raise ExtractionError(f"{library}: {name} = {value} is not positive")
+    return value
+
+
 def run_sweep(folder, text):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

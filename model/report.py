@@ -9,9 +9,9 @@ from pathlib import Path
 
 from . import study
 from .cli import evaluate
-from .extract import CORNERS, ExtractionError, extract_device
+from .csl import nm_high_sigma
+from .extract import CORNERS, ExtractionError, extract_device, mismatch_avt
 
-CHOSEN = "i4_d030_g52"
 FIGURES = (
     ("voh", "VOH", "V"),
     ("vol", "VOL", "V"),
@@ -33,9 +33,9 @@ def say(text):
 
 def chosen_point():
     for point in study.POINTS:
-        if point["name"] == CHOSEN:
+        if point["name"] == study.LIBRARY_POINT:
             return point
-    raise ReportError(f"point {CHOSEN} is not in the study's list")
+    raise ReportError(f"point {study.LIBRARY_POINT} is not in the study's list")
 
 
 def simulate(point, folder, workers):
@@ -64,13 +64,28 @@ def extracted(signoff):
     return figures
 
 
+def sampled(signoff):
+    """Mean, sigma and count of NM_H over the sign-off's mismatch samples at each sampled corner"""
+    result = {}
+    for corner in study.MISMATCH_CORNERS:
+        values = []
+        for log in sorted((signoff / "spec" / "levels").glob(f"{corner}_sample_*/run.log")):
+            values.append(study.read_log(log.read_text(), "levels")["nm_h"])
+        if len(values) < 2:
+            raise ReportError(f"{len(values)} mismatch samples of levels at {corner} in {signoff}: "
+                              "run signoff run signoff/csl.toml first")
+        mean, sigma, _ = study.sample_statistics(values, "min")
+        result[corner] = (mean, sigma, len(values))
+    return result
+
+
 def modelled(point, simulated, folder, workers):
     """Model figures at every corner, each with the load measured at that corner"""
     result = {}
     for corner in study.CORNERS:
         load = simulated[corner]["node_ff"] * 1e-15
         result[corner] = evaluate(corner, point["iunit"], (point["diode_w"], point["diode_l"]),
-                                  (point["input_w"], 0.13), load, source=(point["src_w"], point["src_l"]),
+                                  (point["input_w"], point["input_l"]), load, source=(point["src_w"], point["src_l"]),
                                   out=str(folder / corner), workers=workers)
     return result
 
@@ -98,8 +113,12 @@ def number(value, digits=3):
     return "–" if value is None else f"{value:.{digits}f}"
 
 
-def render(point, model, simulated, signed, rows, sizing_line, commit, by_length):
+def render(point, model, simulated, signed, rows, sizing_line, commit, by_length, spread):
     """Text of doc/model.md"""
+    _, _, _, stacked, legs = study.cdl_sizes(point)
+    stacked_w = float(stacked.split()[0][2:-1]) / 1000
+    avt = mismatch_avt("nmos")
+    model_sigma = nm_high_sigma(avt, point["diode_w"], point["diode_l"], point["input_w"], point["input_l"])
     lines = [
         "# Stage model",
         "",
@@ -119,11 +138,28 @@ def render(point, model, simulated, signed, rows, sizing_line, commit, by_length
         "|---|---|---|---|",
         f"| MP_SRC (sg13_lv_pmos) | {point['src_w']:.2f} | {point['src_l']:.2f} | {point['src_ng']} |",
         f"| MN_DIODE (sg13_lv_nmos) | {point['diode_w']:.2f} | {point['diode_l']:.2f} | 1 |",
-        f"| MN_IN (sg13_lv_nmos) | {point['input_w']:.2f} | 0.13 | 1 |",
+        f"| MN_IN (sg13_lv_nmos) | {point['input_w']:.2f} | {point['input_l']:.2f} | {study.input_fingers(point)} |",
         "",
         f"I_unit is {point['iunit'] * 1e6:.0f} uA, fed by csl_bias from an IREF of the same value, and Gv is "
-        f"{point['input_w'] / point['diode_w']:.1f} by width at equal length. A two-deep branch is two legs of "
-        f"{point['input_w']:.2f} um devices, so it has the beta of one.",
+        f"{study.gain(point):.1f} by W/L. A two-deep branch is {legs} legs of two {stacked_w:.2f} um devices in "
+        "series, which together have the beta of one MN_IN.",
+        "",
+        "## NM_H under mismatch",
+        "",
+        "NM_H is the driver's VOH less the receiver's VIH. VOH follows the threshold of the driver's MN_DIODE and "
+        "VIH that of the receiver's MN_IN one for one, so the model takes one sigma of NM_H as the two Pelgrom "
+        f"sigmas in quadrature, A_VT / sqrt(W L) with the kit's A_VT of {avt * 1e3:.1f} mV um for sg13_lv_nmos. "
+        "The sampled figures are the sign-off's nm_h_mismatch row, 200 samples of benches/levels.sp on the "
+        "extracted cells with the kit's mismatch models, read from the same sign-off run as the extracted "
+        "figures below.",
+        "",
+        "| Corner | NM_H mean (mV) | Sampled sigma (mV) | Model sigma (mV) | Mean less 3 sigma (mV) | Samples |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, (mean, sigma, count) in spread.items():
+        lines.append(f"| {corner} | {mean * 1e3:.1f} | {sigma * 1e3:.1f} | {model_sigma * 1e3:.1f} | "
+                     f"{(mean - 3 * sigma) * 1e3:.1f} | {count} |")
+    lines += [
         "",
         "## Model beside simulation",
         "",
@@ -157,31 +193,36 @@ def render(point, model, simulated, signed, rows, sizing_line, commit, by_length
         "",
         "## Sizing study",
         "",
-        f"`python3 -m model.study` ran every point at the five corners on the schematic, and synthesised csl_inv_1 "
-        f"and csl_dffr_1 for each (doc/sizing.csv, whose first line is \"{sizing_line.lstrip('# ')}\"). "
+        f"`python3 -m model.study` ran every point at the five corners on the schematic, screened each with 30 "
+        f"mismatch samples at tt and ff_cold, and synthesised csl_inv_1 and csl_dffr_1 for each (doc/sizing.csv, "
+        f"whose first line is \"{sizing_line.lstrip('# ')}\"). The chosen point was run again up to 200 samples. "
         "The worst corner of each figure is named in doc/sizing.csv.",
         "",
-        "| Point | I (uA) | Diode W/L | MN_IN | MP_SRC W/L x fingers | VOL max | Swing min | NM_H min | "
-        "NM_L min | Headroom min (%) | tpHL / tpLH ss_cold (ns) | inv / dffr sites | Verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Point | I (uA) | Diode W/L | MN_IN W/L | MP_SRC W/L x fingers | VOL max | Swing min | NM_H min | "
+        "NM_L min | NM_H mean less 3 sigma | Sampled / model sigma ff_cold (mV) | Headroom min (%) | "
+        "tpHL / tpLH ss_cold (ns) | Fan-out tpHL ss_cold (ns) | inv / dffr sites | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         def value(key, digits=3):
             text = row.get(key, "")
             return f"{float(text):.{digits}f}" if text not in ("", None) else "–"
         lines.append(
-            f"| {row['point']} | {row['iunit_ua']} | {row['diode_w_um']}/{row['diode_l_um']} | {row['input_w_um']} | "
+            f"| {row['point']} | {row['iunit_ua']} | {row['diode_w_um']}/{row['diode_l_um']} | "
+            f"{row['input_w_um']}/{row['input_l_um']} | "
             f"{row['src_w_um']}/{row['src_l_um']} x {row['src_fingers']} | {value('vol_V')} | {value('swing_V')} | "
-            f"{value('nm_h_V')} | {value('nm_l_V')} | {value('headroom_pct', 2)} | "
-            f"{value('stage_delay_hl_ns')} / {value('stage_delay_lh_ns')} | {row['inv_sites'] or '–'} / "
-            f"{row['dffr_sites'] or '–'} | {row['verdict']} |")
+            f"{value('nm_h_V')} | {value('nm_l_V')} | {value('nm_h_mismatch_V')} | "
+            f"{value('nm_h_sigma_ff_cold_mV', 1)} / {value('nm_h_sigma_model_mV', 1)} | {value('headroom_pct', 2)} | "
+            f"{value('stage_delay_hl_ns')} / {value('stage_delay_lh_ns')} | {value('fanout_tphl_ns')} | "
+            f"{row['inv_sites'] or '–'} / {row['dffr_sites'] or '–'} | {row['verdict']} |")
     lines += [
         "",
-        f"The chosen point is the one with the least csl_dffr_1 area that meets every row at every corner. Many "
-        "points share that area, because the synthesiser's widths come in whole sites and the flip-flop's NMOS "
-        "fingers, not its sources, set its width once MP_SRC is one finger. Ties go to the smaller csl_inv_1, then "
-        "to a point that also meets the 0.05 V noise margin targets, then to the lower I_unit, then to the greater "
-        "headroom. A diode longer than the input device sits under the input's threshold, because the kit's NMOS "
+        f"The chosen point is the one with the least csl_dffr_1 area that meets every row at every corner, the "
+        "mismatch row included. Ties go to the smaller csl_inv_1, then to a point that also meets the stretch "
+        "targets, then to the lower I_unit, then to the greater headroom. No point at 0.13 um meets the mismatch "
+        "row, because the 0.30 um diode alone carries about 20 mV of sigma there. A Gv above 5.2 raises NM_H "
+        "most, but it needs three or more legs a branch in csl_dffr_1, for which the planner finds no stage "
+        "order that routes. A diode longer than the input device sits under the input's threshold, because the kit's NMOS "
         "threshold falls with length, and VOL rises past its limit. A diode under 0.30 um leaves no room for its "
         "contact. The template refused each shorter NMOS band that was tried (1260 nm in the study, and 1470, 1050 "
         "and 840 nm in a check of the template alone), because the pin landings and channel tracks are laid out "
@@ -224,11 +265,12 @@ def main(argv=None):
         simulated = simulate(point, root / arguments.out / "runs", arguments.workers)
         say("reading the sign-off's extracted runs")
         signed = extracted(root / arguments.signoff)
+        spread = sampled(root / arguments.signoff)
         say("evaluating the model")
         model = modelled(point, simulated, root / arguments.out / "model", arguments.workers)
         by_length = lengths(point, root / arguments.out / "lengths", arguments.workers)
         rows, sizing_line = sizing(root / "doc" / "sizing.csv")
-        text = render(point, model, simulated, signed, rows, sizing_line, commit, by_length)
+        text = render(point, model, simulated, signed, rows, sizing_line, commit, by_length, spread)
     except (ReportError, study.StudyError, ExtractionError, ValueError) as error:
         print(f"report: error: {error}", file=sys.stderr)
         return 1

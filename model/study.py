@@ -4,6 +4,7 @@ import argparse
 import concurrent.futures
 import csv
 import io
+import math
 import os
 import re
 import shutil
@@ -12,6 +13,9 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+from . import csl
+from .extract import mismatch_avt
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/csl.limits.toml"
@@ -29,12 +33,21 @@ CORNERS = {
     "ff_cold": ("ff", 1.32, -40),
 }
 
-BENCHES = ("levels", "headroom", "delay")
+BENCHES = ("levels", "headroom", "delay", "fanout")
 NEEDED = {
     "levels": ("voh", "vol", "swing", "vth", "nm_l", "nm_h"),
     "headroom": ("ratio_pct",),
     "delay": ("tphl_ns", "tplh_ns", "node_ff"),
+    "fanout": ("tphl_ns", "tplh_ns"),
 }
+
+# Benches run at some corners only, because no row reads them elsewhere
+BENCH_CORNERS = {"fanout": ("ss_cold",)}
+
+# Mismatch samples of the levels bench: a screening count for every point
+# and the specification's count for the chosen point
+SCREEN_SAMPLES = 30
+MISMATCH_CORNERS = ("tt", "ff_cold")
 DELAYS = ("tphl_ns", "tplh_ns")
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
@@ -49,11 +62,20 @@ class StudyError(RuntimeError):
     pass
 
 
-def point(name, iunit_ua, diode, input_w, source, bias_w=0.67, template=LIBRARY_TEMPLATE):
+def point(name, iunit_ua, diode, input_w, source, bias_w=0.67, template=LIBRARY_TEMPLATE, input_l=0.13):
     """One named point: diode (W, L) and source (W, L, fingers) in um, current in uA"""
     return dict(name=name, iunit=iunit_ua * 1e-6, diode_w=diode[0], diode_l=diode[1], input_w=input_w,
-                src_w=source[0], src_l=source[1], src_ng=source[2], bias_w=bias_w, template=dict(template))
+                input_l=input_l, src_w=source[0], src_l=source[1], src_ng=source[2], bias_w=bias_w,
+                template=dict(template))
 
+
+def matched(name, iunit_ua, diode, input_w, source, bias_w=0.67):
+    """A point whose inputs share the diode's length"""
+    return point(name, iunit_ua, diode, input_w, source, bias_w, input_l=diode[1])
+
+
+# The point whose sizes cells/*.cdl hold
+LIBRARY_POINT = "i8_l26_g52"
 
 SPLIT_P990 = {"pmos_finger_max": 990, "nmos_finger_max": 1680}
 SPLIT_N1260 = {"pmos_finger_max": 990, "nmos_finger_max": 1260}
@@ -84,6 +106,26 @@ POINTS = [
     point("split_p990", 4, (0.30, 0.13), 1.56, (0.8, 1.5, 1), template=SPLIT_P990),
     point("split_p990_s099", 4, (0.30, 0.13), 1.56, (0.99, 1.5, 1), template=SPLIT_P990),
     point("split_n1260", 4, (0.30, 0.13), 1.20, (0.99, 1.5, 1), template=SPLIT_N1260),
+
+    # Inputs at the diode's length, for NM_H under mismatch
+    matched("i4_l13_g78", 4, (0.30, 0.13), 2.34, (0.8, 1.5, 1)),
+    matched("i4_l13_g10", 4, (0.30, 0.13), 3.00, (0.8, 1.5, 1)),
+    matched("i4_l26_g52", 4, (0.30, 0.26), 1.56, (0.8, 1.5, 1)),
+    matched("i4_l26_g65", 4, (0.30, 0.26), 1.95, (0.8, 1.5, 1)),
+    matched("i4_l26_g78", 4, (0.30, 0.26), 2.34, (0.8, 1.5, 1)),
+    matched("i4_l26_g10", 4, (0.30, 0.26), 3.00, (0.8, 1.5, 1)),
+    matched("i4_l39_g65", 4, (0.30, 0.39), 1.95, (0.8, 1.5, 1)),
+    matched("i4_l39_g78", 4, (0.30, 0.39), 2.34, (0.8, 1.5, 1)),
+    matched("i6_l26_g52", 6, (0.30, 0.26), 1.56, (1.2, 1.5, 2), bias_w=1.0),
+    matched("i6_l26_g65", 6, (0.30, 0.26), 1.95, (1.2, 1.5, 2), bias_w=1.0),
+    matched("i8_l13_g65", 8, (0.30, 0.13), 1.95, (1.6, 1.5, 2), bias_w=1.34),
+    matched("i8_l26_g52", 8, (0.30, 0.26), 1.56, (1.6, 1.5, 2), bias_w=1.34),
+    matched("i8_l26_g65", 8, (0.30, 0.26), 1.95, (1.6, 1.5, 2), bias_w=1.34),
+    matched("i8_l26_g78", 8, (0.30, 0.26), 2.34, (1.6, 1.5, 2), bias_w=1.34),
+    matched("i4_l52_g52", 4, (0.30, 0.52), 1.56, (0.8, 1.5, 1)),
+    matched("i6_l39_g52", 6, (0.30, 0.39), 1.56, (1.2, 1.5, 2), bias_w=1.0),
+    matched("i8_l39_g52", 8, (0.30, 0.39), 1.56, (1.6, 1.5, 2), bias_w=1.34),
+    matched("i8_l26_g56", 8, (0.30, 0.26), 1.68, (1.6, 1.5, 2), bias_w=1.34),
 ]
 
 
@@ -92,7 +134,7 @@ def stage_netlists(point):
     um = lambda value: f"{value:.3f}u"
     source = f"w={um(point['src_w'])} l={um(point['src_l'])} ng={point['src_ng']}"
     diode = f"w={um(point['diode_w'])} l={um(point['diode_l'])} ng=1"
-    single = f"w={um(point['input_w'])} l=0.13u ng=1"
+    single = f"w={um(point['input_w'])} l={um(point['input_l'])} ng={input_fingers(point)}"
     mirror = f"w={um(point['bias_w'])} l=2u ng=1"
     return f"""
 .subckt csl_bias iref vdd gnd sub vbp
@@ -139,8 +181,8 @@ def read_log(text, bench, status=0):
     return figures
 
 
-def run_bench(bench, point, corner, folder):
-    """One ngspice run of a bench deck on the point's schematic"""
+def run_bench(bench, point, corner, folder, seed=None):
+    """One ngspice run of a bench deck on the point's schematic, one mismatch sample with a seed"""
     process, vdd, temp = CORNERS[corner]
     folder.mkdir(parents=True, exist_ok=True)
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -148,14 +190,15 @@ def run_bench(bench, point, corner, folder):
     with open(folder / ".spiceinit", "a") as handle:
         handle.write("set num_threads=1\n")
 
-    # Deck with the point's reference current and the corner's header
+    # Deck with the point's unit current and the corner's header
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck, count = re.subn(r"^iref vdd iref \S+", f"iref vdd iref {point['iunit'] * 1e6:.4g}u", deck, flags=re.M)
-    if count != 1:
-        raise StudyError(f"{bench}: benches/{bench}.sp has no iref line")
+    if not re.search(r"^iref vdd iref \{iunit\}$", deck, flags=re.M):
+        raise StudyError(f"{bench}: benches/{bench}.sp has no iref line on the unit current")
     deck = deck.replace("{vdd}", f"{vdd}")
     title, body = deck.split("\n", 1)
-    header = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp}\n{stage_netlists(point)}\n"
+    models = f"mos_{process}" if seed is None else f"mos_{process}_mismatch\n.option seed={seed}"
+    header = (f".lib cornerMOSlv.lib {models}\n.temp {temp}\n.param iunit={point['iunit']:.6g}\n"
+              f"{stage_netlists(point)}\n")
     (folder / "run.sp").write_text(f"{title}\n{header}{body}")
 
     # Run one ngspice on one thread
@@ -185,6 +228,8 @@ def electrical(point, folder, corners=CORNERS):
     for corner in corners:
         figures[corner] = {}
         for bench in BENCHES:
+            if corner not in BENCH_CORNERS.get(bench, CORNERS):
+                continue
             try:
                 values = run_bench(bench, point, corner, folder / corner / bench)
             except StudyError as error:
@@ -206,10 +251,58 @@ def load_rows(path=LIMITS):
             continue
         if ("min" in spec) == ("max" in spec):
             raise StudyError(f"{path}: row {spec['name']} needs exactly one of min and max")
-        rows.append(dict(name=spec["name"], figure=spec["figure"], bound="min" if "min" in spec else "max",
+        figure, samples = spec["figure"], spec.get("samples", 0)
+        if samples:
+            if spec.get("statistic") not in STATISTICS:
+                raise StudyError(f"{path}: row {spec['name']} has samples but no statistic the study reads")
+            figure = f"{figure}:{spec['statistic']}"
+        rows.append(dict(name=spec["name"], figure=figure, bound="min" if "min" in spec else "max",
                          limit=spec.get("min", spec.get("max")), corners=tuple(spec.get("corners", CORNERS)),
-                         stretch=spec.get("stretch", False), unit=spec.get("unit", "")))
+                         stretch=spec.get("stretch", False), unit=spec.get("unit", ""), samples=samples))
     return rows
+
+
+STATISTICS = ("3sigma",)
+
+
+def sample_statistics(values, bound):
+    """Mean, sigma and the 3sigma figure of mismatch samples of a min or max row"""
+    if len(values) < 2:
+        raise StudyError(f"{len(values)} mismatch samples, at least 2 are needed")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    edge = mean - 3 * sigma if bound == "min" else mean + 3 * sigma
+    return mean, sigma, edge
+
+
+def mismatch(point, corner, rows, folder, samples, first=1):
+    """Figures of the sampled rows at one corner, from seeds first to first + samples - 1"""
+    sampled = [row for row in rows if row["samples"] and corner in row["corners"]]
+    benches = sorted({row["figure"].split(".")[0] for row in sampled})
+    values, problems = {}, []
+    for seed in range(first, first + samples):
+        for bench in benches:
+            try:
+                figures = run_bench(bench, point, corner, folder / f"{corner}_sample_{seed}" / bench, seed)
+            except StudyError as error:
+                problems.append(f"{corner} sample {seed} {error}")
+                continue
+            for name, value in figures.items():
+                values.setdefault(f"{bench}.{name}", []).append(value)
+    return values, problems
+
+
+def sampled_figures(values, rows, corner):
+    """The statistic of every sampled row at a corner, with its mean and sigma"""
+    figures = {}
+    for row in rows:
+        if not row["samples"] or corner not in row["corners"]:
+            continue
+        base = row["figure"].split(":")[0]
+        mean, sigma, edge = sample_statistics(values.get(base, []), row["bound"])
+        figures.update({row["figure"]: edge, f"{base}:mean": mean, f"{base}:sigma": sigma,
+                        f"{base}:count": len(values[base])})
+    return figures
 
 
 def extreme(figures, figure, corners, bound):
@@ -299,11 +392,13 @@ def synthesise(point, cell, folder):
     return read_synth(text, status, cell)
 
 
-def run_job(job, point, folder):
-    """One job: a corner of the electrical figures or one cell's synthesis"""
+def run_job(job, point, folder, rows=(), samples=SCREEN_SAMPLES, first=1):
+    """One job: a corner of the electrical figures, mismatch samples at a corner, or one cell's synthesis"""
     kind, target = job
     if kind == "corner":
         return electrical(point, folder, (target,))
+    if kind == "mismatch":
+        return mismatch(point, target, rows, folder, samples, first)
     try:
         return synthesise(point, target, folder), None
     except StudyError as error:
@@ -334,12 +429,12 @@ def summarise(point, figures, problems, widths, rows):
     problem = abutment(point)
     if problem:
         failures.append(problem)
-    result.update(values=values, missed=missed, failures=failures, passed=not failures)
+    result.update(values=values, missed=missed, failures=failures, passed=not failures, figures=figures)
     return result
 
 
 def gain(point):
-    return (point["input_w"] / 0.13) / (point["diode_w"] / point["diode_l"])
+    return (point["input_w"] / point["input_l"]) / (point["diode_w"] / point["diode_l"])
 
 
 def table(points, results, rows, header):
@@ -347,21 +442,36 @@ def table(points, results, rows, header):
     output = io.StringIO()
     output.write(header + "\n")
     writer = csv.writer(output, lineterminator="\n")
-    columns = ["point", "iunit_ua", "diode_w_um", "diode_l_um", "input_w_um", "gv", "src_w_um", "src_l_um",
+    columns = ["point", "iunit_ua", "diode_w_um", "diode_l_um", "input_w_um", "input_l_um", "gv", "src_w_um", "src_l_um",
                "src_fingers", "src_finger_w_um", "bias_w_um", "pmos_finger_max_nm", "nmos_finger_max_nm"]
     shown = [row for row in rows if not row["stretch"]]
     for row in shown:
         columns += [f"{row['name']}_{row['unit'].replace('%', 'pct')}", f"{row['name']}_corner"]
+    sampled = sorted({corner for row in rows if row["samples"] for corner in row["corners"]})
+    for corner in sampled:
+        columns += [f"nm_h_mean_{corner}_V", f"nm_h_sigma_{corner}_mV", f"samples_{corner}"]
+    columns += ["nm_h_sigma_model_mV", "fanout_tphl_ns", "fanout_tplh_ns"]
     columns += ["inv_sites", "inv_area_um2", "dffr_sites", "dffr_area_um2", "stretch_missed", "verdict"]
     writer.writerow(columns)
+    avt = mismatch_avt("nmos")
     for point, result in zip(points, results):
         line = [point["name"], f"{point['iunit'] * 1e6:g}", f"{point['diode_w']:.2f}", f"{point['diode_l']:.2f}",
-                f"{point['input_w']:.2f}", f"{gain(point):.2f}", f"{point['src_w']:.2f}", f"{point['src_l']:.2f}",
+                f"{point['input_w']:.2f}", f"{point['input_l']:.2f}", f"{gain(point):.2f}", f"{point['src_w']:.2f}", f"{point['src_l']:.2f}",
                 point["src_ng"], f"{point['src_w'] / point['src_ng']:.2f}", f"{point['bias_w']:.2f}",
                 point["template"]["pmos_finger_max"], point["template"]["nmos_finger_max"]]
         for row in shown:
             value, corner = result["values"].get(row["name"], (None, ""))
             line += ["" if value is None else f"{value:.4g}", corner]
+        figures = result.get("figures", {})
+        for corner in sampled:
+            found = figures.get(corner, {})
+            mean, sigma, count = (found.get(f"levels.nm_h:{name}") for name in ("mean", "sigma", "count"))
+            line += ["" if mean is None else f"{mean:.4g}", "" if sigma is None else f"{sigma * 1e3:.3g}",
+                     "" if count is None else count]
+        line.append(f"{csl.nm_high_sigma(avt, point['diode_w'], point['diode_l'], point['input_w'], point['input_l']) * 1e3:.3g}")
+        for name in ("tphl_ns", "tplh_ns"):
+            value = figures.get("ss_cold", {}).get(f"fanout.{name}")
+            line.append("" if value is None else f"{value:.4g}")
         for cell in CELLS:
             sites, area = result[f"{cell}_sites"], result[f"{cell}_area"]
             line += ["" if sites is None else sites, "" if area is None else f"{area:.2f}"]
@@ -387,6 +497,59 @@ def say(text):
     print(f"study: {text}", flush=True)
 
 
+CONFIRM_BATCH = 25
+
+
+def run_jobs(jobs, by_name, out, rows, workers, samples, begin, last=None):
+    """Outcomes of the jobs, each keyed by point name and job (and first seed, for more samples)"""
+    outcomes = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {}
+        for entry in jobs:
+            name, job, first = (*entry, 1) if len(entry) == 2 else entry
+            count = samples if last is None else min(samples, last - first + 1)
+            folder = out / "runs" / name / (job[1] if job[0] == "synth" else "")
+            key = (name, job) if len(entry) == 2 else (name, job, first)
+            futures[pool.submit(run_job, job, by_name[name], folder, rows, count, first)] = key
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            key = futures[future]
+            job = key[1]
+            try:
+                outcomes[key] = future.result()
+            except Exception as error:
+                outcomes[key] = (None, f"{job[1]}: {type(error).__name__}: {error}") if job[0] == "synth" \
+                    else ({}, [f"{job[1]}: {type(error).__name__}: {error}"])
+            first, second = outcomes[key]
+            if job[0] == "synth":
+                state = f"{first} sites" if second is None else second
+            else:
+                state = "; ".join(second[:2]) if second else "figures read"
+            say(f"[{done}/{len(jobs)}] {time.monotonic() - begin:5.0f} s {key[0]} {' '.join(job)}: {state}")
+    return outcomes
+
+
+def collect(point, outcomes, rows, mismatch_corners):
+    """Result row of one point from the outcomes of its jobs"""
+    figures, problems = {}, []
+    for corner in CORNERS:
+        values, errors = outcomes[point["name"], ("corner", corner)]
+        figures.update(values)
+        problems += errors
+    for corner in mismatch_corners:
+        samples = {}
+        for key, (values, errors) in sorted(outcomes.items(), key=lambda item: str(item[0])):
+            if key[0] == point["name"] and key[1] == ("mismatch", corner):
+                for figure, found in values.items():
+                    samples.setdefault(figure, []).extend(found)
+                problems += errors
+        try:
+            figures.setdefault(corner, {}).update(sampled_figures(samples, rows, corner))
+        except StudyError as error:
+            problems.append(f"{corner} mismatch: {error}")
+    widths = {cell: outcomes[point["name"], ("synth", cell)] for cell in CELLS}
+    return summarise(point, figures, problems, widths, rows)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="python3 -m model.study", description="CSL stage sizing study")
@@ -394,9 +557,13 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="jobs run at once")
     parser.add_argument("--points", help="comma-separated point names (default: every point)")
     parser.add_argument("--csv", help="table path (default: doc/sizing.csv, or OUT/sizing.csv with --points)")
+    parser.add_argument("--samples", type=int, default=SCREEN_SAMPLES,
+                        help="mismatch samples of every point at each sampled corner")
     options = parser.parse_args(argv)
     if options.workers < 1:
         parser.error("--workers must be at least 1")
+    if options.samples < 2:
+        parser.error("--samples must be at least 2")
 
     # Select the points
     names = [point["name"] for point in POINTS]
@@ -414,45 +581,39 @@ def main(argv=None):
         return 1
     rows = load_rows()
 
-    # Queue the slow syntheses first, then the corners
+    # Queue the slow syntheses first, then the corners and the screening samples
+    mismatch_corners = sorted({corner for row in rows if row["samples"] for corner in row["corners"]})
     jobs = [(point["name"], ("synth", "csl_dffr_1")) for point in points]
     jobs += [(point["name"], ("synth", "csl_inv_1")) for point in points]
     jobs += [(point["name"], ("corner", corner)) for point in points for corner in CORNERS]
+    jobs += [(point["name"], ("mismatch", corner)) for point in points for corner in mismatch_corners]
     by_name = {point["name"]: point for point in points}
     source = commit_text()
-    say(f"{len(points)} points, {len(jobs)} jobs on {options.workers} workers in {out}")
+    say(f"{len(points)} points, {len(jobs)} jobs on {options.workers} workers in {out}, "
+        f"{options.samples} screening samples at {', '.join(mismatch_corners) or 'no corner'}")
     shutil.rmtree(out / "runs", ignore_errors=True)
-    outcomes = {}
     begin = time.monotonic()
-    with concurrent.futures.ThreadPoolExecutor(options.workers) as pool:
-        futures = {}
-        for name, job in jobs:
-            folder = out / "runs" / name / (job[1] if job[0] == "synth" else "")
-            futures[pool.submit(run_job, job, by_name[name], folder)] = (name, job)
-        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-            name, job = futures[future]
-            try:
-                outcomes[name, job] = future.result()
-            except Exception as error:
-                outcomes[name, job] = ({}, [f"{job[1]}: {type(error).__name__}: {error}"]) if job[0] == "corner" \
-                    else (None, f"{job[1]}: {type(error).__name__}: {error}")
-            first, second = outcomes[name, job]
-            if job[0] == "synth":
-                state = f"{first} sites" if second is None else second
-            else:
-                state = "; ".join(second) if second else "figures read"
-            say(f"[{done}/{len(jobs)}] {time.monotonic() - begin:5.0f} s {name} {job[1]}: {state}")
+    outcomes = run_jobs(jobs, by_name, out, rows, options.workers, options.samples, begin)
 
     # Collect each point's figures, problems and widths
-    results = []
-    for point in points:
-        figures, problems = {}, []
-        for corner in CORNERS:
-            values, errors = outcomes[point["name"], ("corner", corner)]
-            figures.update(values)
-            problems += errors
-        widths = {cell: outcomes[point["name"], ("synth", cell)] for cell in CELLS}
-        results.append(summarise(point, figures, problems, widths, rows))
+    results = [collect(point, outcomes, rows, mismatch_corners) for point in points]
+
+    # Confirm the chosen point with the specification's sample count, and
+    # fall back to the next point while a confirmation fails
+    full = max((row["samples"] for row in rows), default=0)
+    confirmed = set()
+    while full > options.samples:
+        chosen = choose(results)
+        if chosen is None or chosen["name"] in confirmed:
+            break
+        name = chosen["name"]
+        extra = [(name, ("mismatch", corner), first) for corner in mismatch_corners
+                 for first in range(options.samples + 1, full + 1, CONFIRM_BATCH)]
+        say(f"confirming {name} with {full} samples at {', '.join(mismatch_corners)}")
+        outcomes.update(run_jobs(extra, by_name, out, rows, options.workers, CONFIRM_BATCH, begin, full))
+        index = next(number for number, result in enumerate(results) if result["name"] == name)
+        results[index] = collect(by_name[name], outcomes, rows, mismatch_corners)
+        confirmed.add(name)
 
     # Write the table and name the chosen point
     command = " ".join(["python3 -m model.study", *argv])
@@ -482,13 +643,19 @@ def nanometres(value_um):
     return f"{round(value_um * 1000)}n"
 
 
+def input_fingers(point, finger_max_um=1.68):
+    """Fingers of a single input device, each no taller than the NMOS band"""
+    return max(1, -(-round(point["input_w"] * 1000) // round(finger_max_um * 1000)))
+
+
 def cdl_sizes(point, finger_max_um=1.68):
     """Device size strings of one point"""
     source = f"w={nanometres(point['src_w'])} l={nanometres(point['src_l'])} ng={point['src_ng']}"
     diode = f"w={nanometres(point['diode_w'])} l={nanometres(point['diode_l'])} ng=1"
-    single = f"w={nanometres(point['input_w'])} l=130n ng=1"
+    length = nanometres(point["input_l"])
+    single = f"w={nanometres(point['input_w'])} l={length} ng={input_fingers(point, finger_max_um)}"
     legs = max(1, -(-round(2 * point['input_w'] * 1000) // round(finger_max_um * 1000)))
-    stacked = f"w={nanometres(2 * point['input_w'] / legs)} l=130n ng=1"
+    stacked = f"w={nanometres(2 * point['input_w'] / legs)} l={length} ng=1"
     return source, diode, single, stacked, legs
 
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import csl
-from model.extract import CORNERS, ExtractionError, extract_devices, read_sweep, run_sweep
+from model.extract import CORNERS, ExtractionError, extract_devices, mismatch_avt, read_sweep, run_sweep
 
 CASES = ROOT / "tests/cases/model"
 RUNS = ROOT / "build/model/tests"
@@ -95,6 +95,43 @@ class Formulas(unittest.TestCase):
                 csl.tplh(**POINT, load=load)
             with self.assertRaisesRegex(ValueError, "load"):
                 csl.tphl(1e-4, 4e-4, 1.25, 10e-6, load)
+
+
+class Mismatch(unittest.TestCase):
+    def test_hand_point(self):
+        say("NM_H sigma of the 4 uA stage against a hand calculation")
+        # 3.9 mV um over sqrt(0.30 * 0.13) = sqrt(0.039) = 0.1974842 gives 19.748 mV,
+        # over sqrt(1.56 * 0.13) = sqrt(0.2028) = 0.4503332 gives 8.660 mV,
+        # and sqrt(19.748^2 + 8.660^2) = sqrt(389.99 + 75.00) = 21.564 mV
+        self.assertAlmostEqual(csl.nm_high_sigma(3.9e-3, 0.30, 0.13, 1.56, 0.13), 0.021564, delta=1e-6)
+
+        # Four times the diode's area halves its part: sqrt(9.874^2 + 8.660^2) = 13.134 mV
+        self.assertAlmostEqual(csl.nm_high_sigma(3.9e-3, 0.60, 0.26, 1.56, 0.13), 0.013134, delta=1e-6)
+
+    def test_bad_sizes(self):
+        say("NM_H sigma refuses sizes that are not positive")
+        for index in range(5):
+            values = [3.9e-3, 0.30, 0.13, 1.56, 0.13]
+            values[index] = 0.0
+            with self.assertRaises(ValueError):
+                csl.nm_high_sigma(*values)
+
+    def test_kit_avt(self):
+        say("A_VT of the kit's NMOS and PMOS")
+        self.assertEqual(mismatch_avt("nmos"), 0.0039)
+        self.assertEqual(mismatch_avt("pmos"), 0.0022)
+
+    def test_library_cases(self):
+        say("A_VT from a good, a garbled, a doubled and a missing library")
+        self.assertEqual(mismatch_avt("nmos", CASES / "mismatch_good.lib"), 0.0050)
+        with self.assertRaisesRegex(ExtractionError, "cannot read"):
+            mismatch_avt("nmos", CASES / "mismatch_garbled.lib")
+        with self.assertRaisesRegex(ExtractionError, "2 definitions"):
+            mismatch_avt("nmos", CASES / "mismatch_twice.lib")
+        with self.assertRaisesRegex(ExtractionError, "missing"):
+            mismatch_avt("nmos", CASES / "nothing.lib")
+        with self.assertRaisesRegex(ExtractionError, "unknown device kind"):
+            mismatch_avt("nokit", CASES / "mismatch_good.lib")
 
 
 class SweepLogs(unittest.TestCase):

@@ -13,7 +13,7 @@ from model import study
 CASES = ROOT / "tests/cases/study"
 RUNS = ROOT / "build/study/tests"
 ROWS = study.load_rows()
-CHOSEN = next(point for point in study.POINTS if point["name"] == "i4_d030_g52")
+CHOSEN = next(point for point in study.POINTS if point["name"] == study.LIBRARY_POINT)
 
 # Figures of a point that meets every row with room to spare
 GOOD = {
@@ -25,6 +25,9 @@ GOOD = {
     "headroom.ratio_pct": 96.5,
     "delay.tphl_ns": 0.5,
     "delay.tplh_ns": 0.4,
+    "fanout.tphl_ns": 0.9,
+    "fanout.tplh_ns": 0.4,
+    "levels.nm_h:3sigma": 0.04,
 }
 WIDTHS = {"csl_inv_1": (6, None), "csl_dffr_1": (54, None)}
 
@@ -71,6 +74,8 @@ class Limits(unittest.TestCase):
         ("headroom", "headroom.ratio_pct", "ss_cold", 94.99, 95.01),
         ("stage_delay_hl", "delay.tphl_ns", "ss_cold", 1.001, 0.999),
         ("stage_delay_lh", "delay.tplh_ns", "ss_cold", 1.001, 0.999),
+        ("nm_h_mismatch", "levels.nm_h:3sigma", "ff_cold", 0.0299, 0.0301),
+        ("nm_h_mismatch", "levels.nm_h:3sigma", "tt", 0.0299, 0.0301),
     )
 
     def test_good_point(self):
@@ -107,7 +112,7 @@ class Limits(unittest.TestCase):
         self.assertEqual(result["failures"], ["csl_dffr_1: skelvo: error: no contact fits"])
         self.assertIsNone(result["csl_dffr_1_area"])
         band = {"pmos_finger_max": 990, "nmos_finger_max": 1680}
-        result = verdict(point=dict(CHOSEN, src_w=0.99, template=band))
+        result = verdict(point=dict(CHOSEN, src_w=0.99, src_ng=1, template=band))
         self.assertEqual(result["failures"], ["abutment: MP_SRC finger of 990 nm is over 800 nm and breaks pSD.b"])
         result = verdict(point=dict(CHOSEN, template=band))
         self.assertEqual(result["failures"], ["abutment: PMOS band of 990 nm is not checked, only 800 nm is"])
@@ -118,7 +123,7 @@ class Worst(unittest.TestCase):
         # tt comes before ss in every row's corners, so each pair is seen in both orders
         for row in ROWS:
             low, high = sorted((GOOD[row["figure"]] * 0.9, GOOD[row["figure"]] * 1.1))
-            first, second = ("tt", "ss") if len(row["corners"]) > 1 else ("tt", "ss_cold")
+            first, second = row["corners"][:2] if len(row["corners"]) > 1 else ("tt", "ss_cold")
             corners = (first, second)
             for order in ((low, high), (high, low)):
                 with self.subTest(row=row["name"], order=order):
@@ -131,11 +136,53 @@ class Worst(unittest.TestCase):
                     if len(row["corners"]) > 1:
                         self.assertEqual(study.worst(values, [row])[row["name"]], found)
 
+    def test_mismatch_row_corners(self):
+        say("the mismatch row reads tt and ff_cold alone")
+        values = figures([("ss", "levels.nm_h:3sigma", -0.05), ("ff_cold", "levels.nm_h:3sigma", 0.031)])
+        row = next(row for row in ROWS if row["name"] == "nm_h_mismatch")
+        self.assertEqual(study.worst(values, [row])["nm_h_mismatch"], (0.031, "ff_cold"))
+
     def test_single_corner_rows(self):
         say("delay rows read ss_cold alone")
         values = figures([("tt", "delay.tphl_ns", 2.0), ("ss_cold", "delay.tphl_ns", 0.7)])
         delay = next(row for row in ROWS if row["name"] == "stage_delay_hl")
         self.assertEqual(study.worst(values, [delay])["stage_delay_hl"], (0.7, "ss_cold"))
+
+
+class Samples(unittest.TestCase):
+    def test_statistics(self):
+        # Mean 0.06 V; deviations -0.01, 0.01, 0 give sigma sqrt(0.0002 / 2) = 0.01 V,
+        # so a min row reads 0.06 - 0.03 = 0.03 V and a max row 0.06 + 0.03 = 0.09 V
+        say("mean, sigma and 3sigma of three samples against a hand calculation")
+        for values in ([0.05, 0.07, 0.06], [0.07, 0.06, 0.05]):
+            mean, sigma, edge = study.sample_statistics(values, "min")
+            self.assertAlmostEqual(mean, 0.06)
+            self.assertAlmostEqual(sigma, 0.01)
+            self.assertAlmostEqual(edge, 0.03)
+            self.assertAlmostEqual(study.sample_statistics(values, "max")[2], 0.09)
+
+    def test_too_few(self):
+        say("one sample or none fails")
+        for values in ([], [0.05]):
+            with self.assertRaisesRegex(study.StudyError, "at least 2"):
+                study.sample_statistics(values, "min")
+
+    def test_sampled_figures(self):
+        say("sampled figures of the mismatch row at ff_cold, none at ss")
+        found = study.sampled_figures({"levels.nm_h": [0.05, 0.07, 0.06]}, ROWS, "ff_cold")
+        self.assertAlmostEqual(found["levels.nm_h:3sigma"], 0.03)
+        self.assertAlmostEqual(found["levels.nm_h:sigma"], 0.01)
+        self.assertEqual(found["levels.nm_h:count"], 3)
+        self.assertEqual(study.sampled_figures({"levels.nm_h": [0.05, 0.07]}, ROWS, "ss"), {})
+        with self.assertRaisesRegex(study.StudyError, "0 mismatch samples"):
+            study.sampled_figures({}, ROWS, "tt")
+
+    def test_rows(self):
+        say("the limits give the mismatch row with 200 samples; an unread statistic fails")
+        row = next(row for row in ROWS if row["name"] == "nm_h_mismatch")
+        self.assertEqual((row["figure"], row["samples"], row["corners"]), ("levels.nm_h:3sigma", 200, ("tt", "ff_cold")))
+        with self.assertRaisesRegex(study.StudyError, "no statistic the study reads"):
+            study.load_rows(CASES / "sigma_statistic.toml")
 
 
 class Choice(unittest.TestCase):
@@ -244,7 +291,7 @@ class Points(unittest.TestCase):
         bias = cdl_sizes(ROOT / "cells/csl_bias.cdl")
         self.assertEqual(inv["MP_SRC"], (CHOSEN["src_w"], CHOSEN["src_l"], CHOSEN["src_ng"]))
         self.assertEqual(inv["MN_DIODE"], (CHOSEN["diode_w"], CHOSEN["diode_l"], 1))
-        self.assertEqual(inv["MN_IN"], (CHOSEN["input_w"], 0.13, 1))
+        self.assertEqual(inv["MN_IN"], (CHOSEN["input_w"], CHOSEN["input_l"], study.input_fingers(CHOSEN)))
         self.assertEqual(bias["MP_BIAS"], inv["MP_SRC"])
         self.assertEqual(bias["MN_MIR"], (CHOSEN["bias_w"], 2.0, 1))
         self.assertEqual(study.cdl_sizes(CHOSEN)[4], 2)
@@ -254,13 +301,24 @@ class Simulation(unittest.TestCase):
     def test_levels_at_tt(self):
         # Second simulation of the chosen point: the study's own schematic of
         # csl_bias and csl_inv_1 must give the tt levels that signoff reports
-        # for cells/csl_inv_1.cdl on the same bench (VOH 0.58 to 0.66 V, VOL
-        # under 50 mV), so the study's netlists agree with the cells
+        # for the extracted cells on the same bench (VOH 0.568 V and VOL
+        # 0.022 V), within 20 mV, so the study's netlists agree with the cells
         say(f"levels of the chosen point at tt in {RUNS}")
         levels = study.run_bench("levels", CHOSEN, "tt", RUNS / "levels_tt")
         say(f"VOH {levels['voh']:.4f} V, VOL {levels['vol']:.4f} V")
-        self.assertTrue(0.58 <= levels["voh"] <= 0.66, levels)
-        self.assertTrue(0 <= levels["vol"] < 0.05, levels)
+        self.assertTrue(0.548 <= levels["voh"] <= 0.588, levels)
+        self.assertTrue(0.002 <= levels["vol"] <= 0.042, levels)
+
+    def test_mismatch_sample(self):
+        # A sample on the kit's mismatch models moves NM_H off its nominal
+        # value, and the same seed gives the same sample again
+        say(f"one mismatch sample of the chosen point at ff_cold in {RUNS}")
+        nominal = study.run_bench("levels", CHOSEN, "ff_cold", RUNS / "levels_ff_cold")
+        first = study.run_bench("levels", CHOSEN, "ff_cold", RUNS / "levels_ff_cold_seed_3", seed=3)
+        again = study.run_bench("levels", CHOSEN, "ff_cold", RUNS / "levels_ff_cold_seed_3_again", seed=3)
+        say(f"NM_H {nominal['nm_h']:.4f} V nominal, {first['nm_h']:.4f} V with seed 3")
+        self.assertGreater(abs(first["nm_h"] - nominal["nm_h"]), 1e-4)
+        self.assertEqual(first["nm_h"], again["nm_h"])
 
 
 if __name__ == "__main__":

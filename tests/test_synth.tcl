@@ -74,7 +74,7 @@ tcltest::test cdl-inv {csl_inv_1 reads as three devices on six ports} -body {
     set device [lindex [dict get $netlist devices] 0]
     list [dict get $netlist ports] [names [dict get $netlist devices]] \
         [dict get $device type] [dict get $device w] [dict get $device l] [dict get $device ng]
-} -result {{Y A VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN} pmos 800 1500 1}
+} -result {{Y A VDD GND SUB VBP} {MP_SRC MN_DIODE MN_IN} pmos 1600 1500 2}
 
 tcltest::test cdl-nand2 {csl_nand2_1 reads as six devices on seven ports} -body {
     set netlist [cell_netlist csl_nand2_1]

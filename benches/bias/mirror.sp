@@ -2,16 +2,17 @@
 
 .lib cornerMOSlv.lib mos_tt
 .include csl_bias.spice
+.include unit.spice
 .option temp=27
 
-* Feed csl_bias from an ideal 4 uA reference
+* Feed csl_bias from an ideal reference at the unit current
 vdd vdd 0 1.2
-iref vdd iref 4u
+iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
 
-* Load VBP with one MP_SRC, its drain held by a source
+* Load VBP with one MP_SRC of csl_inv_1's size, its drain held by a source
 vout out 0 0.31
-xsrc out vbp vdd vdd sg13_lv_pmos w=0.8u l=1.5u ng=1
+.include source.spice
 
 .control
 op

@@ -3,9 +3,9 @@
 + VDD GND SUB VBP
 MP_SRC Y VBP VDD VDD sg13_lv_pmos
 * width and length of the current source
-+ m=1 w=800n
-+ l=1.5u ng=1
-MN_DIODE Y Y GND SUB sg13_lv_nmos m=1 w=300n l=130n ng=1
++ m=1 w=1.6u
++ l=1.5u ng=2
+MN_DIODE Y Y GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
 MN_IN Y A GND SUB
-+ sg13_lv_nmos m=1 w=1.56u l=130n ng=1
++ sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 .ENDS

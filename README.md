@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC the 4 uA of IREF within 2% (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC of csl_inv_1 the unit current of IREF within 2% at tt (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -35,7 +35,7 @@ make test
 
 `signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
 
-The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (1.2 V, 27 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C) and ff_cold (1.32 V, -40 C). Each bench feeds csl_bias from an ideal 4 uA IREF.
+The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (1.2 V, 27 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C) and ff_cold (1.32 V, -40 C). Each bench feeds csl_bias from an ideal IREF at the unit current, the iunit param of every corner in signoff/csl.limits.toml (8 uA).
 
 | Bench | Prints | Rows |
 |---|---|---|
@@ -44,7 +44,7 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 | benches/delay.sp | tpHL and tpLH of the third stage of a chain at half its swing, and its node capacitance from an AC run | stage_delay_hl, stage_delay_lh (ss_cold) |
 | benches/fanout.sp | the same delays with every stage loaded by four | fanout_delay_hl, fanout_delay_lh (ss_cold, stretch) |
 
-The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows are stretch rows, which are printed but gate nothing, because the 4 uA stage misses them (plan:review:fanout_delay).
+The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay).
 
 Three more benches judge csl_bias, csl_tap and csl_dffr_1 at the same five corners.
 
@@ -54,13 +54,13 @@ Three more benches judge csl_bias, csl_tap and csl_dffr_1 at the same five corne
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
 | benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on its CKB node, with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
-The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails.
+The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails (at ss, 1.08 V, -40 C and one more corner). The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
 
 ## Function
 
 Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. The paths carry zero delays until the characteriser writes the typical Liberty (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
 
-signoff's logic check simulates each extracted cell through every input vector and state and compares its outputs with the model. A CSL input is never driven to a rail and a CSL output never reaches one, so each corner of signoff/csl.limits.toml carries the CSL levels as params, and the `levels` key of signoff/csl.toml names them for every pin. Inputs are driven between csl_vol and csl_voh, the VOL and VOH of a stage driven by a like stage. A low output must stay under csl_vil and a high one over csl_vih, the unity-gain points of the stage that would receive it. The fixture feeds csl_bias from an ideal 4 uA IREF for VBP, and the `bias` key ties GND and SUB to 0 V.
+signoff's logic check simulates each extracted cell through every input vector and state and compares its outputs with the model. A CSL input is never driven to a rail and a CSL output never reaches one, so each corner of signoff/csl.limits.toml carries the CSL levels as params, and the `levels` key of signoff/csl.toml names them for every pin. Inputs are driven between csl_vol and csl_voh, the VOL and VOH of a stage driven by a like stage. A low output must stay under csl_vil and a high one over csl_vih, the unity-gain points of the stage that would receive it. The fixture feeds csl_bias from an ideal IREF at the unit current for VBP, and the `bias` key ties GND and SUB to 0 V.
 
 | Corner | csl_vol (V) | csl_voh (V) | csl_vil (V) | csl_vih (V) |
 |---|---|---|---|---|
@@ -78,9 +78,11 @@ The logic check runs at all five corners in every sign-off, so the tt and ss cor
 
 ## Sizing study
 
-`python3 -m model.study --workers 6` sizes the CSL stage against the stage rows of signoff/csl.limits.toml and writes doc/sizing.csv. Every point of the fixed list in model/study.py sets the unit current, MN_DIODE, MN_IN, MP_SRC (with its finger count), the csl_bias NMOS width and the template's NMOS and PMOS band limits. For each point the study runs benches/levels.sp, headroom.sp and delay.sp at the five corners on a schematic csl_bias and csl_inv_1 of the point's sizes, and it runs the synthesiser on csl_inv_1 and csl_dffr_1 with the point's sizes and template. You need the rule table first (`make rules`).
+`python3 -m model.study --workers 6` sizes the CSL stage against the stage rows of signoff/csl.limits.toml and writes doc/sizing.csv. Every point of the fixed list in model/study.py sets the unit current, MN_DIODE, MN_IN (its length too), MP_SRC (with its finger count), the csl_bias NMOS width and the template's NMOS and PMOS band limits. For each point the study runs benches/levels.sp, headroom.sp and delay.sp at the five corners and benches/fanout.sp at ss_cold on a schematic csl_bias and csl_inv_1 of the point's sizes, with the point's unit current as the iunit param. It runs the synthesiser on csl_inv_1 and csl_dffr_1 with the point's sizes and template. You need the rule table first (`make rules`).
 
-Each row of the table holds the sizes, the worst value of every stage row with the corner where it occurs, the widths and areas of both cells, the missed noise margin targets and a verdict. A point meets every row only when every figure was read and passes, both cells were synthesised and its PMOS band is no wider than 800 nm. Abutted cells break pSD.b with a 0.99 um MP_SRC finger and the study runs no abutment check, so a wider band fails the point. A failed or timed-out ngspice or synthesiser run, a missing figure and a garbled log line are written into the verdict. The study prints the chosen point, which has the least csl_dffr_1 area among the points that meet every row. Ties go to the smaller csl_inv_1, then to a point that also meets the noise margin targets, then to the lower I_unit, then to the greater headroom, and last to the name.
+The nm_h_mismatch row is judged on mismatch samples of benches/levels.sp at tt and ff_cold, with the kit's mismatch models and one fixed seed a sample. Every point is screened with 30 samples at each corner (`--samples`). The chosen point is then run again up to the row's 200 samples, seeds 31 to 200, and judged on all 200. When it fails there, the next point is chosen and confirmed in the same way. The statistic is the mean less three times the sample standard deviation.
+
+Each row of the table holds the sizes, the worst value of every stage row with the corner where it occurs, NM_H's mean and sampled sigma with the sample count at each sampled corner, the model's NM_H sigma from the kit's A_VT, the fan-out delays at ss_cold, the widths and areas of both cells, the missed stretch targets and a verdict. A point meets every row only when every figure was read and passes, both cells were synthesised and its PMOS band is no wider than 800 nm. Abutted cells break pSD.b with a 0.99 um MP_SRC finger and the study runs no abutment check, so a wider band fails the point. A failed or timed-out ngspice or synthesiser run, a missing figure and a garbled log line are written into the verdict. The study prints the chosen point, which has the least csl_dffr_1 area among the points that meet every row. Ties go to the smaller csl_inv_1, then to a point that also meets the noise margin targets, then to the lower I_unit, then to the greater headroom, and last to the name.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -88,8 +90,9 @@ Each row of the table holds the sizes, the worst value of every stage row with t
 | `--workers` | number of cores | jobs run at once (one ngspice or Magic each) |
 | `--points` | every point | comma-separated point names |
 | `--csv` | doc/sizing.csv, or OUT/sizing.csv with `--points` | table path |
+| `--samples` | 30 | mismatch samples of every point at each sampled corner |
 
-The run takes about 5 to 10 minutes on 4 to 6 workers, most of it in the csl_dffr_1 syntheses. `python3 -m model.report` then simulates the chosen point at every corner, evaluates the model there and writes doc/model.md with the model, the schematic and the extracted figures side by side. It reads the extracted figures from the logs of the last `signoff run signoff/csl.toml`, so you run the sign-off first. tests/test_study.py checks the limits, the worst-corner and chosen-point rules and the log checks without ngspice, and simulates the chosen point once at tt.
+The run took 34 minutes on 6 workers (42 points), about a third of it in the csl_dffr_1 syntheses and most of the rest in the mismatch samples. `python3 -m model.report` then simulates the chosen point at every corner, evaluates the model there and writes doc/model.md with the model, the schematic and the extracted figures side by side. It reads the extracted figures from the logs of the last `signoff run signoff/csl.toml`, so you run the sign-off first. tests/test_study.py checks the limits, the worst-corner and chosen-point rules and the log checks without ngspice, and simulates the chosen point once at tt.
 
 ## Raised spacing
 
@@ -115,29 +118,31 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 
 | Cell | Function | Width (sites of 0.48 um) | Area (um²) |
 |---|---|---|---|
-| csl_inv_1 | Y = !A | 6 | 14.52 |
-| csl_nand2_1 | Y = !(A & B) | 8 | 19.35 |
-| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 54 | 130.64 |
+| csl_inv_1 | Y = !A | 9 | 21.77 |
+| csl_nand2_1 | Y = !(A & B) | 9 | 21.77 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 68 | 164.51 |
 | csl_bias | VBP from IREF (K = 1) | 13 | 31.45 |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
 | csl_fill | row filler, no devices | 1 | 2.42 |
 
-The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 2.7 times, csl_nand2_1 2.7 times and csl_dffr_1 2.5 times the kit's cell.
+The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 4.0 times, csl_nand2_1 3.0 times and csl_dffr_1 3.1 times the kit's cell. Each of the three is an open row in signoff/pending (plan:area).
 
-Every stage runs on a unit current of 4 uA, which csl_bias copies from an IREF of 4 uA. MP_SRC is one finger of W 0.8 um and L 1.5 um, MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.13 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md). With one source finger per stage, the NMOS fingers set the width of csl_dffr_1, and its six stages stand half a site apart, which the router needs to carry its nets between them.
+Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's six stages stand half a site apart, which the router needs to carry its nets between them.
 
-In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. csl_nand2_1 is drawn so and saves a site. csl_inv_1 would fit five sites so, but its pins find no landing there, and it keeps two actives at six.
+In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. When the pins find no landing in that form, the planner falls back to two actives.
 
 | Stage figure (extracted) | Worst value | Corner | Limit |
 |---|---|---|---|
-| VOL | 0.019 V | ff, 1.32 V, 125 C | at most 0.12 V |
-| Swing | 0.448 V | ff, 1.32 V, 125 C | at least 0.35 V |
-| NM_H | 0.055 V | ff, 1.32 V, -40 C | above 0 V |
-| NM_L | 0.263 V | ff, 1.32 V, 125 C | above 0 V |
-| Headroom | 96.4 % | ss, 1.08 V, -40 C | at least 95 % |
-| tpHL, tpLH | 0.649 ns, 0.468 ns | ss, 1.08 V, -40 C | at most 1.0 ns |
+| VOL | 0.030 V | ff, 1.32 V, 125 C | at most 0.12 V |
+| Swing | 0.445 V | ff, 1.32 V, 125 C | at least 0.35 V |
+| NM_H | 0.079 V | ff, 1.32 V, -40 C | above 0 V |
+| NM_H, mean less 3 sigma of 200 mismatch samples | 0.0345 V | ff, 1.32 V, -40 C | at least 0.03 V |
+| NM_L | 0.200 V | ff, 1.32 V, 125 C | above 0 V |
+| Headroom | 96.7 % | ss, 1.08 V, -40 C | at least 95 % |
+| tpHL, tpLH | 0.380 ns, 0.265 ns | ss, 1.08 V, -40 C | at most 1.0 ns |
+| tpHL, tpLH into a fan-out of four | 1.18 ns, 0.28 ns | ss, 1.08 V, -40 C | at most 1.0 ns (stretch) |
 
-These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage (2c6f422). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four it is about 2 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
+These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage for mismatch (RESIZE_COMMIT). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four the fall misses 1.0 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
@@ -172,7 +177,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 |---|---|---|
 | CLK | input | counts on the rising edge |
 | RESET_B | input | clears the count while low |
-| IREF | input | reference current of csl_bias (4 uA nominal) |
+| IREF | input | reference current of csl_bias (8 uA nominal) |
 | Q[3:0] | output | the count |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
