@@ -142,7 +142,7 @@ In a single-stage cell the planner first tries the diode in the network's own ac
 | tpHL, tpLH | 0.380 ns, 0.265 ns | ss, 1.08 V, -40 C | at most 1.0 ns |
 | tpHL, tpLH into a fan-out of four | 1.18 ns, 0.28 ns | ss, 1.08 V, -40 C | at most 1.0 ns (stretch) |
 
-These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage for mismatch (RESIZE_COMMIT). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four the fall misses 1.0 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
+These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage for mismatch (b5c3b47). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four the fall misses 1.0 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 

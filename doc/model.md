@@ -25,7 +25,7 @@ NM_H is the driver's VOH less the receiver's VIH. VOH follows the threshold of t
 
 ## Model beside simulation
 
-Model and schematic figures were made by `python3 -m model.report` at commit e58f3e589476, whose schematic runs are the study's benches (benches/levels.sp and benches/delay.sp) on the point's schematic cells, in build/report. The extracted figures are read from the logs of `signoff run signoff/csl.toml` in build/signoff/csl/spec, run at the same commit. The sign-off runs the delay bench at ss_cold alone. The model takes as its load CL the capacitance at the stage output that the delay bench measures with an AC run on the schematic. The extraction adds wiring capacitance and no resistance, so the DC figures of the schematic and of the extracted cells agree.
+Model and schematic figures were made by `python3 -m model.report` at commit b5c3b477a588, whose schematic runs are the study's benches (benches/levels.sp and benches/delay.sp) on the point's schematic cells, in build/report. The extracted figures are read from the logs of `signoff run signoff/csl.toml` in build/signoff/csl/spec, run at the same commit. The sign-off runs the delay bench at ss_cold alone. The model takes as its load CL the capacitance at the stage output that the delay bench measures with an AC run on the schematic. The extraction adds wiring capacitance and no resistance, so the DC figures of the schematic and of the extracted cells agree.
 
 ### tt: tt, 1.20 V, 27 C
 
