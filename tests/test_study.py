@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -295,6 +296,14 @@ class Points(unittest.TestCase):
         self.assertEqual(bias["MP_BIAS"], inv["MP_SRC"])
         self.assertEqual(bias["MN_MIR"], (CHOSEN["bias_w"], 2.0, 1))
         self.assertEqual(study.cdl_sizes(CHOSEN)[4], 2)
+
+    def test_chosen_current_matches_limits(self):
+        say("the chosen point's unit current is the iunit param of every corner")
+        with open(study.LIMITS, "rb") as handle:
+            corners = tomllib.load(handle)["corner"]
+        self.assertEqual(sorted(corner["name"] for corner in corners), sorted(study.CORNERS))
+        for corner in corners:
+            self.assertEqual(corner["params"]["iunit"], CHOSEN["iunit"], corner["name"])
 
 
 class Simulation(unittest.TestCase):

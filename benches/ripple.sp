@@ -1,0 +1,57 @@
+* Supply current ripple of csl_dffr_1 and its row's VBP network, beside sg13g2_dfrbp_1
+
+* Both flip-flops clock at 100 MHz from 5 ns on, and D toggles every cycle,
+* changing 5 ns after each rising edge. RESET_B is released at 3 ns.
+vclkr clkr 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vdr dr 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+vrstr rstr 0 pwl(0 0 3n 0 3.05n {vdd})
+
+* CSL flip-flop on its own supply
+vff vff 0 {vdd}
+xdut q clk d reset_b vff 0 0 vbp csl_dffr_1
+
+* Its drivers and its load, csl_inv_1 stages on a supply of their own.
+* Each pin sees a stage that a like stage drives.
+vdrv vdrv 0 {vdd}
+xc1 clk1 clkr vdrv 0 0 vbp csl_inv_1
+xc2 clk clk1 vdrv 0 0 vbp csl_inv_1
+xd1 d1 dr vdrv 0 0 vbp csl_inv_1
+xd2 d d1 vdrv 0 0 vbp csl_inv_1
+xr1 r1 rstr vdrv 0 0 vbp csl_inv_1
+xr2 reset_b r1 vdrv 0 0 vbp csl_inv_1
+xload qload q vdrv 0 0 vbp csl_inv_1
+
+* The VBP network of the flip-flop's row on a supply of its own: what
+* block/csl_counter.v places beside its four flip-flops in make block, less
+* the flip-flop under test. That is one csl_bias, 18 csl_tap, 479 csl_fill
+* and 33 quiet stages (12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the
+* other three csl_dffr_1), drawn here as csl_inv_1 with their inputs low.
+vnet vnet 0 {vdd}
+iref vnet iref {iunit}
+xbias iref vnet 0 0 vbp csl_bias
+xtaps vnet 0 0 vbp csl_tap m=18
+xfills vnet 0 0 vbp csl_fill m=479
+xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=33
+
+* Kit flip-flop on its own supply, its drivers and load on another
+vkit vkit 0 {vdd}
+xkit kq kqn kclk kd kreset_b vkit 0 sg13g2_dfrbp_1
+vkdrv vkdrv 0 {vdd}
+xkc kclk clkr vkdrv 0 sg13g2_buf_1
+xkd kd dr vkdrv 0 sg13g2_buf_1
+xkr kreset_b rstr vkdrv 0 sg13g2_buf_1
+xkload kqload kq vkdrv 0 sg13g2_inv_1
+
+.control
+tran 10p 220n
+
+* Supply currents as drawn from each supply, on an even 10 ps grid
+let i_kit = -i(vkit)
+let i_csl = -i(vff)
+let i_net = -i(vnet)
+linearize i_kit i_csl i_net v(vbp) v(clk) v(d) v(q) v(kclk) v(kd) v(kq)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.txt i_kit i_csl i_net v(vbp) v(clk) v(d) v(q) v(kclk) v(kd) v(kq)
+.endc
+.end

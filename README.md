@@ -56,6 +56,29 @@ Three more benches judge csl_bias, csl_tap and csl_dffr_1 at the same five corne
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails (at ss, 1.08 V, -40 C and one more corner). The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
 
+## Switching noise
+
+benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 479 csl_fill and 33 quiet stages (its 12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the other three flip-flops, drawn as csl_inv_1 with their inputs low). The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
+
+benches/ripple.py reads the currents and nodes that the deck writes on an even 10 ps grid and prints, over ten cycles from 100 ns, the peak to peak, mean and RMS about the mean of each supply current, the peak to peak after a 1 ns moving average, VBP's peak to peak, and the count of wrong Q values from 20 ns on. A Q is wrong when it is not the D of the clock edge that starts its cycle, read 0.5 ns before the next edge against the CSL levels (csl_vil and csl_vih) or within 10% of a rail for the kit's cell. tests/test_ripple.py checks every figure against a hand calculation on known traces and refuses a missing, empty or garbled trace.
+
+| Row | Figure | Limit |
+|---|---|---|
+| ripple_csl_function | wrong Q values of csl_dffr_1 | 0 |
+| ripple_kit_function | wrong Q values of sg13g2_dfrbp_1 | 0 |
+| ripple_vs_kit (stretch) | summed CSL peak to peak over the kit's, % | at most 1 |
+| ripple_vs_own_mean (stretch) | summed CSL peak to peak over csl_dffr_1's own mean, % | at most 3 |
+
+| Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 3.56 / 47.8 | 25.3 / 324 | 5.33 | 3.47 | 10.5 | 52.9 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 3.37 / 44.4 | 24.1 / 301 | 4.66 | 3.70 | 17.6 | 54.2 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 4.76 / 45.1 | 34.2 / 304 | 6.70 | 3.94 | 24.0 | 75.9 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 2.75 / 49.8 | 20.1 / 339 | 3.84 | 2.86 | 5.6 | 40.3 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 3.55 / 50.6 | 26.7 / 343 | 5.39 | 3.09 | 6.9 | 52.8 |
+
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that added the bench (RIPPLE_COMMIT), on the extracted cells. Both flip-flops load every D at every corner. The flip-flop's own supply moves by 6 to 11% of its mean, but its VBP network's supply moves by several times that, so both stretch rows are missed by far, and the VBP decoupling that should bring them down is not drawn yet (plan:cells:vbp_decoupling).
+
 ## Function
 
 Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. The paths carry zero delays until the characteriser writes the typical Liberty (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
