@@ -77,7 +77,7 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 | ff, 1.32 V, 125 C | 357.1 / 5.59 | 2.75 / 49.8 | 20.1 / 339 | 3.84 | 2.86 | 5.6 | 40.3 |
 | ff, 1.32 V, -40 C | 386.1 / 5.25 | 3.55 / 50.6 | 26.7 / 343 | 5.39 | 3.09 | 6.9 | 52.8 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that added the bench (RIPPLE_COMMIT), on the extracted cells. Both flip-flops load every D at every corner. The flip-flop's own supply moves by 6 to 11% of its mean, but its VBP network's supply moves by several times that, so both stretch rows are missed by far, and the VBP decoupling that should bring them down is not drawn yet (plan:cells:vbp_decoupling).
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that added the bench (f474e05), on the extracted cells. Both flip-flops load every D at every corner. The flip-flop's own supply moves by 6 to 11% of its mean, but its VBP network's supply moves by several times that, so both stretch rows are missed by far, and the VBP decoupling that should bring them down is not drawn yet (plan:cells:vbp_decoupling).
 
 ## Function
 
