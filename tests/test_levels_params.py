@@ -53,17 +53,17 @@ class Check(unittest.TestCase):
         self.assertEqual(status, 1, output)
         self.assertIn("tt csl_vil: written 0.403 V, levels 0.4081 V, off", output)
 
-    def test_param_missing(self):
-        say("a corner without a param fails")
-        status, output = check("limits_no_vih.toml")
-        self.assertEqual(status, 1, output)
-        self.assertIn("ss csl_vih: not in", output)
-
-    def test_log_missing(self):
-        say("a corner without a log fails")
-        status, output = check("limits.toml", "missing")
-        self.assertEqual(status, 1, output)
-        self.assertIn("ss/run.log: no levels log", output)
+    def test_failing_cases(self):
+        for what, limits, logs, message in (
+                ("a corner without a param", "limits_no_vih.toml", "good", "ss csl_vih: not in"),
+                ("a corner without a log", "limits.toml", "missing", "ss/run.log: no levels log"),
+                ("VIL over VIH", "limits.toml", "unordered", "levels out of order"),
+                ("a missing limits file", "nothing.toml", "good", "cannot check")):
+            with self.subTest(case=what):
+                say(f"{what} fails")
+                status, output = check(limits, logs)
+                self.assertEqual(status, 1, output)
+                self.assertIn(message, output)
 
     def test_garbled_value(self):
         say("an unreadable value fails")
@@ -75,17 +75,6 @@ class Check(unittest.TestCase):
         with self.assertRaisesRegex(levels_params.LevelsError, "no vil"):
             levels_params.read_log(CASES / "garbled/ss/run.log")
         status, output = check("limits.toml", "garbled")
-        self.assertEqual(status, 1, output)
-
-    def test_unordered(self):
-        say("VIL over VIH fails")
-        status, output = check("limits.toml", "unordered")
-        self.assertEqual(status, 1, output)
-        self.assertIn("levels out of order", output)
-
-    def test_no_limits(self):
-        say("a missing limits file fails")
-        status, output = check("nothing.toml")
         self.assertEqual(status, 1, output)
 
 
