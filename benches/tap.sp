@@ -14,7 +14,7 @@ xtap vtap 0 0 vbptap csl_tap
 * The CDL's device on a supply of its own, held the same way
 vdevsup vdev 0 dc {vdd} ac 1
 vdevvbp vbpc vbpdev 0
-xcap vdev vbpdev vdev vdev sg13_lv_pmos w=0.8u l=1u ng=1
+xcap vdev vbpdev vdev vdev sg13_lv_pmos w=0.8u l=1.01u ng=1
 
 .control
 ac lin 1 1e8 1e8

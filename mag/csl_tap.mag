@@ -1,143 +1,144 @@
 magic
 tech ihp-sg13g2
+magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -1000 -1000 1000 1000
+rect -2000 -2000 2001 2001
 << nwell >>
-rect -24 326 216 543
+rect -48 652 432 1086
 << pmos >>
-rect 46 357 146 437
+rect 91 714 293 874
 << pdiff >>
-rect 12 414 46 437
-rect 12 398 19 414
-rect 35 398 46 414
-rect 12 380 46 398
-rect 12 364 19 380
-rect 35 364 46 380
-rect 12 357 46 364
-rect 146 414 180 437
-rect 146 398 157 414
-rect 173 398 180 414
-rect 146 380 180 398
-rect 146 364 157 380
-rect 173 364 180 380
-rect 146 357 180 364
+rect 23 828 91 874
+rect 23 796 37 828
+rect 69 796 91 828
+rect 23 760 91 796
+rect 23 728 37 760
+rect 69 728 91 760
+rect 23 714 91 728
+rect 293 828 361 874
+rect 293 796 315 828
+rect 347 796 361 828
+rect 293 760 361 796
+rect 293 728 315 760
+rect 347 728 361 760
+rect 293 714 361 728
 << pdiffc >>
-rect 19 398 35 414
-rect 19 364 35 380
-rect 157 398 173 414
-rect 157 364 173 380
+rect 37 796 69 828
+rect 37 728 69 760
+rect 315 796 347 828
+rect 315 728 347 760
 << psubdiff >>
-rect -15 295 207 302
-rect -15 279 16 295
-rect 32 279 64 295
-rect 80 279 112 295
-rect 128 279 160 295
-rect 176 279 207 295
-rect -15 272 207 279
-rect -15 15 15 272
-rect 177 15 207 272
-rect -15 8 207 15
-rect -15 -8 16 8
-rect 32 -8 64 8
-rect 80 -8 112 8
-rect 128 -8 160 8
-rect 176 -8 207 8
-rect -15 -15 207 -8
+rect -30 590 414 604
+rect -30 558 32 590
+rect 64 558 128 590
+rect 160 558 224 590
+rect 256 558 320 590
+rect 352 558 414 590
+rect -30 544 414 558
+rect -30 30 30 544
+rect 354 30 414 544
+rect -30 16 414 30
+rect -30 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 414 16
+rect -30 -30 414 -16
 << nsubdiff >>
-rect 0 512 192 519
-rect 0 496 16 512
-rect 32 496 64 512
-rect 80 496 112 512
-rect 128 496 160 512
-rect 176 496 192 512
-rect 0 489 192 496
+rect 0 1024 384 1038
+rect 0 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 384 1024
+rect 0 978 384 992
 << psubdiffcont >>
-rect 16 279 32 295
-rect 64 279 80 295
-rect 112 279 128 295
-rect 160 279 176 295
-rect 16 -8 32 8
-rect 64 -8 80 8
-rect 112 -8 128 8
-rect 160 -8 176 8
+rect 32 558 64 590
+rect 128 558 160 590
+rect 224 558 256 590
+rect 320 558 352 590
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
 << nsubdiffcont >>
-rect 16 496 32 512
-rect 64 496 80 512
-rect 112 496 128 512
-rect 160 496 176 512
+rect 32 992 64 1024
+rect 128 992 160 1024
+rect 224 992 256 1024
+rect 320 992 352 1024
 << poly >>
-rect 46 437 146 455
-rect 46 343 146 357
-rect 46 327 88 343
-rect 104 327 146 343
-rect 46 320 146 327
+rect 91 874 293 910
+rect 91 686 293 714
+rect 91 654 176 686
+rect 208 654 293 686
+rect 91 640 293 654
 << polycont >>
-rect 88 327 104 343
+rect 176 654 208 686
 << metal1 >>
-rect 0 512 192 526
-rect 0 496 16 512
-rect 32 496 64 512
-rect 80 496 112 512
-rect 128 496 160 512
-rect 176 496 192 512
-rect 0 482 192 496
-rect 19 414 35 482
-rect 19 380 35 398
-rect 19 359 35 364
-rect 157 414 173 482
-rect 157 380 173 398
-rect 157 359 173 364
-rect 81 345 111 350
-rect 81 325 86 345
-rect 106 325 111 345
-rect 81 320 111 325
-rect 9 295 39 302
-rect 9 279 16 295
-rect 32 279 39 295
-rect 9 272 39 279
-rect 57 295 87 302
-rect 57 279 64 295
-rect 80 279 87 295
-rect 57 272 87 279
-rect 105 295 135 302
-rect 105 279 112 295
-rect 128 279 135 295
-rect 105 272 135 279
-rect 153 295 183 302
-rect 153 279 160 295
-rect 176 279 183 295
-rect 153 272 183 279
-rect 0 69 192 99
-rect 0 8 192 22
-rect 0 -8 16 8
-rect 32 -8 64 8
-rect 80 -8 112 8
-rect 128 -8 160 8
-rect 176 -8 192 8
-rect 0 -22 192 -8
+rect 0 1024 384 1052
+rect 0 992 32 1024
+rect 64 992 128 1024
+rect 160 992 224 1024
+rect 256 992 320 1024
+rect 352 992 384 1024
+rect 0 964 384 992
+rect 37 828 69 964
+rect 37 760 69 796
+rect 37 718 69 728
+rect 315 828 347 964
+rect 315 760 347 796
+rect 315 718 347 728
+rect 162 690 222 700
+rect 162 650 172 690
+rect 212 650 222 690
+rect 162 640 222 650
+rect 18 590 78 604
+rect 18 558 32 590
+rect 64 558 78 590
+rect 18 544 78 558
+rect 114 590 174 604
+rect 114 558 128 590
+rect 160 558 174 590
+rect 114 544 174 558
+rect 210 590 270 604
+rect 210 558 224 590
+rect 256 558 270 590
+rect 210 544 270 558
+rect 306 590 366 604
+rect 306 558 320 590
+rect 352 558 366 590
+rect 306 544 366 558
+rect 0 138 384 198
+rect 0 16 384 44
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 384 16
+rect 0 -44 384 -16
 << via1 >>
-rect 86 343 106 345
-rect 86 327 88 343
-rect 88 327 104 343
-rect 104 327 106 343
-rect 86 325 106 327
+rect 172 686 212 690
+rect 172 654 176 686
+rect 176 654 208 686
+rect 208 654 212 686
+rect 172 650 212 654
 << metal2 >>
-rect 0 345 192 349
-rect 0 325 86 345
-rect 106 325 192 345
-rect 0 321 192 325
+rect 0 690 384 698
+rect 0 650 172 690
+rect 212 650 384 690
+rect 0 642 384 650
 << labels >>
-rlabel metal1 0 482 192 526 0 VDD
+rlabel metal1 0 964 384 1052 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 69 192 99 0 GND
+rlabel metal1 0 138 384 198 0 GND
 port 2 nsew ground bidirectional
-rlabel metal1 0 -22 192 22 0 SUB
+rlabel metal1 0 -44 384 44 0 SUB
 port 3 nsew ground bidirectional
-rlabel metal2 0 321 192 349 0 VBP
+rlabel metal2 0 642 384 698 0 VBP
 port 4 nsew signal input
 << properties >>
-string FIXED_BBOX 0 0 192 504
+string FIXED_BBOX 0 0 384 1008
 string generated_by synth/skelvo.tcl from cells/csl_tap.cdl
 string LEFclass CORE
 string LEFsite csl_site

@@ -86,7 +86,7 @@ tcltest::test cdl-tap {csl_tap reads as one PMOS capacitor} -body {
     set device [lindex [dict get $netlist devices] 0]
     list [dict get $netlist ports] [names [dict get $netlist devices]] \
         [dict get $device drain] [dict get $device gate] [dict get $device w] [dict get $device l]
-} -result {{VDD GND SUB VBP} MP_CAP VDD VBP 800 1000}
+} -result {{VDD GND SUB VBP} MP_CAP VDD VBP 800 1010}
 
 tcltest::test cdl-fill {csl_fill reads as the four rail ports and no devices} -body {
     set netlist [cell_netlist csl_fill]
@@ -352,6 +352,19 @@ tcltest::test plan-pmos-gate-edge {the outer PMOS gates of the device-list cells
     return $result
 } -result {csl_bias 1 csl_tap 1}
 
+tcltest::test plan-tap-longest {csl_tap's MP_CAP is the longest gate that its four sites hold} -body {
+    set geometry [geometry]
+    set netlist [cell_netlist csl_tap]
+    set width [dict get [layout::plan $netlist $geometry] width]
+
+    # Lengthen the gate by one grid step
+    set device [lindex [dict get $netlist devices] 0]
+    dict set device l [expr {[dict get $device l] + [dict get $geometry grid]}]
+    dict set netlist devices [list $device]
+    list [expr {$width / [dict get $geometry site_width]}] \
+        [expr {[dict get [layout::plan $netlist $geometry] width] > $width}]
+} -result {4 1}
+
 tcltest::test plan-bias-wide-finger {a mirror finger taller than the NMOS band is refused naming the device} -body {
     layout::plan [cdl::read [case_path bias_wide_finger] csl_bias] [geometry]
 } -returnCodes error -result {NMOS finger MN_MIR.0 of 2000 nm exceeds the 1680 nm NMOS band}
@@ -416,6 +429,20 @@ tcltest::test plan-fill-ties {the fill ties one ptap column from the SUB strip t
     list column [expr {[list -$tap 0 [expr {$width + $tap}] $ring] in [shapes_of psd SUB]}] \
         contacts [expr {[lsort -integer $rows] eq [list 0 $ring]}] devices [llength $devices]
 } -result {column 1 contacts 1 devices 0}
+
+tcltest::test plan-fill-capacitor {the shortest PMOS capacitor of the finger limit needs three sites, so csl_fill has none} -body {
+    set geometry [geometry]
+    set device [lindex [dict get [cell_netlist csl_tap] devices] 0]
+    dict set device w [dict get $geometry pmos_finger_max]
+    dict set device l [template::rule Gat.a]
+
+    # Sites for its active and for its gate's pSD
+    lassign [layout::chain_width [layout::pmos_order [list $device]]] pmos_width span
+    set need [tcl::mathfunc::max [expr {$pmos_width + 2 * [dict get $geometry pmos_edge]}] \
+        [expr {$span + 2 * [dict get $geometry pmos_gate_edge]}]]
+    set site [dict get $geometry site_width]
+    expr {($need + $site - 1) / $site}
+} -result 3
 
 tcltest::test plan-fill-well {the fill's NWell reaches NW.e past both sides, as every cell's does} -body {
     set geometry [geometry]

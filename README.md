@@ -145,10 +145,12 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | csl_nand2_1 | Y = !(A & B) | 9 | 21.77 |
 | csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 68 | 164.51 |
 | csl_bias | VBP from IREF (K = 1) | 13 | 31.45 |
-| csl_tap | ring closure, well and substrate ties, VBP decoupling | 4 | 9.68 |
+| csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | 4 | 9.68 |
 | csl_fill | row filler, no devices | 1 | 2.42 |
 
 The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 4.0 times, csl_nand2_1 3.0 times and csl_dffr_1 3.1 times the kit's cell. Each of the three is an open row in signoff/pending (plan:area).
+
+csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
 Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's six stages stand half a site apart, which the router needs to carry its nets between them.
 
