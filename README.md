@@ -79,6 +79,21 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that added the bench (f474e05), on the extracted cells. Both flip-flops load every D at every corner. The flip-flop's own supply moves by 6 to 11% of its mean, but its VBP network's supply moves by several times that, so both stretch rows are missed by far, and the VBP decoupling that should bring them down is not drawn yet (plan:cells:vbp_decoupling).
 
+### VBP capacitance
+
+`signoff sim signoff/csl.toml vbp_cap` prints the VBP to VDD capacitance of every drawn cell from its extracted netlist, from an AC run at 100 MHz with VBP held at its working level and the cell's own supply carrying the AC. The stage cells hold their outputs high, where MP_SRC sits at its least VSD. No row reads the bench, so the sign-off does not run it.
+
+| Cell | tt (fF) | ss, 125 C (fF) | ss, -40 C (fF) | ff, 125 C (fF) | ff, -40 C (fF) |
+|---|---|---|---|---|---|
+| csl_inv_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
+| csl_nand2_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
+| csl_dffr_1 | 128.1 | 124.1 | 127.4 | 129.7 | 133.4 |
+| csl_bias | 15.2 | 14.7 | 15.0 | 15.5 | 15.8 |
+| csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
+| csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
+
+These are the figures at the commit that added the bench (VBPCAP_COMMIT). Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+
 ## Function
 
 Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. The paths carry zero delays until the characteriser writes the typical Liberty (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
