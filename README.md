@@ -92,7 +92,7 @@ These are the figures of `signoff sim signoff/csl.toml ripple` at the commit tha
 | csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
 | csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
 
-These are the figures at the commit that added the bench (VBPCAP_COMMIT). Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that added the bench (e92153d). Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
 
 ## Function
 
