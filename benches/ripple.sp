@@ -11,15 +11,19 @@ vff vff 0 {vdd}
 xdut q clk d reset_b vff 0 0 vbp csl_dffr_1
 
 * Its drivers and its load, csl_inv_1 stages on a supply of their own.
-* Each pin sees a stage that a like stage drives.
+* Each pin sees a stage that a like stage drives. The drivers take VBP from
+* a csl_bias of their own, because the charge that their edges couple into a
+* shared VBP would show up in the network's supply as the flip-flop's ripple.
 vdrv vdrv 0 {vdd}
-xc1 clk1 clkr vdrv 0 0 vbp csl_inv_1
-xc2 clk clk1 vdrv 0 0 vbp csl_inv_1
-xd1 d1 dr vdrv 0 0 vbp csl_inv_1
-xd2 d d1 vdrv 0 0 vbp csl_inv_1
-xr1 r1 rstr vdrv 0 0 vbp csl_inv_1
-xr2 reset_b r1 vdrv 0 0 vbp csl_inv_1
-xload qload q vdrv 0 0 vbp csl_inv_1
+irefdrv vdrv irefdrv {iunit}
+xbiasdrv irefdrv vdrv 0 0 vbpdrv csl_bias
+xc1 clk1 clkr vdrv 0 0 vbpdrv csl_inv_1
+xc2 clk clk1 vdrv 0 0 vbpdrv csl_inv_1
+xd1 d1 dr vdrv 0 0 vbpdrv csl_inv_1
+xd2 d d1 vdrv 0 0 vbpdrv csl_inv_1
+xr1 r1 rstr vdrv 0 0 vbpdrv csl_inv_1
+xr2 reset_b r1 vdrv 0 0 vbpdrv csl_inv_1
+xload qload q vdrv 0 0 vbpdrv csl_inv_1
 
 * The VBP network of the flip-flop's row on a supply of its own: what
 * block/csl_counter.v places beside its four flip-flops in make block, less

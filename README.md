@@ -58,7 +58,7 @@ The hold bench drives every pin through two csl_inv_1 from a rail source, and ea
 
 ## Switching noise
 
-benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 479 csl_fill and 33 quiet stages (its 12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the other three flip-flops, drawn as csl_inv_1 with their inputs low). The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
+benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 479 csl_fill and 33 quiet stages (its 12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the other three flip-flops, drawn as csl_inv_1 with their inputs low). The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
 
 benches/ripple.py reads the currents and nodes that the deck writes on an even 10 ps grid and prints, over ten cycles from 100 ns, the peak to peak, mean and RMS about the mean of each supply current, the peak to peak after a 1 ns moving average, VBP's peak to peak, and the count of wrong Q values from 20 ns on. A Q is wrong when it is not the D of the clock edge that starts its cycle, read 0.5 ns before the next edge against the CSL levels (csl_vil and csl_vih) or within 10% of a rail for the kit's cell. tests/test_ripple.py checks every figure against a hand calculation on known traces and refuses a missing, empty or garbled trace.
 
@@ -71,13 +71,23 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 | Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240.3 / 4.70 | 3.56 / 47.8 | 25.3 / 324 | 5.33 | 3.47 | 10.5 | 52.9 |
-| ss, 1.08 V, 125 C | 137.1 / 4.20 | 3.37 / 44.4 | 24.1 / 301 | 4.66 | 3.70 | 17.6 | 54.2 |
-| ss, 1.08 V, -40 C | 142.5 / 4.19 | 4.76 / 45.1 | 34.2 / 304 | 6.70 | 3.94 | 24.0 | 75.9 |
-| ff, 1.32 V, 125 C | 357.1 / 5.59 | 2.75 / 49.8 | 20.1 / 339 | 3.84 | 2.86 | 5.6 | 40.3 |
-| ff, 1.32 V, -40 C | 386.1 / 5.25 | 3.55 / 50.6 | 26.7 / 343 | 5.39 | 3.09 | 6.9 | 52.8 |
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 1.83 / 47.8 | 7.35 / 324 | 5.47 | 3.36 | 3.06 | 15.4 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 1.71 / 44.4 | 6.26 / 300 | 4.83 | 3.58 | 4.57 | 14.1 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.55 / 45.1 | 9.16 / 304 | 7.04 | 3.88 | 6.42 | 20.3 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.32 / 49.8 | 5.25 / 339 | 3.91 | 2.73 | 1.47 | 10.5 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.87 / 50.6 | 7.68 / 343 | 5.57 | 2.98 | 1.99 | 15.2 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that added the bench (f474e05), on the extracted cells. Both flip-flops load every D at every corner. The flip-flop's own supply moves by 6 to 11% of its mean, but its VBP network's supply moves by several times that, so both stretch rows are missed by far, and the VBP decoupling that should bring them down is not drawn yet (plan:cells:vbp_decoupling).
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that gave the drivers their own bias (OWNDRV_COMMIT), on the extracted cells. Both flip-flops load every D at every corner, and both stretch rows are missed.
+
+Two variants of the deck, run with `signoff sim` and not committed, set beside the bench show where the summed ripple comes from at tt and at ss, 1.08 V, -40 C. The last row is the bench as it stood at f474e05.
+
+| Run | csl_dffr_1 p-p (uA) | Summed p-p (uA) | Summed, 1 ns average p-p (uA) |
+|---|---|---|---|
+| csl_dffr_1 on an ideal VBP source, drivers on their own bias | 1.25, 1.75 | 1.25, 1.75 | 0.98, 1.26 |
+| the bench as committed | 1.83, 2.55 | 7.35, 9.16 | 5.47, 7.04 |
+| the drivers on the flip-flop's VBP network | 3.56, 4.76 | 25.3, 34.2 | 5.33, 6.70 |
+
+On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which survives the 1 ns average, so it is the sources' output resistance as the outputs swing, and the rest, a few tenths of a uA, is the drain-bulk charge of fast edges. The charge that the flip-flop couples into its VBP network adds about 6 uA to the summed supply, because every source and capacitor on VBP turns the few mV of VBP motion into current. Drivers that share the network's VBP add 18 to 25 uA more in narrow spikes, which the 1 ns average removes, so a block's neighbours on one VBP will dominate any one flip-flop's unfiltered figure.
 
 ### VBP capacitance
 
