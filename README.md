@@ -77,7 +77,7 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 | ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.32 / 49.8 | 5.25 / 339 | 3.91 | 2.73 | 1.47 | 10.5 |
 | ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.87 / 50.6 | 7.68 / 343 | 5.57 | 2.98 | 1.99 | 15.2 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that gave the drivers their own bias (OWNDRV_COMMIT), on the extracted cells. Both flip-flops load every D at every corner, and both stretch rows are missed.
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that gave the drivers their own bias (7409fe9), on the extracted cells. Both flip-flops load every D at every corner, and both stretch rows are missed.
 
 Two variants of the deck, run with `signoff sim` and not committed, set beside the bench show where the summed ripple comes from at tt and at ss, 1.08 V, -40 C. The last row is the bench as it stood at f474e05.
 
