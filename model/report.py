@@ -67,7 +67,8 @@ def extracted(signoff):
 def sampled(signoff):
     """Mean, sigma and count of NM_H over the sign-off's mismatch samples at each sampled corner"""
     result = {}
-    for corner in study.MISMATCH_CORNERS:
+    sampled = study.sampled_corners(study.load_rows())
+    for corner in [corner for corner in study.CORNERS if corner in sampled]:
         values = []
         for log in sorted((signoff / "spec" / "levels").glob(f"{corner}_sample_*/run.log")):
             values.append(study.read_log(log.read_text(), "levels")["nm_h"])

@@ -44,10 +44,9 @@ NEEDED = {
 # Benches run at some corners only, because no row reads them elsewhere
 BENCH_CORNERS = {"fanout": ("ss_cold",)}
 
-# Mismatch samples of the levels bench: a screening count for every point
+# Mismatch samples of the levels bench: a screening count for every point,
 # and the specification's count for the chosen point
 SCREEN_SAMPLES = 30
-MISMATCH_CORNERS = ("tt", "ff_cold")
 DELAYS = ("tphl_ns", "tplh_ns")
 ASSIGNMENT = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
@@ -265,6 +264,11 @@ def load_rows(path=LIMITS):
 STATISTICS = ("3sigma",)
 
 
+def sampled_corners(rows):
+    """Corners where some row is judged on mismatch samples"""
+    return sorted({corner for row in rows if row["samples"] for corner in row["corners"]})
+
+
 def sample_statistics(values, bound):
     """Mean, sigma and the 3sigma figure of mismatch samples of a min or max row"""
     if len(values) < 2:
@@ -447,7 +451,7 @@ def table(points, results, rows, header):
     shown = [row for row in rows if not row["stretch"]]
     for row in shown:
         columns += [f"{row['name']}_{row['unit'].replace('%', 'pct')}", f"{row['name']}_corner"]
-    sampled = sorted({corner for row in rows if row["samples"] for corner in row["corners"]})
+    sampled = sampled_corners(rows)
     for corner in sampled:
         columns += [f"nm_h_mean_{corner}_V", f"nm_h_sigma_{corner}_mV", f"samples_{corner}"]
     columns += ["nm_h_sigma_model_mV", "fanout_tphl_ns", "fanout_tplh_ns"]
@@ -582,7 +586,7 @@ def main(argv=None):
     rows = load_rows()
 
     # Queue the slow syntheses first, then the corners and the screening samples
-    mismatch_corners = sorted({corner for row in rows if row["samples"] for corner in row["corners"]})
+    mismatch_corners = sampled_corners(rows)
     jobs = [(point["name"], ("synth", "csl_dffr_1")) for point in points]
     jobs += [(point["name"], ("synth", "csl_inv_1")) for point in points]
     jobs += [(point["name"], ("corner", corner)) for point in points for corner in CORNERS]
