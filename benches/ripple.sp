@@ -1,9 +1,17 @@
 * Supply current ripple of csl_dffr_1 and its row's VBP network, beside sg13g2_dfrbp_1
 
 * Both flip-flops clock at 100 MHz from 5 ns on, and D toggles every cycle,
-* changing 5 ns after each rising edge. RESET_B is released at 3 ns.
-vclkr clkr 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-vdr dr 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+* changing 5 ns after each rising edge. RESET_B is released at 3 ns. From
+* 220 ns the clock runs at 50 MHz with CLK high for 15 ns and D changing
+* 5 ns into each high phase, so a master that fails to hold passes the new
+* D to Q before the next edge. At 100 MHz a CSL D reaches the pins only
+* just before CLK falls, and such a flip-flop still shifts correctly.
+vclkfast clkfast 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vdfast dfast 0 pulse(0 {vdd} 10n 50p 50p 9.95n 20n)
+vclkslow clkslow 0 pulse(0 {vdd} 225n 50p 50p 14.95n 20n)
+vdslow dslow 0 pulse(0 {vdd} 230n 50p 50p 19.95n 40n)
+bclkr clkr 0 v = time < 222n ? v(clkfast) : v(clkslow)
+bdr dr 0 v = time < 222n ? v(dfast) : v(dslow)
 vrstr rstr 0 pwl(0 0 3n 0 3.05n {vdd})
 
 * CSL flip-flop on its own supply
@@ -27,14 +35,14 @@ xload qload q vdrv 0 0 vbpdrv csl_inv_1
 
 * The VBP network of the flip-flop's row on a supply of its own: what
 * block/csl_counter.v places beside its four flip-flops in make block, less
-* the flip-flop under test. That is one csl_bias, 18 csl_tap, 479 csl_fill
+* the flip-flop under test. That is one csl_bias, 18 csl_tap, 576 csl_fill
 * and 33 quiet stages (12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the
 * other three csl_dffr_1), drawn here as csl_inv_1 with their inputs low.
 vnet vnet 0 {vdd}
 iref vnet iref {iunit}
 xbias iref vnet 0 0 vbp csl_bias
 xtaps vnet 0 0 vbp csl_tap m=18
-xfills vnet 0 0 vbp csl_fill m=479
+xfills vnet 0 0 vbp csl_fill m=576
 xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=33
 
 * Kit flip-flop on its own supply, its drivers and load on another
@@ -47,7 +55,7 @@ xkr kreset_b rstr vkdrv 0 sg13g2_buf_1
 xkload kqload kq vkdrv 0 sg13g2_inv_1
 
 .control
-tran 10p 220n
+tran 10p 320n
 
 * Supply currents as drawn from each supply, on an even 10 ps grid
 let i_kit = -i(vkit)

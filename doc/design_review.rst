@@ -375,3 +375,96 @@ mismatch; the flip-flop's data at ff, 1.32 V, 125 C; a first flip-flop's Q
 driving the second's D directly at ss, -40 C and at ff; and 64 stages
 switching at once at the far end of a 1 kOhm VBP route with one csl_tap,
 where VBP moved 13 mV peak to peak and quiet stages kept their levels.
+
+Review of the ripple bench
+--------------------------
+
+A reviewer who had not designed it was given the requirements, benches/ripple.sp,
+benches/ripple.py and the cells, and asked to break the bench at its worst
+corner, ss, 1.08 V, -40 C. The reviewer ran variants of the deck with
+``signoff sim`` and with ngspice on the same header, in a scratch copy of the
+project that is not part of this repository. At that corner the bench gave
+142.5 uA of ripple for sg13g2_dfrbp_1 and 9.16 uA for csl_dffr_1 summed with
+its network, and both flip-flops loaded every D. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 31 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A csl_dffr_1 whose master never holds (its master clock legs tied
+       so that the master is always transparent) scored no wrong Q in 19
+       cycles. At 100 MHz a CSL D reaches the pins only 40 to 270 ps
+       before CLK falls, and the path through both latches takes about
+       3 ns, so such a cell still shifts correctly.
+     - medium
+     - A stretch of long CLK-high phases with D changing inside them.
+     - From 220 ns the bench clocks at 50 MHz with CLK high for 15 ns and
+       D changing 5 ns into each high phase. The reviewer's transparent
+       master then gives 4 wrong Q values in 24 cycles at ss, 1.08 V,
+       -40 C, and the drawn cell none (``signoff sim``, a scratch deck).
+       No planted fault covers it, because a transparent master needs a
+       changed CDL and layout.
+   * - N2
+     - Q is read once a cycle, 0.5 ns before the next edge, so a Q that
+       glitches between edges and recovers is not counted.
+     - low
+     - Also require Q to stay beyond csl_vil or csl_vih from a clock to Q
+       bound after each edge until the next edge.
+     - Open as plan:review:ripple_glitch.
+   * - N3
+     - The network counts the other three flip-flops of the counter as
+       quiet stages, but in the block they share CLK. Clocked, with D low,
+       they raise VBP's ripple from 3.9 to 11.4 mV, the flip-flop's own
+       peak to peak from 2.55 to 4.57 uA and the summed one from 9.16 to
+       16.7 uA.
+     - medium
+     - Give the figures as those of one flip-flop in an idle row, and
+       measure a row whose neighbours are clocked too.
+     - The README says so beside the ripple table. The clocked row is open
+       as plan:review:ripple_neighbours.
+   * - N4
+     - An ideal capacitor from VBP to VDD at the flip-flop, 50, 100 or
+       200 fF, lowers the summed ripple only from 9.16 to 8.96, 8.78 and
+       8.53 uA and raises the flip-flop's own from 2.55 to 3.43 uA. A
+       network ten times as large brings VBP to 0.52 mV, while the sum
+       rises to 10.1 uA.
+     - low
+     - Capacitors cannot close the stretch rows. A lower-impedance VBP
+       can: on an ideal VBP the flip-flop's own supply moves 1.75 uA.
+     - Recorded in plan:cells:vbp_decoupling and plan:spec:ripple_targets.
+   * - N5
+     - The kit's peak depends on the time grid and tolerance: 142.5 uA on
+       the bench's 10 ps grid, 145.3 uA at 5 ps and 146.1 uA at 2 ps, and
+       144.3 uA with reltol 1e-5. The CSL figures move by about 1%.
+     - low
+     - Quote ripple_vs_kit within about 3%, or run finer.
+     - The README gives the 3% beside the ripple table.
+   * - N6
+     - The deck counted 479 csl_fill, while the built block places 576.
+       Without any filler the summed ripple moves from 9.16 to 9.36 uA.
+     - low
+     - Take the count from the block.
+     - benches/ripple.sp holds 576 csl_fill.
+   * - N7
+     - The README's table of the corners' CSL levels still gave the 4 uA
+       stage's params.
+     - low
+     - Give the params that the limits hold.
+     - The README's table gives the params that b5c3b47 wrote.
+
+The reviewer found these held: the 100 ns start of the window drops only
+the start-up settling; the wrong-Q count catches a Q stuck at either level,
+loaded one cycle late, inverted, following D, a latch open while CLK is
+low, a falling-edge flip-flop and a 9 ns clock to Q; each flip-flop has
+drivers of its own family on separate supplies and one inverter of its
+family as load; D toggling every cycle is close to the worst data pattern
+tried (9.16 uA, against 9.40 uA with D toggling every second cycle and
+7.26 uA with D held); the counts of quiet stages and taps match the block; and a lumped
+VBP net is fair, because the row's Metal2 VBP track is tens of ohms against
+the bias's kilohms.

@@ -112,13 +112,13 @@ signoff's logic check simulates each extracted cell through every input vector a
 
 | Corner | csl_vol (V) | csl_voh (V) | csl_vil (V) | csl_vih (V) |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.016 | 0.582 | 0.408 | 0.517 |
-| ss, 1.08 V, 125 C | 0.016 | 0.593 | 0.392 | 0.513 |
-| ss, 1.08 V, -40 C | 0.013 | 0.672 | 0.505 | 0.604 |
-| ff, 1.32 V, 125 C | 0.019 | 0.468 | 0.282 | 0.398 |
-| ff, 1.32 V, -40 C | 0.017 | 0.554 | 0.400 | 0.499 |
+| tt, 1.2 V, 27 C | 0.022 | 0.568 | 0.348 | 0.467 |
+| ss, 1.08 V, 125 C | 0.025 | 0.601 | 0.327 | 0.469 |
+| ss, 1.08 V, -40 C | 0.017 | 0.653 | 0.440 | 0.550 |
+| ff, 1.32 V, 125 C | 0.030 | 0.475 | 0.229 | 0.363 |
+| ff, 1.32 V, -40 C | 0.022 | 0.526 | 0.342 | 0.447 |
 
-The params are written by `python3 benches/levels_params.py write` from the levels bench of the last sign-off. VIL is rounded down and VIH up to the mV, so an output is judged no more loosely than the bench's own threshold. `make test` runs `python3 benches/levels_params.py check` after the sign-off, which fails when a param differs from the bench by more than 5 mV, so after a change to the stage you write the params again and commit them.
+The params are written by `python3 benches/levels_params.py write` from the levels bench of the last sign-off, and the table gives them as b5c3b47 wrote them for the 8 uA stage. VIL is rounded down and VIH up to the mV, so an output is judged no more loosely than the bench's own threshold. `make test` runs `python3 benches/levels_params.py check` after the sign-off, which fails when a param differs from the bench by more than 5 mV, so after a change to the stage you write the params again and commit them.
 
 csl_bias and csl_tap have no logic, so signoff/csl.toml gives each a bench that stands in for the logic check: benches/bias.sp and benches/tap.sp, whose rows must pass. csl_fill has no output and nothing to simulate.
 
