@@ -162,8 +162,17 @@ proc layout::analyse {netlist} {
         return [dict create kind list devices $devices]
     }
 
-    set stages {}
+    # Set aside the VBP capacitors (drain and source on VDD, gate on VBP)
+    set capacitors {}
     set used {}
+    foreach device $devices {
+        if {[dict get $device type] ne "pmos" || [dict get $device gate] ne "VBP"} continue
+        if {[dict get $device drain] ne "VDD" || [dict get $device source] ne "VDD"} continue
+        lappend capacitors $device
+        lappend used [dict get $device name]
+    }
+
+    set stages {}
     dict for {node list} $sources {
         if {[llength $list] != 1} {
             set names [lmap device $list {dict get $device name}]
@@ -189,7 +198,7 @@ proc layout::analyse {netlist} {
         set name [dict get $device name]
         if {$name in $used} continue
         if {[dict get $device type] ne "nmos"} {
-            error "device $name fits neither path: a PMOS that is not a stage's MP_SRC"
+            error "device $name fits neither path: a PMOS that is neither a stage's MP_SRC nor a VBP capacitor"
         }
         set owner ""
         foreach node [list [dict get $device drain] [dict get $device source]] {
@@ -206,7 +215,7 @@ proc layout::analyse {netlist} {
         }
         dict with stages $owner {lappend pulldown $device}
     }
-    return [dict create kind stages stages $stages]
+    return [dict create kind stages stages $stages capacitors $capacitors]
 }
 
 # Follow a node through series devices to a stage output
@@ -583,6 +592,9 @@ proc layout::plan_stages {netlist analysis width_floor} {
     set stages [dict get $analysis stages]
     if {[dict size $stages] != 1} {
         return [plan_multistage $netlist $analysis $width_floor]
+    }
+    foreach device [dict get $analysis capacitors] {
+        error "capacitor [dict get $device name]: a VBP capacitor is placed only in a cell of several stages"
     }
     set output [lindex [dict keys $stages] 0]
     set stage [dict get $stages $output]

@@ -622,6 +622,115 @@ proc layout::vbp_contact_aside {row} {
     return ""
 }
 
+# VBP capacitors
+
+# Free spans of the PMOS band, as the lowest and highest x that an added active may take
+proc layout::pmos_spans {width} {
+    variable g
+    set gap [template::rule Act.b]
+    set to_end_gate [expr {[template::rule Cnt.c] + [dict get $g contact] + [dict get $g gate_to_contact]}]
+    set edge [tcl::mathfunc::max [dict get $g pmos_edge] [expr {[dict get $g pmos_gate_edge] - $to_end_gate}]]
+    set actives [lsort -integer -index 0 [lmap shape $layout::shapes {
+        expr {[lindex $shape 0] eq "pdiff" ? [list [lindex $shape 1] [lindex $shape 3]] : [continue]}
+    }]]
+    set spans {}
+    set low $edge
+    foreach active $actives {
+        lassign $active left right
+        if {$left - $gap > $low} {
+            lappend spans [list $low [expr {$left - $gap}]]
+        }
+        set low [tcl::mathfunc::max $low [expr {$right + $gap}]]
+    }
+    if {$width - $edge > $low} {
+        lappend spans [list $low [expr {$width - $edge}]]
+    }
+    return $spans
+}
+
+# Draw one capacitor from x with its VDD columns and VBP contact; returns 0 and draws nothing when the wiring is in the way
+proc layout::draw_capacitor {device x} {
+    variable shapes
+    set before $shapes
+    set row [pmos_chain [list [list $device 0]] $x]
+    pmos_wiring $row {}
+    if {[vbp_contact $row] eq ""} {
+        set shapes $before
+        return 0
+    }
+
+    # Check the new Metal1, poly and vias against what was drawn before
+    set added [lrange $shapes [llength $before] end]
+    set shapes $before
+    foreach shape $added {
+        lassign $shape layer x1 y1 x2 y2 net
+        if {$layer in {m1 poly v1} && ![fits $layer [list $x1 $y1 $x2 $y2] $net]} {
+            return 0
+        }
+    }
+    set shapes [concat $before $added]
+    return 1
+}
+
+# Place the VBP capacitors in the free spans of the PMOS band, the largest
+# first, each in the tightest span that holds it. They take the room that the
+# stages leave and never move a stage or widen the cell.
+proc layout::place_capacitors {capacitors width} {
+    variable g
+    set step [expr {10 * [dict get $g grid]}]
+
+    # Measure each capacitor's active and gate area
+    set sized {}
+    foreach device $capacitors {
+        set length [lindex [chain_width [list [list $device 0]]] 0]
+        lappend sized [list [dict get $device name] $length [expr {[dict get $device w] * [dict get $device l]}] $device]
+    }
+    set sized [lsort -index 0 $sized]
+    set sized [lsort -integer -decreasing -index 2 $sized]
+
+    foreach entry $sized {
+        lassign $entry name length area device
+        set spans [pmos_spans $width]
+        if {![llength $spans]} {
+            error "capacitor $name needs $length nm of PMOS active, and the PMOS band has no free span"
+        }
+        set widest [tcl::mathfunc::max {*}[lmap span $spans {expr {[lindex $span 1] - [lindex $span 0]}}]]
+        if {$widest < $length} {
+            error "capacitor $name needs $length nm of PMOS active, and the widest free span of the PMOS band holds $widest nm"
+        }
+        set fitting [lmap span $spans {
+            lassign $span low high
+            expr {$high - $low >= $length ? [list $low $high [expr {$high - $low}]] : [continue]}
+        }]
+        set placed 0
+        foreach span [lsort -integer -index 2 $fitting] {
+            lassign $span low high
+            set first [template::up $low]
+            set last [template::down [expr {$high - $length}]]
+            set middle [template::down [expr {($first + $last) / 2}]]
+
+            # Try the middle of the span first, then outward, then both ends
+            set places [list $middle]
+            for {set offset $step} {$middle - $offset >= $first || $middle + $offset <= $last} {incr offset $step} {
+                if {$middle - $offset >= $first} {lappend places [expr {$middle - $offset}]}
+                if {$middle + $offset <= $last} {lappend places [expr {$middle + $offset}]}
+            }
+            lappend places $first $last
+            foreach x $places {
+                if {$x < $first || $x > $last} continue
+                if {[draw_capacitor $device $x]} {
+                    set placed 1
+                    break
+                }
+            }
+            if {$placed} break
+        }
+        if {!$placed} {
+            error "capacitor $name: no free span of the PMOS band leaves room for its VDD columns and VBP contact"
+        }
+    }
+}
+
 # Channel router
 
 # Track heights and layers
@@ -1268,6 +1377,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
             }
             label $net m2 {*}[dict get $bars $net]
         }
+        place_capacitors [dict get $analysis capacitors] $width
         pmos_to_sides $width
         ring_contacts $width
         return [dict create width $width landings $landings reserved $reserved]

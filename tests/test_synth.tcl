@@ -731,6 +731,63 @@ tcltest::test plan-dffr-metal2 {csl_dffr_1 keeps Metal2 off the rails and off th
     set bad
 } -result {}
 
+# VBP capacitors in the PMOS band
+puts "synth: VBP capacitors"
+
+proc with_capacitor {netlist name length} {
+    set device [dict create name $name drain VDD gate VBP source VDD bulk VDD model sg13_lv_pmos \
+        type pmos ng 1 m 1 w 800 l $length]
+    dict lappend netlist devices $device
+    return $netlist
+}
+
+tcltest::test analyse-dffr-capacitors {csl_dffr_1's capacitors are taken apart from its six stages} -body {
+    geometry
+    set analysis [layout::analyse [cell_netlist csl_dffr_1]]
+    list [llength [dict keys [dict get $analysis stages]]] [names [dict get $analysis capacitors]]
+} -result {6 MP_DCAP0}
+
+tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 68 sites, and each capacitor's active stands Act.b from the sources on both sides} -body {
+    set geometry [geometry]
+    set netlist [cell_netlist csl_dffr_1]
+    set plan [layout::plan $netlist $geometry]
+    set actives [lsort -integer -index 0 [lmap shape $layout::shapes {
+        expr {[lindex $shape 0] eq "pdiff" ? [list [lindex $shape 1] [lindex $shape 3]] : [continue]}
+    }]]
+    set result [list [expr {[dict get $plan width] / [dict get $geometry site_width]}]]
+    foreach device [dict get $netlist devices] {
+        if {![string match MP_DCAP* [dict get $device name]]} continue
+        set length [lindex [layout::chain_width [list [list $device 0]]] 0]
+        set index [lsearch -exact -integer [lmap active $actives {expr {[lindex $active 1] - [lindex $active 0]}}] $length]
+        lassign [lindex $actives $index] left right
+        lappend result [dict get $device name] [expr {$left - [lindex $actives $index-1 1]}] \
+            [expr {[lindex $actives $index+1 0] - $right}]
+    }
+    set result
+} -result {68 MP_DCAP0 210 210}
+
+tcltest::test plan-dffr-capacitor-longer {MP_DCAP0 one grid step longer is refused naming it, and the cell is not widened} -body {
+    set geometry [geometry]
+    set netlist [cell_netlist csl_dffr_1]
+    set devices {}
+    foreach device [dict get $netlist devices] {
+        if {[dict get $device name] eq "MP_DCAP0"} {
+            dict set device l [expr {[dict get $device l] + [dict get $geometry grid]}]
+        }
+        lappend devices $device
+    }
+    dict set netlist devices $devices
+    layout::plan $netlist $geometry
+} -returnCodes error -match glob -result {capacitor MP_DCAP0 needs * nm of PMOS active, and the widest free span of the PMOS band holds * nm}
+
+tcltest::test plan-capacitor-no-span {a capacitor in a cell whose PMOS band is full is refused naming it} -body {
+    layout::plan [cdl::read [case_path capacitor_too_long] csl_buf_cap] [geometry]
+} -returnCodes error -result {capacitor MP_DCAP needs 20680 nm of PMOS active, and the PMOS band has no free span}
+
+tcltest::test plan-capacitor-one-stage {a capacitor in a one-stage cell is refused naming it} -body {
+    layout::plan [with_capacitor [cell_netlist csl_inv_1] MP_DCAP 1000] [geometry]
+} -returnCodes error -result {capacitor MP_DCAP: a VBP capacitor is placed only in a cell of several stages}
+
 # Outer PMOS actives of every stage cell reach pmos_edge at both sides
 foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1} {
     tcltest::test pmos-sides-$cell "$cell stretches its outer PMOS actives to the side margins" -body {
@@ -817,6 +874,10 @@ tcltest::test magic-garbled {a garbled CDL line stops the run naming the line} -
 tcltest::test magic-two-sources {a node with two MP_SRC devices stops the run naming the node} -body {
     failed_run two_sources [list SKELVO_CDL [file join $cases two_sources.cdl]]
 } -result {exit 1 quick 1 {skelvo: error: node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)} left {}}
+
+tcltest::test magic-capacitor-no-span {a capacitor that does not fit stops the run naming it} -body {
+    failed_run capacitor_too_long [list SKELVO_CELL csl_buf_cap SKELVO_CDL [case_path capacitor_too_long]]
+} -result {exit 1 quick 1 {skelvo: error: capacitor MP_DCAP needs 20680 nm of PMOS active, and the PMOS band has no free span} left {}}
 
 tcltest::test magic-missing-rule {a rule table without NW.f stops the run naming the rule} -body {
     set path [file join $cases missing_rule.tcl]
