@@ -75,4 +75,11 @@ MP_Q Q VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
 MN_Q_DIODE Q Q GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
 MN_Q_SB Q SB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_Q_R Q R GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+
+* VBP capacitor in the free PMOS band between the clock inverter's MP_SRC
+* and the master AOI's. W is the PMOS finger limit, and L fills the span
+* up to Act.b from both sources. The 2.16 um gap on the other side of the
+* clock inverter is left empty, because with a second capacitor there the
+* hold bench's operating point at ss, 1.08 V, -40 C does not converge.
+MP_DCAP0 VDD VBP VDD VDD sg13_lv_pmos m=1 w=800n l=4u ng=1
 .ENDS

@@ -50,6 +50,7 @@ rect 945 714 1245 874
 rect 1321 714 1621 874
 rect 2189 714 2489 874
 rect 2565 714 2865 874
+rect 3043 714 3843 874
 rect 4021 714 4321 874
 rect 4397 714 4697 874
 rect 4875 714 5175 874
@@ -337,6 +338,20 @@ rect 2865 760 2933 796
 rect 2865 728 2887 760
 rect 2919 728 2933 760
 rect 2865 714 2933 728
+rect 2975 828 3043 874
+rect 2975 796 2989 828
+rect 3021 796 3043 828
+rect 2975 760 3043 796
+rect 2975 728 2989 760
+rect 3021 728 3043 760
+rect 2975 714 3043 728
+rect 3843 828 3911 874
+rect 3843 796 3865 828
+rect 3897 796 3911 828
+rect 3843 760 3911 796
+rect 3843 728 3865 760
+rect 3897 728 3911 760
+rect 3843 714 3911 728
 rect 3953 828 4021 874
 rect 3953 796 3967 828
 rect 3999 796 4021 828
@@ -476,6 +491,10 @@ rect 2511 796 2543 828
 rect 2511 728 2543 760
 rect 2887 796 2919 828
 rect 2887 728 2919 760
+rect 2989 796 3021 828
+rect 2989 728 3021 760
+rect 3865 796 3897 828
+rect 3865 728 3897 760
 rect 3967 796 3999 828
 rect 3967 728 3999 760
 rect 4343 796 4375 828
@@ -858,6 +877,7 @@ rect 945 874 1245 910
 rect 1321 874 1621 910
 rect 2189 874 2489 910
 rect 2565 874 2865 910
+rect 3043 874 3843 910
 rect 4021 874 4321 910
 rect 4397 874 4697 910
 rect 4875 874 5175 910
@@ -882,6 +902,10 @@ rect 2189 686 2865 700
 rect 2189 654 2213 686
 rect 2245 654 2865 686
 rect 2189 640 2865 654
+rect 3043 686 3843 714
+rect 3043 654 3427 686
+rect 3459 654 3843 686
+rect 3043 640 3843 654
 rect 4021 700 4321 714
 rect 4397 700 4697 714
 rect 4021 686 4697 700
@@ -1120,6 +1144,7 @@ rect 5901 60 5953 96
 rect 115 654 147 686
 rect 1355 654 1387 686
 rect 2213 654 2245 686
+rect 3427 654 3459 686
 rect 4045 654 4077 686
 rect 4899 654 4931 686
 rect 6139 654 6171 686
@@ -1309,6 +1334,12 @@ rect 2511 672 2543 728
 rect 2887 828 2919 964
 rect 2887 760 2919 796
 rect 2887 718 2919 728
+rect 2989 828 3021 964
+rect 2989 760 3021 796
+rect 2989 718 3021 728
+rect 3865 828 3897 964
+rect 3865 760 3897 796
+rect 3865 718 3897 728
 rect 3967 828 3999 964
 rect 3967 760 3999 796
 rect 4343 828 4375 838
@@ -1316,9 +1347,13 @@ rect 3967 718 3999 728
 rect 4127 780 4169 789
 rect 4127 740 4128 780
 rect 4168 740 4169 780
-rect 4031 690 4091 700
+rect 3413 690 3473 700
 rect 2199 640 2259 650
 rect 2506 640 2954 672
+rect 3413 650 3423 690
+rect 3463 650 3473 690
+rect 3413 640 3473 650
+rect 4031 690 4091 700
 rect 4031 650 4041 690
 rect 4081 650 4091 690
 rect 4031 640 4091 650
@@ -1808,6 +1843,11 @@ rect 2213 654 2245 686
 rect 2245 654 2249 686
 rect 2209 650 2249 654
 rect 4128 740 4168 780
+rect 3423 686 3463 690
+rect 3423 654 3427 686
+rect 3427 654 3459 686
+rect 3459 654 3463 686
+rect 3423 650 3463 654
 rect 4041 686 4081 690
 rect 4041 654 4045 686
 rect 4045 654 4077 686
@@ -1956,7 +1996,8 @@ rect 0 690 6528 698
 rect 0 650 111 690
 rect 151 650 1351 690
 rect 1391 650 2209 690
-rect 2249 650 4041 690
+rect 2249 650 3423 690
+rect 3463 650 4041 690
 rect 4081 650 4895 690
 rect 4935 650 6135 690
 rect 6175 650 6528 690

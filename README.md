@@ -177,7 +177,7 @@ The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
-Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's six stages stand half a site apart, which the router needs to carry its nets between them.
+Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's six stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 4 um, drain, source and body on VDD), which the synthesiser places after the route in the free PMOS band between the MP_SRC of CKB and that of MB, Act.b from both, and which raises the cell's VBP capacitance from 128 fF to 166 fF at tt. A capacitor that fits no free span stops the synthesiser with a message naming it, and the 2.16 um gap on CKB's other side is left empty, because with a second capacitor there the operating point of benches/hold.sp at ss, 1.08 V, -40 C does not converge.
 
 In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. When the pins find no landing in that form, the planner falls back to two actives.
 
