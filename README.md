@@ -71,20 +71,22 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 | Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240.3 / 4.70 | 1.83 / 47.8 | 7.35 / 324 | 5.47 | 3.36 | 3.06 | 15.4 |
-| ss, 1.08 V, 125 C | 137.1 / 4.20 | 1.71 / 44.4 | 6.26 / 300 | 4.83 | 3.58 | 4.57 | 14.1 |
-| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.55 / 45.1 | 9.16 / 304 | 7.04 | 3.88 | 6.42 | 20.3 |
-| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.32 / 49.8 | 5.25 / 339 | 3.91 | 2.73 | 1.47 | 10.5 |
-| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.87 / 50.6 | 7.68 / 343 | 5.57 | 2.98 | 1.99 | 15.2 |
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 1.88 / 47.8 | 7.36 / 324 | 5.47 | 3.34 | 3.06 | 15.4 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 1.78 / 44.4 | 6.28 / 300 | 4.84 | 3.57 | 4.58 | 14.1 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.65 / 45.1 | 9.17 / 304 | 7.04 | 3.87 | 6.43 | 20.4 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.37 / 49.8 | 5.26 / 339 | 3.92 | 2.72 | 1.47 | 10.6 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.92 / 50.6 | 7.69 / 343 | 5.55 | 2.97 | 1.99 | 15.2 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that gave the drivers their own bias (7409fe9), on the extracted cells. Both flip-flops load every D at every corner, and both stretch rows are missed.
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that put a VBP capacitor into csl_dffr_1 (DECAP_COMMIT), on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
 
-Two variants of the deck, run with `signoff sim` and not committed, set beside the bench show where the summed ripple comes from at tt and at ss, 1.08 V, -40 C. The last row is the bench as it stood at f474e05.
+The capacitor that csl_dffr_1 now holds beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
+
+Two variants of the deck, run with `signoff sim` and not committed, set beside the bench as it stood at 7409fe9, before the 50 MHz tail and the capacitor, show where the summed ripple comes from at tt and at ss, 1.08 V, -40 C. The last row is the bench as it stood at f474e05.
 
 | Run | csl_dffr_1 p-p (uA) | Summed p-p (uA) | Summed, 1 ns average p-p (uA) |
 |---|---|---|---|
 | csl_dffr_1 on an ideal VBP source, drivers on their own bias | 1.25, 1.75 | 1.25, 1.75 | 0.98, 1.26 |
-| the bench as committed | 1.83, 2.55 | 7.35, 9.16 | 5.47, 7.04 |
+| the bench at 7409fe9 | 1.83, 2.55 | 7.35, 9.16 | 5.47, 7.04 |
 | the drivers on the flip-flop's VBP network | 3.56, 4.76 | 25.3, 34.2 | 5.33, 6.70 |
 
 On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which survives the 1 ns average, so it is the sources' output resistance as the outputs swing, and the rest, a few tenths of a uA, is the drain-bulk charge of fast edges. The charge that the flip-flop couples into its VBP network adds about 6 uA to the summed supply, because every source and capacitor on VBP turns the few mV of VBP motion into current. Drivers that share the network's VBP add 18 to 25 uA more in narrow spikes, which the 1 ns average removes, so a block's neighbours on one VBP will dominate any one flip-flop's unfiltered figure.
@@ -97,12 +99,12 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 |---|---|---|---|---|---|
 | csl_inv_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
 | csl_nand2_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
-| csl_dffr_1 | 128.1 | 124.1 | 127.4 | 129.7 | 133.4 |
+| csl_dffr_1 | 166.4 | 160.6 | 165.2 | 168.3 | 173.4 |
 | csl_bias | 15.2 | 14.7 | 15.0 | 15.5 | 15.8 |
 | csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
 | csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
 
-These are the figures at the commit that added the bench (e92153d). Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (DECAP_COMMIT). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
 
 ## Function
 
