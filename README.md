@@ -77,7 +77,7 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 | ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.37 / 49.8 | 5.26 / 339 | 3.92 | 2.72 | 1.47 | 10.6 |
 | ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.92 / 50.6 | 7.69 / 343 | 5.55 | 2.97 | 1.99 | 15.2 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that put a VBP capacitor into csl_dffr_1 (DECAP_COMMIT), on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
+These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
 
 The capacitor that csl_dffr_1 now holds beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
 
@@ -104,7 +104,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 | csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
 | csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
 
-These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (DECAP_COMMIT). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
 
 ## Function
 
