@@ -17,7 +17,7 @@ CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill
 CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill
 
 RULES := build/rules/sg13g2.tcl
-SYNTH := synth/skelvo.tcl synth/layout.tcl synth/stages.tcl synth/cdl.tcl tech/template.tcl
+SYNTH := $(wildcard synth/*.tcl) tech/template.tcl
 MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)

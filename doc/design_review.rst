@@ -80,7 +80,7 @@ Findings
      - high
      - Single-stage cells route outputs on Metal2 risers and bridge inputs
        on a Metal2 row just above the GND rail. Cells of several stages
-       (synth/stages.tcl) join each stage's output columns with a Metal1
+       (synth/multistage.tcl) join each stage's output columns with a Metal1
        strap under the drain contacts and route between the gate pads on
        six tracks: two Metal2 tracks in the NMOS band, one Metal1 and one
        Metal2 track between the pad row and the VBP track, and two Metal2

@@ -66,8 +66,7 @@ proc skelvo_main {} {
 
     source [file join $root tech template.tcl]
     source [file join $root synth cdl.tcl]
-    source [file join $root synth layout.tcl]
-    source [file join $root synth stages.tcl]
+    source [file join $root synth planner.tcl]
 
     # Plan
     set rules [template::load_rules $rule_path]

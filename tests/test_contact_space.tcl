@@ -55,8 +55,7 @@ proc plan_with {synth cell} {
     if {[namespace exists ::layout]} {
         namespace delete ::layout
     }
-    source [file join $synth layout.tcl]
-    source [file join $synth stages.tcl]
+    source [file join $synth planner.tcl]
     set netlist [cdl::read [file join $::root cells $cell.cdl] $cell]
     layout::plan $netlist $geometry
     return [list [lindex [contact_space::smallest $layout::shapes] 0] [expr {round([dict get $rules Cnt.b] * 1000)}]]
@@ -74,7 +73,7 @@ foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill} {
 tcltest::test fault-contact-grid-step {the contact fault patch, applied to a copy of the planner, puts a contact 5 nm under Cnt.b} -body {
     set copy [file join $::output synth]
     file mkdir $copy
-    file copy -force [file join $root synth layout.tcl] [file join $root synth stages.tcl] $copy
+    file copy -force {*}[glob -directory [file join $root synth] *.tcl] $copy
     set patch [file join $root tests faults contact_grid_step.patch]
     puts "  applying [file tail $patch] in $::output"
     exec patch -d $::output -p1 < $patch

@@ -22,8 +22,7 @@ foreach name [array names env SKELVO_*] {
 source [file join $root tech template.tcl]
 source [file join $root tech rules.tcl]
 source [file join $root synth cdl.tcl]
-source [file join $root synth layout.tcl]
-source [file join $root synth stages.tcl]
+source [file join $root synth planner.tcl]
 
 # Derive the row on the real table, and stop every test that needs it when it is missing
 proc real_rules {} {

@@ -204,7 +204,7 @@ The row is 5.04 um high on a 0.48 um site. From the bottom, it holds the SUB rai
 
 csl_fill is the filler that the placer drops into every gap of a row. It is one site wide and has no devices, and a wider gap takes several. At one site the two walls would leave their actives closer than Act.b, so the synthesiser draws a cell whose walls are under Act.b or pSD.b apart as one ptap column from the SUB strip to the top ring strip. The column is tied to SUB by a contact in the SUB strip and one in the ring strip, and its sides match the walls of every other cell, which keeps the ring unbroken along a run of fillers. Its LEF class is CORE SPACER, the class by which placers know a filler.
 
-Cells of several stages (synth/stages.tcl) place each stage's pull-down legs and diode in the NMOS band and its MP_SRC above, join each stage's output columns with a Metal1 strap under the drain contacts, and take a Metal1 riser from the diode's pad up to the drain connector. Nets between the gate pads are routed on six tracks:
+Cells of several stages (synth/multistage.tcl) place each stage's pull-down legs and diode in the NMOS band and its MP_SRC above, join each stage's output columns with a Metal1 strap under the drain contacts, and take a Metal1 riser from the diode's pad up to the drain connector. Nets between the gate pads are routed on six tracks:
 
 | Track | Layer | Where |
 |---|---|---|
@@ -286,7 +286,7 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 |---|---|
 | cells/ | hand CDL |
 | tech/ | rule table reader, row template, site abstract writer, cell GDS writer, Metal1 and contact spacing measures |
-| synth/ | the Magic Tcl synthesiser |
+| synth/ | the Magic Tcl synthesiser (skelvo.tcl), the CDL reader and the layout planner (planner.tcl and a file for each step) |
 | mag/, lef/ | committed views |
 | verilog/ | Verilog models, one per drawn cell |
 | block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, and the platform scripts (block/platform) |
