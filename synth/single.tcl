@@ -113,32 +113,33 @@ proc layout::stage_candidates {stage output ports} {
 
 # Route one single-stage cell for a given island order and position
 proc layout::route_stage {netlist output stage islands start width {tracks {}}} {
-    variable g
     reset
-    set reserved {}
-    set contact [dict get $g contact]
-    set half [expr {$contact / 2}]
-    set pad [dict get $g pad_half]
-    set poly_pad [dict get $g poly_pad_half]
-    set row [dict get $g gate_row]
-    set via_half [expr {[dict get $g via_size] / 2}]
-    set m1_space [dict get $g m1_space]
-    set m2_half [expr {[dict get $g m2_width] / 2}]
-    set m2_long [expr {[dict get $g via_m2_long] / 2}]
-    set m1_long [expr {[dict get $g via_m1_long] / 2}]
-    set m1_short [expr {[dict get $g via_m1_short] / 2}]
-
     frame $width
+    set placed [draw_islands $islands $start]
+    set columns [dict get $placed columns]
+    set gates [dict get $placed gates]
+    set column_rects [draw_columns $columns $gates $output]
+    set pads [draw_gates $gates $columns $output]
+    set out_vias [output_vias $pads $columns $column_rects $output]
+    set run_rects [input_runs $pads $output]
+    lassign [stage_landings $pads $run_rects $output $tracks] landings reserved
+    bridge_inputs $run_rects $reserved
+    set riser_xs [output_risers $output $out_vias $reserved]
+    draw_source [dict get $stage source] $output $riser_xs $width
+    return [dict create width $width landings $landings reserved $reserved]
+}
+
+# Place the islands and draw their actives
+proc layout::draw_islands {islands start} {
     set placed [place_islands $islands $start]
     foreach active [dict get $placed actives] {
         add ndiff {*}$active
     }
-    set columns [dict get $placed columns]
-    set gates [dict get $placed gates]
+    return $placed
+}
 
-    # Contact columns
-    set out_vias {}
-    set column_rects {}
+# Draw the contact columns and return the Metal1 of each by its x
+proc layout::draw_columns {columns gates output} {
     set diode_columns {}
     foreach gate $gates {
         if {![dict get $gate diode]} continue
@@ -148,6 +149,7 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
             }
         }
     }
+    set column_rects {}
     foreach column $columns {
         set net [dict get $column net]
         if {$net ne "GND" && $net ne $output} {
@@ -159,8 +161,17 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
             add m1 {*}$rect GND
         }
     }
+    return $column_rects
+}
 
-    # Gates, pads and the diode link
+# Draw the gates, their pads and the diode link, and return the pads in x order
+proc layout::draw_gates {gates columns output} {
+    variable g
+    set half [expr {[dict get $g contact] / 2}]
+    set pad [dict get $g pad_half]
+    set poly_pad [dict get $g poly_pad_half]
+    set row [dict get $g gate_row]
+    set m1_space [dict get $g m1_space]
     set pads {}
     foreach gate $gates {
         set x [dict get $gate x]
@@ -189,9 +200,20 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         add pc [expr {$pad_x - $half}] [expr {$row - $half}] [expr {$pad_x + $half}] [expr {$row + $half}] [dict get $gate net]
         lappend pads [list [dict get $gate net] $pad_x $link]
     }
-    set pads [lsort -integer -index 1 $pads]
+    return [lsort -integer -index 1 $pads]
+}
 
-    # Drain columns of the output: via at the top, or through the diode pad
+# Take the output's drain columns to a via, at the column top or through
+# the diode pad, and return the vias
+proc layout::output_vias {pads columns column_rects output} {
+    variable g
+    set half [expr {[dict get $g contact] / 2}]
+    set pad [dict get $g pad_half]
+    set row [dict get $g gate_row]
+    set via_half [expr {[dict get $g via_size] / 2}]
+    set m1_long [expr {[dict get $g via_m1_long] / 2}]
+    set m1_short [expr {[dict get $g via_m1_short] / 2}]
+    set out_vias {}
     set linked {}
     foreach entry $pads {
         lassign $entry net pad_x link
@@ -224,8 +246,14 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         add v1 [expr {$x - $via_half}] [expr {$y - $via_half}] [expr {$x + $via_half}] [expr {$y + $via_half}] $output
         lappend out_vias [list $x $y]
     }
+    return $out_vias
+}
 
-    # Input runs along the pad row
+# Draw the input runs along the pad row and return each run's net and bar
+proc layout::input_runs {pads output} {
+    variable g
+    set pad [dict get $g pad_half]
+    set row [dict get $g gate_row]
     set runs {}
     set current ""
     foreach entry $pads {
@@ -249,14 +277,21 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         add m1 {*}$rect $net
         lappend run_rects [list $net $rect]
     }
+    return $run_rects
+}
 
-    # Pin landings for every input and the output, before any other Metal2
+# Land every input and the output, before any other Metal2, and return
+# the input landings and the reserved Metal2
+proc layout::stage_landings {pads run_rects output tracks} {
+    variable g
+    set pad [dict get $g pad_half]
+    set row [dict get $g gate_row]
+    set reserved {}
     set landings {}
-    set by_net {}
+    set pin_rects {}
     foreach entry $run_rects {
-        dict lappend by_net [lindex $entry 0] [lindex $entry 1]
+        dict lappend pin_rects [lindex $entry 0] [lindex $entry 1]
     }
-    set pin_rects $by_net
     foreach entry $pads {
         lassign $entry net pad_x link
         if {$link ne ""} {
@@ -278,8 +313,15 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         }
         label $net m2 {*}[lrange [lindex $stub 0] 1 4]
     }
+    return [list $landings $reserved]
+}
 
-    # Verticals and a bridge for an input with bars on both sides of the output
+# Bridge each input that has bars on both sides of the output
+proc layout::bridge_inputs {run_rects reserved} {
+    set by_net {}
+    foreach entry $run_rects {
+        dict lappend by_net [lindex $entry 0] [lindex $entry 1]
+    }
     dict for {net rects} $by_net {
         if {[llength $rects] < 2} continue
         set points {}
@@ -292,8 +334,10 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         }
         bridge $net $points $reserved
     }
+}
 
-    # Output risers to the ring row
+# Raise each output via to the ring row and return the riser columns
+proc layout::output_risers {output out_vias reserved} {
     set riser_xs {}
     foreach via $out_vias {
         lassign $via x y
@@ -303,14 +347,15 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
         }
         lappend riser_xs $riser
     }
+    return $riser_xs
+}
 
-    # MP_SRC, drain connector and VBP
-    set device [dict get $stage source]
+# Candidate starts of the MP_SRC. Centre it first, then put a drain column
+# over each riser, so that the drain connector can leave the gate free for
+# the VBP contact.
+proc layout::source_starts {device output riser_xs width} {
     set pmos_width [pmos_group_width $device]
     set saved_shapes $layout::shapes
-
-    # Centre the sources first, then put a drain column over each riser, so
-    # that the drain connector can leave the gate free for the VBP contact
     set starts [list [expr {(($width - $pmos_width) / 2) / 5 * 5}]]
     foreach flip {0 1} {
         set trial [pmos_row [list [list $device $flip]] 0]
@@ -322,6 +367,18 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
             }
         }
     }
+    return $starts
+}
+
+# Draw the MP_SRC, its drain connector and the VBP contact, then the side
+# margins and the ring contacts
+proc layout::draw_source {device output riser_xs width} {
+    variable g
+    set m1_short [expr {[dict get $g via_m1_short] / 2}]
+    set pmos_width [pmos_group_width $device]
+    set saved_shapes $layout::shapes
+    set starts [source_starts $device $output $riser_xs $width]
+
     # Keep each end gate's pSD enclosure half a pSD space inside the cell
     set to_end_gate [expr {[template::rule Cnt.c] + [dict get $g contact] + [dict get $g gate_to_contact]}]
     set edge [tcl::mathfunc::max [dict get $g pmos_edge] [expr {[dict get $g pmos_gate_edge] - $to_end_gate}]]
@@ -344,7 +401,7 @@ proc layout::route_stage {netlist output stage islands start width {tracks {}}} 
             if {[vbp_contact $row_plan] ne ""} {
                 pmos_to_sides $width
                 ring_contacts $width
-                return [dict create width $width landings $landings reserved $reserved]
+                return
             }
         }
     }
