@@ -1,4 +1,4 @@
-# NMOS blocks
+# NMOS blocks of several stages
 
 # Smallest gate pitch that keeps pads, poly pads and pad vias apart
 proc layout::pad_pitch {} {
