@@ -10,7 +10,7 @@ HOME ?= /tmp
 export PDK_ROOT PDK HOME
 
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
-CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill
+CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie
 
 # Central cells of the raised-spacing run. A central cell without its CDL
 # fails the run, so the list is never cut down to the drawn cells.
@@ -38,7 +38,7 @@ build/lef/csl_site.lef: tech/site_lef.tcl tech/template.tcl
 	tclsh tech/site_lef.tcl $@
 
 # One Magic process per cell, so make -j builds cells in parallel
-build/mag/%.mag build/lef/%.lef: cells/%.cdl $(RULES) $(SYNTH)
+build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/csl_inv_1.cdl $(RULES) $(SYNTH)
 	@echo "== synthesise $*"
 	SKELVO_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null
 

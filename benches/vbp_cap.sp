@@ -26,6 +26,18 @@ vdffsup vdff 0 dc {vdd} ac 1
 vdffvbp vbpc vbpdff 0
 xdff qdff low low low vdff 0 0 vbpdff csl_dffr_1
 
+vinv2sup vinv2 0 dc {vdd} ac 1
+vinv2vbp vbpc vbpinv2 0
+xinv2 yinv2 low vinv2 0 0 vbpinv2 csl_inv_2
+
+vbufsup vbuf 0 dc {vdd} ac 1
+vbufvbp vbpc vbpbuf 0
+xbuf ybuf high vbuf 0 0 vbpbuf csl_buf_1
+
+vtiesup vtie 0 dc {vdd} ac 1
+vtievbp vbpc vbptie 0
+xtie hitie lotie vtie 0 0 vbptie csl_tie
+
 vfillsup vfill 0 dc {vdd} ac 1
 vfillvbp vbpc vbpfill 0
 xfill vfill 0 0 vbpfill csl_fill
@@ -50,9 +62,12 @@ let scale = 1e15 / (2 * 3.14159265 * 1e8)
 let inv_ff = abs(imag(i(vinvvbp))) * scale
 let nand2_ff = abs(imag(i(vnandvbp))) * scale
 let dffr_ff = abs(imag(i(vdffvbp))) * scale
+let inv2_ff = abs(imag(i(vinv2vbp))) * scale
+let buf_ff = abs(imag(i(vbufvbp))) * scale
+let tie_ff = abs(imag(i(vtievbp))) * scale
 let fill_ff = abs(imag(i(vfillvbp))) * scale
 let tap_ff = abs(imag(i(vtapvbp))) * scale
 let bias_ff = abs(imag(i(vbiasvbp))) * scale
-print inv_ff nand2_ff dffr_ff fill_ff tap_ff bias_ff
+print inv_ff nand2_ff dffr_ff inv2_ff buf_ff tie_ff fill_ff tap_ff bias_ff
 .endc
 .end

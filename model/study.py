@@ -386,9 +386,10 @@ def synthesise(point, cell, folder):
     finger_max = point["template"]["nmos_finger_max"] / 1000
     cdl = inv_cdl(point) if cell == "csl_inv_1" else dffr_cdl(point, finger_max)
     (folder / f"{cell}.cdl").write_text(cdl)
+    (folder / "unit.cdl").write_text(inv_cdl(point))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     environment = dict(os.environ, HOME=os.environ.get("HOME") or "/tmp", PDK_ROOT=pdk_root,
-                       SKELVO_CELL=cell, SKELVO_CDL=str(folder / f"{cell}.cdl"),
+                       SKELVO_CELL=cell, SKELVO_CDL=str(folder / f"{cell}.cdl"), SKELVO_UNIT=str(folder / "unit.cdl"),
                        SKELVO_OUT=str(folder / "mag"), SKELVO_LEF=str(folder / "lef"),
                        SKELVO_TEMPLATE=template_text(point["template"]))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", f"{pdk_root}/{MAGICRC}", "synth/skelvo.tcl"]

@@ -17,8 +17,10 @@ proc layout::fingers {device} {
     return $result
 }
 
-# Group devices into stages, or take the device-list path
-proc layout::analyse {netlist} {
+# Group devices into stages, or take the device-list path. Every stage is
+# sized against the unit stage unless told not to.
+proc layout::analyse {netlist {sized 1}} {
+    variable g
     variable rails
     set ports [dict get $netlist ports]
     foreach rail $rails {
@@ -114,7 +116,86 @@ proc layout::analyse {netlist} {
         }
         dict with stages $owner {lappend pulldown $device}
     }
+
+    # Unit currents of each stage
+    if {$sized} {
+        if {![dict exists $g unit]} {
+            error "cell [dict get $netlist cell]: no unit stage is given, so its stages cannot be sized"
+        }
+        dict for {node stage} $stages {
+            dict set stages $node k [stage_units $stage $node $ports [dict get $g unit]]
+        }
+    }
     return [dict create kind stages stages $stages capacitors $capacitors]
+}
+
+# Sizes of a stage: MP_SRC and diode totals, and each pull-down branch as
+# its legs' summed width and depth
+proc layout::stage_size {stage output ports} {
+    set source [dict get $stage source]
+    set diode [dict get $stage diode]
+    set size [dict create \
+        source_w [expr {[dict get $source w] * [dict get $source m]}] source_l [dict get $source l] \
+        diode_w [expr {[dict get $diode w] * [dict get $diode m]}] diode_l [dict get $diode l] \
+        branches {}]
+    if {![llength [dict get $stage pulldown]]} {
+        return $size
+    }
+    set branches {}
+    foreach leg [legs $stage $output $ports] {
+        set key [lsort [dict get $leg gates]]
+        if {![dict exists $branches $key]} {
+            dict set branches $key [dict create w 0 depth [llength $key] l [dict get $leg l]]
+        }
+        dict set branches $key w [expr {[dict get $branches $key w] + [dict get $leg w]}]
+    }
+    dict set size branches $branches
+    return $size
+}
+
+# Sizes of the unit stage, from a cell of one stage with one input
+proc layout::unit_stage {netlist} {
+    set analysis [analyse $netlist 0]
+    if {[dict get $analysis kind] ne "stages" || [dict size [dict get $analysis stages]] != 1} {
+        error "unit stage [dict get $netlist cell]: not a cell of one stage"
+    }
+    lassign [dict get $analysis stages] output stage
+    set size [stage_size $stage $output [dict get $netlist ports]]
+    set branch [lindex [dict get $size branches] 1]
+    if {[dict size [dict get $size branches]] != 1 || [dict get $branch depth] != 1} {
+        error "unit stage [dict get $netlist cell]: its pull-down is not one input"
+    }
+    return [dict create source_w [dict get $size source_w] source_l [dict get $size source_l] \
+        diode_w [dict get $size diode_w] diode_l [dict get $size diode_l] \
+        input_w [dict get $branch w] input_l [dict get $branch l]]
+}
+
+# Count the unit currents of a stage, k, from its MP_SRC, and check that
+# its diode and every pull-down branch are k times the unit's. A branch of
+# depth d carries its share in legs whose widths sum to d * k units.
+proc layout::stage_units {stage output ports unit} {
+    set size [stage_size $stage $output $ports]
+    set source [dict get [dict get $stage source] name]
+    set diode [dict get [dict get $stage diode] name]
+    set unit_w [dict get $unit source_w]
+    if {[dict get $size source_l] != [dict get $unit source_l]} {
+        error "stage $output: $source is [dict get $size source_l] nm long, and the unit source [dict get $unit source_l] nm"
+    }
+    if {[dict get $size source_w] % $unit_w || [dict get $size source_w] == 0} {
+        error "stage $output: $source is [dict get $size source_w] nm wide, not a whole number of $unit_w nm unit sources"
+    }
+    set k [expr {[dict get $size source_w] / $unit_w}]
+    set want [expr {$k * [dict get $unit diode_w]}]
+    if {[dict get $size diode_w] != $want || [dict get $size diode_l] != [dict get $unit diode_l]} {
+        error "stage $output: $source carries $k unit currents, so $diode must be $want nm wide and [dict get $unit diode_l] nm long, not [dict get $size diode_w] by [dict get $size diode_l] nm"
+    }
+    dict for {gates branch} [dict get $size branches] {
+        set want [expr {[dict get $branch depth] * $k * [dict get $unit input_w]}]
+        if {[dict get $branch w] != $want || [dict get $branch l] != [dict get $unit input_l]} {
+            error "stage $output: $source carries $k unit currents, so the legs of [join $gates { & }] must sum to $want nm at [dict get $unit input_l] nm long, not [dict get $branch w] nm at [dict get $branch l] nm"
+        }
+    }
+    return $k
 }
 
 # Follow a node through series devices to a stage output

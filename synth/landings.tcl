@@ -13,6 +13,21 @@ proc layout::tracks_in {low high} {
 }
 
 # Metal2 pin landing on a site column over one of a pin's pad-row bars
+# Whether a Metal2 shape keeps half of M2.b from both sides of the cell,
+# so that it also clears the like shape of a mirrored neighbour
+proc layout::clear_of_sides {rect} {
+    variable g
+    set margin [expr {([dict get $g m2_space] + 1) / 2}]
+    lassign $rect left bottom right top
+    if {$left < $margin} {
+        return 0
+    }
+    if {[dict exists $g cell_width] && $right > [dict get $g cell_width] - $margin} {
+        return 0
+    }
+    return 1
+}
+
 proc layout::pin_landing {net rects reserved {only {}} {tracks {}}} {
     variable g
     set row [dict get $g gate_row]
@@ -33,6 +48,7 @@ proc layout::pin_landing {net rects reserved {only {}} {tracks {}}} {
                 lassign $landing track stub_bottom stub_top
                 if {[llength $only] && [list $x $track] ni $only} continue
                 set stub [list [expr {$x - $landing_half}] $stub_bottom [expr {$x + $landing_half}] $stub_top]
+                if {![clear_of_sides $stub]} continue
                 set via [list [expr {$x - $via_half}] [expr {$row - $via_half}] [expr {$x + $via_half}] [expr {$row + $via_half}]]
                 if {![fits m2 $stub $net $reserved] || ![fits v1 $via $net]} continue
 

@@ -111,6 +111,10 @@ proc layout::arrange_legs {legs} {
 
 # Island items of a stage: the legs, then the diode
 proc layout::stage_islands {stage output ports} {
+    # A stage with no pull-down, such as a constant high, is its diode alone
+    if {![llength [dict get $stage pulldown]]} {
+        return [list [diode_island $stage $output]]
+    }
     set legs [arrange_legs [legs $stage $output $ports]]
     set items [list [list contact $output]]
     set index 0
@@ -127,14 +131,17 @@ proc layout::stage_islands {stage output ports} {
         incr index
     }
     set main [dict create items $items w [dict get [lindex $legs 0] w] l [dict get [lindex $legs 0] l]]
+    return [list $main [diode_island $stage $output]]
+}
 
+# Island of a stage's diode, one finger
+proc layout::diode_island {stage output} {
     set diode [dict get $stage diode]
     if {[dict get $diode ng] != 1 || [dict get $diode m] != 1} {
         error "stage $output: the diode [dict get $diode name] must be one finger"
     }
-    set diode_island [dict create items [list [list contact $output] [list gate $output 1] [list contact GND]] \
+    return [dict create items [list [list contact $output] [list gate $output 1] [list contact GND]] \
         w [dict get $diode w] l [dict get $diode l]]
-    return [list $main $diode_island]
 }
 
 # Mirror an island's items
@@ -145,6 +152,10 @@ proc layout::mirror_island {island} {
 
 # Islands of a stage in x order, the diode on the given side
 proc layout::stage_block {islands side output} {
+    if {[llength $islands] == 1} {
+        set diode [lindex $islands 0]
+        return [list [expr {$side eq "right" ? $diode : [mirror_island $diode]}]]
+    }
     lassign $islands main diode
     set items [dict get $main items]
     if {$side eq "right"} {

@@ -33,6 +33,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         }
         lassign $placement placed riser_xs vbp_xs pmos_right
         set width [cell_width $placed $pmos_right $width_floor]
+        dict set g cell_width $width
         draw_stages $placed $width
 
         # Pad bars and pin landings

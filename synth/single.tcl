@@ -113,6 +113,8 @@ proc layout::stage_candidates {stage output ports} {
 
 # Route one single-stage cell for a given island order and position
 proc layout::route_stage {netlist output stage islands start width {tracks {}}} {
+    variable g
+    dict set g cell_width $width
     reset
     frame $width
     set placed [draw_islands $islands $start]

@@ -77,6 +77,10 @@ proc skelvo_main {} {
     }
     set geometry [template::derive $rules $overrides]
     set netlist [cdl::read $cdl_path $cell]
+
+    # Unit stage, which sizes every stage in unit currents
+    set unit_path [skelvo_setting SKELVO_UNIT [file join $root cells csl_inv_1.cdl]]
+    dict set geometry unit [layout::unit_stage [cdl::read $unit_path csl_inv_1]]
     set plan [layout::plan $netlist $geometry]
     set width [dict get $plan width]
     set height [dict get $geometry row_height]

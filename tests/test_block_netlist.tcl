@@ -10,7 +10,10 @@ set netlist [file join $root block csl_counter.v]
 # Inputs and outputs of each cell, by the function in the cell table
 set pins {
     csl_inv_1 {in {A} out {Y}}
+    csl_inv_2 {in {A} out {Y}}
+    csl_buf_1 {in {A} out {X}}
     csl_nand2_1 {in {A B} out {Y}}
+    csl_tie {in {} out {HI LO}}
     csl_dffr_1 {in {CLK D RESET_B} out {Q}}
     csl_bias {in {IREF} out {}}
 }
@@ -36,14 +39,26 @@ proc read_netlist {path} {
         }
         set map {}
         foreach connection [split $connections ,] {
-            if {![regexp {^\s*\.(\w+)\(([\w\[\]]+)\)\s*$} $connection -> pin net]} {
+            if {![regexp {^\s*\.(\w+)\(([\w\[\]]*)\)\s*$} $connection -> pin net]} {
                 error "unparsed connection of $name: $connection"
             }
             dict set map $pin $net
         }
-        foreach pin [concat [dict get $::pins $cell in] [dict get $::pins $cell out]] {
-            if {![dict exists $map $pin]} {
+        foreach pin [dict keys $map] {
+            if {$pin ni [concat [dict get $::pins $cell in] [dict get $::pins $cell out]]} {
+                error "$cell has no pin $pin, at $name"
+            }
+        }
+
+        # An output may be left open, an input never
+        foreach pin [dict get $::pins $cell in] {
+            if {![dict exists $map $pin] || [dict get $map $pin] eq ""} {
                 error "pin $pin of $name is not connected"
+            }
+        }
+        dict for {pin net} $map {
+            if {$net eq ""} {
+                dict unset map $pin
             }
         }
         lappend instances [list $name $cell $map]
@@ -60,7 +75,9 @@ proc check_drivers {instances inputs} {
     foreach instance $instances {
         lassign $instance name cell map
         foreach pin [dict get $::pins $cell out] {
-            dict lappend drivers [dict get $map $pin] $name
+            if {[dict exists $map $pin]} {
+                dict lappend drivers [dict get $map $pin] $name
+            }
         }
     }
     dict for {net names} $drivers {
@@ -86,14 +103,19 @@ proc settle {instances state inputs} {
         foreach instance $instances {
             lassign $instance name cell map
             switch -- $cell {
-                csl_inv_1 {set result [expr {![dict get $values [dict get $map A]]}]}
-                csl_nand2_1 {set result [expr {!([dict get $values [dict get $map A]] && [dict get $values [dict get $map B]])}]}
+                csl_inv_1 - csl_inv_2 {set results [list Y [expr {![dict get $values [dict get $map A]]}]]}
+                csl_buf_1 {set results [list X [dict get $values [dict get $map A]]]}
+                csl_nand2_1 {set results [list Y [expr {!([dict get $values [dict get $map A]] && [dict get $values [dict get $map B]])}]]}
+                csl_tie {set results {HI 1 LO 0}}
                 default {continue}
             }
-            set net [dict get $map Y]
-            if {![dict exists $values $net] || [dict get $values $net] != $result} {
-                dict set values $net $result
-                set changed 1
+            dict for {pin result} $results {
+                if {![dict exists $map $pin]} continue
+                set net [dict get $map $pin]
+                if {![dict exists $values $net] || [dict get $values $net] != $result} {
+                    dict set values $net $result
+                    set changed 1
+                }
             }
         }
         if {!$changed} {
@@ -145,13 +167,13 @@ tcltest::test reset {a low RESET_B clears the count} -body {
     count $netlist 8 {5}
 } -result {1 2 3 4 5 0 1 2}
 
-tcltest::test cells {the netlist uses the drawn logic cells and one csl_bias} -body {
+tcltest::test cells {the netlist uses the drawn logic cells, two clock buffers, one tie and one csl_bias} -body {
     set used {}
     foreach instance [read_netlist $netlist] {
         dict incr used [lindex $instance 1]
     }
     lsort -stride 2 $used
-} -result {csl_bias 1 csl_dffr_1 4 csl_inv_1 3 csl_nand2_1 12}
+} -result {csl_bias 1 csl_buf_1 2 csl_dffr_1 4 csl_inv_1 2 csl_inv_2 1 csl_nand2_1 16 csl_tie 1}
 
 # Netlists that must be refused
 puts "block_netlist: netlists that must be refused"
@@ -190,6 +212,8 @@ foreach {name message} {
     open_input {pin B of x1_out is not connected}
     garbled {unparsed*}
     two_drivers {net c2 has 2 drivers*}
+    empty_input {pin A of clock_buffer_low is not connected}
+    unknown_pin {csl_inv_2 has no pin Z, at c1_inv}
 } {
     tcltest::test refuse-[string map {_ -} $name] "$name is refused" -body {
         count [faulty_netlist $name] 4

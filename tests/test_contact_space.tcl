@@ -57,13 +57,14 @@ proc plan_with {synth cell} {
     }
     source [file join $synth planner.tcl]
     set netlist [cdl::read [file join $::root cells $cell.cdl] $cell]
+    dict set geometry unit [layout::unit_stage [cdl::read [file join $::root cells csl_inv_1.cdl] csl_inv_1]]
     layout::plan $netlist $geometry
     return [list [lindex [contact_space::smallest $layout::shapes] 0] [expr {round([dict get $rules Cnt.b] * 1000)}]]
 }
 
 puts "contact space: planned cells and the contact fault"
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie} {
     tcltest::test planned-$cell "$cell plans every contact at least Cnt.b from the next" -body {
         lassign [plan_with [file join $root synth] $cell] space rule
         expr {$space >= $rule ? "clear" : "closer than Cnt.b: $space"}

@@ -34,6 +34,7 @@ proc real_rules {} {
 
 proc geometry {} {
     set geometry [template::derive [real_rules]]
+    dict set geometry unit [layout::unit_stage [cell_netlist csl_inv_1]]
     set layout::g $geometry
     return $geometry
 }
@@ -196,6 +197,63 @@ tcltest::test analyse-two-sources {a node with two MP_SRC devices is refused nam
     layout::analyse [cdl::read [file join $cases two_sources.cdl] csl_inv_1]
 } -returnCodes error -result {node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)}
 
+# Unit currents
+puts "synth: unit currents"
+
+# Unit currents of each stage of a cell
+proc units {netlist} {
+    geometry
+    set stages [dict get [layout::analyse $netlist] stages]
+    lsort -stride 2 [concat {*}[lmap node [dict keys $stages] {list $node [dict get $stages $node k]}]]
+}
+
+tcltest::test units-library {every stage of the drawn cells has its count of unit currents} -body {
+    lmap cell {csl_inv_1 csl_nand2_1 csl_inv_2 csl_buf_1 csl_tie csl_dffr_1} {
+        list $cell [units [cell_netlist $cell]]
+    }
+} -result {{csl_inv_1 {Y 1}} {csl_nand2_1 {Y 1}} {csl_inv_2 {Y 2}} {csl_buf_1 {X 2 XB 1}} {csl_tie {HI 1 LO 1}} {csl_dffr_1 {CKB 1 M 1 MB 1 Q 1 R 1 SB 1}}}
+
+tcltest::test units-by-fingers {a source of four fingers in one device carries two unit currents} -body {
+    units [cdl::read [case_path double_by_fingers] csl_inv_2]
+} -result {Y 2}
+
+tcltest::test units-nand2 {a two-deep branch at two unit currents takes four legs} -body {
+    units [cdl::read [case_path double_nand2] csl_nand2_2]
+} -result {Y 2}
+
+foreach {name message} {
+    double_diode_unit {stage Y: MP_SRC carries 2 unit currents, so MN_DIODE must be 600 nm wide and 260 nm long, not 300 by 260 nm}
+    double_diode_narrow {stage Y: MP_SRC carries 2 unit currents, so MN_DIODE must be 600 nm wide and 260 nm long, not 590 by 260 nm}
+    double_diode_wide {stage Y: MP_SRC carries 2 unit currents, so MN_DIODE must be 600 nm wide and 260 nm long, not 610 by 260 nm}
+    double_diode_long {stage Y: MP_SRC carries 2 unit currents, so MN_DIODE must be 600 nm wide and 260 nm long, not 600 by 270 nm}
+    double_input_unit {stage Y: MP_SRC carries 2 unit currents, so the legs of A must sum to 3120 nm at 260 nm long, not 1560 nm at 260 nm}
+    double_input_wide {stage Y: MP_SRC carries 2 unit currents, so the legs of A must sum to 3120 nm at 260 nm long, not 3140 nm at 260 nm}
+    double_source_partial {stage Y: MP_SRC is 2400 nm wide, not a whole number of 1600 nm unit sources}
+    double_source_long {stage Y: MP_SRC is 1510 nm long, and the unit source 1500 nm}
+} {
+    tcltest::test units-refuse-[string map {_ -} $name] "$name is refused naming the stage" -body {
+        units [cdl::read [case_path $name] csl_inv_2]
+    } -returnCodes error -result $message
+}
+
+tcltest::test units-refuse-three-legs {a two-deep branch of three legs at two unit currents is refused} -body {
+    units [cdl::read [case_path double_nand2_three_legs] csl_nand2_2]
+} -returnCodes error -result {stage Y: MP_SRC carries 2 unit currents, so the legs of A & B must sum to 6240 nm at 260 nm long, not 4680 nm at 260 nm}
+
+tcltest::test units-no-unit {a stage cell planned with no unit stage is refused} -body {
+    set geometry [geometry]
+    dict unset geometry unit
+    layout::plan [cell_netlist csl_inv_2] $geometry
+} -returnCodes error -result {cell csl_inv_2: no unit stage is given, so its stages cannot be sized}
+
+tcltest::test units-unit-two-stages {a unit cell of two stages is refused} -body {
+    layout::unit_stage [cdl::read [case_path unit_two_stages] csl_inv_1]
+} -returnCodes error -result {unit stage csl_inv_1: not a cell of one stage}
+
+tcltest::test units-unit-two-inputs {a unit cell whose pull-down has two inputs is refused} -body {
+    layout::unit_stage [cell_netlist csl_nand2_1]
+} -returnCodes error -result {unit stage csl_nand2_1: its pull-down is not one input}
+
 # Euler trails
 puts "synth: Euler trails"
 
@@ -255,7 +313,7 @@ tcltest::test trails-split {two separate fingers have no trail} -body {
 # Planner
 puts "synth: planner"
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie} {
     tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
         set plan [layout::plan [cell_netlist $cell] [geometry]]
         set width [dict get $plan width]
@@ -815,7 +873,8 @@ tcltest::test needed-list {every rule that the planner reads is on the needed li
     # Add back each rule that is asked for, to list them all in one run
     common::rules_asked $full $rules {
         set geometry [template::derive $rules]
-        foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill} {
+        dict set geometry unit [layout::unit_stage [cell_netlist csl_inv_1]]
+        foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie} {
             layout::plan [cell_netlist $cell] $geometry
         }
     }

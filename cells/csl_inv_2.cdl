@@ -1,0 +1,12 @@
+* csl_inv_2: a double CSL stage, Y = !A
+*
+* Two unit currents: MP_SRC is the unit source with m=2, and the diode and
+* the input device are each twice the unit width, so VOL and VOH stay
+* those of csl_inv_1. The 0.60 um diode is one finger, and the 3.12 um
+* input two fingers of 1.56 um.
+.SUBCKT csl_inv_2 Y A VDD GND SUB VBP
+*.PININFO A:I Y:O VDD:B GND:B SUB:B VBP:I
+MP_SRC Y VBP VDD VDD sg13_lv_pmos m=2 w=1.6u l=1.5u ng=2
+MN_DIODE Y Y GND SUB sg13_lv_nmos m=1 w=600n l=260n ng=1
+MN_IN Y A GND SUB sg13_lv_nmos m=1 w=3.12u l=260n ng=2
+.ENDS
