@@ -3,7 +3,8 @@
 * The double output stage drives the CLK pins of two csl_dffr_1 or a
 * fan-out of eight. A triple or quadruple output stage was slower on the
 * edge where the unit stage charges its wider inputs, and faster only for
-* loads beyond those (benches/drive.sp, schematic, ss, 1.08 V, -40 C).
+* loads beyond those (a schematic run at ss, 1.08 V, -40 C with the loads
+* of benches/drive.sp).
 .SUBCKT csl_buf_1 X A VDD GND SUB VBP
 *.PININFO A:I X:O VDD:B GND:B SUB:B VBP:I
 

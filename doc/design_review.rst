@@ -275,7 +275,7 @@ short ngspice decks on copies of the extracted cells (at most three at once,
 one thread each), first reproducing the sign-off's own figures. The decks were
 run in a scratch folder and are not part of this repository, except the
 fan-out case, which is now benches/fanout.sp. The findings are below, each
-with what covers it today. Every finding is still open, each with its row in
+with what covers it today. A finding that is still open has its row in
 signoff/pending.
 
 .. list-table::
@@ -298,8 +298,11 @@ signoff/pending.
      - benches/fanout.sp and the stretch rows fanout_delay_hl and
        fanout_delay_lh at ss_cold, which print the miss in every sign-off.
        The 8 uA stage chosen for S4 gives 1.18 ns and 0.28 ns on the
-       extracted cells, so the fall still misses. Open as
-       plan:review:fanout_delay.
+       extracted cells, so the fall still misses. csl_inv_2 and csl_buf_1
+       are drawn (48d4faf): benches/drive.sp gives csl_inv_2 into four
+       like loads 0.55 ns and 0.14 ns, under the 1.0 ns of the rows
+       inv2_fanout_delay_hl and inv2_fanout_delay_lh. The fan-out bound in
+       the Liberty is not written, so plan:review:fanout_delay stays open.
    * - S2
      - In csl_dffr_1 at ss, 1.08 V, -40 C the clock inverter (CKB) drives
        every clocked gate of both latches on the unit current: its tpHL is
@@ -317,7 +320,10 @@ signoff/pending.
      - high
      - A clock buffer cell, and the CLK pin capacitance in the Liberty so
        that the block's timing sees it.
-     - Open as plan:review:clock_buffer.
+     - csl_buf_1 is drawn (48d4faf). benches/drive.sp gives it 1.04 ns
+       rising and 0.80 ns falling into two CLK pins at ss_cold, so the
+       stretch row buf_clock_delay_rise misses 1.0 ns. Open as
+       plan:review:clock_buffer.
    * - S4
      - NM_H under mismatch at ff, 1.32 V, -40 C: from the kit's mismatch
        data one sigma of NM_H is 20.6 mV, most of it from the 0.30 um

@@ -43,15 +43,17 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 | benches/headroom.sp | the VDD current of a csl_inv_1 on its own supply with Y forced to VOL and to VOH + 50 mV, and their ratio | headroom |
 | benches/delay.sp | tpHL and tpLH of the third stage of a chain at half its swing, and its node capacitance from an AC run | stage_delay_hl, stage_delay_lh (ss_cold) |
 | benches/fanout.sp | the same delays with every stage loaded by four | fanout_delay_hl, fanout_delay_lh (ss_cold, stretch) |
+| benches/drive.sp | tpHL and tpLH of csl_inv_2 driven by csl_inv_1 into four csl_inv_1, and the rising and falling delays of csl_buf_1 driven by csl_inv_1 into four and eight csl_inv_1 and into the CLK pins of two csl_dffr_1 | inv2_fanout_delay_hl, inv2_fanout_delay_lh (ss_cold); buf_fanout8_delay_rise and _fall, buf_clock_delay_rise and _fall (ss_cold, stretch) |
 
-The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay).
+The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows of csl_inv_1 are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay). A block drives such loads with csl_inv_2, whose rows bind at 1.0 ns. Each delay is taken between the crossings of half the swing of the input and of the output.
 
-Three more benches judge csl_bias, csl_tap and csl_dffr_1 at the same five corners.
+Four more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same five corners.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | benches/bias.sp | the VDD current of a csl_inv_1 on its own supply over IREF, with its output at VOL (k_low) and at VOH (k_high), and the time after a 100 ns power-up ramp of VDD and IREF until VBP stays within 1 mV of its level, with 64 stages and one csl_tap on VBP | bias_copy_low, bias_copy_high (0.9 to 1.1, and 0.97 to 1.03 as stretch rows), bias_settle (at most 500 ns) |
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
+| benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
 | benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on its CKB node, with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails (at ss, 1.08 V, -40 C and one more corner). The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
@@ -103,8 +105,11 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 | csl_bias | 15.2 | 14.7 | 15.0 | 15.5 | 15.8 |
 | csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
 | csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
+| csl_inv_2 | 42.0 | 40.8 | 41.7 | 42.5 | 43.7 |
+| csl_buf_1 | 62.5 | 60.6 | 62.0 | 63.3 | 65.1 |
+| csl_tie | 41.5 | 40.1 | 41.1 | 42.0 | 43.2 |
 
-These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), and for the last three cells at the commit that drew them (48d4faf). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
 
 ## Function
 
@@ -166,16 +171,19 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 
 ## Cells
 
-| Cell | Function | Width (sites of 0.48 um) | Area (um²) |
-|---|---|---|---|
-| csl_inv_1 | Y = !A | 9 | 21.77 |
-| csl_nand2_1 | Y = !(A & B) | 9 | 21.77 |
-| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 68 | 164.51 |
-| csl_bias | VBP from IREF (K = 1) | 13 | 31.45 |
-| csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | 4 | 9.68 |
-| csl_fill | row filler, no devices | 1 | 2.42 |
+| Cell | Function | Unit currents | Width (sites of 0.48 um) | Area (um²) | Kit's nearest cell (um²) | Ratio |
+|---|---|---|---|---|---|---|
+| csl_inv_1 | Y = !A | 1 | 9 | 21.77 | sg13g2_inv_1 (5.44) | 4.0 |
+| csl_inv_2 | Y = !A | 2 | 17 | 41.13 | sg13g2_inv_2 (7.26) | 5.7 |
+| csl_buf_1 | X = A | 1, then 2 | 26 | 62.90 | sg13g2_buf_1 (7.26) | 8.7 |
+| csl_nand2_1 | Y = !(A & B) | 1 | 9 | 21.77 | sg13g2_nand2_1 (7.26) | 3.0 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 1 in each of six stages | 68 | 164.51 | sg13g2_dfrbp_1 (52.6) | 3.1 |
+| csl_tie | HI at VOH and LO at VOL | 1 on each output | 18 | 43.55 | sg13g2_tiehi and sg13g2_tielo (7.26 each) | 3.0 |
+| csl_bias | VBP from IREF (K = 1) | – | 13 | 31.45 | – | – |
+| csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | – | 4 | 9.68 | – | – |
+| csl_fill | row filler, no devices | – | 1 | 2.42 | – | – |
 
-The areas are the figures of `signoff run signoff/csl.toml`. For comparison, the kit's sg13g2_inv_1 is 5.44 um², sg13g2_nand2_1 7.26 um² and sg13g2_dfrbp_1 52.6 um², so csl_inv_1 is 4.0 times, csl_nand2_1 3.0 times and csl_dffr_1 3.1 times the kit's cell. Each of the three is an open row in signoff/pending (plan:area).
+The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
@@ -195,6 +203,21 @@ In a single-stage cell the planner first tries the diode in the network's own ac
 | tpHL, tpLH into a fan-out of four | 1.18 ns, 0.28 ns | ss, 1.08 V, -40 C | at most 1.0 ns (stretch) |
 
 These are the spec figures of `signoff run signoff/csl.toml` on the extracted cells, at the commit that re-sized the stage for mismatch (b5c3b47). The stage delay is that of a csl_inv_1 driven by and loading one like stage. With a fan-out of four the fall misses 1.0 ns at ss, 1.08 V, -40 C, so stronger cells are needed for wide loads (see doc/design_review.rst).
+
+### Drive
+
+A stage of k unit currents has an MP_SRC of k unit sources (m = k in the CDL), a diode k times the unit diode's width, and every pull-down branch k times the unit's width. A two-deep branch then takes legs whose widths sum to 2k times the unit input's. The levels of such a stage are those of the unit stage, and its edges into a given load are about k times faster. The synthesiser reads the unit stage from cells/csl_inv_1.cdl (or SKELVO_UNIT), counts k of every stage from its MP_SRC, and stops with a message naming the stage when the source is no whole number of unit sources or when the diode or a branch does not scale with it. The diode of a k stage is one finger of k times 0.30 um.
+
+csl_inv_2 is a stage of two unit currents. csl_buf_1 is a unit stage driving a stage of two, sized for the CLK pins of two csl_dffr_1 or a fan-out of eight. A buffer of three or four unit currents was tried on the schematic at ss, 1.08 V, -40 C, and it was slower on the edge where the unit input stage charges the wider output stage's inputs (0.97 and 1.09 ns into two CLK pins against 0.87 ns), and faster only for loads beyond those, so the output stage carries two. csl_tie holds HI at VOH with a unit stage that has no pull-down, and LO at VOL with a unit stage whose input is HI.
+
+| Delay at ss, 1.08 V, -40 C, extracted | Value | Limit |
+|---|---|---|
+| csl_inv_1 into four csl_inv_1, driven by a like stage loaded by four: tpHL, tpLH | 1.18 ns, 0.28 ns | 1.0 ns (stretch) |
+| csl_inv_2 into four csl_inv_1, driven by csl_inv_1: tpHL, tpLH | 0.55 ns, 0.14 ns | 1.0 ns |
+| csl_buf_1 into eight csl_inv_1, driven by csl_inv_1: rise, fall | 0.93 ns, 0.79 ns | 1.0 ns (stretch) |
+| csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1: rise, fall | 1.04 ns, 0.80 ns | 1.0 ns (stretch) |
+
+These are the figures of `signoff run signoff/csl.toml` at 48d4faf. A CLK pin of csl_dffr_1 is five 1.56 um gates, so two pins load csl_buf_1 more than eight inverters do, and the rise into them misses 1.0 ns (plan:review:clock_buffer). csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
@@ -223,7 +246,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 
 ## Block
 
-`make block` places and routes a small block on the cells as they are built, so that every row cell is tried by a router, an abutment of hundreds of cells and the kit's decks. The block is csl_counter (block/csl_counter.v), a 4-bit synchronous counter with an asynchronous active-low reset. It is mapped by hand to csl_inv_1, csl_nand2_1 and csl_dffr_1 with one csl_bias, and becomes the scan-chained counter of the plan once the Liberty exists. OpenROAD links it against the LEF masters alone, so it needs no Liberty yet. tests/test_block_netlist.tcl evaluates the netlist cycle by cycle and checks that it counts and resets.
+`make block` places and routes a small block on the cells as they are built, so that every row cell is tried by a router, an abutment of hundreds of cells and the kit's decks. The block is csl_counter (block/csl_counter.v), a 4-bit synchronous counter with an asynchronous active-low reset. It is mapped by hand to csl_inv_1, csl_inv_2, csl_nand2_1 and csl_dffr_1 with one csl_bias. Two csl_buf_1 each drive the CLK pins of two flip-flops, csl_tie holds the count enable high, and the carry out of bit 0, which loads two nand2 inputs of two fingers each, comes from csl_inv_2. It becomes the scan-chained counter of the plan once the Liberty exists. OpenROAD links it against the LEF masters alone, so it needs no Liberty yet. tests/test_block_netlist.tcl evaluates the netlist cycle by cycle and checks that it counts and resets.
 
 | Port | Direction | Function |
 |---|---|---|
