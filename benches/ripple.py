@@ -18,7 +18,7 @@ class RippleError(Exception):
     pass
 
 
-def read_trace(path):
+def read_trace(path, names=COLUMNS):
     """Columns of a wrdata file with a header line, as lists of floats"""
     path = Path(path)
     if not path.is_file():
@@ -27,7 +27,7 @@ def read_trace(path):
     if not lines:
         raise RippleError(f"{path}: empty trace")
     header = lines[0]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in names if name not in header]
     if missing:
         raise RippleError(f"{path}: no column {', '.join(missing)}")
     columns = {name: [] for name in header}
