@@ -12,9 +12,9 @@ export PDK_ROOT PDK HOME
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
 CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie
 
-# Central cells of the raised-spacing run. A central cell without its CDL
-# fails the run, so the list is never cut down to the drawn cells.
-CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill
+# Cells of the raised-spacing run. A listed cell without its CDL fails the
+# run, so the list is never cut down to the drawn cells.
+CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie
 
 RULES := build/rules/sg13g2.tcl
 SYNTH := $(wildcard synth/*.tcl) tech/template.tcl
@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised clean
+.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised period clean
 
 all: rules cells
 
@@ -98,7 +98,12 @@ levels:
 corners: all
 	signoff run signoff/csl.toml --only logic,spec -v
 
-# Central cells on a rule table with M1.b raised by 0.05 um
+# Least period of the two-flop register at tt and ss, -40 C for each clock
+# driver, by bisection on the committed views
+period:
+	python3 benches/period.py --workers 4
+
+# Every drawn cell on a rule table with M1.b raised by 0.05 um
 raised: rules
 	tclsh tests/raised_spacing.tcl $(CENTRAL)
 

@@ -108,7 +108,13 @@ def figures(columns, csl_levels, bits=None):
     for name in REGISTERS:
         result[f"{name}_wrong_bits"] = wrong_bits(times, columns[f"v(clk_{name})"], columns[f"v(q2_{name})"],
                                                   bits, middle, vil, vih)
-    rise, fall = clock_to_q(times, columns["v(clk_inv)"], columns["v(q1_inv)"], bits, middle)
+    # A first flip-flop that misses an edge leaves clock to Q unmeasured, so
+    # its rows fail for want of a figure while the wrong bits still print
+    try:
+        rise, fall = clock_to_q(times, columns["v(clk_inv)"], columns["v(q1_inv)"], bits, middle)
+    except RegisterError as error:
+        result["notes"] = [f"clock to Q not measured: {error}"]
+        return result
     result["clk_to_q_rise_ns"] = rise * 1e9
     result["clk_to_q_fall_ns"] = fall * 1e9
     return result
@@ -137,6 +143,8 @@ def main(arguments):
     except (RegisterError, RippleError) as error:
         print(f"register: error: {error}")
         return 1
+    for note in result.pop("notes", []):
+        print(f"register: note: {note}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -195,6 +195,18 @@ class Records(unittest.TestCase):
         self.assertEqual(result["buf_wrong_bits"], 1)
         self.assertAlmostEqual(result["clk_to_q_rise_ns"], 0.230, delta=0.002)
 
+    def test_first_flop_stuck(self):
+        say("a first flip-flop that misses an edge gives wrong bits and no clock to Q")
+        bits = register.pattern()
+        times, clock, first, second = shifted(bits, wrong={4})
+        edge = next(k for k in range(5, 30) if bits[k] != bits[k - 1])
+        stuck = [value if not (FIRST_EDGE + edge * PERIOD <= moment < FIRST_EDGE + (edge + 1) * PERIOD)
+                 else first[round((FIRST_EDGE + edge * PERIOD) / STEP) - 1] for moment, value in zip(times, first)]
+        result = register.figures(columns((times, clock, stuck, second)), LEVELS)
+        self.assertEqual(result["inv_wrong_bits"], 1)
+        self.assertNotIn("clk_to_q_rise_ns", result)
+        self.assertIn("clock to Q not measured", result["notes"][0])
+
     def run_main(self, folder, environment):
         saved = dict(os.environ)
         os.environ.update(environment)
