@@ -21,10 +21,10 @@ class PeriodError(Exception):
 
 
 def read_wrong_bits(text, driver):
-    """Wrong bits of one driver's register from a run log"""
+    """Wrong bits of one driver's register from a post log"""
     found = re.findall(rf"^{driver}_wrong_bits = (\d+)$", text, re.MULTILINE)
     if len(found) != 1:
-        raise PeriodError(f"{len(found)} lines of {driver}_wrong_bits in the run log")
+        raise PeriodError(f"{len(found)} lines of {driver}_wrong_bits in the post log")
     return int(found[0])
 
 
@@ -34,9 +34,9 @@ def simulate(corner, driver, period_ns, out):
     command = ["signoff", "sim", CONFIG, "register", "--corner", corner, "-j", "1", "--out", str(out),
                "--at", f"period_inv={period}", "--at", f"period_buf={period}"]
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(Path(ROOT / out).glob("spec/register/*/run.log"))
+    logs = sorted(Path(ROOT / out).glob("spec/register/*/post.log"))
     if len(logs) != 1:
-        raise PeriodError(f"{corner} {driver} at {period}: {len(logs)} run logs under {out}")
+        raise PeriodError(f"{corner} {driver} at {period}: {len(logs)} post logs under {out}")
     return read_wrong_bits(logs[0].read_text(errors="replace"), driver)
 
 

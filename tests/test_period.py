@@ -35,7 +35,7 @@ class Bisect(unittest.TestCase):
 
 class RunLog(unittest.TestCase):
     def test_read(self):
-        say("wrong bits of each driver from a run log")
+        say("wrong bits of each driver from a post log")
         text = "inv_wrong_bits = 0\nbuf_wrong_bits = 11\nclk_to_q_rise_ns = 2.1\n"
         self.assertEqual(period.read_wrong_bits(text, "inv"), 0)
         self.assertEqual(period.read_wrong_bits(text, "buf"), 11)
@@ -43,7 +43,7 @@ class RunLog(unittest.TestCase):
     def test_missing_or_garbled(self):
         for text in ("register: error: 3 rising CLK edges\n", "inv_wrong_bits = none\n",
                      "inv_wrong_bits = 0\ninv_wrong_bits = 1\n"):
-            say(f"a run log without one readable count fails: {text.strip()!r}")
+            say(f"a post log without one readable count fails: {text.strip()!r}")
             with self.assertRaises(period.PeriodError):
                 period.read_wrong_bits(text, "inv")
 

@@ -151,9 +151,9 @@ The run took 34 minutes on 6 workers (42 points), about a third of it in the csl
 
 ## Raised spacing
 
-`make raised` checks that a raised rule moves the layout. It copies the rule table to build/raised/rules/sg13g2.tcl with M1.b raised by 0.05 um, synthesises the central cells into build/raised/mag and build/raised/lef, and has Magic write their GDS into build/raised/gds. It then runs `signoff run signoff/csl.toml -D variant=raised --only drc,lvs,abutment`, with its report in build/signoff/csl-raised, and measures the GDS with `tech/measure_m1_space.py` at the raised value. The run passes only when every drc, lvs and abutment item of the central cells passes and no Metal1 spacing is under the raised value. Each step prints its progress and wall time, and the last line is RAISED PASS or RAISED FAIL.
+`make raised` checks that a raised rule moves the layout. It copies the rule table to build/raised/rules/sg13g2.tcl with M1.b raised by 0.05 um, synthesises every drawn cell into build/raised/mag and build/raised/lef, and has Magic write their GDS into build/raised/gds. It then runs `signoff run signoff/csl.toml -D variant=raised --only drc,lvs,abutment`, with its report in build/signoff/csl-raised, and measures the GDS with `tech/measure_m1_space.py` at the raised value. The run passes only when every drc, lvs and abutment item of these cells passes and no Metal1 spacing is under the raised value. Each step prints its progress and wall time, and the last line is RAISED PASS or RAISED FAIL.
 
-The central cells are listed once, in the Makefile's CENTRAL, and a central cell without its CDL fails the run. You can try the run on fewer cells with `make raised CENTRAL="csl_inv_1 csl_nand2_1 csl_tap"`.
+The cells are listed once, in the Makefile's CENTRAL, and a listed cell without its CDL fails the run. You can try the run on fewer cells with `make raised CENTRAL="csl_inv_1 csl_nand2_1 csl_tap"`.
 
 The sign-off variant chooses the views. signoff/csl.toml includes signoff/csl.$variant.toml, and the default variant base names mag/ and lef/, while raised names build/raised.
 
