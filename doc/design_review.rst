@@ -311,8 +311,15 @@ signoff/pending.
      - high
      - Give the clock inverter stage two or three times the unit current,
        and publish the flip-flop's clock rate and hold time in the Liberty.
-     - Open as plan:review:clock_inverter. Function at temperature is the
-       logic check's, which waits for the Verilog models and the Liberty.
+     - benches/register.sp shifts a fixed pattern through two csl_dffr_1
+       with both CLK pins on one csl_inv_1. With the 8 uA stage of S4 the
+       row register_100mhz passes at every corner, and `make period` gives
+       a least period of 5.25 ns at tt and 6.00 ns at ss, 1.08 V, -40 C
+       (76b45a3). Clock to Q is 2.55 ns rising and 3.74 ns falling at
+       ss_cold, so the 2.0 ns stretch rows miss (plan:spec:clock_to_q). A
+       double CKB did not route, and a three-stage clock path cost 19
+       sites and raised clock to Q and the ripple, so neither was taken
+       (README, Clock rate).
    * - S3
      - One csl_inv_1 driving the CLK pins of two flip-flops: CLK takes
        about 4.2 ns to reach 0.5 V at ss, -40 C, and the register fails at
@@ -322,8 +329,11 @@ signoff/pending.
        that the block's timing sees it.
      - csl_buf_1 is drawn (48d4faf). benches/drive.sp gives it 1.04 ns
        rising and 0.80 ns falling into two CLK pins at ss_cold, so the
-       stretch row buf_clock_delay_rise misses 1.0 ns. Open as
-       plan:review:clock_buffer.
+       stretch row buf_clock_delay_rise misses 1.0 ns
+       (plan:spec:buf_clock_delay). With csl_buf_1 as the driver the
+       register of benches/register.sp shifts at 200 MHz at every corner
+       (stretch row register_200mhz), and its least period is 3.94 ns at
+       tt and 4.69 ns at ss, 1.08 V, -40 C (76b45a3).
    * - S4
      - NM_H under mismatch at ff, 1.32 V, -40 C: from the kit's mismatch
        data one sigma of NM_H is 20.6 mV, most of it from the 0.30 um

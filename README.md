@@ -47,13 +47,14 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 
 The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows of csl_inv_1 are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay). A block drives such loads with csl_inv_2, whose rows bind at 1.0 ns. Each delay is taken between the crossings of half the swing of the input and of the output.
 
-Four more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same five corners.
+Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same five corners.
 
 | Bench | Prints | Rows |
 |---|---|---|
 | benches/bias.sp | the VDD current of a csl_inv_1 on its own supply over IREF, with its output at VOL (k_low) and at VOH (k_high), and the time after a 100 ns power-up ramp of VDD and IREF until VBP stays within 1 mV of its level, with 64 stages and one csl_tap on VBP | bias_copy_low, bias_copy_high (0.9 to 1.1, and 0.97 to 1.03 as stretch rows), bias_settle (at most 500 ns) |
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
 | benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
+| benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py) | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch) |
 | benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on its CKB node, with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails (at ss, 1.08 V, -40 C and one more corner). The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
@@ -217,7 +218,41 @@ csl_inv_2 is a stage of two unit currents. csl_buf_1 is a unit stage driving a s
 | csl_buf_1 into eight csl_inv_1, driven by csl_inv_1: rise, fall | 0.93 ns, 0.79 ns | 1.0 ns (stretch) |
 | csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1: rise, fall | 1.04 ns, 0.80 ns | 1.0 ns (stretch) |
 
-These are the figures of `signoff run signoff/csl.toml` at 48d4faf. A CLK pin of csl_dffr_1 is five 1.56 um gates, so two pins load csl_buf_1 more than eight inverters do, and the rise into them misses 1.0 ns (plan:review:clock_buffer). csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
+These are the figures of `signoff run signoff/csl.toml` at 48d4faf. A CLK pin of csl_dffr_1 is five 1.56 um gates, so two pins load csl_buf_1 more than eight inverters do, and the rise into them misses 1.0 ns (plan:spec:buf_clock_delay). csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
+
+### Clock rate
+
+csl_dffr_1 takes CLK straight into the true-clock legs of both latches (four 1.56 um gates) and into its clock inverter (CKB), a unit stage, so a CLK pin is five gates. benches/register.sp clocks two of them as a shift register from one driver.
+
+| Corner | Wrong bits at 100 MHz, csl_inv_1 | Wrong bits at 200 MHz, csl_buf_1 | Clock to Q, Q rising | Clock to Q, Q falling |
+|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0 | 0 | 2.03 ns | 3.29 ns |
+| ss, 1.08 V, 125 C | 0 | 0 | 2.07 ns | 3.59 ns |
+| ss, 1.08 V, -40 C | 0 | 0 | 2.55 ns | 3.74 ns |
+| ff, 1.32 V, 125 C | 0 | 0 | 1.38 ns | 2.82 ns |
+| ff, 1.32 V, -40 C | 0 | 0 | 1.90 ns | 3.03 ns |
+
+The wrong bits and the clock to Q at ss, 1.08 V, -40 C are the figures of `signoff run signoff/csl.toml` at 76b45a3, and the clock to Q at the other corners is from `signoff sim signoff/csl.toml register` on the same views. Clock to Q misses the 2.0 ns of its stretch rows (plan:spec:clock_to_q). Q falling waits for CKB to fall, and CKB's pull-down turns on only when the CLK pin, which one csl_inv_1 charges with ten gates, passes the stage's VIH. A probe of the bench's nodes at ss, 1.08 V, -40 C gives 1.73 ns for that, after which SB rises in 0.87 ns and Q falls in 1.05 ns.
+
+`make period` bisects the least period of the register at tt and at ss, 1.08 V, -40 C for each driver, with both registers of the deck clocked at the trial period. It checks that 15 ns passes and then halves the span from 3 ns six times, so each result is within 0.19 ns, and it runs about 15 minutes on four cores.
+
+| Driver | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C |
+|---|---|---|
+| csl_inv_1 | 5.25 ns | 6.00 ns |
+| csl_buf_1 | 3.94 ns | 4.69 ns |
+
+These are the results of `make period` at 76b45a3. Two re-designs of the clock path were measured against them, and neither was taken. A CKB of two unit currents on CLK found no stage order that routes in the planner, even with the stages spread up to six sites apart, and on the schematic it changed clock to Q by 0.11 ns or less at ss, 1.08 V, -40 C. A clock path of three stages (CLK into one unit stage, which drives a true clock and then CKB, both of two unit currents) cuts the CLK pin to one gate. A trial layout of it, which is not in the repository, routed at 87 sites against 68, with no room left for the VBP capacitor, and measured as follows.
+
+| Figure (ss, 1.08 V, -40 C unless named) | Clock path as drawn | Three-stage clock path |
+|---|---|---|
+| Width | 68 sites | 87 sites |
+| Least period, csl_inv_1 driver, tt and ss, -40 C | 5.25 ns, 6.00 ns | 4.69 ns, 5.25 ns |
+| Least period, csl_buf_1 driver, tt and ss, -40 C | 3.94 ns, 4.69 ns | 4.88 ns, 5.44 ns |
+| Wrong bits at 200 MHz, csl_buf_1, ss at 125 C and -40 C | 0, 0 | 13, 11 |
+| Clock to Q, Q rising and Q falling | 2.55 ns, 3.74 ns | 3.00 ns, 3.90 ns |
+| Summed supply ripple over the kit's | 6.4 % | 11.0 % |
+
+The three-stage path is faster only with the weakest driver, and it costs 19 sites, the 200 MHz rate, clock to Q and a larger ripple, which is the figure the library is for, so the clock path stays as drawn.
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
