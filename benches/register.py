@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from ripple import RippleError, level, read_trace, rising_edges, value_at
+from ripple import RippleError, environment_number, level, read_trace, rising_edges, value_at
 
 # Each register runs EDGES rising edges from START on. Q2 after edge k holds
 # the bit that D1 carried at edge k - 1, read SAMPLE_BEFORE ahead of edge k + 1.
@@ -118,16 +118,6 @@ def figures(columns, csl_levels, bits=None):
     result["clk_to_q_rise_ns"] = rise * 1e9
     result["clk_to_q_fall_ns"] = fall * 1e9
     return result
-
-
-def environment_number(name):
-    text = os.environ.get(name)
-    if text is None:
-        raise RegisterError(f"{name} is not set")
-    try:
-        return float(text)
-    except ValueError:
-        raise RegisterError(f"{name} is not a number: {text!r}") from None
 
 
 def main(arguments):

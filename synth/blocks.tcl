@@ -163,6 +163,22 @@ proc layout::contact_stack {low high} {
     return $bottoms
 }
 
+# Left and right of a diode link from its output column down to its pad,
+# widened where it meets the pad to keep the neck at M1.a
+proc layout::link_span {column_x pad_x} {
+    variable g
+    set half [expr {[dict get $g contact] / 2}]
+    set pad [dict get $g pad_half]
+    set left [expr {$column_x - $half}]
+    set right [expr {$column_x + $half}]
+    if {$column_x > $pad_x} {
+        set left [tcl::mathfunc::min $left [expr {$pad_x + $pad - [template::rule M1.a]}]]
+    } else {
+        set right [tcl::mathfunc::max $right [expr {$pad_x - $pad + [template::rule M1.a]}]]
+    }
+    return [list $left $right]
+}
+
 # Draw one block's islands, columns, strap, gates and diode link
 proc layout::draw_block {block} {
     variable g
@@ -247,12 +263,6 @@ proc layout::draw_block {block} {
     }
     set column_x [dict get $link_column x]
     set pad_x [dict get $diode_pad x]
-    set link_left [expr {$column_x - $half}]
-    set link_right [expr {$column_x + $half}]
-    if {$column_x > $pad_x} {
-        set link_left [tcl::mathfunc::min $link_left [expr {$pad_x + $pad - [template::rule M1.a]}]]
-    } else {
-        set link_right [tcl::mathfunc::max $link_right [expr {$pad_x - $pad + [template::rule M1.a]}]]
-    }
+    lassign [link_span $column_x $pad_x] link_left link_right
     add m1 $link_left $strap_bottom $link_right [expr {$row - $pad}] $output
 }

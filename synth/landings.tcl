@@ -12,7 +12,6 @@ proc layout::tracks_in {low high} {
     return $result
 }
 
-# Metal2 pin landing on a site column over one of a pin's pad-row bars
 # Whether a Metal2 shape keeps half of M2.b from both sides of the cell,
 # so that it also clears the like shape of a mirrored neighbour
 proc layout::clear_of_sides {rect} {
@@ -28,6 +27,7 @@ proc layout::clear_of_sides {rect} {
     return 1
 }
 
+# Metal2 pin landing on a site column over one of a pin's pad-row bars
 proc layout::pin_landing {net rects reserved {only {}} {tracks {}}} {
     variable g
     set row [dict get $g gate_row]

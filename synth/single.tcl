@@ -223,14 +223,7 @@ proc layout::output_vias {pads columns column_rects output} {
             lappend linked [dict get $link x]
             set column_x [dict get $link x]
             set rect [dict get $column_rects $column_x]
-            # Widen the link where it meets the pad, to keep the neck at M1.a
-            set link_left [expr {$column_x - $half}]
-            set link_right [expr {$column_x + $half}]
-            if {$column_x > $pad_x} {
-                set link_left [tcl::mathfunc::min $link_left [expr {$pad_x + $pad - [template::rule M1.a]}]]
-            } else {
-                set link_right [tcl::mathfunc::max $link_right [expr {$pad_x - $pad + [template::rule M1.a]}]]
-            }
+            lassign [link_span $column_x $pad_x] link_left link_right
             add m1 $link_left [lindex $rect 1] $link_right [expr {$row - $pad}] $output
             add m1 [expr {$pad_x - $pad}] [expr {$row - $pad}] [expr {$pad_x + $pad}] [expr {$row + $pad}] $output
             add v1 [expr {$pad_x - $via_half}] [expr {$row - $via_half}] [expr {$pad_x + $via_half}] [expr {$row + $via_half}] $output
