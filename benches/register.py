@@ -13,6 +13,7 @@ CHECKED = 40
 START = 15e-9
 SAMPLE_BEFORE = 0.5e-9
 REGISTERS = ("inv", "buf")
+REGISTERS_PERIODS = (("inv", "period_inv"), ("buf", "period_buf"))
 LFSR_SEED = 0b1011001
 
 
@@ -139,8 +140,6 @@ def main(arguments):
         print(f"{name} = {value:.6g}")
     return 0
 
-
-REGISTERS_PERIODS = (("inv", "period_inv"), ("buf", "period_buf"))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

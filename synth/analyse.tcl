@@ -161,10 +161,11 @@ proc layout::unit_stage {netlist} {
     }
     lassign [dict get $analysis stages] output stage
     set size [stage_size $stage $output [dict get $netlist ports]]
-    set branch [lindex [dict get $size branches] 1]
-    if {[dict size [dict get $size branches]] != 1 || [dict get $branch depth] != 1} {
+    if {[dict size [dict get $size branches]] != 1
+        || [dict get [lindex [dict get $size branches] 1] depth] != 1} {
         error "unit stage [dict get $netlist cell]: its pull-down is not one input"
     }
+    set branch [lindex [dict get $size branches] 1]
     return [dict create source_w [dict get $size source_w] source_l [dict get $size source_l] \
         diode_w [dict get $size diode_w] diode_l [dict get $size diode_l] \
         input_w [dict get $branch w] input_l [dict get $branch l]]

@@ -250,6 +250,10 @@ tcltest::test units-unit-two-stages {a unit cell of two stages is refused} -body
     layout::unit_stage [cdl::read [case_path unit_two_stages] csl_inv_1]
 } -returnCodes error -result {unit stage csl_inv_1: not a cell of one stage}
 
+tcltest::test units-unit-no-input {a unit cell whose stage has no pull-down is refused} -body {
+    layout::unit_stage [cdl::read [case_path unit_no_input] csl_inv_1]
+} -returnCodes error -result {unit stage csl_inv_1: its pull-down is not one input}
+
 tcltest::test units-unit-two-inputs {a unit cell whose pull-down has two inputs is refused} -body {
     layout::unit_stage [cell_netlist csl_nand2_1]
 } -returnCodes error -result {unit stage csl_nand2_1: its pull-down is not one input}
