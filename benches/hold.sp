@@ -1,4 +1,4 @@
-* csl_dffr_1 holds Q = 1 and Q = 0 across falling CLK edges, with 10 fF more on CKB
+* csl_dffr_1 holds Q = 1 and Q = 0 across falling CLK edges, with 20 fF more on CKB
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
@@ -36,11 +36,14 @@ xq0l q0l clk0l d0 reset_b vdd 0 0 vbp csl_dffr_1
 xl1 l1 q1l vdd 0 0 vbp csl_inv_1 m=8
 xl0 l0 q0l vdd 0 0 vbp csl_inv_1 m=8
 
-* 10 fF more on every clock inverter output, which widens the gap after CLK falls
-c1s xq1s.ckb 0 10f
-c1l xq1l.ckb 0 10f
-c0s xq0s.ckb 0 10f
-c0l xq0l.ckb 0 10f
+* 10 fF more for each unit current of the clock inverter on its output
+* (CKB carries two), which widens the gap after CLK falls by as much as
+* 10 fF did on a clock inverter of one unit current
+.param ckb_load = 20f
+c1s xq1s.ckb 0 {ckb_load}
+c1l xq1l.ckb 0 {ckb_load}
+c0s xq0s.ckb 0 {ckb_load}
+c0l xq0l.ckb 0 {ckb_load}
 
 * The receiving stage's unity-gain points, readable after the run
 vvil vil 0 {csl_vil}

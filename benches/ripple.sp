@@ -35,15 +35,16 @@ xload qload q vdrv 0 0 vbpdrv csl_inv_1
 
 * The VBP network of the flip-flop's row on a supply of its own: what
 * block/csl_counter.v places beside its four flip-flops in make block, less
-* the flip-flop under test. That is one csl_bias, 18 csl_tap, 576 csl_fill
-* and 33 quiet stages (12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the
-* other three csl_dffr_1), drawn here as csl_inv_1 with their inputs low.
+* the flip-flop under test. That is one csl_bias, 18 csl_tap, 426 csl_fill
+* and 52 quiet unit stages: 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2 (2),
+* two csl_buf_1 (3 each), csl_tie (2) and the other three csl_dffr_1
+* (8 each), drawn here as csl_inv_1 with their inputs low.
 vnet vnet 0 {vdd}
 iref vnet iref {iunit}
 xbias iref vnet 0 0 vbp csl_bias
 xtaps vnet 0 0 vbp csl_tap m=18
-xfills vnet 0 0 vbp csl_fill m=576
-xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=33
+xfills vnet 0 0 vbp csl_fill m=426
+xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=52
 
 * Kit flip-flop on its own supply, its drivers and load on another
 vkit vkit 0 {vdd}

@@ -1,8 +1,9 @@
 * csl_dffr_1: rising-edge D flip-flop, asynchronous active-low reset
 *
-* Six CSL stages: the clock inverter (CKB), the reset inverter (R), the
-* master AOI (MB) with its inverter (M), and the slave AOI (SB) with its
-* inverter (Q). Reset is the parallel branch on the two inverter stages,
+* Seven CSL stages: the clock inverter (CKB) on two unit currents, the
+* true clock (CK) on one, the reset inverter (R), the master AOI (MB)
+* with its inverter (M), and the slave AOI (SB) with its inverter (Q).
+* Reset is the parallel branch on the two inverter stages,
 * M = !(MB | R) and Q = !(SB | R), not RESET_B in series in the AOI
 * stacks. In series every AOI stack is three devices deep, so each device
 * grows to three times 1.56 um and each AOI to seven devices (21 fingers),
@@ -10,22 +11,36 @@
 * four routing tracks over an AOI cannot carry. The parallel form keeps
 * the AOI stacks at two and costs one more stage (one more MP_SRC).
 *
-* MB = !((CKB & D) | (CLK & M) | (D & M))
+* MB = !((CKB & D) | (CK & M) | (D & M))
 * SB = !((CLK & M) | (CKB & Q) | (M & Q))
-* D & M and M & Q are the consensus branches, which conduct through the
-* gap between CLK falling and CKB rising.
+* D & M and M & Q are the consensus branches. M & Q conducts through the
+* gap between CLK falling and CKB rising, and D & M through the gap
+* between CKB falling and CK rising.
+*
+* Clock path: CLK drives CKB = !CLK and the slave's true-clock legs, so
+* the pin is four 1.56 um gates, and Q rises two stages after CLK. CKB
+* carries two unit currents into the four legs of the master's data and
+* the slave's hold branches and into CK = !CKB, a unit stage that drives
+* the master's hold legs. The two latches are open together only from
+* CLK rising to CKB falling, as with one clock inverter.
 *
 * Every two-deep branch is two legs of 1.56 um devices, so each leg has
 * half the beta of one 1.56 um device and the pair has its full beta.
-* Against the 0.30 um diode this gives Gv = 5.2 for every network. The
-* legs' series nodes are kept apart, as in the layout.
+* Against the 0.30 um diode this gives Gv = 5.2 for every network, and
+* CKB's 3.12 um input against its 0.60 um diode the same. The legs'
+* series nodes are kept apart, as in the layout.
 .SUBCKT csl_dffr_1 Q CLK D RESET_B VDD GND SUB VBP
 *.PININFO CLK:I D:I RESET_B:I Q:O VDD:B GND:B SUB:B VBP:I
 
-* Clock inverter
-MP_CKB CKB VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
-MN_CKB_DIODE CKB CKB GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
-MN_CKB_CLK CKB CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+* Clock inverter, two unit currents
+MP_CKB CKB VBP VDD VDD sg13_lv_pmos m=2 w=1.6u l=1.5u ng=2
+MN_CKB_DIODE CKB CKB GND SUB sg13_lv_nmos m=1 w=600n l=260n ng=1
+MN_CKB_CLK CKB CLK GND SUB sg13_lv_nmos m=1 w=3.12u l=260n ng=2
+
+* True clock of the master's hold legs
+MP_CK CK VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
+MN_CK_DIODE CK CK GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
+MN_CK_CKB CK CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * Reset inverter
 MP_R R VBP VDD VDD sg13_lv_pmos m=1 w=1.6u l=1.5u ng=2
@@ -40,9 +55,9 @@ MN_MB_CKB0 MA0 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_D1 MB D MA1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_CKB1 MA1 CKB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_M0 MB M MB0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
-MN_MB_CLK0 MB0 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CK0 MB0 CK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_M1 MB M MB1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
-MN_MB_CLK1 MB1 CLK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
+MN_MB_CK1 MB1 CK GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_DC0 MB D MC0 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_MC0 MC0 M GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_MB_DC1 MB D MC1 SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
@@ -76,10 +91,9 @@ MN_Q_DIODE Q Q GND SUB sg13_lv_nmos m=1 w=300n l=260n ng=1
 MN_Q_SB Q SB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_Q_R Q R GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
-* VBP capacitor in the free PMOS band between the clock inverter's MP_SRC
-* and the master AOI's. W is the PMOS finger limit, and L fills the span
-* up to Act.b from both sources. The 2.16 um gap on the other side of the
-* clock inverter is left empty, because with a second capacitor there the
-* hold bench's operating point at ss, 1.08 V, -40 C does not converge.
-MP_DCAP0 VDD VBP VDD VDD sg13_lv_pmos m=1 w=800n l=4u ng=1
+* VBP capacitor in the widest free span of the PMOS band. W is the PMOS
+* finger limit, and L fills the span up to Act.b from both sources. A
+* second capacitor is left out, because with one beside the clock inverter
+* the hold bench's operating point at ss, 1.08 V, -40 C did not converge.
+MP_DCAP0 VDD VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.955u ng=1
 .ENDS

@@ -677,24 +677,32 @@ MN_IN Y A GND SUB sg13_lv_nmos m=1 {single}
 
 def dffr_cdl(point, finger_max_um=1.68):
     """csl_dffr_1 of one point: two-deep branches in as many legs as the band needs"""
-    source, diode, single, stacked, legs = cdl_sizes(point, finger_max_um)
+    source, _, _, stacked, legs = cdl_sizes(point, finger_max_um)
     lines = [".SUBCKT csl_dffr_1 Q CLK D RESET_B VDD GND SUB VBP",
              "*.PININFO CLK:I D:I RESET_B:I Q:O VDD:B GND:B SUB:B VBP:I"]
 
-    def stage(name, output, singles, branches):
-        lines.append(f"MP_{name} {output} VBP VDD VDD sg13_lv_pmos m=1 {source}")
-        lines.append(f"MN_{name}_DIODE {output} {output} GND SUB sg13_lv_nmos m=1 {diode}")
+    length = nanometres(point["input_l"])
+    fingers = input_fingers(point, finger_max_um)
+
+    def stage(name, output, singles, branches, units=1):
+        """One stage of `units` unit currents: its source, diode and every
+        single input scaled by that count, as the planner requires"""
+        diode_k = f"w={nanometres(units * point['diode_w'])} l={nanometres(point['diode_l'])} ng=1"
+        single_k = f"w={nanometres(units * point['input_w'])} l={length} ng={units * fingers}"
+        lines.append(f"MP_{name} {output} VBP VDD VDD sg13_lv_pmos m={units} {source}")
+        lines.append(f"MN_{name}_DIODE {output} {output} GND SUB sg13_lv_nmos m=1 {diode_k}")
         for gate in singles:
-            lines.append(f"MN_{name}_{gate} {output} {gate} GND SUB sg13_lv_nmos m=1 {single}")
+            lines.append(f"MN_{name}_{gate} {output} {gate} GND SUB sg13_lv_nmos m=1 {single_k}")
         for prefix, upper, lower in branches:
             for leg in range(legs):
                 node = f"{prefix}{leg}"
                 lines.append(f"MN_{name}_{upper}{prefix[-1]}{leg} {output} {upper} {node} SUB sg13_lv_nmos m=1 {stacked}")
                 lines.append(f"MN_{name}_{lower}{prefix[-1]}{leg} {node} {lower} GND SUB sg13_lv_nmos m=1 {stacked}")
 
-    stage("CKB", "CKB", ["CLK"], [])
+    stage("CKB", "CKB", ["CLK"], [], units=2)
+    stage("CK", "CK", ["CKB"], [])
     stage("R", "R", ["RESET_B"], [])
-    stage("MB", "MB", [], [("MA", "D", "CKB"), ("MB", "M", "CLK"), ("MC", "D", "M")])
+    stage("MB", "MB", [], [("MA", "D", "CKB"), ("MB", "M", "CK"), ("MC", "D", "M")])
     stage("M", "M", ["MB", "R"], [])
     stage("SB", "SB", [], [("SA", "Q", "CKB"), ("SB", "M", "CLK"), ("SC", "Q", "M")])
     stage("Q", "Q", ["SB", "R"], [])

@@ -211,7 +211,7 @@ tcltest::test units-library {every stage of the drawn cells has its count of uni
     lmap cell {csl_inv_1 csl_nand2_1 csl_inv_2 csl_buf_1 csl_tie csl_dffr_1} {
         list $cell [units [cell_netlist $cell]]
     }
-} -result {{csl_inv_1 {Y 1}} {csl_nand2_1 {Y 1}} {csl_inv_2 {Y 2}} {csl_buf_1 {X 2 XB 1}} {csl_tie {HI 1 LO 1}} {csl_dffr_1 {CKB 1 M 1 MB 1 Q 1 R 1 SB 1}}}
+} -result {{csl_inv_1 {Y 1}} {csl_nand2_1 {Y 1}} {csl_inv_2 {Y 2}} {csl_buf_1 {X 2 XB 1}} {csl_tie {HI 1 LO 1}} {csl_dffr_1 {CK 1 CKB 2 M 1 MB 1 Q 1 R 1 SB 1}}}
 
 tcltest::test units-by-fingers {a source of four fingers in one device carries two unit currents} -body {
     units [cdl::read [case_path double_by_fingers] csl_inv_2]
@@ -661,19 +661,19 @@ proc dffr_stage {output} {
     return [list [dict get [dict get $analysis stages] $output] [dict get $netlist ports]]
 }
 
-tcltest::test analyse-dffr {csl_dffr_1 is six stages, each with its MP_SRC and diode} -body {
+tcltest::test analyse-dffr {csl_dffr_1 is seven stages, each with its MP_SRC and diode} -body {
     geometry
     set stages [dict get [layout::analyse [cell_netlist csl_dffr_1]] stages]
     lmap node [lsort [dict keys $stages]] {
         list $node [dict get $stages $node source name] [dict get $stages $node diode name] \
             [llength [dict get $stages $node pulldown]]
     }
-} -result {{CKB MP_CKB MN_CKB_DIODE 1} {M MP_M MN_M_DIODE 2} {MB MP_MB MN_MB_DIODE 12} {Q MP_Q MN_Q_DIODE 2} {R MP_R MN_R_DIODE 1} {SB MP_SB MN_SB_DIODE 12}}
+} -result {{CK MP_CK MN_CK_DIODE 1} {CKB MP_CKB MN_CKB_DIODE 1} {M MP_M MN_M_DIODE 2} {MB MP_MB MN_MB_DIODE 12} {Q MP_Q MN_Q_DIODE 2} {R MP_R MN_R_DIODE 1} {SB MP_SB MN_SB_DIODE 12}}
 
 tcltest::test legs-master {the master AOI splits into six legs of two 1.56 um fingers} -body {
     lassign [dffr_stage MB] stage ports
     lmap leg [layout::legs $stage MB $ports] {list [dict get $leg gates] [dict get $leg w]}
-} -result {{{D CKB} 1560} {{D CKB} 1560} {{M CLK} 1560} {{M CLK} 1560} {{D M} 1560} {{D M} 1560}}
+} -result {{{D CKB} 1560} {{D CKB} 1560} {{M CK} 1560} {{M CK} 1560} {{D M} 1560} {{D M} 1560}}
 
 tcltest::test legs-inner-node {a contacted node under three branches is refused naming the stage and the node} -body {
     geometry
@@ -802,13 +802,13 @@ proc with_capacitor {netlist name length} {
     return $netlist
 }
 
-tcltest::test analyse-dffr-capacitors {csl_dffr_1's capacitors are taken apart from its six stages} -body {
+tcltest::test analyse-dffr-capacitors {csl_dffr_1's capacitors are taken apart from its seven stages} -body {
     geometry
     set analysis [layout::analyse [cell_netlist csl_dffr_1]]
     list [llength [dict keys [dict get $analysis stages]]] [names [dict get $analysis capacitors]]
-} -result {6 MP_DCAP0}
+} -result {7 MP_DCAP0}
 
-tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 68 sites, and each capacitor's active stands Act.b from the sources on both sides} -body {
+tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 77 sites, and each capacitor's active stands Act.b from the sources on both sides} -body {
     set geometry [geometry]
     set netlist [cell_netlist csl_dffr_1]
     set plan [layout::plan $netlist $geometry]
@@ -825,7 +825,7 @@ tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 68 sites, and each capacito
             [expr {[lindex $actives $index+1 0] - $right}]
     }
     set result
-} -result {68 MP_DCAP0 210 210}
+} -result {77 MP_DCAP0 210 210}
 
 tcltest::test plan-dffr-capacitor-longer {MP_DCAP0 one grid step longer is refused naming it, and the cell is not widened} -body {
     set geometry [geometry]
