@@ -248,9 +248,10 @@ coverage.
      - Bench hold drives D to the complement of Q from 5 ns before each
        falling edge to 5 ns after it, at all five corners, and its figure
        is 1 only when D was at the complement at the first and the last
-       falling edge. hold_q1 and hold_q0 pass with the unit CKB stage: the
-       least Q = 1 is 0.650 V against VIH 0.550 V at ss, 1.08 V, -40 C, and
-       0.470 V against 0.363 V at ff, 1.32 V, 125 C, with the 8 uA stage.
+       falling edge. hold_q1 and hold_q0 pass with CKB of two unit
+       currents and 20 fF more on it (eca32b7): the least Q = 1 is 0.644 V
+       against VIH 0.550 V at ss, 1.08 V, -40 C, and 0.468 V against
+       0.363 V at ff, 1.32 V, 125 C, with the 8 uA stage.
        hold_q1_mismatch and hold_q0_mismatch hold in each of 30 mismatch
        samples at ss, 1.08 V, -40 C.
    * - 4
@@ -311,15 +312,18 @@ signoff/pending.
      - high
      - Give the clock inverter stage two or three times the unit current,
        and publish the flip-flop's clock rate and hold time in the Liberty.
-     - benches/register.sp shifts a fixed pattern through two csl_dffr_1
-       with both CLK pins on one csl_inv_1. With the 8 uA stage of S4 the
-       row register_100mhz passes at every corner, and `make period` gives
-       a least period of 5.25 ns at tt and 6.00 ns at ss, 1.08 V, -40 C
-       (76b45a3). Clock to Q is 2.55 ns rising and 3.74 ns falling at
-       ss_cold, so the 2.0 ns stretch rows miss (plan:spec:clock_to_q). A
-       double CKB did not route, and a three-stage clock path cost 19
-       sites and raised clock to Q and the ripple, so neither was taken
-       (README, Clock rate).
+     - CKB now carries two unit currents (eca32b7). CLK drives it and the
+       slave's true-clock legs, four 1.56 um gates, and CK, a unit stage
+       after CKB, clocks the master's hold legs. benches/register.sp
+       shifts a fixed pattern through two csl_dffr_1 with both CLK pins on
+       one csl_inv_1, and the row register_100mhz passes at every corner.
+       `make period` gives a least period of 4.50 ns at tt and
+       5.06 ns at ss, 1.08 V, -40 C (eca32b7), against 5.25 and
+       6.00 ns with the unit CKB (76b45a3). Clock to Q at ss_cold is
+       2.28 ns rising and 3.37 ns falling (eca32b7), so the 2.0 ns stretch
+       rows still miss (plan:spec:clock_to_q). The cell grew from 68 to 77
+       sites, its mean supply current from 45 to 60 uA, and its summed
+       ripple (README, Clock rate).
    * - S3
      - One csl_inv_1 driving the CLK pins of two flip-flops: CLK takes
        about 4.2 ns to reach 0.5 V at ss, -40 C, and the register fails at
@@ -327,13 +331,15 @@ signoff/pending.
      - high
      - A clock buffer cell, and the CLK pin capacitance in the Liberty so
        that the block's timing sees it.
-     - csl_buf_1 is drawn (48d4faf). benches/drive.sp gives it 1.04 ns
-       rising and 0.80 ns falling into two CLK pins at ss_cold, so the
-       stretch row buf_clock_delay_rise misses 1.0 ns
-       (plan:spec:buf_clock_delay). With csl_buf_1 as the driver the
-       register of benches/register.sp shifts at 200 MHz at every corner
-       (stretch row register_200mhz), and its least period is 3.94 ns at
-       tt and 4.69 ns at ss, 1.08 V, -40 C (76b45a3).
+     - csl_buf_1 is drawn (48d4faf). With the CLK pin at four gates
+       (eca32b7) benches/drive.sp gives it 0.88 ns rising and 0.75 ns
+       falling into two CLK pins at ss_cold, so the stretch rows
+       buf_clock_delay_rise and buf_clock_delay_fall pass. With csl_buf_1
+       as the driver the register of benches/register.sp shifts at
+       200 MHz at every corner (stretch row register_200mhz), and its least
+       period is 3.94 ns at tt and 4.50 ns at ss, 1.08 V,
+       -40 C (eca32b7). The Liberty, which would carry the CLK pin
+       capacitance, is not written yet (csl:liberty:run).
    * - S4
      - NM_H under mismatch at ff, 1.32 V, -40 C: from the kit's mismatch
        data one sigma of NM_H is 20.6 mV, most of it from the 0.30 um

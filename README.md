@@ -55,13 +55,13 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
 | benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
 | benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py) | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch) |
-| benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 10 fF more on its CKB node, with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
+| benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
-The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails (at ss, 1.08 V, -40 C and one more corner). The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
+The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
 
 ## Switching noise
 
-benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 479 csl_fill and 33 quiet stages (its 12 csl_nand2_1, 3 csl_inv_1 and the 18 stages of the other three flip-flops, drawn as csl_inv_1 with their inputs low). The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
+benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 426 csl_fill and 52 quiet unit currents (its 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2, two csl_buf_1, csl_tie and the other three flip-flops), drawn as csl_inv_1 with their inputs low. The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
 
 benches/ripple.py reads the currents and nodes that the deck writes on an even 10 ps grid and prints, over ten cycles from 100 ns, the peak to peak, mean and RMS about the mean of each supply current, the peak to peak after a 1 ns moving average, VBP's peak to peak, and the count of wrong Q values from 20 ns on. A Q is wrong when it is not the D of the clock edge that starts its cycle, read 0.5 ns before the next edge against the CSL levels (csl_vil and csl_vih) or within 10% of a rail for the kit's cell. tests/test_ripple.py checks every figure against a hand calculation on known traces and refuses a missing, empty or garbled trace.
 
@@ -74,15 +74,15 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 | Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240.3 / 4.70 | 1.88 / 47.8 | 7.36 / 324 | 5.47 | 3.34 | 3.06 | 15.4 |
-| ss, 1.08 V, 125 C | 137.1 / 4.20 | 1.78 / 44.4 | 6.28 / 300 | 4.84 | 3.57 | 4.58 | 14.1 |
-| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.65 / 45.1 | 9.17 / 304 | 7.04 | 3.87 | 6.43 | 20.4 |
-| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.37 / 49.8 | 5.26 / 339 | 3.92 | 2.72 | 1.47 | 10.6 |
-| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.92 / 50.6 | 7.69 / 343 | 5.55 | 2.97 | 1.99 | 15.2 |
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 3.35 / 63.7 | 12.18 / 490 | 8.81 | 3.56 | 5.07 | 19.1 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 3.20 / 59.2 | 10.76 / 454 | 8.14 | 3.76 | 7.85 | 18.2 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 4.29 / 60.1 | 15.58 / 460 | 11.36 | 4.10 | 10.93 | 25.9 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 2.29 / 66.4 | 8.20 / 512 | 6.49 | 2.89 | 2.30 | 12.3 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 3.28 / 67.5 | 12.38 / 519 | 9.24 | 3.21 | 3.21 | 18.4 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
+These are the figures of `signoff sim signoff/csl.toml ripple` at eca32b7, on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. At the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), with one unit clock inverter, a network of 33 quiet stages and 576 fillers and the 38 fF capacitor, the flip-flop's own peak to peak was 1.88, 1.78, 2.65, 1.37 and 1.92 uA at the five corners in the order of the table, the summed 7.36, 6.28, 9.17, 5.26 and 7.69 uA, and the summed over the kit's 3.06, 4.58, 6.43, 1.47 and 1.99 %. The clock path of two unit currents in CKB and a unit CK stage (Clock rate) raised the summed ripple by 56 to 71 % over the five corners. With the network of 2bd80e8, the cells of eca32b7 gave 15.35 uA summed and 10.77 % of the kit's at ss, 1.08 V, -40 C, so the larger network added little. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
 
-The capacitor that csl_dffr_1 now holds beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
+The capacitor that csl_dffr_1 held at 2bd80e8 beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
 
 Two variants of the deck, run with `signoff sim` and not committed, set beside the bench as it stood at 7409fe9, before the 50 MHz tail and the capacitor, show where the summed ripple comes from at tt and at ss, 1.08 V, -40 C. The last row is the bench as it stood at f474e05.
 
@@ -102,7 +102,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 |---|---|---|---|---|---|
 | csl_inv_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
 | csl_nand2_1 | 21.0 | 20.5 | 20.9 | 21.3 | 21.9 |
-| csl_dffr_1 | 166.4 | 160.6 | 165.2 | 168.3 | 173.4 |
+| csl_dffr_1 | 188.7 | 182.6 | 187.4 | 191.1 | 196.6 |
 | csl_bias | 15.2 | 14.7 | 15.0 | 15.5 | 15.8 |
 | csl_tap | 9.53 | 9.11 | 9.41 | 9.62 | 9.95 |
 | csl_fill | 0.011 | 0.011 | 0.011 | 0.011 | 0.011 |
@@ -110,7 +110,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 | csl_buf_1 | 62.5 | 60.6 | 62.0 | 63.3 | 65.1 |
 | csl_tie | 41.5 | 40.1 | 41.1 | 42.0 | 43.2 |
 
-These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), and for the last three cells at the commit that drew them (48d4faf). Before it csl_dffr_1 had 128.1 fF at tt. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), for the last three cells at the commit that drew them (48d4faf), and for csl_dffr_1 at the commit that gave it its present clock path (eca32b7). csl_dffr_1 had 128.1 fF at tt with no capacitor and one unit clock inverter, and 166.4 fF with the 38 fF capacitor that its earlier clock path left room for. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
 
 ## Function
 
@@ -178,17 +178,17 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | csl_inv_2 | Y = !A | 2 | 17 | 41.13 | sg13g2_inv_2 (7.26) | 5.7 |
 | csl_buf_1 | X = A | 1, then 2 | 26 | 62.90 | sg13g2_buf_1 (7.26) | 8.7 |
 | csl_nand2_1 | Y = !(A & B) | 1 | 9 | 21.77 | sg13g2_nand2_1 (7.26) | 3.0 |
-| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 1 in each of six stages | 68 | 164.51 | sg13g2_dfrbp_1 (52.6) | 3.1 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 2 in CKB, 1 in each of six other stages | 77 | 186.28 | sg13g2_dfrbp_1 (52.6) | 3.5 |
 | csl_tie | HI at VOH and LO at VOL | 1 on each output | 18 | 43.55 | sg13g2_tiehi and sg13g2_tielo (7.26 each) | 3.0 |
 | csl_bias | VBP from IREF (K = 1) | – | 13 | 31.45 | – | – |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | – | 4 | 9.68 | – | – |
 | csl_fill | row filler, no devices | – | 1 | 2.42 | – | – |
 
-The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
+The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, and csl_dffr_1's at eca32b7. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
-Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's six stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 4 um, drain, source and body on VDD), which the synthesiser places after the route in the free PMOS band between the MP_SRC of CKB and that of MB, Act.b from both, and which raises the cell's VBP capacitance from 128 fF to 166 fF at tt. A capacitor that fits no free span stops the synthesiser with a message naming it, and the 2.16 um gap on CKB's other side is left empty, because with a second capacitor there the operating point of benches/hold.sp at ss, 1.08 V, -40 C does not converge.
+Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's seven stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 1.955 um, drain, source and body on VDD), which the synthesiser places after the route in the widest free span of the PMOS band, Act.b from the sources on both sides. L fills that span, and one grid step more is refused (tests/test_synth.tcl). A capacitor that fits no free span stops the synthesiser with a message naming it. No second capacitor is declared. With the earlier clock path, a second one made the operating point of benches/hold.sp at ss, 1.08 V, -40 C fail to converge (plan:bench:hold_operating_point), and a second one has not been tried with this clock path.
 
 In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. When the pins find no landing in that form, the planner falls back to two actives.
 
@@ -216,43 +216,44 @@ csl_inv_2 is a stage of two unit currents. csl_buf_1 is a unit stage driving a s
 | csl_inv_1 into four csl_inv_1, driven by a like stage loaded by four: tpHL, tpLH | 1.18 ns, 0.28 ns | 1.0 ns (stretch) |
 | csl_inv_2 into four csl_inv_1, driven by csl_inv_1: tpHL, tpLH | 0.55 ns, 0.14 ns | 1.0 ns |
 | csl_buf_1 into eight csl_inv_1, driven by csl_inv_1: rise, fall | 0.93 ns, 0.79 ns | 1.0 ns (stretch) |
-| csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1: rise, fall | 1.04 ns, 0.80 ns | 1.0 ns (stretch) |
+| csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1: rise, fall | 0.88 ns, 0.75 ns | 1.0 ns (stretch) |
 
-These are the figures of `signoff run signoff/csl.toml` at 48d4faf. A CLK pin of csl_dffr_1 is five 1.56 um gates, so two pins load csl_buf_1 more than eight inverters do, and the rise into them misses 1.0 ns (plan:spec:buf_clock_delay). csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
+These are the figures of `signoff run signoff/csl.toml` at 48d4faf, and into the CLK pins at eca32b7. A CLK pin of csl_dffr_1 is four 1.56 um gates. When it was five, the rise into two pins took 1.04 ns and missed 1.0 ns. csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
 
 ### Clock rate
 
-csl_dffr_1 takes CLK straight into the true-clock legs of both latches (four 1.56 um gates) and into its clock inverter (CKB), a unit stage, so a CLK pin is five gates. benches/register.sp clocks two of them as a shift register from one driver.
+csl_dffr_1's CLK pin drives its clock inverter (CKB) and the slave's two true-clock legs, four 1.56 um gates in all. CKB carries two unit currents into the master's data legs, the slave's hold legs and a unit stage CK, and CK clocks the master's hold legs. The two latches are open together only from CLK rising to CKB falling, as with one clock inverter. The gap between CKB falling and CK rising is held by the master's consensus legs (D & M), and the gap between CLK falling and CKB rising by the slave's (M & Q). benches/register.sp clocks two flip-flops as a shift register from one driver.
 
 | Corner | Wrong bits at 100 MHz, csl_inv_1 | Wrong bits at 200 MHz, csl_buf_1 | Clock to Q, Q rising | Clock to Q, Q falling |
 |---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0 | 0 | 2.03 ns | 3.29 ns |
-| ss, 1.08 V, 125 C | 0 | 0 | 2.07 ns | 3.59 ns |
-| ss, 1.08 V, -40 C | 0 | 0 | 2.55 ns | 3.74 ns |
-| ff, 1.32 V, 125 C | 0 | 0 | 1.38 ns | 2.82 ns |
-| ff, 1.32 V, -40 C | 0 | 0 | 1.90 ns | 3.03 ns |
+| tt, 1.2 V, 27 C | 0 | 0 | 1.86 ns | 2.99 ns |
+| ss, 1.08 V, 125 C | 0 | 0 | 1.95 ns | 3.28 ns |
+| ss, 1.08 V, -40 C | 0 | 0 | 2.28 ns | 3.37 ns |
+| ff, 1.32 V, 125 C | 0 | 0 | 1.35 ns | 2.62 ns |
+| ff, 1.32 V, -40 C | 0 | 0 | 1.72 ns | 2.76 ns |
 
-The wrong bits and the clock to Q at ss, 1.08 V, -40 C are the figures of `signoff run signoff/csl.toml` at 76b45a3, and the clock to Q at the other corners is from `signoff sim signoff/csl.toml register` on the same views. Clock to Q misses the 2.0 ns of its stretch rows (plan:spec:clock_to_q). Q falling waits for CKB to fall, and CKB's pull-down turns on only when the CLK pin, which one csl_inv_1 charges with ten gates, passes the stage's VIH. A probe of the bench's nodes at ss, 1.08 V, -40 C gives 1.73 ns for that, after which SB rises in 0.87 ns and Q falls in 1.05 ns.
+These are the figures of `signoff run signoff/csl.toml` on the cells of eca32b7. Clock to Q misses the 2.0 ns of its stretch rows (plan:spec:clock_to_q). Q rises two stages after CLK (SB, Q). Q falls three stages after it (CKB, SB, Q), because SB can rise only once CKB has released the slave's hold legs.
 
-`make period` bisects the least period of the register at tt and at ss, 1.08 V, -40 C for each driver, with both registers of the deck clocked at the trial period. It checks that 15 ns passes and then halves the span from 3 ns six times, so each result is within 0.19 ns, and it runs about 15 minutes on four cores.
+`make period` bisects the least period of the register at tt and at ss, 1.08 V, -40 C for each driver, with both registers of the deck clocked at the trial period. It checks that 15 ns passes and then halves the span from 3 ns six times, so each result is within 0.19 ns, and it runs about 20 minutes on four cores.
 
-| Driver | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C |
-|---|---|---|
-| csl_inv_1 | 5.25 ns | 6.00 ns |
-| csl_buf_1 | 3.94 ns | 4.69 ns |
+| Driver | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Before: tt | Before: ss, -40 C |
+|---|---|---|---|---|
+| csl_inv_1 | 4.50 ns | 5.06 ns | 5.25 ns | 6.00 ns |
+| csl_buf_1 | 3.94 ns | 4.50 ns | 3.94 ns | 4.69 ns |
 
-These are the results of `make period` at 76b45a3. Two re-designs of the clock path were measured against them, and neither was taken. A CKB of two unit currents on CLK found no stage order that routes in the planner, even with the stages spread up to six sites apart, and on the schematic it changed clock to Q by 0.11 ns or less at ss, 1.08 V, -40 C. A clock path of three stages (CLK into one unit stage, which drives a true clock and then CKB, both of two unit currents) cuts the CLK pin to one gate. A trial layout of it, which is not in the repository, routed at 87 sites against 68, with no room left for the VBP capacitor, and measured as follows.
+The first two columns are the results of `make period` at eca32b7. The last two are those at 76b45a3, when CLK drove a unit CKB and the true-clock legs of both latches, five gates.
 
-| Figure (ss, 1.08 V, -40 C unless named) | Clock path as drawn | Three-stage clock path |
-|---|---|---|
-| Width | 68 sites | 87 sites |
-| Least period, csl_inv_1 driver, tt and ss, -40 C | 5.25 ns, 6.00 ns | 4.69 ns, 5.25 ns |
-| Least period, csl_buf_1 driver, tt and ss, -40 C | 3.94 ns, 4.69 ns | 4.88 ns, 5.44 ns |
-| Wrong bits at 200 MHz, csl_buf_1, ss at 125 C and -40 C | 0, 0 | 13, 11 |
-| Clock to Q, Q rising and Q falling | 2.55 ns, 3.74 ns | 3.00 ns, 3.90 ns |
-| Summed supply ripple over the kit's | 6.4 % | 11.0 % |
+The clock path was chosen from five, run on the schematic with `signoff sim signoff/csl.toml register --schematic` and `ripple --schematic` on trial CDLs in scratch copies, which are not in the repository. The least periods are the shortest of 4.5, 5.0, 5.5 and 6.0 ns (csl_inv_1) and of 3.5, 4.0, 4.5 and 5.0 ns (csl_buf_1) at which the register had no wrong bit, and ≤ 4.5 means that the shortest trial passed. Sites are the planner's width, with the VBP capacitor shortened to fit the widest free span of each trial but the earlier path's. The ripple column is that of the ripple bench's VBP network as it stood before the counter's count was taken again (eca32b7), and – marks a figure that was not run.
 
-The three-stage path is faster only with the weakest driver, and it costs 19 sites, the 200 MHz rate, clock to Q and a larger ripple, which is the figure the library is for, so the clock path stays as drawn.
+| Clock path | CLK pin (1.56 um gates) | Units in the clock stages | Sites | Clock to Q at ss, -40 C, rise / fall | Least period, csl_inv_1, tt / ss, -40 C | Least period, csl_buf_1, tt / ss, -40 C | Summed ripple over the kit's at ss, -40 C |
+|---|---|---|---|---|---|---|---|
+| CKB (1) on CLK, the earlier path | 5 | 1 | 68 | 2.34 / 3.58 ns | 5.5 / 6.0 ns | 4.0 / 4.5 ns | 2.54 % |
+| CKB (2) on CLK, CK (1) after it, as drawn | 4 | 3 | 77 | 2.13 / 3.22 ns | ≤ 4.5 / 5.0 ns | 4.0 / 4.5 ns | 3.52 % |
+| CKB (3) on CLK, CK (1) after it | 5 | 4 | not drawn | 2.24 / 3.27 ns | – | – | – |
+| CLK into a unit stage, then CK (2), then CKB (2) | 1 | 5 | 87, without the capacitor | 2.58 / 3.57 ns | ≤ 4.5 / ≤ 4.5 ns | 4.0 / 4.5 ns | 3.88 % |
+| CLK into a unit stage, then CK (2); CKB (2) = !(CLK \| CK) | 3 | 5 | 94 | 2.88 / 3.02 ns | ≤ 4.5 / ≤ 4.5 ns | 4.0 / 4.5 ns | – |
+
+A clock path behind the pin needs two stages to bring the true clock back, so Q rises four stages after CLK, and with the clocked legs on CK it must be followed by CKB, or the latches are open together after CLK falls. Those paths cut the pin to one or three gates and were the fastest with csl_inv_1 as the driver, but they carry five unit currents and are slower from clock to Q. With CKB of three unit currents the pin is five gates again, and it was slower than CKB of two. The path as drawn shortens both clock-to-Q edges and the least period with csl_inv_1 as the driver, and keeps or shortens the least period with csl_buf_1. The trade is nine sites (68 to 77), a third more supply current (45 to 60 uA mean at ss, -40 C), and more ripple. The extracted ripple at ss, 1.08 V, -40 C went from 6.43 to 10.9 % of the kit's, summed with the VBP network (Switching noise).
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
