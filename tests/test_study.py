@@ -65,6 +65,21 @@ def cdl_sizes(path):
     return sizes
 
 
+def devices(text, skip=None):
+    """Connections and sizes of every device of a CDL text, sizes in nm,
+    without the names; devices named with the prefix skip are left out"""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("M") or (skip and line.startswith(skip)):
+            continue
+        match = re.match(r"^M\w+ (\S+) (\S+) (\S+) (\S+) (\S+) m=(\d+) w=(\S+) l=(\S+) ng=(\d+)$", line)
+        if not match:
+            raise ValueError(f"device line not read: {line}")
+        d, g, s, b, model, m, w, l, ng = match.groups()
+        found.append((d, g, s, b, model, int(m), round(um(w) * 1000), round(um(l) * 1000), int(ng)))
+    return found
+
+
 class Limits(unittest.TestCase):
     # Row, figure, corner, value just past the limit, value just inside
     EDGES = (
@@ -296,6 +311,18 @@ class Points(unittest.TestCase):
         self.assertEqual(bias["MP_BIAS"], inv["MP_SRC"])
         self.assertEqual(bias["MN_MIR"], (CHOSEN["bias_w"], 2.0, 1))
         self.assertEqual(study.cdl_sizes(CHOSEN)[4], 2)
+
+    def test_chosen_dffr_matches_cell(self):
+        say("the study's csl_dffr_1 at the chosen point has the devices of cells/csl_dffr_1.cdl but its capacitor")
+        drawn = devices(Path(ROOT / "cells/csl_dffr_1.cdl").read_text(), skip="MP_DCAP")
+        generated = devices(study.dffr_cdl(CHOSEN))
+        self.assertEqual(sorted(generated), sorted(drawn))
+        self.assertIn(("CKB", "CLK", "GND", "SUB", "sg13_lv_nmos", 1, 3120, 260, 2), drawn)
+
+    def test_devices_refuses_garbled(self):
+        say("a device line without its sizes is refused")
+        with self.assertRaises(ValueError):
+            devices("MN_A Y A GND SUB sg13_lv_nmos m=1 w=1.56u\n")
 
     def test_chosen_current_matches_limits(self):
         say("the chosen point's unit current is the iunit param of every corner")
