@@ -253,7 +253,7 @@ The clock path was chosen from five, run on the schematic with `signoff sim sign
 | CLK into a unit stage, then CK (2), then CKB (2) | 1 | 5 | 87, without the capacitor | 2.58 / 3.57 ns | ≤ 4.5 / ≤ 4.5 ns | 4.0 / 4.5 ns | 3.88 % |
 | CLK into a unit stage, then CK (2); CKB (2) = !(CLK \| CK) | 3 | 5 | 94 | 2.88 / 3.02 ns | ≤ 4.5 / ≤ 4.5 ns | 4.0 / 4.5 ns | – |
 
-A clock path behind the pin needs two stages to bring the true clock back, so Q rises four stages after CLK, and with the clocked legs on CK it must be followed by CKB, or the latches are open together after CLK falls. Those paths cut the pin to one or three gates and were the fastest with csl_inv_1 as the driver, but they carry five unit currents and are slower from clock to Q. With CKB of three unit currents the pin is five gates again, and it was slower than CKB of two. The path as drawn shortens both clock-to-Q edges and the least period with csl_inv_1 as the driver, and keeps or shortens the least period with csl_buf_1. The trade is nine sites (68 to 77), a third more supply current (45 to 60 uA mean at ss, -40 C), and more ripple. The extracted ripple at ss, 1.08 V, -40 C went from 6.43 to 10.9 % of the kit's, summed with the VBP network (Switching noise).
+A clock path behind the pin needs two stages to bring the true clock back, so Q rises four stages after CLK, and with the clocked legs on CK it must be followed by CKB, or the latches are open together after CLK falls. Those paths cut the pin to one or three gates and were the fastest with csl_inv_1 as the driver, but they carry five unit currents, and Q rises 0.45 to 0.75 ns later than with the path as drawn. With CKB of three unit currents the pin is five gates again, and it was slower than CKB of two. The path as drawn shortens both clock-to-Q edges and the least period with csl_inv_1 as the driver, and keeps or shortens the least period with csl_buf_1. The trade is nine sites (68 to 77), a third more supply current (45 to 60 uA mean at ss, -40 C), and more ripple. The extracted ripple at ss, 1.08 V, -40 C went from 6.43 to 10.9 % of the kit's, summed with the VBP network (Switching noise).
 
 csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
