@@ -222,7 +222,7 @@ These are the figures of `signoff run signoff/csl.toml` at 48d4faf, and into the
 
 ### Clock rate
 
-csl_dffr_1's CLK pin drives its clock inverter (CKB) and the slave's two true-clock legs, four 1.56 um gates in all. CKB carries two unit currents into the master's data legs, the slave's hold legs and a unit stage CK, and CK clocks the master's hold legs. The two latches are open together only from CLK rising to CKB falling, as with one clock inverter. The gap between CKB falling and CK rising is held by the master's consensus legs (D & M), and the gap between CLK falling and CKB rising by the slave's (M & Q). benches/register.sp clocks two flip-flops as a shift register from one driver.
+csl_dffr_1's CLK pin drives its clock inverter (CKB) and the slave's two true-clock legs, four 1.56 um gates in all. CKB carries two unit currents into the master's data legs, the slave's hold legs and a unit stage CK, and CK clocks the master's hold legs. The two latches are open together only from CLK rising to CKB falling, as with one clock inverter. The gap between CKB falling and CK rising is held by the master's consensus legs (D & M), and the gap between CLK falling and CKB rising by the slave's (M & Q). A D of 1 must therefore stay until CK rises, one stage later than with a single clock inverter. No bench measures that hold time yet (plan:liberty:hold_time), and only the register bench, whose D comes straight from a like flip-flop's Q, exercises it. benches/register.sp clocks two flip-flops as a shift register from one driver.
 
 | Corner | Wrong bits at 100 MHz, csl_inv_1 | Wrong bits at 200 MHz, csl_buf_1 | Clock to Q, Q rising | Clock to Q, Q falling |
 |---|---|---|---|---|
