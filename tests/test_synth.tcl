@@ -43,6 +43,20 @@ proc cell_netlist {cell} {
     cdl::read [file join $::cells $cell.cdl] $cell
 }
 
+# Plan of a drawn cell at the real rules, made once for the whole file: the
+# plan is returned, and the shapes, labels and geometry that it left are set
+# again on every call. plan-repeat-* sets a fresh plan beside it, and a test
+# that changes the netlist or the rules plans of its own.
+proc planned {cell} {
+    set geometry [geometry]
+    if {![info exists ::planned_cells($cell)]} {
+        set plan [layout::plan [cell_netlist $cell] $geometry]
+        set ::planned_cells($cell) [list $plan $layout::shapes $layout::labels $layout::g]
+    }
+    lassign $::planned_cells($cell) plan layout::shapes layout::labels layout::g
+    return $plan
+}
+
 proc case_path {name} {
     file join $::cases cdl $name.cdl
 }
@@ -319,7 +333,7 @@ puts "synth: planner"
 
 foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie} {
     tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
-        set plan [layout::plan [cell_netlist $cell] [geometry]]
+        set plan [planned $cell]
         set width [dict get $plan width]
         set off_grid {}
         foreach shape $layout::shapes {
@@ -333,8 +347,8 @@ foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv
         list [expr {$width > 0 && $width % 480 == 0}] [expr {[llength $layout::shapes] > 0}] $off_grid
     } -result {1 1 {}}
 
-    tcltest::test plan-repeat-$cell "$cell plans to the same shapes twice" -body {
-        set first [layout::plan [cell_netlist $cell] [geometry]]
+    tcltest::test plan-repeat-$cell "$cell plans to the same shapes again, after the plans of the other tests" -body {
+        set first [planned $cell]
         set shapes $layout::shapes
         set labels $layout::labels
         set second [layout::plan [cell_netlist $cell] [geometry]]
@@ -517,7 +531,7 @@ tcltest::test walls-apart {the two walls of every cell with devices stand apart}
     set geometry [geometry]
     set merged {}
     foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap} {
-        set width [dict get [layout::plan [cell_netlist $cell] $geometry] width]
+        set width [dict get [planned $cell] width]
         lappend merged $cell [layout::walls_merge $width]
     }
     return $merged
@@ -547,7 +561,7 @@ puts "synth: pin landings"
 proc missing_landings {cell} {
     set geometry [geometry]
     set netlist [cell_netlist $cell]
-    layout::plan $netlist $geometry
+    planned $cell
     set site [dict get $geometry site_width]
     set via2 [expr {[template::rule V2.a] / 2 + [template::rule V2.c1]}]
     set row [dict get $geometry gate_row]
@@ -755,7 +769,7 @@ tcltest::test island-pitch-raised {at M1.b raised by 0.05 um the gates of a cont
 
 tcltest::test plan-dffr-ring-ties {no point of the csl_dffr_1 ring strip is further than LU.d from a ring contact} -body {
     set geometry [geometry]
-    set plan [layout::plan [cell_netlist csl_dffr_1] $geometry]
+    set plan [planned csl_dffr_1]
     set width [dict get $plan width]
     set ring [dict get $geometry ring_row]
     set xs {}
@@ -776,7 +790,7 @@ tcltest::test plan-dffr-ring-ties {no point of the csl_dffr_1 ring strip is furt
 
 tcltest::test plan-dffr-metal2 {csl_dffr_1 keeps Metal2 off the rails and off the VBP track but for VBP itself} -body {
     set geometry [geometry]
-    layout::plan [cell_netlist csl_dffr_1] $geometry
+    planned csl_dffr_1
     set vbp_low [expr {[dict get $geometry vbp_y] - [dict get $geometry vbp_half]}]
     set vbp_high [expr {[dict get $geometry vbp_y] + [dict get $geometry vbp_half]}]
     set bad {}
@@ -811,7 +825,7 @@ tcltest::test analyse-dffr-capacitors {csl_dffr_1's capacitors are taken apart f
 tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 77 sites, and each capacitor's active stands Act.b from the sources on both sides} -body {
     set geometry [geometry]
     set netlist [cell_netlist csl_dffr_1]
-    set plan [layout::plan $netlist $geometry]
+    set plan [planned csl_dffr_1]
     set actives [lsort -integer -index 0 [lmap shape $layout::shapes {
         expr {[lindex $shape 0] eq "pdiff" ? [list [lindex $shape 1] [lindex $shape 3]] : [continue]}
     }]]
@@ -853,7 +867,7 @@ tcltest::test plan-capacitor-one-stage {a capacitor in a one-stage cell is refus
 foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1} {
     tcltest::test pmos-sides-$cell "$cell stretches its outer PMOS actives to the side margins" -body {
         set geometry [geometry]
-        set plan [layout::plan [cell_netlist $cell] $geometry]
+        set plan [planned $cell]
         set lefts {}
         set rights {}
         foreach shape $layout::shapes {
