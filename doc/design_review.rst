@@ -323,7 +323,7 @@ signoff/pending.
        2.28 ns rising and 3.37 ns falling (eca32b7), so the 2.0 ns stretch
        rows still miss (plan:spec:clock_to_q). The cell grew from 68 to 77
        sites, its mean supply current from 45 to 60 uA, and its summed
-       ripple (README, Clock rate).
+       ripple by 56 to 71 % (README, Clock rate and Switching noise).
    * - S3
      - One csl_inv_1 driving the CLK pins of two flip-flops: CLK takes
        about 4.2 ns to reach 0.5 V at ss, -40 C, and the register fails at

@@ -243,7 +243,7 @@ These are the figures of `signoff run signoff/csl.toml` on the cells of eca32b7.
 
 The first two columns are the results of `make period` at eca32b7. The last two are those at 76b45a3, when CLK drove a unit CKB and the true-clock legs of both latches, five gates.
 
-The clock path was chosen from five, run on the schematic with `signoff sim signoff/csl.toml register --schematic` and `ripple --schematic` on trial CDLs in scratch copies, which are not in the repository. The least periods are the shortest of 4.5, 5.0, 5.5 and 6.0 ns (csl_inv_1) and of 3.5, 4.0, 4.5 and 5.0 ns (csl_buf_1) at which the register had no wrong bit, and ≤ 4.5 means that the shortest trial passed. Sites are the planner's width, with the VBP capacitor shortened to fit the widest free span of each trial but the earlier path's. The ripple column is that of the ripple bench's VBP network as it stood before the counter's count was taken again (eca32b7), and – marks a figure that was not run.
+The clock path was chosen from five, run on the schematic with `signoff sim signoff/csl.toml register --schematic` and `ripple --schematic` on trial CDLs in scratch copies, which are not in the repository. The least periods are the shortest of 4.5, 5.0, 5.5 and 6.0 ns (csl_inv_1) and of 3.5, 4.0, 4.5 and 5.0 ns (csl_buf_1) at which the register had no wrong bit, and ≤ 4.5 means that the shortest trial passed. Sites are the planner's width, with the VBP capacitor shortened to fit the widest free span of each trial but the earlier path's. The ripple column uses the ripple bench's VBP network as it stood before eca32b7 brought it up to the counter's present cells, and – marks a figure that was not run.
 
 | Clock path | CLK pin (1.56 um gates) | Units in the clock stages | Sites | Clock to Q at ss, -40 C, rise / fall | Least period, csl_inv_1, tt / ss, -40 C | Least period, csl_buf_1, tt / ss, -40 C | Summed ripple over the kit's at ss, -40 C |
 |---|---|---|---|---|---|---|---|
@@ -255,7 +255,7 @@ The clock path was chosen from five, run on the schematic with `signoff sim sign
 
 A clock path behind the pin needs two stages to bring the true clock back, so Q rises four stages after CLK, and with the clocked legs on CK it must be followed by CKB, or the latches are open together after CLK falls. Those paths cut the pin to one or three gates and were the fastest with csl_inv_1 as the driver, but they carry five unit currents, and Q rises 0.45 to 0.75 ns later than with the path as drawn. With CKB of three unit currents the pin is five gates again, and it was slower than CKB of two. The path as drawn shortens both clock-to-Q edges and the least period with csl_inv_1 as the driver, and keeps or shortens the least period with csl_buf_1. The trade is nine sites (68 to 77), a third more supply current (45 to 60 uA mean at ss, -40 C), and more ripple. The extracted ripple at ss, 1.08 V, -40 C went from 6.43 to 10.9 % of the kit's, summed with the VBP network (Switching noise).
 
-csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a sixth stage) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
+csl_dffr_1 resets through a parallel branch on its two inverter stages (M = !(MB | R), Q = !(SB | R), with R from a stage of its own) rather than through RESET_B in series in the AOI stacks. The series form saves one MP_SRC, but its shared node under three branches is no set of legs. Drawn as nine three-deep legs per AOI instead (27 fingers, five input nets across each AOI), it was given to the planner at the first-cut sizes, which found no stage order that routes, so it has no generated width to set against the parallel form. Every cell has the ports VDD, GND, SUB and VBP. csl_bias drives VBP from the block pin IREF, and every other cell takes it. NMOS bodies are on SUB and PMOS bodies on VDD. GND never taps the substrate, so GND and SUB stay apart in extraction.
 
 ## Row
 
