@@ -347,7 +347,7 @@ foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv
         list [expr {$width > 0 && $width % 480 == 0}] [expr {[llength $layout::shapes] > 0}] $off_grid
     } -result {1 1 {}}
 
-    tcltest::test plan-repeat-$cell "$cell plans to the same shapes again, after the plans of the other tests" -body {
+    tcltest::test plan-repeat-$cell "$cell plans to the same shapes a second time" -body {
         set first [planned $cell]
         set shapes $layout::shapes
         set labels $layout::labels
