@@ -653,12 +653,14 @@ def input_fingers(point, finger_max_um=1.68):
     return max(1, -(-round(point["input_w"] * 1000) // round(finger_max_um * 1000)))
 
 
-def cdl_sizes(point, finger_max_um=1.68):
-    """Device size strings of one point"""
+def cdl_sizes(point, finger_max_um=1.68, units=1):
+    """Device size strings of one point; the diode and the single input are
+    those of a stage of `units` unit currents, whose source is `units` of
+    the unit source (m = units)"""
     source = f"w={nanometres(point['src_w'])} l={nanometres(point['src_l'])} ng={point['src_ng']}"
-    diode = f"w={nanometres(point['diode_w'])} l={nanometres(point['diode_l'])} ng=1"
+    diode = f"w={nanometres(units * point['diode_w'])} l={nanometres(point['diode_l'])} ng=1"
     length = nanometres(point["input_l"])
-    single = f"w={nanometres(point['input_w'])} l={length} ng={input_fingers(point, finger_max_um)}"
+    single = f"w={nanometres(units * point['input_w'])} l={length} ng={units * input_fingers(point, finger_max_um)}"
     legs = max(1, -(-round(2 * point['input_w'] * 1000) // round(finger_max_um * 1000)))
     stacked = f"w={nanometres(2 * point['input_w'] / legs)} l={length} ng=1"
     return source, diode, single, stacked, legs
@@ -681,14 +683,10 @@ def dffr_cdl(point, finger_max_um=1.68):
     lines = [".SUBCKT csl_dffr_1 Q CLK D RESET_B VDD GND SUB VBP",
              "*.PININFO CLK:I D:I RESET_B:I Q:O VDD:B GND:B SUB:B VBP:I"]
 
-    length = nanometres(point["input_l"])
-    fingers = input_fingers(point, finger_max_um)
-
     def stage(name, output, singles, branches, units=1):
         """One stage of `units` unit currents: its source, diode and every
         single input scaled by that count, as the planner requires"""
-        diode_k = f"w={nanometres(units * point['diode_w'])} l={nanometres(point['diode_l'])} ng=1"
-        single_k = f"w={nanometres(units * point['input_w'])} l={length} ng={units * fingers}"
+        _, diode_k, single_k, _, _ = cdl_sizes(point, finger_max_um, units)
         lines.append(f"MP_{name} {output} VBP VDD VDD sg13_lv_pmos m={units} {source}")
         lines.append(f"MN_{name}_DIODE {output} {output} GND SUB sg13_lv_nmos m=1 {diode_k}")
         for gate in singles:

@@ -55,29 +55,27 @@ def um(text):
     return round(float(text[:-1]) * scale, 3)
 
 
-def cdl_sizes(path):
-    """Device name to (W, L, fingers) of a CDL file"""
-    sizes = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^(M\w+) .* w=(\S+) l=(\S+) ng=(\d+)", line)
-        if match:
-            sizes[match.group(1)] = (um(match.group(2)), um(match.group(3)), int(match.group(4)))
-    return sizes
+DEVICE = re.compile(r"^(M\w+) (\S+) (\S+) (\S+) (\S+) (\S+) m=(\d+) w=(\S+) l=(\S+) ng=(\d+)$")
 
 
 def devices(text, skip=None):
-    """Connections and sizes of every device of a CDL text, sizes in nm,
-    without the names; devices named with the prefix skip are left out"""
+    """Name, connections and sizes of every device of a CDL text, W and L in
+    nm; devices named with the prefix skip are left out"""
     found = []
     for line in text.splitlines():
         if not line.startswith("M") or (skip and line.startswith(skip)):
             continue
-        match = re.match(r"^M\w+ (\S+) (\S+) (\S+) (\S+) (\S+) m=(\d+) w=(\S+) l=(\S+) ng=(\d+)$", line)
+        match = DEVICE.match(line)
         if not match:
             raise ValueError(f"device line not read: {line}")
-        d, g, s, b, model, m, w, l, ng = match.groups()
-        found.append((d, g, s, b, model, int(m), round(um(w) * 1000), round(um(l) * 1000), int(ng)))
+        name, d, g, s, b, model, m, w, l, ng = match.groups()
+        found.append((name, d, g, s, b, model, int(m), round(um(w) * 1000), round(um(l) * 1000), int(ng)))
     return found
+
+
+def cdl_sizes(path):
+    """Device name to (W, L, fingers) of a CDL file, W and L in um"""
+    return {device[0]: (device[7] / 1000, device[8] / 1000, device[9]) for device in devices(path.read_text())}
 
 
 class Limits(unittest.TestCase):
@@ -314,8 +312,8 @@ class Points(unittest.TestCase):
 
     def test_chosen_dffr_matches_cell(self):
         say("the study's csl_dffr_1 at the chosen point has the devices of cells/csl_dffr_1.cdl but its capacitor")
-        drawn = devices(Path(ROOT / "cells/csl_dffr_1.cdl").read_text(), skip="MP_DCAP")
-        generated = devices(study.dffr_cdl(CHOSEN))
+        drawn = [device[1:] for device in devices((ROOT / "cells/csl_dffr_1.cdl").read_text(), skip="MP_DCAP")]
+        generated = [device[1:] for device in devices(study.dffr_cdl(CHOSEN))]
         self.assertEqual(sorted(generated), sorted(drawn))
         self.assertIn(("CKB", "CLK", "GND", "SUB", "sg13_lv_nmos", 1, 3120, 260, 2), drawn)
 
