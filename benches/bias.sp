@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Inputs at the levels of a stage driven by a like stage
 vlow in 0 0
@@ -29,6 +32,14 @@ vunit unit 0 {iunit}
 
 .control
 op
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp) > 0 & v(vbp) < v(vdd) & v(iref) < v(vdd)
+  let bias_ok = 1
+end
+print bias_ok
+
 let k_low = -i(vlowsup) / v(unit)
 let k_high = -i(vhighsup) / v(unit)
 let vol = v(ylow)

@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Chain from a rail-driven first stage: n3 is driven by n2 and loads x4
 vin in 0 pulse(0 {vdd} 2n 50p 50p 10n 20n)
@@ -18,6 +21,13 @@ iprobe 0 n3 dc 0 ac 1
 
 .control
 tran 2p 24n
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp)[0] > 0 & v(vbp)[0] < v(vdd)[0] & v(iref)[0] < v(vdd)[0]
+  let bias_ok = 1
+end
+print bias_ok
 
 * Thresholds at half of the stage's settled swing
 meas tran voh find v(n3) at=1.9n

@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Shape the input edge through one like stage
 vin in 0 pulse(0 {vdd} 2n 50p 50p 15n 30n)
@@ -47,6 +50,13 @@ x4f1 q4f1 y4 dlow rhigh vdd 0 0 vbp csl_dffr_1
 
 .control
 tran 2p 34n
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp)[0] > 0 & v(vbp)[0] < v(vdd)[0] & v(iref)[0] < v(vdd)[0]
+  let bias_ok = 1
+end
+print bias_ok
 
 * Thresholds at half of each node's settled swing
 meas tran a_low find v(a1) at=1.9n

@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Chain of five stages, each loading the next and three more like stages
 vin in 0 pulse(0 {vdd} 2n 50p 50p 15n 30n)
@@ -30,6 +33,13 @@ x5l2 n5l2 n5 vdd 0 0 vbp csl_inv_1
 
 .control
 tran 2p 34n
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp)[0] > 0 & v(vbp)[0] < v(vdd)[0] & v(iref)[0] < v(vdd)[0]
+  let bias_ok = 1
+end
+print bias_ok
 
 * Thresholds at half of the stage's settled swing
 meas tran voh find v(n3) at=1.9n

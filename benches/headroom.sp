@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Chain held low at its input, for the levels of a stage driven by a like stage
 vlow in 0 0
@@ -20,6 +23,14 @@ xdut y 0 vddh 0 0 vbp csl_inv_1
 
 .control
 op
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp) > 0 & v(vbp) < v(vdd) & v(iref) < v(vdd)
+  let bias_ok = 1
+end
+print bias_ok
+
 let voh = v(n3)
 let vol = v(n4)
 print voh vol

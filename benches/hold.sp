@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Rail sources, each through two like stages so every pin sees CSL levels.
 * CLK rises at 20, 56 and 92 ns and falls at 38, 74 and 110 ns.
@@ -51,6 +54,13 @@ vvih vih 0 {csl_vih}
 
 .control
 tran 50p 125n
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp)[0] > 0 & v(vbp)[0] < v(vdd)[0] & v(iref)[0] < v(vdd)[0]
+  let bias_ok = 1
+end
+print bias_ok
 
 * Q = 1 from just before the first falling edge on, Q = 0 from reset on
 meas tran q1s_min min v(q1s) from=37n to=125n

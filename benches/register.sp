@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
 * Periods of the register clocked by csl_inv_1 and of the one clocked by csl_buf_1
 .param period_inv = 10n
@@ -53,6 +56,14 @@ xload_buf qload_buf q2_buf vdd 0 0 vbp csl_inv_1
 
 .control
 op
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp) > 0 & v(vbp) < v(vdd) & v(iref) < v(vdd)
+  let bias_ok = 1
+end
+print bias_ok
+
 let stop = 20n + 43 * v(period)
 tran 10p $&stop 0 50p
 

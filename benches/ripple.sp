@@ -25,6 +25,9 @@ xdut q clk d reset_b vff 0 0 vbp csl_dffr_1
 vdrv vdrv 0 {vdd}
 irefdrv vdrv irefdrv {iunit}
 xbiasdrv irefdrv vdrv 0 0 vbpdrv csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(irefdrv)={vdd/2} v(vbpdrv)={vdd/2}
 xc1 clk1 clkr vdrv 0 0 vbpdrv csl_inv_1
 xc2 clk clk1 vdrv 0 0 vbpdrv csl_inv_1
 xd1 d1 dr vdrv 0 0 vbpdrv csl_inv_1
@@ -42,6 +45,9 @@ xload qload q vdrv 0 0 vbpdrv csl_inv_1
 vnet vnet 0 {vdd}
 iref vnet iref {iunit}
 xbias iref vnet 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 xtaps vnet 0 0 vbp csl_tap m=18
 xfills vnet 0 0 vbp csl_fill m=426
 xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=52
@@ -57,6 +63,13 @@ xkload kqload kq vkdrv 0 sg13g2_inv_1
 
 .control
 tran 10p 320n
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbpdrv)[0] > 0 & v(vbpdrv)[0] < v(vdrv)[0] & v(irefdrv)[0] < v(vdrv)[0] & v(vbp)[0] > 0 & v(vbp)[0] < v(vnet)[0] & v(iref)[0] < v(vnet)[0]
+  let bias_ok = 1
+end
+print bias_ok
 
 * Supply currents as drawn from each supply, on an even 10 ps grid
 let i_kit = -i(vkit)

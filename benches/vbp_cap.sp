@@ -4,6 +4,9 @@
 vsup vdd 0 {vdd}
 iref vdd iref {iunit}
 xbias iref vdd 0 0 vbp csl_bias
+* Start the bias at mid-supply: the ideal IREF into its diode also has a
+* root far above VDD, which the operating point can land on at ss, -40 C
+.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 ecopy vbpc 0 vbp 0 1
 
 * Inputs at the levels of a stage driven by a like stage, on the quiet supply
@@ -54,6 +57,14 @@ xbiascell irefb vbiasv 0 0 vbpb csl_bias
 
 .control
 op
+
+* Fail on a dead bias: VBP outside the supply or IREF's node above it
+let bias_ok = 0
+if v(vbp) > 0 & v(vbp) < v(vdd) & v(iref) < v(vdd)
+  let bias_ok = 1
+end
+print bias_ok
+
 let vbp_v = v(vbp)
 print vbp_v
 alter vbiasvbp dc = $&vbp_v

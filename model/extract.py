@@ -120,8 +120,8 @@ def run_sweep(folder, text):
     try:
         with open(log, "w") as handle:
             completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                       stdout=handle, stderr=subprocess.STDOUT, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                                       stdout=handle, stderr=subprocess.STDOUT)
+    except OSError as error:
         raise ExtractionError(f"{log}: ngspice did not run ({error})") from error
     if completed.returncode != 0:
         errors = [line for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]

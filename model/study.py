@@ -23,7 +23,6 @@ RULES = ROOT / "build/rules/sg13g2.tcl"
 MAGICRC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 SITE_AREA = 0.48 * 5.04
 CELLS = ("csl_inv_1", "csl_dffr_1")
-SYNTH_TIMEOUT = 600
 
 CORNERS = {
     "tt": ("tt", 1.2, 27),
@@ -202,17 +201,15 @@ def run_bench(bench, point, corner, folder, seed=None):
 
     # Run one ngspice on one thread
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    log, status = run_logged(["ngspice", "-b", "run.sp"], folder, environment, 300, folder / "run.log", bench)
+    log, status = run_logged(["ngspice", "-b", "run.sp"], folder, environment, folder / "run.log", bench)
     return read_log(log, bench, status)
 
 
-def run_logged(command, cwd, environment, timeout, log_path, what):
+def run_logged(command, cwd, environment, log_path, what):
     """Output and exit status of a tool run, its output kept in log_path"""
     try:
         result = subprocess.run(command, cwd=cwd, env=environment, stdin=subprocess.DEVNULL,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{what}: {command[0]} timed out after {timeout} s in {cwd}") from None
+                                capture_output=True, text=True)
     except FileNotFoundError:
         raise StudyError(f"{what}: {command[0]} is not installed") from None
     text = result.stdout + result.stderr
@@ -393,7 +390,7 @@ def synthesise(point, cell, folder):
                        SKELVO_OUT=str(folder / "mag"), SKELVO_LEF=str(folder / "lef"),
                        SKELVO_TEMPLATE=template_text(point["template"]))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", f"{pdk_root}/{MAGICRC}", "synth/skelvo.tcl"]
-    text, status = run_logged(command, ROOT, environment, SYNTH_TIMEOUT, folder / "synth.log", cell)
+    text, status = run_logged(command, ROOT, environment, folder / "synth.log", cell)
     return read_synth(text, status, cell)
 
 

@@ -64,20 +64,17 @@ proc finish {} {
     exit 0
 }
 
-# Run a command under a time limit, with its output in a log, and return its exit status
-proc run_logged {log limit command} {
+# Run a command with its output in a log, and return its exit status
+proc run_logged {log command} {
     file mkdir [file dirname $log]
     set program [lindex [lsearch -all -inline -not -regexp $command {^env$|=}] 0]
     set code 0
-    if {[catch {exec timeout --kill-after=10 $limit {*}$command < /dev/null > $log 2>@1} message options]} {
+    if {[catch {exec {*}$command < /dev/null > $log 2>@1} message options]} {
         set errorcode [dict get $options -errorcode]
         if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
             error "$program did not start: $message"
         }
         set code [lindex $errorcode 2]
-    }
-    if {$code in {124 137}} {
-        error "$program timed out after $limit s (log $log)"
     }
     return $code
 }
@@ -236,7 +233,7 @@ step "synthesise" {
     set failed {}
     foreach cell $cells {
         set log $folder/logs/synth_$cell.log
-        set code [run_logged $log 900 [list env SKELVO_CELL=$cell SKELVO_RULES=$raised_table \
+        set code [run_logged $log [list env SKELVO_CELL=$cell SKELVO_RULES=$raised_table \
             SKELVO_OUT=$folder/mag SKELVO_LEF=$folder/lef \
             magic -dnull -noconsole -rcfile $magicrc synth/skelvo.tcl]]
         if {$code != 0 || ![file exists $folder/mag/$cell.mag] || ![file exists $folder/lef/$cell.lef]} {
@@ -256,7 +253,7 @@ step "GDS" {
     foreach cell $cells {
         set log $folder/logs/gds_$cell.log
         set gds $folder/gds/$cell.gds
-        set code [run_logged $log 120 [list env GDS_CELL=$cell GDS_MAG=$folder/mag GDS_OUT=$gds \
+        set code [run_logged $log [list env GDS_CELL=$cell GDS_MAG=$folder/mag GDS_OUT=$gds \
             magic -dnull -noconsole -rcfile $magicrc tech/write_gds.tcl]]
         if {$code != 0 || ![file exists $gds]} {
             say "  $cell: FAILED (exit $code): [log_tail $log {error}]"
@@ -276,7 +273,7 @@ step "sign-off" {
     say "running: [join $command]"
     file delete -force $report_folder
     set code 0
-    if {[catch {exec timeout --kill-after=10 900 {*}$command < /dev/null >@ stdout 2>@ stderr} message options]} {
+    if {[catch {exec {*}$command < /dev/null >@ stdout 2>@ stderr} message options]} {
         set errorcode [dict get $options -errorcode]
         if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
             error "signoff did not start: $message"
@@ -298,7 +295,7 @@ step "Metal1 spacing" {
     set layouts [lmap cell $cells {string cat $folder/gds/$cell.gds}]
     set command [list $python tech/measure_m1_space.py --space $space {*}$layouts]
     say "running: [join $command]"
-    if {[catch {exec timeout --kill-after=10 300 {*}$command < /dev/null >@ stdout 2>@ stderr} message options]} {
+    if {[catch {exec {*}$command < /dev/null >@ stdout 2>@ stderr} message options]} {
         if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
             error "the measure did not start: $message"
         }

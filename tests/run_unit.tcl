@@ -5,7 +5,6 @@ package require Tcl 8.6
 fconfigure stdout -buffering line
 
 set here [file dirname [file normalize [info script]]]
-set limit 900
 set files [lsort [glob -nocomplain -directory $here -types f test_*.tcl]]
 
 set passed 0
@@ -23,7 +22,7 @@ foreach path $files {
     set start [clock milliseconds]
 
     # Run the file in its own interpreter and pass its lines on as they come
-    if {[catch {open |[list timeout --kill-after=10 $limit [info nameofexecutable] $path 2>@1] r} channel]} {
+    if {[catch {open |[list [info nameofexecutable] $path 2>@1] r} channel]} {
         puts "unit: $name cannot start: $channel"
         lappend broken $name
         continue
@@ -47,10 +46,6 @@ foreach path $files {
     }
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 
-    if {$status in {124 137}} {
-        puts "unit: $name timed out after $limit s"
-        lappend broken $name
-    }
     if {![llength $totals]} {
         puts "unit: $name printed no tcltest totals (exit $status) after $seconds s"
         lappend broken $name

@@ -20,50 +20,61 @@ def say(text):
     print(f"levels: {text}", file=sys.stderr, flush=True)
 
 
-def check(limits, logs="good"):
+def check(levels, logs="good", limits="limits.toml"):
     """Exit status and output of the check command"""
     output = io.StringIO()
     with redirect_stdout(output):
-        status = levels_params.main(["check", "--limits", str(CASES / limits), "--logs", str(CASES / logs)])
+        status = levels_params.main(["check", "--limits", str(CASES / limits), "--levels", str(CASES / levels),
+                                     "--logs", str(CASES / logs)])
     return status, output.getvalue()
 
 
 class Check(unittest.TestCase):
     def test_good(self):
         say("params equal to the logs pass")
-        status, output = check("limits.toml")
+        status, output = check("levels.toml")
         self.assertEqual(status, 0, output)
         self.assertEqual(output.count(", ok"), 8, output)
 
     def test_inside(self):
         say("4.55 mV over and 4.54 mV under pass")
-        status, output = check("limits_inside.toml")
+        status, output = check("levels_inside.toml")
         self.assertEqual(status, 0, output)
 
     def test_past_high(self):
         say("a param 5.55 mV over its level fails")
-        status, output = check("limits_past_high.toml")
+        status, output = check("levels_past_high.toml")
         self.assertEqual(status, 1, output)
         self.assertIn("tt csl_voh: written 0.588 V, levels 0.5825 V, off", output)
         self.assertEqual(output.count(", off"), 1, output)
 
     def test_past_low(self):
         say("a param 5.54 mV under its level fails")
-        status, output = check("limits_past_low.toml")
+        status, output = check("levels_past_low.toml")
         self.assertEqual(status, 1, output)
         self.assertIn("tt csl_vil: written 0.403 V, levels 0.4081 V, off", output)
 
     def test_failing_cases(self):
-        for what, limits, logs, message in (
-                ("a corner without a param", "limits_no_vih.toml", "good", "ss csl_vih: not in"),
-                ("a corner without a log", "limits.toml", "missing", "ss/run.log: no levels log"),
-                ("VIL over VIH", "limits.toml", "unordered", "levels out of order"),
-                ("a missing limits file", "nothing.toml", "good", "cannot check")):
+        for what, levels, logs, message in (
+                ("a corner without a param", "levels_no_vih.toml", "good", "ss csl_vih: not in"),
+                ("a corner without its levels", "levels_no_ss.toml", "good", "ss csl_vol: not in"),
+                ("a corner the limits lack", "levels_other_corner.toml", "good", "corner slow_hot is not in"),
+                ("a param that is no level", "levels_extra_param.toml", "good", "holds iunit"),
+                ("a garbled levels file", "levels_garbled.toml", "good", "garbled"),
+                ("a missing levels file", "nothing.toml", "good", "cannot read"),
+                ("a corner without a log", "levels.toml", "missing", "ss/run.log: no levels log"),
+                ("VIL over VIH", "levels.toml", "unordered", "levels out of order")):
             with self.subTest(case=what):
                 say(f"{what} fails")
-                status, output = check(limits, logs)
+                status, output = check(levels, logs)
                 self.assertEqual(status, 1, output)
                 self.assertIn(message, output)
+
+    def test_missing_limits(self):
+        say("a missing limits file fails")
+        status, output = check("levels.toml", limits="nothing.toml")
+        self.assertEqual(status, 1, output)
+        self.assertIn("cannot check", output)
 
     def test_garbled_value(self):
         say("an unreadable value fails")
@@ -74,26 +85,29 @@ class Check(unittest.TestCase):
         say("a log without VIL fails")
         with self.assertRaisesRegex(levels_params.LevelsError, "no vil"):
             levels_params.read_log(CASES / "garbled/ss/run.log")
-        status, output = check("limits.toml", "garbled")
+        status, output = check("levels.toml", "garbled")
         self.assertEqual(status, 1, output)
 
 
 class Write(unittest.TestCase):
     def setUp(self):
         SCRATCH.mkdir(parents=True, exist_ok=True)
-        self.limits = SCRATCH / "limits.toml"
-        shutil.copy(CASES / "limits_past_high.toml", self.limits)
+        self.levels = SCRATCH / "levels.toml"
+        shutil.copy(CASES / "levels_past_high.toml", self.levels)
 
     def test_write(self):
-        say("write replaces the levels and keeps other params")
-        written = levels_params.write(self.limits, CASES / "good")
-        self.assertEqual(written["tt"], {"iunit": 4e-06, "csl_vol": 0.016, "csl_voh": 0.582,
-                                         "csl_vil": 0.408, "csl_vih": 0.517})
-        self.assertEqual(written["ss"], {"csl_vol": 0.016, "csl_voh": 0.593, "csl_vil": 0.392,
-                                         "csl_vih": 0.513})
-        status, output = check(self.limits)
-        self.assertEqual(status, 0, output)
-        self.assertIn("# VOH of tt written", self.limits.read_text())
+        say("write makes the levels file anew from the logs")
+        written = levels_params.write(CASES / "limits.toml", self.levels, CASES / "good")
+        self.assertEqual(written["tt"], {"csl_vol": 0.016, "csl_voh": 0.582, "csl_vil": 0.408, "csl_vih": 0.517})
+        self.assertEqual(written["ss"], {"csl_vol": 0.016, "csl_voh": 0.593, "csl_vil": 0.392, "csl_vih": 0.513})
+        output = io.StringIO()
+        with redirect_stdout(output):
+            status = levels_params.main(["check", "--limits", str(CASES / "limits.toml"),
+                                         "--levels", str(self.levels), "--logs", str(CASES / "good")])
+        self.assertEqual(status, 0, output.getvalue())
+        text = self.levels.read_text()
+        self.assertTrue(text.startswith("# CSL levels of every corner, generated by"), text)
+        self.assertNotIn("# VOH of tt written", text)
 
     def test_rounding(self):
         say("VIL rounds down and VIH up, the drive levels to the nearest mV")
@@ -106,10 +120,10 @@ class Write(unittest.TestCase):
 
     def test_write_missing_log(self):
         say("write with a missing log fails and leaves the file")
-        before = self.limits.read_text()
+        before = self.levels.read_text()
         with self.assertRaises(levels_params.LevelsError):
-            levels_params.write(self.limits, CASES / "missing")
-        self.assertEqual(self.limits.read_text(), before)
+            levels_params.write(CASES / "limits.toml", self.levels, CASES / "missing")
+        self.assertEqual(self.levels.read_text(), before)
 
 
 if __name__ == "__main__":

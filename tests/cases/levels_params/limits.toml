@@ -1,4 +1,4 @@
-# Two corners with the levels of the good logs
+# Two corners, with the unit current and without the levels
 kind = "cells"
 kit = "ihp-sg13g2"
 
@@ -7,11 +7,11 @@ name = "tt"
 process = "tt"
 vdd = 1.2
 temp = 27
-params = {iunit = 4e-06, csl_vol = 0.016, csl_voh = 0.582, csl_vil = 0.408, csl_vih = 0.517}
+params = {iunit = 4e-06}
 
 [[corner]]
 name = "ss"
 process = "ss"
 vdd = 1.08
 temp = 125
-params = {csl_vol = 0.016, csl_voh = 0.593, csl_vil = 0.392, csl_vih = 0.513}
+params = {iunit = 4e-06}

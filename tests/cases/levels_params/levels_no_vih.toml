@@ -1,0 +1,9 @@
+# The ss corner has no VIH
+
+[[corner]]
+name = "tt"
+params = {csl_vol = 0.016, csl_voh = 0.582, csl_vil = 0.408, csl_vih = 0.517}
+
+[[corner]]
+name = "ss"
+params = {csl_vol = 0.016, csl_voh = 0.593, csl_vil = 0.392}

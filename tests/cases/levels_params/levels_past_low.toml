@@ -1,0 +1,9 @@
+# VIL of tt written 5.54 mV under the good log
+
+[[corner]]
+name = "tt"
+params = {csl_vol = 0.016, csl_voh = 0.582, csl_vil = 0.4026, csl_vih = 0.517}
+
+[[corner]]
+name = "ss"
+params = {csl_vol = 0.016, csl_voh = 0.593, csl_vil = 0.392, csl_vih = 0.513}

@@ -33,7 +33,7 @@ make test
 
 ## Sign-off
 
-`signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners and the specification rows) and signoff/csl.toml the cells, paths and benches. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
+`signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners with the unit current, and the specification rows). It is locked, and the project keeps an equal copy of the shared one. signoff/csl.levels.toml adds the CSL levels to each corner, and signoff/csl.toml holds the cells, paths, benches and the specification rows added since the last lock. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
 
 The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (1.2 V, 27 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C) and ff_cold (1.32 V, -40 C). Each bench feeds csl_bias from an ideal IREF at the unit current, the iunit param of every corner in signoff/csl.limits.toml (8 uA).
 
@@ -58,6 +58,12 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
+
+### Bias start
+
+An ideal current source into the diode of csl_bias has a second DC solution far above the supply, and Newton's method can land on it. At ss, 1.08 V, -40 C, 13 of the 200 mismatch samples of the levels bench put the IREF node near 1e11 V and VBP at 1.9 V, above the 1.08 V supply, with every stage output under 0.19 V (`signoff sim signoff/csl.toml levels --corner ss_cold --samples 200` at 8e461c0). Every bench, the logic fixture and the characteriser therefore start the operating point with `.nodeset v(iref)={vdd/2} v(vbp)={vdd/2}`. A nodeset only seeds the first Newton iteration and adds no element, so the judged circuit is unchanged, whereas ramping the supplies from zero would only serve transient runs and not the DC sweeps of the levels, headroom and tie benches. With the start, all 200 samples of that run reach the true point.
+
+Every bench that biases from csl_bias also prints `bias_ok`, which is 1 only when VBP lies between 0 V and its supply and the IREF node sits below the supply at the operating point, and a row of signoff/csl.toml binds it to 1 for each bench (`levels_bias_ok` and so on). `levels_bias_ok_mismatch` runs the levels bench's 200 samples at tt, ss_cold and ff_cold, and `hold_bias_ok_mismatch` the hold bench's 30 samples at ss_cold. tests/test_bias_start.py runs each bench's guard on ideal sources 1 mV either side of each bound and at the false root, and runs the case tests/cases/bias_start: the hold bench with a second VBP capacitor (W 0.8 um, L 1.06 um) at each flip-flop, over 200 samples at ss_cold. Without the start, sample 83 of that case landed at 3.2e11 V on IREF and 1.91 V on VBP.
 
 ## Switching noise
 
@@ -126,7 +132,7 @@ signoff's logic check simulates each extracted cell through every input vector a
 | ff, 1.32 V, 125 C | 0.030 | 0.475 | 0.229 | 0.363 |
 | ff, 1.32 V, -40 C | 0.022 | 0.526 | 0.342 | 0.447 |
 
-The params are written by `python3 benches/levels_params.py write` from the levels bench of the last sign-off, and the table gives them as b5c3b47 wrote them for the 8 uA stage. VIL is rounded down and VIH up to the mV, so an output is judged no more loosely than the bench's own threshold. `make test` runs `python3 benches/levels_params.py check` after the sign-off, which fails when a param differs from the bench by more than 5 mV, so after a change to the stage you write the params again and commit them.
+The params are written into signoff/csl.levels.toml by `python3 benches/levels_params.py write` from the levels bench of the last sign-off, and the table gives them as b5c3b47 wrote them for the 8 uA stage. The file says that it is generated, and the script rewrites it whole. VIL is rounded down and VIH up to the mV, so an output is judged no more loosely than the bench's own threshold. `make test` runs `python3 benches/levels_params.py check` after the sign-off, which fails when a param differs from the bench by more than 5 mV, or when a corner of the limits has no levels, so after a change to the stage you write the file again and commit it.
 
 csl_bias and csl_tap have no logic, so signoff/csl.toml gives each a bench that stands in for the logic check: benches/bias.sp and benches/tap.sp, whose rows must pass. csl_fill has no output and nothing to simulate.
 
