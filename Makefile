@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised period clean
+.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised period lib libtt sta clean
 
 all: rules cells
 
@@ -98,6 +98,21 @@ levels:
 corners: all
 	signoff run signoff/csl.toml --only logic,spec -v
 
+# Liberty of every corner from ngspice runs on the extracted cells, then the
+# Verilog models' specify delays from the typical one. It prints its
+# core-minutes, and the files are committed.
+lib: all
+	python3 -m char --corners all --out lib
+	python3 -m char.verilog lib/skelvo_csl_tt.lib
+
+# The typical corner into build/lib, which the sign-off compares with lib/
+libtt: all
+	python3 -m char --corners tt --out build/lib
+
+# Worst path of the hand-mapped counter in OpenSTA at STA_CORNER (ss_cold)
+sta:
+	sta -no_init -no_splash -exit block/sta_counter.tcl
+
 # Least period of the two-flop register at tt and ss, -40 C for each clock
 # driver, by bisection on the committed views
 period:
@@ -109,7 +124,7 @@ raised: rules
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit model all repeat review mirror block signoff levels raised; do \
+	@for target in unit model all repeat review mirror block libtt signoff levels raised; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \

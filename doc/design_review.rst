@@ -490,3 +490,77 @@ tried (9.16 uA, against 9.40 uA with D toggling every second cycle and
 7.26 uA with D held); the counts of quiet stages and taps match the block; and a lumped
 VBP net is fair, because the row's Metal2 VBP track is tens of ohms against
 the bias's kilohms.
+
+Review of the plan for use in a block, and of the Liberty
+---------------------------------------------------------
+
+These findings come from two later reviews of the plan, one of its use in a
+block and one of the Liberty and the block's sign-off. The rows below are
+those that the characteriser covers. U1 to U3 and V4 to V5 belong to later
+parts of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 31 31
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U4
+     - A characterisation fixture that fed IREF at 10 uA to a stage sized
+       for 4 uA would make the Liberty about 1.8 times fast and take the
+       source out of its headroom at ss, -40 C.
+     - high
+     - The unit current is a param of every corner of the locked
+       signoff/csl.limits.toml, and every bench and fixture takes it from
+       there.
+     - char/corners.py reads iunit from the limits file and the
+       characteriser's fixture feeds csl_bias from it, as every bench does
+       with ``{iunit}``. Each Liberty states the IREF it holds for in its
+       header. tests/test_char.py checks that the typical corner reads
+       8 uA, and compares csl_inv_1's rising slew and delay into sixteen
+       unit loads with C dV / I at that current (3.25 ns against 3.06 ns,
+       and 2.58 ns against 2.55 ns), which a current off by 1.8 times would
+       fail.
+   * - V1
+     - Thresholds written as shares of the supply would re-simulate 90 to
+       130 ps off, because signoff reads them as shares of the CSL swing.
+     - high
+     - Thresholds of 50, 20 and 80 as shares of the CSL swing, inputs
+       ramped between csl_vol and csl_voh, outputs measured on the same
+       swing, tried first on csl_inv_1.
+     - char/decks.py ramps every input between the corner's csl_vol and
+       csl_voh and measures every output on the swing it settles to, and
+       each Liberty says so in its header. csl_inv_1 alone was tried first
+       with ``signoff run signoff/csl.toml --only liberty,arcs``, and every
+       delay and slew item of the combinational cells now passes at all
+       five corners. Measuring outputs on the corner's levels instead left
+       csl_inv_2's rising slew at ff, 1.32 V, 125 C 5.1% off, because
+       csl_inv_2 settles to 0.488 V where csl_voh is 0.475 V.
+   * - V2
+     - A change rebuilt with ``make`` and ``make views`` but not ``make lib``
+       would leave a Liberty a few percent optimistic and untested at most
+       grid points.
+     - high
+     - CI characterises the typical corner into build/lib and the rebuilt
+       check compares it; every Liberty records each cell's netlist
+       fingerprint.
+     - ``make test`` runs ``make libtt`` before the sign-off, whose rebuilt
+       check compares build/lib/skelvo_csl_tt.lib with lib/. Every cell
+       group carries the SHA-256 of its extracted netlist, and
+       tests/test_char.py compares it with a fresh ``signoff extract`` at
+       all five corners and fails on a copy with one capacitor changed.
+       The planted fault bias_ratio_half halves MN_MIR in csl_bias and
+       remakes the layout only, and the arcs check fails on the stale
+       Liberty.
+   * - V3
+     - Five corners at 20 core-minutes for two would take 25 minutes on
+       2 cores.
+     - high
+     - Budgets of 12 core-minutes for the typical corner and 60 for all
+       five, printed by ``make lib``.
+     - ``make lib`` prints its core-minutes of ngspice: 6.7 to 7.8 for the five
+       corners and 1.6 for the typical corner alone, each table swept in
+       one ngspice process.

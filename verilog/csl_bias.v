@@ -5,7 +5,8 @@ module csl_bias (IREF, VBP);
 
 	// Analogue ports: IREF takes the reference current and VBP carries the
 	// bias of every MP_SRC, so the model has no function
-	inout IREF, VBP;
+	input IREF;
+	output VBP;
 
 	specify
 	endspecify

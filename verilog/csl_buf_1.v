@@ -8,10 +8,10 @@ module csl_buf_1 (X, A);
 
 	buf (X, A);
 
-	// Zero until the characteriser writes the typical Liberty
+	// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog
 	specify
-		(posedge A => (X : A)) = (0.0, 0.0);
-		(negedge A => (X : A)) = (0.0, 0.0);
+		(posedge A => (X : A)) = (0.7876, 0.5949);
+		(negedge A => (X : A)) = (0.7876, 0.5949);
 	endspecify
 
 endmodule

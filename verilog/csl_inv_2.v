@@ -8,10 +8,10 @@ module csl_inv_2 (Y, A);
 
 	not (Y, A);
 
-	// Zero until the characteriser writes the typical Liberty
+	// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog
 	specify
-		(posedge A => (Y : A)) = (0.0, 0.0);
-		(negedge A => (Y : A)) = (0.0, 0.0);
+		(posedge A => (Y : A)) = (0.2828, 0.3948);
+		(negedge A => (Y : A)) = (0.2828, 0.3948);
 	endspecify
 
 endmodule

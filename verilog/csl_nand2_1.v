@@ -11,12 +11,12 @@ module csl_nand2_1 (Y, A, B);
 	and (both, A, B);
 	not (Y, both);
 
-	// Zero until the characteriser writes the typical Liberty
+	// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog
 	specify
-		(posedge A => (Y : A)) = (0.0, 0.0);
-		(negedge A => (Y : A)) = (0.0, 0.0);
-		(posedge B => (Y : B)) = (0.0, 0.0);
-		(negedge B => (Y : B)) = (0.0, 0.0);
+		(posedge A => (Y : A)) = (0.7488, 0.4546);
+		(negedge A => (Y : A)) = (0.7488, 0.4546);
+		(posedge B => (Y : B)) = (0.9729, 0.4898);
+		(negedge B => (Y : B)) = (0.9729, 0.4898);
 	endspecify
 
 endmodule

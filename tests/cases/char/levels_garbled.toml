@@ -1,0 +1,4 @@
+# A garbled file
+
+[[corner]
+name = "tt"

@@ -1,0 +1,290 @@
+# Characteriser tests
+
+import re
+import shutil
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char import cells, corners, decks, kit, liberty, run, verilog  # noqa: E402
+
+CASES = ROOT / "tests/cases/char"
+SCRATCH = ROOT / "build/tests/char"
+CORNERS = ("tt", "ss", "ss_cold", "ff_hot", "ff_cold")
+
+
+def say(text):
+    print(f"char: {text}", file=sys.stderr, flush=True)
+
+
+def point_line(i, j, slew1=1e-10, delay1=1e-10):
+    values = [i, j, delay1, slew1, 2e-10, 3e-10, 1e-16, -1e-16, -8e-6, -8e-6, -8e-6, -2e-15, 2e-15]
+    return "point " + " ".join(f"{value:g}" for value in values)
+
+
+def arc_output():
+    return "\n".join(point_line(i, j) for i in range(5) for j in range(5)) + "\n"
+
+
+class Parse(unittest.TestCase):
+    def test_good_arc(self):
+        say("25 points are read")
+        points = run.parse_arc(arc_output(), "case")
+        self.assertEqual(len(points), 25)
+        self.assertAlmostEqual(points[(4, 4)]["slew2"], 3e-10)
+
+    def test_short_and_doubled(self):
+        say("24 points, or one point twice, fail")
+        lines = arc_output().splitlines()
+        with self.assertRaisesRegex(run.RunError, "24 of 25 points"):
+            run.parse_arc("\n".join(lines[:-1]), "case")
+        with self.assertRaisesRegex(run.RunError, "twice"):
+            run.parse_arc("\n".join(lines[:-1] + [lines[0]]), "case")
+
+    def test_garbled(self):
+        say("a garbled number or a short line fails")
+        lines = arc_output().splitlines()
+        lines[0] = lines[0].replace(" 1e-10", " 1e-1x", 1)
+        with self.assertRaisesRegex(run.RunError, "unreadable number"):
+            run.parse_arc("\n".join(lines), "case")
+        with self.assertRaisesRegex(run.RunError, "expected 13 words"):
+            run.parse_arc("point 0 0 1e-10\n", "case")
+
+    def test_slew_limits(self):
+        half = decks.HALF_NS * 1e-9
+        for slew, good in ((0.0, False), (1e-15, True), (half * 0.999, True), (half * 1.001, False)):
+            with self.subTest(slew=slew):
+                say(f"a slew of {slew:g} s {'passes' if good else 'fails'}")
+                lines = arc_output().splitlines()
+                lines[7] = point_line(1, 2, slew1=slew)
+                if good:
+                    run.parse_arc("\n".join(lines), "case")
+                else:
+                    with self.assertRaisesRegex(run.RunError, "slew1 of point"):
+                        run.parse_arc("\n".join(lines), "case")
+
+    def test_delay_limits(self):
+        half = decks.HALF_NS * 1e-9
+        for delay, good in ((-half * 0.999, True), (-half * 1.001, False), (half * 1.001, False)):
+            with self.subTest(delay=delay):
+                say(f"a delay of {delay:g} s {'passes' if good else 'fails'}")
+                lines = arc_output().splitlines()
+                lines[3] = point_line(0, 3, delay1=delay)
+                if good:
+                    run.parse_arc("\n".join(lines), "case")
+                else:
+                    with self.assertRaisesRegex(run.RunError, "delay1 of point"):
+                        run.parse_arc("\n".join(lines), "case")
+
+    def test_static(self):
+        say("static states: all four read, a missing or garbled one fails")
+        good = "state 00 -9e-6\nstate 01 -9e-6\nstate 10 -9e-6\nstate 11 -9.1e-6\n"
+        states, pins = run.parse_static(good, ["A", "B"], "case")
+        self.assertAlmostEqual(states["11"], 9.1e-6)
+        self.assertEqual(pins, {})
+        with self.assertRaisesRegex(run.RunError, "3 of 4 states"):
+            run.parse_static(good.replace("state 11 -9.1e-6\n", ""), ["A", "B"], "case")
+        with self.assertRaisesRegex(run.RunError, "unreadable number"):
+            run.parse_static(good.replace("-9.1e-6", "nan?"), ["A", "B"], "case")
+
+    def test_charge(self):
+        say("a pin deck prints one charge line")
+        self.assertEqual(run.parse_charge("charge -2e-15 2e-15\n", "case"), [-2e-15, 2e-15])
+        with self.assertRaisesRegex(run.RunError, "0 charge lines"):
+            run.parse_charge("nothing\n", "case")
+
+
+class Inputs(unittest.TestCase):
+    def test_corners(self):
+        say("corners take the unit current from the limits and the levels from the levels file")
+        known = corners.corners()
+        self.assertEqual(list(known), list(CORNERS))
+        self.assertEqual(known["tt"]["iunit"], 8e-06)
+        self.assertLess(known["ss_cold"]["vol"], known["ss_cold"]["voh"])
+
+    def test_corner_cases(self):
+        for levels, message in (("levels_no_voh.toml", "no csl_voh"), ("levels_other.toml", "is not in"),
+                                ("levels_garbled.toml", "garbled"), ("nothing.toml", "cannot read")):
+            with self.subTest(levels=levels):
+                say(f"{levels} fails")
+                with self.assertRaisesRegex(corners.CornerError, message):
+                    corners.corners(CASES / "limits.toml", CASES / levels)
+
+    def test_units(self):
+        say("unit currents of each cell from its CDL")
+        expected = {"csl_inv_1": 1, "csl_inv_2": 2, "csl_buf_1": 3, "csl_nand2_1": 1, "csl_tie": 2,
+                    "csl_dffr_1": 8, "csl_bias": 1, "csl_tap": 0, "csl_fill": 0}
+        for cell, units in expected.items():
+            with self.subTest(cell=cell):
+                self.assertEqual(cells.describe(cell)["units"], units)
+
+    def test_cdl_cases(self):
+        say("a source of half a unit, pins that differ and an unknown cell fail")
+        with self.assertRaisesRegex(cells.CellError, "no whole number"):
+            cells.unit_currents([{"model": "sg13_lv_pmos", "nets": ["Y", "VBP", "VDD", "VDD"], "w": 0.8e-6, "m": 1}],
+                                1.6e-6)
+        with self.assertRaisesRegex(cells.CellError, "different pins"):
+            cells.read_cdl("csl_pins", CASES)
+        with self.assertRaisesRegex(cells.CellError, "not a cell"):
+            cells.describe("nokit_inv")
+
+
+class Writer(unittest.TestCase):
+    def test_energy_convention(self):
+        say("internal energy: the edge's supply energy less half of C VDD squared")
+        points = {(i, j): {"energy1": 1e-16} for i in range(5) for j in range(5)}
+        values = liberty.energy_grid(points, "energy1", 1.2)
+        load = decks.LOADS_FF[3] * 1e-15
+        self.assertAlmostEqual(values[1][3], (1e-16 - 0.5 * load * 1.44) * 1e12, places=9)
+
+    def test_middle(self):
+        say("the Verilog delay is the middle of its table")
+        rows = ", \\\n".join('"' + ", ".join(str(10 * i + j) for j in range(5)) + '"' for i in range(5))
+        group = f"cell_rise (csl_delay) {{ values ( {rows} ); }}"
+        self.assertEqual(verilog.middle(group, "cell_rise"), 22.0)
+        with self.assertRaisesRegex(verilog.VerilogError, "no cell_fall"):
+            verilog.middle(group, "cell_fall")
+        short = group.replace('"40, 41, 42, 43, 44"', "")
+        with self.assertRaisesRegex(verilog.VerilogError, "not 5 by 5"):
+            verilog.middle(short, "cell_rise")
+
+    def test_rewrite_counts(self):
+        say("a model whose paths do not match the Liberty arcs fails")
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / "csl_nand2_1.v"
+        shutil.copy(ROOT / "verilog/csl_nand2_1.v", path)
+        with self.assertRaisesRegex(verilog.VerilogError, "no Liberty arc for B"):
+            verilog.rewrite(path, {("A", "Y"): (0.5, 0.2)})
+        verilog.rewrite(path, {("A", "Y"): (0.5, 0.2), ("B", "Y"): (0.6, 0.3)})
+        self.assertIn("(negedge B => (Y : B)) = (0.6000, 0.3000);", path.read_text())
+
+
+class Kit(unittest.TestCase):
+    def test_interpolate(self):
+        say("bilinear value at a quarter and a half of the cell, by hand 12.5")
+        rows = [[0.0, 10.0], [20.0, 30.0]]
+        self.assertAlmostEqual(kit.interpolate([0.0, 1.0], [0.0, 2.0], rows, 0.25, 1.0), 0.25 * 20 + 0.5 * 10)
+        self.assertAlmostEqual(kit.interpolate([0.0, 1.0], [0.0, 2.0], rows, 1.0, 0.0), 20.0)
+
+    def test_outside(self):
+        say("a point just past the index fails")
+        with self.assertRaisesRegex(kit.KitError, "outside the index"):
+            kit.interpolate([0.0, 1.0], [0.0, 2.0], [[0, 1], [2, 3]], 1.001, 1.0)
+
+    def test_units(self):
+        say("static power in pW and nW, and an unknown unit, which fails")
+        text = 'leakage_power_unit : "1pW";\ncell (x) { cell_leakage_power : 63; }\n'
+        self.assertAlmostEqual(kit.static_nw(text, "x"), 0.063)
+        self.assertAlmostEqual(kit.static_nw(text.replace("pW", "nW"), "x"), 63)
+        with self.assertRaisesRegex(kit.KitError, "no leakage_power_unit"):
+            kit.static_nw(text.replace("pW", "kW"), "x")
+
+    def test_kit_inverter(self):
+        say("the kit's inverter at its own grid point gives the table's value")
+        text = (kit.KIT_LIBS / kit.CORNERS["tt"]).read_text()
+        first, second, rows = kit.indices(kit.cell_text(text, "sg13g2_inv_1"), text, "cell_rise")
+        self.assertAlmostEqual(kit.interpolate(first, second, rows, first[2], second[3]), rows[2][3])
+
+
+def lib_prints(path):
+    """Cell to the netlist fingerprint that a Liberty records"""
+    text = Path(path).read_text()
+    return dict(re.findall(r"cell \((\w+)\) \{\s*/\* netlist sha256 (\w+) \*/", text))
+
+
+class Fingerprint(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        say("extracting every cell with signoff extract")
+        cls.paths = run.extract(cells.LOGIC)
+
+    def test_every_corner(self):
+        for corner in CORNERS:
+            prints = lib_prints(ROOT / f"lib/skelvo_csl_{corner}.lib")
+            self.assertEqual(set(prints), set(cells.LOGIC), corner)
+            for cell, recorded in prints.items():
+                with self.subTest(corner=corner, cell=cell):
+                    say(f"{corner} {cell}: Liberty fingerprint against the netlist of this run")
+                    self.assertEqual(recorded, run.fingerprint(self.paths[cell]),
+                                     f"lib/skelvo_csl_{corner}.lib was characterised on another {cell} netlist")
+
+    def test_stale(self):
+        say("a netlist with one capacitor changed no longer matches")
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        text = self.paths["csl_inv_1"].read_text()
+        match = re.search(r"^(C\w+ \S+ \S+ )(\S+)$", text, re.M)
+        self.assertIsNotNone(match)
+        stale = SCRATCH / "csl_inv_1_stale.spice"
+        stale.write_text(text[:match.start(2)] + f"{float(match.group(2)) * 1.01:g}" + text[match.end(2):])
+        recorded = lib_prints(ROOT / "lib/skelvo_csl_tt.lib")["csl_inv_1"]
+        self.assertEqual(recorded, run.fingerprint(self.paths["csl_inv_1"]))
+        self.assertNotEqual(recorded, run.fingerprint(stale))
+
+
+class SecondOpinion(unittest.TestCase):
+    """Figures of csl_inv_1 in the typical Liberty beside hand calculations"""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.text = (ROOT / "lib/skelvo_csl_tt.lib").read_text()
+        start = cls.text.index("cell (csl_inv_1)")
+        cls.cell = verilog.block(cls.text, start)
+        cls.corner = corners.corners()["tt"]
+
+    def value(self, name, i, j):
+        match = re.search(rf"\b{name}\s*\(\w+\)\s*\{{\s*values\s*\((.*?)\);", self.cell, re.S)
+        rows = re.findall(r'"([^"]*)"', match.group(1))
+        return float(rows[i].split(",")[j])
+
+    def test_rising_slew(self):
+        say("rising slew into sixteen unit loads against C dV / I")
+        swing = self.corner["voh"] - self.corner["vol"]
+        load = decks.LOADS_FF[4] * 1e-15
+
+        # The source's current charges the load and the output's own 6 fF
+        hand = (load + 6e-15) * 0.6 * swing / self.corner["iunit"] * 1e9
+        table = self.value("rise_transition", 0, 4)
+        say(f"table {table:.3f} ns, hand {hand:.3f} ns")
+        self.assertLess(abs(table - hand) / hand, 0.25)
+        falling = self.value("fall_transition", 0, 4)
+        self.assertLess(falling, table / 2, "the falling edge, pulled down by MN_IN, is the fast one")
+
+    def test_rising_delay(self):
+        say("rising delay into sixteen unit loads against C dV / 2I")
+        swing = self.corner["voh"] - self.corner["vol"]
+        load = decks.LOADS_FF[4] * 1e-15
+        hand = (load + 6e-15) * 0.5 * swing / self.corner["iunit"] * 1e9
+        table = self.value("cell_rise", 0, 4)
+        say(f"table {table:.3f} ns, hand {hand:.3f} ns")
+        self.assertLess(abs(table - hand) / hand, 0.25)
+
+    def test_pin_capacitance(self):
+        say("pin A against its gate area at 12 fF per square um")
+        match = re.search(r"pin \(A\) \{.*?capacitance : ([0-9.e-]+);", self.cell, re.S)
+        table = float(match.group(1)) * 1e3
+        hand = 1.56 * 0.26 * 12.0
+        say(f"Liberty {table:.2f} fF, gate area {hand:.2f} fF")
+        self.assertLess(abs(table - hand) / hand, 0.25)
+
+    def test_energy(self):
+        say("a rise and a fall together draw no energy beyond the static power, so the tables give -C VDD^2")
+        vdd = self.corner["vdd"]
+        load = decks.LOADS_FF[2] * 1e-15
+        total = (self.value("rise_power", 2, 2) + self.value("fall_power", 2, 2)) * 1e-12
+        hand = -load * vdd ** 2
+        say(f"table {total * 1e15:.2f} fJ, hand {hand * 1e15:.2f} fJ")
+        self.assertLess(abs(total - hand) / abs(hand), 0.1)
+
+    def test_static_power(self):
+        say("static power against one unit current times VDD")
+        match = re.search(r"cell_leakage_power : ([0-9.e+-]+);", self.cell)
+        hand = self.corner["iunit"] * self.corner["vdd"] * 1e9
+        self.assertLess(abs(float(match.group(1)) - hand) / hand, 0.05)
+
+
+if __name__ == "__main__":
+    unittest.main()

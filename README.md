@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC of csl_inv_1 the unit current of IREF within 2% at tt (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC of csl_inv_1 the unit current of IREF within 2% at tt (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), characterises the typical corner into build/lib (`make libtt`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -20,9 +20,10 @@ make test
 | Magic 8.3 | synthesiser, extraction, LEF | the machine image (PATH) |
 | Netgen | LVS inside the sign-off | the machine image (PATH) |
 | KLayout | the kit's DRC deck inside the sign-off | the machine image (PATH) |
-| ngspice 45 | benches and characterisation | the machine image (PATH) |
+| ngspice 45 | benches and the characteriser (char/) | the machine image (PATH) |
 | OpenROAD | the block flow | the machine image (PATH) |
-| Yosys | the block's synthesis, once the Liberty exists | the machine image (PATH) |
+| OpenSTA (sta) | reads the Liberty inside the sign-off, and times the counter (`make sta`) | the machine image (PATH) |
+| Yosys | reads the Liberty inside the sign-off; the block's synthesis later | the machine image (PATH) |
 | Tcl 8.6 and tcllib | rule table, template, tests | the machine image, or Debian's tcl and tcllib packages |
 | Python 3.11 or later with NumPy | stage model, sizing study and their tests (unittest) | the machine image, or Debian's python3 and python3-numpy packages |
 | IHP SG13G2 PDK | rules, models, Magic technology | `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT defaults to /opt/pdk) |
@@ -33,7 +34,7 @@ make test
 
 ## Sign-off
 
-`signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners with the unit current, and the specification rows). It is locked, and the project keeps an equal copy of the shared one. signoff/csl.levels.toml adds the CSL levels to each corner, and signoff/csl.toml holds the cells, paths, benches and the specification rows added since the last lock. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
+`signoff run signoff/csl.toml` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. signoff/csl.limits.toml holds the specification's part (kit, corners with the unit current, and the specification rows). It is locked, and the project keeps an equal copy of the shared one. signoff/csl.levels.toml adds the CSL levels to each corner, and signoff/csl.toml holds the cells, paths, benches, the Liberty of each corner and the specification rows added since the last lock. Every item that is not met yet, including every cell, bench and fault of the plan that is not built, stands in signoff/pending with its reason, and CI prints that list. While the list holds a row, the verdict is SIGNOFF OPEN and no release is cut.
 
 The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (1.2 V, 27 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 125 C) and ff_cold (1.32 V, -40 C). Each bench feeds csl_bias from an ideal IREF at the unit current, the iunit param of every corner in signoff/csl.limits.toml (8 uA).
 
@@ -137,6 +138,20 @@ The params are written into signoff/csl.levels.toml by `python3 benches/levels_p
 csl_bias and csl_tap have no logic, so signoff/csl.toml gives each a bench that stands in for the logic check: benches/bias.sp and benches/tap.sp, whose rows must pass. csl_fill has no output and nothing to simulate.
 
 The logic check runs at all five corners in every sign-off, so the tt and ss corners of the plan are covered along with ss_cold, ff_hot and ff_cold. `make corners` runs the logic and spec checks alone with every item printed, which is quicker when you only changed a cell or a bench.
+
+## Liberty
+
+lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written by the characteriser in char/ from ngspice runs on the netlists that `signoff extract` writes. `make lib` characterises every drawn cell at all five corners into lib/ and then writes the specify delays of the combinational Verilog models from the typical Liberty (`python3 -m char.verilog lib/skelvo_csl_tt.lib`, the middle point of each table). You run it and commit the files after any change to a cell, because `make test` characterises the typical corner again into build/lib (`make libtt`) and the sign-off's rebuilt check compares it with lib/skelvo_csl_tt.lib within 1% or 0.5 ps.
+
+Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
+
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B) and its pin capacitances, but its clock to Q, reset and constraint arcs are not characterised yet (signoff/pending). Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+
+`python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
+
+`STA_CORNER=ss_cold sta -no_init -no_splash -exit block/sta_counter.tcl` (or `make sta`) reads the Liberty of a corner and the hand-mapped counter (block/csl_counter.v) into OpenSTA and reports the worst path from a flip-flop's Q to another's D. csl_dffr_1 has no clock to Q or setup arc yet, so the path is unconstrained and starts at Q with zero delay. At ss_cold it runs from count0/Q through the carry chain to count3/D in 9.98 ns, which is why the counter miscounts at 100 MHz there.
 
 ## Sizing study
 
