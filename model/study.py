@@ -192,10 +192,9 @@ def run_bench(bench, point, corner, folder, seed=None):
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     if not re.search(r"^iref vdd iref \{iunit\}$", deck, flags=re.M):
         raise StudyError(f"{bench}: benches/{bench}.sp has no iref line on the unit current")
-    deck = deck.replace("{vdd}", f"{vdd}")
     title, body = deck.split("\n", 1)
     models = f"mos_{process}" if seed is None else f"mos_{process}_mismatch\n.option seed={seed}"
-    header = (f".lib cornerMOSlv.lib {models}\n.temp {temp}\n.param iunit={point['iunit']:.6g}\n"
+    header = (f".lib cornerMOSlv.lib {models}\n.temp {temp}\n.param vdd={vdd}\n.param iunit={point['iunit']:.6g}\n"
               f"{stage_netlists(point)}\n")
     (folder / "run.sp").write_text(f"{title}\n{header}{body}")
 
