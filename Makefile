@@ -82,9 +82,13 @@ review:
 mirror:
 	benches/bias/run_mirror.sh build/bias
 
-# Counter placed and routed on the built cells, with its own gate
+# Counter placed and routed on the built cells, with its own gate, and the
+# block ripple deck netlisted from it, which the sign-off compares with
+# benches/block_ripple.sp
 block: cells $(GDS)
 	block/run.sh
+	python3 block/block_spice.py --def build/block/csl_counter.def --out build/benches/block_ripple.sp \
+	  --ripple benches/ripple.sp
 
 signoff: all
 	signoff run signoff/csl.toml
@@ -97,6 +101,7 @@ levels:
 # printed. The sign-off of make test runs them at the same five corners.
 corners: all
 	signoff run signoff/csl.toml --only logic,spec -v
+	signoff sim signoff/csl.toml block_ripple
 
 # Liberty of every corner from ngspice runs on the extracted cells, then the
 # Verilog models' specify delays from the typical one. It prints its

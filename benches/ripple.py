@@ -170,18 +170,23 @@ def environment_number(name):
         raise RippleError(f"{name} = {text} is not a number") from None
 
 
-def main():
+def post(label, trace, names, compute):
+    """Run a post script: read the trace of the run and print its figures, or an error line"""
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         vdd = environment_number("SIGNOFF_VDD")
         levels = tuple(environment_number(f"SIGNOFF_CSL_{name}") for name in ("VOL", "VOH", "VIL", "VIH"))
-        result = figures(read_trace(folder / "ripple.txt"), vdd, levels)
+        result = compute(read_trace(folder / trace, names), vdd, levels)
     except RippleError as error:
-        print(f"ripple: error: {error}")
+        print(f"{label}: error: {error}")
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return post("ripple", "ripple.txt", COLUMNS, figures)
 
 
 if __name__ == "__main__":

@@ -79,11 +79,12 @@ pdngen
 step pins
 place_pins -hor_layers Metal3 -ver_layers Metal4 -min_distance 0.96
 
-# Place the cells and fill every gap
+# Place the cells and fill every gap, with csl_tap wherever four sites are
+# free, because its MP_CAP decouples VBP where csl_fill holds none
 step place
 global_placement -density $density -skip_io
 detailed_placement
-filler_placement csl_fill
+filler_placement {csl_tap csl_fill}
 check_placement -verbose
 global_connect
 

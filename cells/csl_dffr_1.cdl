@@ -92,9 +92,8 @@ MN_Q_SB Q SB GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 MN_Q_R Q R GND SUB sg13_lv_nmos m=1 w=1.56u l=260n ng=1
 
 * VBP capacitor in the widest free span of the PMOS band. W is the PMOS
-* finger limit, and L fills the span up to Act.b from both sources. No
-* second capacitor is declared: in the earlier clock path, one beside the
-* clock inverter made the hold bench's operating point at ss, 1.08 V,
-* -40 C fail to converge, and none has been tried in this one.
-MP_DCAP0 VDD VBP VDD VDD sg13_lv_pmos m=1 w=800n l=1.955u ng=1
+* finger limit, and L fills the span up to Act.b from both sources. With
+* the clock nets kept off the tracks beside VBP, the stages pack one site
+* closer and the widest span holds 0.94 um. No second capacitor is drawn.
+MP_DCAP0 VDD VBP VDD VDD sg13_lv_pmos m=1 w=800n l=940n ng=1
 .ENDS

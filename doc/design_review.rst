@@ -496,8 +496,8 @@ Review of the plan for use in a block, and of the Liberty
 
 These findings come from two later reviews of the plan, one of its use in a
 block and one of the Liberty and the block's sign-off. The rows below are
-those that the characteriser covers. U1 to U3 and V4 to V5 belong to later
-parts of the plan.
+those that the characteriser and the block ripple bench cover. U1, U2, V4
+and V5 belong to other parts of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +508,21 @@ parts of the plan.
      - Severity
      - Fix
      - Covered by
+   * - U3
+     - The flip-flop's own supply alone shows 2.3% of its mean, while its
+       supply and its row's VBP network together show 1.94 uA, because the
+       charge coupled into VBP becomes current in every source on VBP.
+     - high
+     - Meter the flip-flop with its row's VBP network on one VDD as well as
+       alone, and put decoupling where the charge enters.
+     - Bench ripple (benches/ripple.sp) meters csl_dffr_1 alone and summed
+       with the network that the routed counter places beside it, whose
+       counts ``make block`` checks against the block. Bench block_ripple
+       meters the whole routed counter on one VDD beside the same logic in
+       kit cells. doc/vbp_study.md measures where the charge enters: the
+       planner now keeps clock nets off the tracks beside VBP, and the
+       flow fills every gap of four sites with csl_tap, which took the
+       counter's clock line at tt from 13.4 to 1.8 uA.
    * - U4
      - A characterisation fixture that fed IREF at 10 uA to a stage sized
        for 4 uA would make the Liberty about 1.8 times fast and take the

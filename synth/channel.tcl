@@ -202,6 +202,13 @@ proc layout::neighbours_of {node net} {
     }
     set x [lindex $route(columns) $index]
     set weight [dict get $route(weights) $kind]
+
+    # Keep clock nets off the tracks beside VBP where another track will do,
+    # because every clock edge couples charge into VBP through them
+    variable g
+    if {$kind in {U P1} && [dict exists $g clock_nets] && $net in [dict get $g clock_nets]} {
+        set weight [expr {$weight * $route(clock_factor)}]
+    }
     foreach step {-1 1} {
         set next [expr {$index + $step}]
         if {$next < 0 || $next >= [llength $route(columns)]} continue
@@ -252,6 +259,25 @@ proc layout::edge_fits {from to net} {
     set route(cache,$net,$key) $ok
     set route(cache,$net,[list $to $from]) $ok
     return $ok
+}
+
+# Nets that switch on every clock edge: the CLK port and the outputs of
+# stages whose every input is such a net
+proc layout::clock_nets {stages ports} {
+    set found [lsearch -all -inline -exact $ports CLK]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        dict for {output stage} $stages {
+            if {$output in $found} continue
+            set gates [lsort -unique [lmap device [dict get $stage pulldown] {dict get $device gate}]]
+            if {[llength $gates] && [llength [lmap gate $gates {expr {$gate in $found ? [continue] : $gate}}]] == 0} {
+                lappend found $output
+                set grown 1
+            }
+        }
+    }
+    return [lsort $found]
 }
 
 # Route one net over its pad runs; returns 0 when a run cannot be reached
@@ -328,6 +354,9 @@ proc layout::route_channel {runs jumper_xs reserved} {
 
     # Track costs per 10 nm: the upper tracks over the PMOS band are cheapest for long runs, and T, which the jumpers start from, dearest
     set route(weights) {L1 10 L2 10 U 12 T 16 P1 8 P2 8}
+
+    # A clock net pays six times as much on the tracks beside VBP
+    set route(clock_factor) 6
 
     # Columns at pads and jumper places
     set xs {}

@@ -13,6 +13,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         dict set stage_islands $output [stage_islands [dict get $stages $output] $output $ports]
     }
     set inputs [lmap port $ports {expr {$port in {VDD GND SUB VBP} || [dict exists $stages $port] ? [continue] : $port}}]
+    dict set g clock_nets [clock_nets $stages $ports]
     set pins [concat $inputs [lmap port $ports {expr {[dict exists $stages $port] ? $port : [continue]}}]]
 
     # Spread the stages half a site further apart each round when no order

@@ -16,7 +16,8 @@ CASE = ROOT / "tests/cases/bias_start/csl.toml"
 NO_START = {("vbp_cap.sp", "vbpb"), ("bias.sp", "vbpup")}
 
 # Supplies of the benches, and the bias nodes on each
-SUPPLIES = {"vdd": [("iref", "vbp")], "vdrv": [("irefdrv", "vbpdrv")], "vnet": [("iref", "vbp")]}
+SUPPLIES = {"vdd": [("iref", "vbp")], "vdrv": [("irefdrv", "vbpdrv")], "vnet": [("iref", "vbp")],
+            "vcsl": [("c_iref", "vbp")]}
 
 
 def say(text):

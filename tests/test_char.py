@@ -54,30 +54,20 @@ class Parse(unittest.TestCase):
         with self.assertRaisesRegex(run.RunError, "expected 13 words"):
             run.parse_arc("point 0 0 1e-10\n", "case")
 
-    def test_slew_limits(self):
+    def test_limits(self):
         half = decks.HALF_NS * 1e-9
-        for slew, good in ((0.0, False), (1e-15, True), (half * 0.999, True), (half * 1.001, False)):
-            with self.subTest(slew=slew):
-                say(f"a slew of {slew:g} s {'passes' if good else 'fails'}")
+        cases = (("slew1", 0.0, False), ("slew1", 1e-15, True), ("slew1", half * 0.999, True),
+                 ("slew1", half * 1.001, False), ("delay1", -half * 0.999, True), ("delay1", -half * 1.001, False),
+                 ("delay1", half * 1.001, False))
+        for figure, value, good in cases:
+            with self.subTest(figure=figure, value=value):
+                say(f"{figure} of {value:g} s {'passes' if good else 'fails'}")
                 lines = arc_output().splitlines()
-                lines[7] = point_line(1, 2, slew1=slew)
+                lines[7] = point_line(1, 2, **{figure: value})
                 if good:
                     run.parse_arc("\n".join(lines), "case")
                 else:
-                    with self.assertRaisesRegex(run.RunError, "slew1 of point"):
-                        run.parse_arc("\n".join(lines), "case")
-
-    def test_delay_limits(self):
-        half = decks.HALF_NS * 1e-9
-        for delay, good in ((-half * 0.999, True), (-half * 1.001, False), (half * 1.001, False)):
-            with self.subTest(delay=delay):
-                say(f"a delay of {delay:g} s {'passes' if good else 'fails'}")
-                lines = arc_output().splitlines()
-                lines[3] = point_line(0, 3, delay1=delay)
-                if good:
-                    run.parse_arc("\n".join(lines), "case")
-                else:
-                    with self.assertRaisesRegex(run.RunError, "delay1 of point"):
+                    with self.assertRaisesRegex(run.RunError, f"{figure} of point"):
                         run.parse_arc("\n".join(lines), "case")
 
     def test_static(self):

@@ -822,7 +822,46 @@ tcltest::test analyse-dffr-capacitors {csl_dffr_1's capacitors are taken apart f
     list [llength [dict keys [dict get $analysis stages]]] [names [dict get $analysis capacitors]]
 } -result {7 MP_DCAP0}
 
-tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 77 sites, and each capacitor's active stands Act.b from the sources on both sides} -body {
+tcltest::test clock-nets-dffr {CLK, CKB and CK of csl_dffr_1 switch on every clock edge, and no data net does} -body {
+    geometry
+    set netlist [cell_netlist csl_dffr_1]
+    layout::clock_nets [dict get [layout::analyse $netlist] stages] [dict get $netlist ports]
+} -result {CK CKB CLK}
+
+tcltest::test clock-nets-none {a cell without a CLK port has no clock nets} -body {
+    geometry
+    set netlist [cell_netlist csl_buf_1]
+    layout::clock_nets [dict get [layout::analyse $netlist] stages] [dict get $netlist ports]
+} -result {}
+
+tcltest::test clock-nets-mixed {a stage with one clock input and one data input is no clock net} -body {
+    set stages [dict create \
+        A [dict create pulldown [list [dict create gate CLK]]] \
+        B [dict create pulldown [list [dict create gate A] [dict create gate D]]] \
+        C [dict create pulldown [list [dict create gate A] [dict create gate A]]]]
+    layout::clock_nets $stages {Q CLK D}
+} -result {A C CLK}
+
+tcltest::test plan-dffr-clock-tracks {csl_dffr_1's clock nets run along the tracks beside VBP only in two short CK jogs} -body {
+    set geometry [geometry]
+    planned csl_dffr_1
+    set tracks [layout::tracks]
+    set bad {}
+    foreach track {U P1} {
+        if {![dict exists $tracks $track]} continue
+        set y [lindex [dict get $tracks $track] 1]
+        foreach shape $layout::shapes {
+            lassign $shape layer x1 y1 x2 y2 net
+            if {$layer ne "m2" || $net ni {CK CKB CLK}} continue
+            if {$y1 <= $y && $y <= $y2 && $x2 - $x1 > $y2 - $y1} {
+                lappend bad [list $track $net [expr {$x2 - $x1}]]
+            }
+        }
+    }
+    set bad
+} -result {{U CK 1530} {U CK 900}}
+
+tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 76 sites, and its capacitor's active stands Act.b from the source on its left and meets the side piece on its right} -body {
     set geometry [geometry]
     set netlist [cell_netlist csl_dffr_1]
     set plan [planned csl_dffr_1]
@@ -839,7 +878,7 @@ tcltest::test plan-dffr-capacitors {csl_dffr_1 keeps 77 sites, and each capacito
             [expr {[lindex $actives $index+1 0] - $right}]
     }
     set result
-} -result {77 MP_DCAP0 210 210}
+} -result {76 MP_DCAP0 210 0}
 
 tcltest::test plan-dffr-capacitor-longer {MP_DCAP0 one grid step longer is refused naming it, and the cell is not widened} -body {
     set geometry [geometry]

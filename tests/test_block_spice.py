@@ -1,0 +1,107 @@
+# Block netlister tests
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import block_spice  # noqa: E402
+
+CASES = ROOT / "tests/cases/block_spice"
+SCRATCH = ROOT / "build/tests/block_spice"
+
+
+def say(text):
+    print(f"block spice: {text}", file=sys.stderr, flush=True)
+
+
+class Deck(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.text = block_spice.deck(str(CASES / "small.def"))
+
+    def test_csl_instances(self):
+        say("each csl cell on its nets in CDL port order, the routing of Q[0] left out")
+        self.assertIn("xcsl_flop c_q_0 c_clk c_d c_reset_b vcsl 0 0 vbp csl_dffr_1", self.text)
+        self.assertIn("xcsl_gate c_d c_q_0 c_hi vcsl 0 0 vbp csl_nand2_1", self.text)
+        self.assertIn("xcsl_bias c_iref vcsl 0 0 vbp csl_bias", self.text)
+        self.assertIn("xcsl_tie c_hi c_open1 vcsl 0 0 vbp csl_tie", self.text)
+
+    def test_collapsed(self):
+        say("taps and fillers become one line each")
+        self.assertIn("xcsl_all_csl_tap vcsl 0 0 vbp csl_tap m=2", self.text)
+        self.assertIn("xcsl_all_csl_fill vcsl 0 0 vbp csl_fill m=1", self.text)
+
+    def test_kit_instances(self):
+        say("the kit block: Q_N open, tiehi for csl_tie, no bias, tap or filler")
+        self.assertIn("xkit_flop k_q_0 k_open1 k_clk k_d k_reset_b vkit 0 sg13g2_dfrbp_1", self.text)
+        self.assertIn("xkit_tie k_hi vkit 0 sg13g2_tiehi", self.text)
+        self.assertNotIn("xkit_bias", self.text)
+        self.assertNotIn("xkit_tap", self.text)
+
+    def test_outputs(self):
+        say("every output pin is loaded and written")
+        self.assertIn("xloadq_0 lc_q_0 c_q_0 vdrv 0 0 vbpdrv csl_inv_1", self.text)
+        self.assertIn("v(c_q_0) v(k_q_0)", self.text)
+
+
+class Failures(unittest.TestCase):
+    def write(self, name, text):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / name
+        path.write_text(text)
+        return str(path)
+
+    def test_missing(self):
+        say("a missing DEF fails")
+        with self.assertRaisesRegex(block_spice.NetlistError, "no DEF"):
+            block_spice.deck(str(SCRATCH / "absent.def"))
+
+    def test_garbled(self):
+        say("a DEF without a NETS section fails")
+        text = (CASES / "small.def").read_text()
+        path = self.write("no_nets.def", text[:text.index("NETS 6")])
+        with self.assertRaisesRegex(block_spice.NetlistError, "no NETS section"):
+            block_spice.deck(path)
+
+    def test_unknown_instance(self):
+        say("a net that names an unknown instance fails")
+        text = (CASES / "small.def").read_text().replace("( gate Y )", "( ghost Y )")
+        with self.assertRaisesRegex(block_spice.NetlistError, "unknown instance ghost"):
+            block_spice.deck(self.write("ghost.def", text))
+
+    def test_no_kit_cell(self):
+        say("a csl cell with no kit cell beside it fails")
+        text = (CASES / "small.def").read_text().replace("- tie csl_tie", "- tie csl_inv_9")
+        with self.assertRaisesRegex(block_spice.NetlistError, "csl_inv_9"):
+            block_spice.deck(self.write("unknown.def", text))
+
+    def test_two_nets(self):
+        say("a pin on two nets fails")
+        text = (CASES / "small.def").read_text().replace("( tie HI ) ( gate B )", "( tie HI ) ( gate A )")
+        with self.assertRaisesRegex(block_spice.NetlistError, "gate/A is on two nets"):
+            block_spice.deck(self.write("two.def", text))
+
+
+class Network(unittest.TestCase):
+    def test_counts(self):
+        say("taps, fillers and the quiet unit currents beside one flip-flop: nand2 1 and tie 2")
+        self.assertEqual(block_spice.ripple_network(str(CASES / "small.def")), {"xtaps": 2, "xfills": 1, "xquiet": 3})
+
+    def test_check(self):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        for taps, fills, quiet, problems in ((2, 1, 3, 0), (3, 1, 3, 1), (2, 0, 4, 2)):
+            with self.subTest(taps=taps, fills=fills, quiet=quiet):
+                say(f"a deck of {taps} taps, {fills} fillers and {quiet} quiet stages has {problems} problems")
+                deck = SCRATCH / "ripple.sp"
+                deck.write_text(f"xtaps vnet 0 0 vbp csl_tap m={taps}\nxfills vnet 0 0 vbp csl_fill m={fills}\n"
+                                f"xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m={quiet}\n")
+                self.assertEqual(len(block_spice.check_ripple(str(CASES / "small.def"), deck)), problems)
+        deck.write_text("xtaps vnet 0 0 vbp csl_tap m=2\n")
+        self.assertEqual(len(block_spice.check_ripple(str(CASES / "small.def"), deck)), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -68,7 +68,7 @@ Every bench that biases from csl_bias also prints `bias_ok`, which is 1 only whe
 
 ## Switching noise
 
-benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 18 csl_tap, 426 csl_fill and 52 quiet unit currents (its 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2, two csl_buf_1, csl_tie and the other three flip-flops), drawn as csl_inv_1 with their inputs low. The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
+benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 116 csl_tap (the tap columns and the fillers of four sites), 38 csl_fill and 52 quiet unit currents (its 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2, two csl_buf_1, csl_tie and the other three flip-flops), drawn as csl_inv_1 with their inputs low. `make block` checks these counts against the routed block and fails when they differ. The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
 
 benches/ripple.py reads the currents and nodes that the deck writes on an even 10 ps grid and prints, over ten cycles from 100 ns, the peak to peak, mean and RMS about the mean of each supply current, the peak to peak after a 1 ns moving average, VBP's peak to peak, and the count of wrong Q values from 20 ns on. A Q is wrong when it is not the D of the clock edge that starts its cycle, read 0.5 ns before the next edge against the CSL levels (csl_vil and csl_vih) or within 10% of a rail for the kit's cell. tests/test_ripple.py checks every figure against a hand calculation on known traces and refuses a missing, empty or garbled trace.
 
@@ -81,13 +81,13 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 | Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240.3 / 4.70 | 3.35 / 63.7 | 12.18 / 490 | 8.81 | 3.56 | 5.07 | 19.1 |
-| ss, 1.08 V, 125 C | 137.1 / 4.20 | 3.20 / 59.2 | 10.76 / 454 | 8.14 | 3.76 | 7.85 | 18.2 |
-| ss, 1.08 V, -40 C | 142.5 / 4.19 | 4.29 / 60.1 | 15.58 / 460 | 11.36 | 4.10 | 10.93 | 25.9 |
-| ff, 1.32 V, 125 C | 357.1 / 5.59 | 2.29 / 66.4 | 8.20 / 512 | 6.49 | 2.89 | 2.30 | 12.3 |
-| ff, 1.32 V, -40 C | 386.1 / 5.25 | 3.28 / 67.5 | 12.38 / 519 | 9.24 | 3.21 | 3.21 | 18.4 |
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 2.08 / 63.7 | 6.69 / 490 | 3.59 | 0.80 | 2.78 | 10.5 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 2.14 / 59.2 | 5.88 / 454 | 3.74 | 0.90 | 4.29 | 9.9 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.72 / 60.1 | 8.04 / 460 | 4.66 | 0.93 | 5.64 | 13.4 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.57 / 66.4 | 4.83 / 512 | 2.54 | 0.68 | 1.35 | 7.3 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.95 / 67.5 | 6.89 / 520 | 3.25 | 0.70 | 1.78 | 10.2 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` at eca32b7, on the extracted cells, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. At the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), with one unit clock inverter, a network of 33 quiet stages and 576 fillers and the 38 fF capacitor, the flip-flop's own peak to peak was 1.88, 1.78, 2.65, 1.37 and 1.92 uA at the five corners in the order of the table, the summed 7.36, 6.28, 9.17, 5.26 and 7.69 uA, and the summed over the kit's 3.06, 4.58, 6.43, 1.47 and 1.99 %. The clock path of two unit currents in CKB and a unit CK stage (Clock rate) raised the summed ripple by 56 to 71 % over the five corners. With the network of 2bd80e8, the cells of eca32b7 gave 15.35 uA summed and 10.77 % of the kit's at ss, 1.08 V, -40 C, so the larger network added little. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
+These are the figures of `signoff sim signoff/csl.toml ripple` on the cells and network of the change that kept csl_dffr_1's clock nets off the tracks beside VBP and filled the block's gaps with csl_tap, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. Before that change, at eca32b7 with 18 taps and 426 fillers, the summed figures were 12.18, 10.76, 15.58, 8.20 and 12.38 uA at the five corners in the order of the table (5.07, 7.85, 10.93, 2.30 and 3.21% of the kit's), with VBP moving 2.89 to 4.10 mV. At the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), with one unit clock inverter, a network of 33 quiet stages and 576 fillers and the 38 fF capacitor, the flip-flop's own peak to peak was 1.88, 1.78, 2.65, 1.37 and 1.92 uA at the five corners in the order of the table, the summed 7.36, 6.28, 9.17, 5.26 and 7.69 uA, and the summed over the kit's 3.06, 4.58, 6.43, 1.47 and 1.99 %. The clock path of two unit currents in CKB and a unit CK stage (Clock rate) raised the summed ripple by 56 to 71 % over the five corners. With the network of 2bd80e8, the cells of eca32b7 gave 15.35 uA summed and 10.77 % of the kit's at ss, 1.08 V, -40 C, so the larger network added little. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
 
 The capacitor that csl_dffr_1 held at 2bd80e8 beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
 
@@ -100,6 +100,18 @@ Two variants of the deck, run with `signoff sim` and not committed, set beside t
 | the drivers on the flip-flop's VBP network | 3.56, 4.76 | 25.3, 34.2 | 5.33, 6.70 |
 
 On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which survives the 1 ns average, so it is the sources' output resistance as the outputs swing, and the rest, a few tenths of a uA, is the drain-bulk charge of fast edges. The charge that the flip-flop couples into its VBP network adds about 6 uA to the summed supply, because every source and capacitor on VBP turns the few mV of VBP motion into current. Drivers that share the network's VBP add 18 to 25 uA more in narrow spikes, which the 1 ns average removes, so a block's neighbours on one VBP will dominate any one flip-flop's unfiltered figure.
+
+### Block supply current
+
+benches/block_ripple.sp meters the whole routed counter beside the same logic in kit cells, each block on one VDD of its own. `make block` writes it with block/block_spice.py from the DEF of the routed block: every csl instance on its nets in its CDL port order (taps and fillers as one line each), and the same instances mapped to sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and sg13g2_tiehi. The cells are the extracted ones, but the block's own wiring is left out, because neither signoff nor the flow extracts the routed block's parasitics. The sign-off's rebuilt check compares the committed deck with the one just written. Both blocks count from reset at 100 MHz at tt and ff and at 50 MHz at both ss corners, where the csl carry chain takes about 10 ns at -40 C, and their CLK, RESET_B and Q loads come from cells of their own family on separate supplies. benches/block_ripple.py checks every count, and over one whole count cycle of 16 clock periods after 8 periods of settling it prints each block's mean, peak to peak, RMS about the mean, peak to peak after a 1 ns moving average, the line at the clock frequency, the largest line up to 1 GHz, and VBP's peak to peak. tests/test_block_ripple.py checks the figures against a square wave's 2A/pi line and refuses short, missing and garbled traces.
+
+| Row | Figure | Limit |
+|---|---|---|
+| block_csl_count, block_kit_count | wrong counts of each counter over 25 clock cycles | 0 |
+| block_line_vs_kit (stretch) | csl line at the clock frequency over the kit's, % | at most 10 |
+| block_pp_vs_kit (stretch) | csl peak to peak over the kit's, % | at most 3 |
+
+A run takes 6.5 core-minutes at tt and 13 to 20 at the 50 MHz corners, so the rows run at tt in the sign-off, and `make corners` runs the bench at every corner. doc/vbp_study.md measures what holds VBP still. Two levers are built: the planner keeps each cell's clock nets off the Metal2 tracks beside VBP, which took csl_dffr_1's CKB to VBP wiring from 6.9 to 1.4 fF, and the block flow fills every gap of four sites with csl_tap, whose MP_CAP decouples VBP. With both, `signoff sim signoff/csl.toml block_ripple` gives at tt a line of 1.79 uA at 100 MHz, 12.2% of the kit counter's 14.6 uA, where it was 13.37 uA (91.6%), and a peak to peak of 19.3 uA, 2.45% of the kit's 787 uA, where it was 48.0 uA. At ss, 1.08 V, -40 C and 50 MHz the line is 1.91 uA (30% of the kit counter's 6.3 uA), where it was 16.73 uA, and the peak to peak 22.0 uA (4.8% of 462 uA).
 
 ### VBP capacitance
 
@@ -117,7 +129,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 | csl_buf_1 | 62.5 | 60.6 | 62.0 | 63.3 | 65.1 |
 | csl_tie | 41.5 | 40.1 | 41.1 | 42.0 | 43.2 |
 
-These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), for the last three cells at the commit that drew them (48d4faf), and for csl_dffr_1 at the commit that gave it its present clock path (eca32b7). csl_dffr_1 had 128.1 fF at tt with no capacitor and one unit clock inverter, and 166.4 fF with the 38 fF capacitor that its earlier clock path left room for. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so a row of fillers adds no decoupling.
+These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), for the last three cells at the commit that drew them (48d4faf), and for csl_dffr_1 at the commit that gave it its present clock path (eca32b7). csl_dffr_1 had 128.1 fF at tt with no capacitor and one unit clock inverter, and 166.4 fF with the 38 fF capacitor that its earlier clock path left room for. Nearly all of a stage's part is its MP_SRC gate. csl_fill holds no capacitor, so the block flow fills every gap of four sites with csl_tap instead. Since the clock nets left the tracks beside VBP, csl_dffr_1's capacitor is 0.94 um long instead of 1.955 um, about 9 fF less.
 
 ## Function
 
@@ -199,13 +211,13 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | csl_inv_2 | Y = !A | 2 | 17 | 41.13 | sg13g2_inv_2 (7.26) | 5.7 |
 | csl_buf_1 | X = A | 1, then 2 | 26 | 62.90 | sg13g2_buf_1 (7.26) | 8.7 |
 | csl_nand2_1 | Y = !(A & B) | 1 | 9 | 21.77 | sg13g2_nand2_1 (7.26) | 3.0 |
-| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 2 in CKB, 1 in each of six other stages | 77 | 186.28 | sg13g2_dfrbp_1 (52.6) | 3.5 |
+| csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 2 in CKB, 1 in each of six other stages | 76 | 183.86 | sg13g2_dfrbp_1 (52.6) | 3.5 |
 | csl_tie | HI at VOH and LO at VOL | 1 on each output | 18 | 43.55 | sg13g2_tiehi and sg13g2_tielo (7.26 each) | 3.0 |
 | csl_bias | VBP from IREF (K = 1) | – | 13 | 31.45 | – | – |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | – | 4 | 9.68 | – | – |
 | csl_fill | row filler, no devices | – | 1 | 2.42 | – | – |
 
-The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, and csl_dffr_1's at eca32b7. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
+The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, and csl_dffr_1's since its clock nets left the tracks beside VBP. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
