@@ -24,6 +24,9 @@ def jobs_of(cell, corner, netlists, folder):
         key = (corner["name"], name, "arc", arc[0])
         text = decks.arc_deck(cell, arc, corner, netlists)
         found.append((key, folder / f"{name}_{arc[0]}", text, run.parse_arc))
+    if cell["ff"]:
+        key = (corner["name"], name, "flop", "")
+        found.append((key, folder / f"{name}_flop", decks.flop_deck(cell, corner, netlists), run.parse_flop))
     covered = {arc[0] for arc in cell["arcs"]}
     for pin in cell["inputs"]:
         if pin not in covered:
@@ -52,6 +55,8 @@ def figures_of(cell, corner, results):
         if key in results:
             rise, fall = results[key]
             figures["capacitance"][pin] = (-rise / swing, fall / swing)
+    if cell["ff"]:
+        figures["flop"] = results[(corner["name"], cell["name"], "flop", "")]
     figures["static"], pincaps = results[(corner["name"], cell["name"], "static", "")]
     for pin, value in pincaps.items():
         figures["capacitance"][pin] = (value, value)

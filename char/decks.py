@@ -204,3 +204,85 @@ def static_deck(cell, corner, netlists):
         text += "let iref_c = imag(admittance) / (2 * 3.14159265 * 1e8)\necho pincap IREF $&iref_c\n"
     text += ".endc\n.end\n"
     return text
+
+
+# Flip-flop sequence: Q rises at the first CLK edge, falls at the second,
+# rises again at the third, and RESET_B then clears it. CLK stays high for
+# HIGH_NS so that the slave passes Q even after the slowest CLK ramp.
+SEQUENCE_STEP_NS = 24.0
+HIGH_NS = 12.0
+CLK_EDGES_NS = (10.0, 34.0, 58.0)
+CLEAR_NS = 76.0
+SEQUENCE_STOP_NS = 100.0
+
+
+def flop_deck(cell, corner, netlists):
+    """Clock to Q and RESET_B to Q tables of a flip-flop, every point in one process
+
+    The CLK and RESET_B ramps share the slew of each point. Each point
+    prints the clock to Q delay and slew of the rising and falling Q, and
+    the delay and slew of Q falling from RESET_B.
+    """
+    level = levels(corner)
+    vol, voh = level["vol"], level["voh"]
+    quick = 0.1
+    text = preamble(f"{cell['name']} clock and reset arcs at {corner['name']}", corner, netlists)
+    text += f".param slew=1e-10 load=1e-15\n{BIAS}"
+    clock = [f"0 {vol}"]
+    for edge in CLK_EDGES_NS:
+        clock += [f"{edge}n {vol}", f"{{{edge}n+slew*{RAMP:.6f}}} {voh}",
+                  f"{edge + HIGH_NS}n {voh}", f"{{{edge + HIGH_NS}n+slew*{RAMP:.6f}}} {vol}"]
+    text += f"vclk clk 0 pwl({' '.join(clock)})\n"
+    data = [f"0 {vol}", f"4n {vol}", f"{4 + quick}n {voh}",
+            f"{CLK_EDGES_NS[0] + HIGH_NS + 6}n {voh}", f"{CLK_EDGES_NS[0] + HIGH_NS + 6 + quick}n {vol}",
+            f"{CLK_EDGES_NS[1] + HIGH_NS + 6}n {vol}", f"{CLK_EDGES_NS[1] + HIGH_NS + 6 + quick}n {voh}"]
+    text += f"vd d 0 pwl({' '.join(data)})\n"
+    text += (f"vreset_b reset_b 0 pwl(0 {vol} 2n {vol} {2 + quick}n {voh} {CLEAR_NS}n {voh} "
+             f"{{{CLEAR_NS}n+slew*{RAMP:.6f}}} {vol})\n")
+    text += instance(cell)
+    text += "cload q 0 {load}\n"
+    slews = " ".join(f"{value * 1e-9:g}" for value in SLEWS_NS)
+    loads = " ".join(f"{value * 1e-15:g}" for value in LOADS_FF)
+    settle = [edge - 0.5 for edge in CLK_EDGES_NS] + [CLEAR_NS - 0.5, SEQUENCE_STOP_NS - 0.5]
+    text += f"""
+.control
+set noaskquit
+let slew_index = 0
+foreach slew {slews}
+  let load_index = 0
+  foreach load {loads}
+    alterparam slew = $slew
+    alterparam load = $load
+    reset
+    tran 5p {SEQUENCE_STOP_NS}n 0 20p
+"""
+    for index, moment in enumerate(settle):
+        text += f"    meas tran q{index} find v(q) at={moment}n\n"
+    # Edges: CLK rise to Q rise, to Q fall, RESET_B fall to Q fall
+    edges = (("rise", 1, "clk", "rise", 1, 0, 1), ("fall", 1, "clk", "rise", 2, 1, 2),
+             ("clear", 2, "reset_b", "fall", 1, 3, 4))
+    for name, cross, pin, pin_edge, pin_cross, before, after in edges:
+        sense = "rise" if name == "rise" else "fall"
+        text += f"""    let swing = q{after} - q{before}
+    let mid = q{before} + 0.5 * swing
+    let low = q{before} + 0.2 * swing
+    let high = q{before} + 0.8 * swing
+    set mid = "$&mid"
+    set low = "$&low"
+    set high = "$&high"
+    meas tran {name}_in when v({pin})={level['mid']} {pin_edge}={pin_cross}
+    meas tran {name}_out when v(q)=$mid {sense}={cross}
+    meas tran {name}_a when v(q)=$low {sense}={cross}
+    meas tran {name}_b when v(q)=$high {sense}={cross}
+    let {name}_delay = {name}_out - {name}_in
+    let {name}_slew = abs({name}_b - {name}_a)
+"""
+    text += """    echo point $&slew_index $&load_index $&rise_delay $&rise_slew $&fall_delay $&fall_slew $&clear_delay $&clear_slew $&q0 $&q1 $&q2 $&q3 $&q4
+    let load_index = load_index + 1
+  end
+  let slew_index = slew_index + 1
+end
+.endc
+.end
+"""
+    return text

@@ -14,7 +14,7 @@ KIT_LIBS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/s
 # csl cell, its kit neighbour, and the arc compared
 PAIRS = [("csl_inv_1", "sg13g2_inv_1", "A", "Y"), ("csl_inv_2", "sg13g2_inv_2", "A", "Y"),
          ("csl_buf_1", "sg13g2_buf_1", "A", "X"), ("csl_nand2_1", "sg13g2_nand2_1", "A", "Y"),
-         ("csl_tie", "sg13g2_tiehi", None, None), ("csl_dffr_1", "sg13g2_dfrbp_1", None, None)]
+         ("csl_tie", "sg13g2_tiehi", None, None), ("csl_dffr_1", "sg13g2_dfrbp_1", "CLK", "Q")]
 
 # Kit corners beside the library's
 CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",

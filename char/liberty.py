@@ -54,6 +54,31 @@ def when(inputs, state):
     return "&".join(terms)
 
 
+def flop_timing(cell, points):
+    """Clock to Q and clear arcs of a flip-flop's output"""
+    clock = cell["ff"]["clocked_on"]
+    clear = cell["ff"]["clear"].lstrip("!")
+    text = f"""      timing () {{
+        related_pin : "{clock}";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+"""
+    text += table("cell_rise", "csl_delay", grid(points, "rise_delay", 1e9))
+    text += table("rise_transition", "csl_delay", grid(points, "rise_slew", 1e9))
+    text += table("cell_fall", "csl_delay", grid(points, "fall_delay", 1e9))
+    text += table("fall_transition", "csl_delay", grid(points, "fall_slew", 1e9))
+    text += f"""      }}
+      timing () {{
+        related_pin : "{clear}";
+        timing_sense : positive_unate;
+        timing_type : clear;
+"""
+    text += table("cell_fall", "csl_delay", grid(points, "clear_delay", 1e9))
+    text += table("fall_transition", "csl_delay", grid(points, "clear_slew", 1e9))
+    text += "      }\n"
+    return text
+
+
 def cell_group(cell, figures, corner, fingerprint, lef_folder):
     """One cell's group, from its figures at one corner"""
     vdd = corner["vdd"]
@@ -97,8 +122,12 @@ def cell_group(cell, figures, corner, fingerprint, lef_folder):
             rise, fall = figures["capacitance"][pin]
             text += (f"      capacitance : {(rise + fall) / 2 * 1e12:.5g};\n"
                      f"      rise_capacitance : {rise * 1e12:.5g};\n      fall_capacitance : {fall * 1e12:.5g};\n")
+        if cell["ff"] and pin == cell["ff"]["clocked_on"]:
+            text += "      clock : true;\n"
         if pin in cell["function"]:
             text += f'      function : "{cell["function"][pin]}";\n'
+        if cell["ff"] and pin in cell["function"]:
+            text += flop_timing(cell, figures["flop"])
         for arc in cell["arcs"]:
             source, output, sense, _ = arc
             if output != pin:

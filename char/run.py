@@ -108,6 +108,34 @@ def parse_arc(output, where):
     return points
 
 
+def parse_flop(output, where):
+    """The 25 points of a flip-flop deck: clock to Q rising and falling, and RESET_B to Q"""
+    names = ("rise_delay", "rise_slew", "fall_delay", "fall_slew", "clear_delay", "clear_slew",
+             "q0", "q1", "q2", "q3", "q4")
+    points = {}
+    for line in output.splitlines():
+        if line.startswith("point"):
+            values = numbers(line[len("point"):], 2 + len(names), where)
+            key = (int(values[0]), int(values[1]))
+            if key in points:
+                raise RunError(f"{where}: point {key} twice")
+            points[key] = dict(zip(names, values[2:]))
+    if len(points) != POINTS:
+        raise RunError(f"{where}: {len(points)} of {POINTS} points printed")
+    for key, point in points.items():
+        if not (point["q0"] < point["q1"] > point["q2"] < point["q3"] > point["q4"]):
+            raise RunError(f"{where}: Q did not rise, fall, rise and clear at point {key}")
+        for name in ("rise_slew", "fall_slew", "clear_slew"):
+            if not 0 < point[name] < decks.SEQUENCE_STEP_NS * 1e-9:
+                raise RunError(f"{where}: {name} of point {key} is {point[name]:g} s")
+
+        # A slow RESET_B can clear Q before its own half swing, as a slow input does in an inverter
+        for name in ("rise_delay", "fall_delay", "clear_delay"):
+            if not abs(point[name]) < decks.SEQUENCE_STEP_NS * 1e-9:
+                raise RunError(f"{where}: {name} of point {key} is {point[name]:g} s")
+    return points
+
+
 def parse_charge(output, where):
     found = [line for line in output.splitlines() if line.startswith("charge")]
     if len(found) != 1:

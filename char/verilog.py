@@ -53,7 +53,9 @@ def delays(liberty):
                 related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
                 if not related:
                     raise VerilogError(f"{cell}: a timing group of {pin.group(1)} has no related_pin")
-                arcs[(related.group(1), pin.group(1))] = (middle(group, "cell_rise"), middle(group, "cell_fall"))
+                fall = middle(group, "cell_fall")
+                rise = middle(group, "cell_rise") if re.search(r"\bcell_rise\s*\(", group) else fall
+                arcs[(related.group(1), pin.group(1))] = (rise, fall)
         found[cell] = arcs
     if not found:
         raise VerilogError(f"{liberty}: no cells")
@@ -74,9 +76,10 @@ def rewrite(path, arcs):
         rise, fall = arcs[key]
         return f"{match.group(1)} = ({rise:.4f}, {fall:.4f});"
 
-    text = re.sub(r"(\((?:posedge |negedge )?(\w+) => \((\w+) : \w+\)\)) = \([^)]*\);", replace, text)
-    if count != 2 * len(arcs):
-        raise VerilogError(f"{path}: {count} specify paths for {len(arcs)} Liberty arcs")
+    text = re.sub(r"(\((?:posedge |negedge )?(\w+) => \((\w+) : [^)]+\)\)) = \([^)]*\);", replace, text)
+    used = {key for key in arcs if re.search(rf"\b{key[0]} => \({key[1]} :", text)}
+    if count == 0 or used != set(arcs):
+        raise VerilogError(f"{path}: {count} specify paths, and no path for {sorted(set(arcs) - used)}")
     text = re.sub(r"^\t// (Zero until the characteriser writes the typical Liberty|Specify delays: .*)$",
                   "\t" + NOTE, text, flags=re.M)
     Path(path).write_text(text)

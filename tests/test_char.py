@@ -70,6 +70,27 @@ class Parse(unittest.TestCase):
                     with self.assertRaisesRegex(run.RunError, f"{figure} of point"):
                         run.parse_arc("\n".join(lines), "case")
 
+    def test_flop(self):
+        say("flip-flop points: Q must rise, fall, rise and clear, and every delay must be read")
+        values = [1e-9, 5e-10, 2e-9, 6e-10, 1.5e-9, 5e-10, 0.02, 0.57, 0.02, 0.57, 0.01]
+        good = "\n".join(f"point {i} {j} " + " ".join(f"{value:g}" for value in values)
+                         for i in range(5) for j in range(5))
+        points = run.parse_flop(good, "case")
+        self.assertAlmostEqual(points[(2, 3)]["clear_delay"], 1.5e-9)
+        stuck = good.replace("0.02 0.57 0.02 0.57 0.01", "0.02 0.57 0.57 0.57 0.01", 1)
+        with self.assertRaisesRegex(run.RunError, "did not rise, fall, rise and clear"):
+            run.parse_flop(stuck, "case")
+        late = good.replace("point 4 4 1e-09", f"point 4 4 {decks.SEQUENCE_STEP_NS * 1.001e-9:g}", 1)
+        with self.assertRaisesRegex(run.RunError, "rise_delay of point"):
+            run.parse_flop(late, "case")
+        early = good.replace("point 4 4 1e-09 5e-10 2e-09 6e-10 1.5e-09", "point 4 4 1e-09 5e-10 2e-09 6e-10 -1e-12", 1)
+        self.assertAlmostEqual(run.parse_flop(early, "case")[(4, 4)]["clear_delay"], -1e-12)
+        flat = good.replace("point 4 4 1e-09 5e-10", "point 4 4 1e-09 0", 1)
+        with self.assertRaisesRegex(run.RunError, "rise_slew of point"):
+            run.parse_flop(flat, "case")
+        with self.assertRaisesRegex(run.RunError, "24 of 25 points"):
+            run.parse_flop("\n".join(good.splitlines()[1:]), "case")
+
     def test_static(self):
         say("static states: all four read, a missing or garbled one fails")
         good = "state 00 -9e-6\nstate 01 -9e-6\nstate 10 -9e-6\nstate 11 -9.1e-6\n"
@@ -141,6 +162,18 @@ class Writer(unittest.TestCase):
         short = group.replace('"40, 41, 42, 43, 44"', "")
         with self.assertRaisesRegex(verilog.VerilogError, "not 5 by 5"):
             verilog.middle(short, "cell_rise")
+
+    def test_rewrite_flop(self):
+        say("the flip-flop's clock and clear paths take the Liberty's delays, a clear arc its fall alone")
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / "csl_dffr_1.v"
+        shutil.copy(ROOT / "verilog/csl_dffr_1.v", path)
+        verilog.rewrite(path, {("CLK", "Q"): (1.5, 2.3), ("RESET_B", "Q"): (1.6, 1.6)})
+        text = path.read_text()
+        self.assertIn("(posedge CLK => (Q : D)) = (1.5000, 2.3000);", text)
+        self.assertIn("(negedge RESET_B => (Q : 1'b0)) = (1.6000, 1.6000);", text)
+        with self.assertRaisesRegex(verilog.VerilogError, "no path for"):
+            verilog.rewrite(path, {("CLK", "Q"): (1.5, 2.3), ("RESET_B", "Q"): (1.6, 1.6), ("D", "Q"): (1, 1)})
 
     def test_rewrite_counts(self):
         say("a model whose paths do not match the Liberty arcs fails")

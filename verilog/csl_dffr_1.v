@@ -17,10 +17,10 @@ module csl_dffr_1 (Q, CLK, D, RESET_B);
 
 	buf (Q, state);
 
-	// Zero until the characteriser writes the typical Liberty
+	// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog
 	specify
-		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
-		(posedge CLK => (Q : D)) = (0.0, 0.0);
+		(negedge RESET_B => (Q : 1'b0)) = (1.4580, 1.4580);
+		(posedge CLK => (Q : D)) = (1.7473, 2.4634);
 	endspecify
 
 endmodule
