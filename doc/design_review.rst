@@ -576,6 +576,7 @@ and V5 belong to other parts of the plan.
      - high
      - Budgets of 12 core-minutes for the typical corner and 60 for all
        five, printed by ``make lib``.
-     - ``make lib`` prints its core-minutes of ngspice: 6.7 to 7.8 for the five
-       corners and 1.6 for the typical corner alone, each table swept in
-       one ngspice process.
+     - ``make lib`` prints its core-minutes of ngspice: 17.8 for the five
+       corners and 4.2 for the typical corner alone, with csl_dffr_1's
+       clock to Q and clear tables, each table swept in one ngspice
+       process.

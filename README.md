@@ -133,7 +133,7 @@ These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2b
 
 ## Function
 
-Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. The paths carry zero delays until the characteriser writes the typical Liberty (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
+Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. Each path carries the delays of the middle point of its tables in the typical Liberty, which `make lib` writes with `python3 -m char.verilog`; csl_dffr_1 has no $setuphold, $recrem or $width yet (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
 
 signoff's logic check simulates each extracted cell through every input vector and state and compares its outputs with the model. A CSL input is never driven to a rail and a CSL output never reaches one, so each corner of signoff/csl.limits.toml carries the CSL levels as params, and the `levels` key of signoff/csl.toml names them for every pin. Inputs are driven between csl_vol and csl_voh, the VOL and VOH of a stage driven by a like stage. A low output must stay under csl_vil and a high one over csl_vih, the unity-gain points of the stage that would receive it. The fixture feeds csl_bias from an ideal IREF at the unit current for VBP, and the `bias` key ties GND and SUB to 0 V.
 
@@ -153,13 +153,13 @@ The logic check runs at all five corners in every sign-off, so the tt and ss cor
 
 ## Liberty
 
-lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written by the characteriser in char/ from ngspice runs on the netlists that `signoff extract` writes. `make lib` characterises every drawn cell at all five corners into lib/ and then writes the specify delays of the combinational Verilog models from the typical Liberty (`python3 -m char.verilog lib/skelvo_csl_tt.lib`, the middle point of each table). You run it and commit the files after any change to a cell, because `make test` characterises the typical corner again into build/lib (`make libtt`) and the sign-off's rebuilt check compares it with lib/skelvo_csl_tt.lib within 1% or 0.5 ps.
+lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written by the characteriser in char/ from ngspice runs on the netlists that `signoff extract` writes. `make lib` characterises every drawn cell at all five corners into lib/ and then writes the specify delays of the Verilog models from the typical Liberty (`python3 -m char.verilog lib/skelvo_csl_tt.lib`, the middle point of each table). You run it and commit the files after any change to a cell, because `make test` characterises the typical corner again into build/lib (`make libtt`) and the sign-off's rebuilt check compares it with lib/skelvo_csl_tt.lib within 1% or 0.5 ps.
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
 A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its setup and hold of D, recovery and removal of RESET_B and its least pulse widths are not characterised yet (signoff/pending). Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
-`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q and clear tables it prints 17.8 for the five corners and 4.2 for the typical one, against budgets of 60 and 12. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
 `python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
 
@@ -325,7 +325,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 | Q[3:0] | output | the count |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
-The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_fill into every gap and routes. The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
+The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
 
 | File | Contents |
 |---|---|
