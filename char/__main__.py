@@ -6,7 +6,9 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, corners, decks, liberty, run
+from concurrent.futures import ThreadPoolExecutor
+
+from . import cells, constraints, corners, decks, liberty, run
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ["csl_inv_1", "csl_inv_2", "csl_buf_1", "csl_nand2_1", "csl_tie", "csl_dffr_1",
@@ -68,6 +70,31 @@ def figures_of(cell, corner, results):
     return figures
 
 
+def constraint_tables(described, names, known, paths, results, workers):
+    """Setup and hold tables of every flip-flop at every corner, one job a table; and the core seconds"""
+    jobs = []
+    for name in names:
+        for cell in described:
+            if not cell["ff"]:
+                continue
+            points = results[(name, cell["name"], "flop", "")]
+            netlists = [paths["csl_bias"], paths[cell["name"]]]
+            for case in constraints.CASES:
+                figure = "rise_delay" if case[3] else "fall_delay"
+                references = [points[(decks.SLEWS_NS.index(slew), 0)][figure] for slew in constraints.SLEWS_NS]
+                folder = ROOT / "build/char" / name / f"{cell['name']}_{case[0]}_{case[1]}"
+                jobs.append(((name, cell["name"], case[0], case[1]),
+                             (cell, known[name], netlists, case, references, folder)))
+    found, seconds = {}, 0.0
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(constraints.table, *arguments) for key, arguments in jobs}
+        for key, future in futures.items():
+            values, used, count = future.result()
+            found[key] = values
+            seconds += used
+    return found, seconds
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Liberty of the csl library from ngspice runs")
     parser.add_argument("--corners", default="tt", help="comma-separated corner names, or 'all'")
@@ -97,18 +124,25 @@ def main(argv=None):
                 jobs += jobs_of(cell, known[name], netlists, folder)
         print(f"char: {len(jobs)} ngspice jobs at {', '.join(names)} on {options.workers} workers", flush=True)
         results, seconds = run.run_jobs(jobs, options.workers)
+        tables, more = constraint_tables(described, names, known, paths, results, options.workers)
+        seconds += more
 
         out = ROOT / options.out
         out.mkdir(parents=True, exist_ok=True)
         for name in names:
             corner = known[name]
-            groups = [liberty.cell_group(cell, figures_of(cell, corner, results), corner, prints[cell["name"]],
-                                         ROOT / options.lef)
-                      for cell in described]
+            groups = []
+            for cell in described:
+                figures = figures_of(cell, corner, results)
+                if cell["ff"]:
+                    figures["constraints"] = {(kind, edge): tables[(name, cell["name"], kind, edge)]
+                                              for kind, edge, _, _ in constraints.CASES}
+                groups.append(liberty.cell_group(cell, figures, corner, prints[cell["name"]], ROOT / options.lef))
             path = out / f"skelvo_csl_{name}.lib"
             path.write_text(liberty.library(corner, groups, "python3 -m char (char/)"))
             print(f"char: wrote {path.relative_to(ROOT)}", flush=True)
-    except (cells.CellError, corners.CornerError, run.RunError, OSError, ValueError) as error:
+    except (cells.CellError, corners.CornerError, run.RunError, constraints.ConstraintError, OSError,
+            ValueError) as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1
     print(f"char: {seconds / 60:.2f} core-minutes of ngspice for {len(names)} corner{'s' if len(names) > 1 else ''}, "

@@ -20,9 +20,11 @@ PAIRS = [("csl_inv_1", "sg13g2_inv_1", "A", "Y"), ("csl_inv_2", "sg13g2_inv_2", 
 CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "ff_cold": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
-# The middle point: 0.5 ns input slew, 17.2 fF load
+# The middle point: 0.5 ns input slew, 17.2 fF load; constraints at 0.15 ns
+# on both pins
 SLEW_NS = 0.5
 LOAD_PF = 0.0172
+CONSTRAINT_SLEW_NS = 0.15
 
 
 class KitError(Exception):
@@ -91,6 +93,21 @@ def arc_delays(liberty_text, cell, related, output):
     raise KitError(f"{cell}: no arc from {related} to {output}")
 
 
+def constraint(liberty_text, cell, pin, kind, slew=CONSTRAINT_SLEW_NS):
+    """Rise and fall constraint of a pin's setup_rising or hold_rising group, at one slew of both pins"""
+    body = cell_text(liberty_text, cell)
+    found = re.search(rf"\bpin\s*\(\s*\"?{pin}\"?\s*\)", body)
+    if not found:
+        raise KitError(f"{cell}: no pin {pin}")
+    pin_body = block(body, found.start())
+    for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
+        group = block(pin_body, timing.start())
+        if re.search(rf"timing_type\s*:\s*\"?{kind}_rising\b", group):
+            return tuple(interpolate(*indices(group, liberty_text, name), slew, slew)
+                         for name in ("rise_constraint", "fall_constraint"))
+    raise KitError(f"{cell}: no {kind}_rising group on {pin}")
+
+
 def static_nw(liberty_text, cell):
     """cell_leakage_power in nW"""
     unit = re.search(r'leakage_power_unit\s*:\s*"?1(\w+)"?', liberty_text)
@@ -137,6 +154,13 @@ def main(argv=None):
             kit_text = (KIT_LIBS / CORNERS[corner]).read_text()
             print(f"### {corner} beside {CORNERS[corner]}, {SLEW_NS} ns input slew, {LOAD_PF * 1e3:g} fF load\n")
             print(table(corner, rows(corner, csl_text, kit_text)) + "\n")
+            print(f"csl_dffr_1 beside sg13g2_dfrbp_1, D rising / falling, {CONSTRAINT_SLEW_NS} ns on CLK and D\n")
+            print("| Constraint | csl_dffr_1 (ns) | sg13g2_dfrbp_1 (ns) |\n|---|---|---|")
+            for kind in ("setup", "hold"):
+                ours = constraint(csl_text, "csl_dffr_1", "D", kind)
+                theirs = constraint(kit_text, "sg13g2_dfrbp_1", "D", kind)
+                print(f"| {kind} | {ours[0]:.3f} / {ours[1]:.3f} | {theirs[0]:.3f} / {theirs[1]:.3f} |")
+            print()
     except (KitError, OSError, ValueError) as error:
         print(f"kit: error: {error}", file=sys.stderr)
         return 1

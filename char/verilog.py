@@ -50,6 +50,8 @@ def delays(liberty):
             pin_body = block(body, pin.start())
             for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
                 group = block(pin_body, timing.start())
+                if not re.search(r"\bcell_(rise|fall)\s*\(", group):
+                    continue
                 related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
                 if not related:
                     raise VerilogError(f"{cell}: a timing group of {pin.group(1)} has no related_pin")

@@ -576,7 +576,8 @@ and V5 belong to other parts of the plan.
      - high
      - Budgets of 12 core-minutes for the typical corner and 60 for all
        five, printed by ``make lib``.
-     - ``make lib`` prints its core-minutes of ngspice: 17.8 for the five
-       corners and 4.2 for the typical corner alone, with csl_dffr_1's
-       clock to Q and clear tables, each table swept in one ngspice
-       process.
+     - ``make lib`` prints its core-minutes of ngspice: 29.8 for the five
+       corners and 5.7 for the typical corner alone, with csl_dffr_1's
+       clock to Q, clear, setup and hold tables. Each table of delays is
+       swept in one ngspice process, and each constraint table is found by
+       bisection with its brackets seeded from a neighbour.

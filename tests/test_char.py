@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from char import cells, corners, decks, kit, liberty, run, verilog  # noqa: E402
+from char import cells, constraints, corners, decks, kit, liberty, run, verilog  # noqa: E402
 
 CASES = ROOT / "tests/cases/char"
 SCRATCH = ROOT / "build/tests/char"
@@ -186,6 +186,86 @@ class Writer(unittest.TestCase):
         self.assertIn("(negedge B => (Y : B)) = (0.6000, 0.3000);", path.read_text())
 
 
+class Constraints(unittest.TestCase):
+    def test_bisect_either_side(self):
+        for threshold in (1.234, -0.567, 3.9):
+            with self.subTest(threshold=threshold):
+                say(f"bisection finds a threshold at {threshold} ns within its width")
+                value, runs = constraints.bisect(lambda value: value >= threshold)
+                self.assertGreaterEqual(value, threshold)
+                self.assertLessEqual(value - threshold, max(constraints.WIDTH_PS * 1e-3,
+                                                            constraints.WIDTH_SHARE * abs(value)))
+                self.assertLess(runs, constraints.STEPS)
+
+    def test_bisect_widens(self):
+        for threshold in (9.0, -7.0):
+            with self.subTest(threshold=threshold):
+                say(f"a threshold at {threshold} ns outside the first bracket widens it")
+                value, _ = constraints.bisect(lambda value: value >= threshold)
+                self.assertAlmostEqual(value, threshold, delta=0.4)
+
+    def test_bisect_never_passes(self):
+        say("a case that never passes fails")
+        with self.assertRaisesRegex(constraints.ConstraintError, "no passing value"):
+            constraints.bisect(lambda value: False)
+        with self.assertRaisesRegex(constraints.ConstraintError, "no failing value"):
+            constraints.bisect(lambda value: True)
+
+    def write_q(self, name, rows):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / name
+        path.write_text("".join(f" {moment:.6e} {value:.6e}\n" for moment, value in rows))
+        return path
+
+    def q_trace(self, cross_ns, start=0.02, end=0.57):
+        """Q at start, then at end from cross_ns after the edge, 10 ps apart"""
+        rows = []
+        for index in range(round(constraints.STOP_NS * 100)):
+            moment = index * 1e-11
+            rows.append((moment, end if moment >= (constraints.EDGE_NS + cross_ns) * 1e-9 else start))
+        return rows
+
+    def test_judge(self):
+        corner = corners.corners()["tt"]
+        case = ("setup", "rise", 0, 1)
+        for cross, reference, good in ((2.0, 2.0e-9, True), (2.19, 2.0e-9, True), (2.21, 2.0e-9, False)):
+            with self.subTest(cross=cross):
+                say(f"Q crossing {cross} ns after CLK against a 2 ns clock to Q {'passes' if good else 'fails'}")
+                path = self.write_q("q.txt", self.q_trace(cross))
+                self.assertEqual(constraints.judge(path, case, reference, corner, 0.15), good)
+
+    def test_judge_wrong_value(self):
+        say("a Q that ends at the old value, or starts at the new one, fails")
+        corner = corners.corners()["tt"]
+        path = self.write_q("stuck.txt", self.q_trace(2.0, end=0.02))
+        self.assertFalse(constraints.judge(path, ("setup", "rise", 0, 1), 2e-9, corner, 0.15))
+        path = self.write_q("high.txt", self.q_trace(2.0, start=0.57))
+        self.assertFalse(constraints.judge(path, ("setup", "rise", 0, 1), 2e-9, corner, 0.15))
+
+    def test_judge_garbled(self):
+        say("a garbled or short trace fails")
+        corner = corners.corners()["tt"]
+        path = self.write_q("garbled.txt", self.q_trace(2.0))
+        path.write_text(path.read_text().replace("e-01", "e-0x", 1) + "1 2 3\n")
+        with self.assertRaisesRegex(constraints.ConstraintError, "unreadable"):
+            constraints.judge(path, ("setup", "rise", 0, 1), 2e-9, corner, 0.15)
+        path = self.write_q("short.txt", self.q_trace(2.0)[:50])
+        with self.assertRaisesRegex(constraints.ConstraintError, "50 samples"):
+            constraints.judge(path, ("setup", "rise", 0, 1), 2e-9, corner, 0.15)
+
+    def test_decks(self):
+        say("setup moves D before the edge, hold after it, from the level Q holds")
+        corner = corners.corners()["tt"]
+        cell = cells.describe("csl_dffr_1")
+        setup = constraints.case_deck(cell, corner, [], ("setup", "fall", 1, 0), 0.15, 0.15, 1.0)
+        hold = constraints.case_deck(cell, corner, [], ("hold", "rise", 1, 0), 0.15, 0.15, 1.0)
+        ramp = 0.15 * decks.RAMP
+        self.assertIn(f"{constraints.EDGE_NS - 1.0 - ramp / 2:.6f}n 0.568", setup)
+        self.assertIn(f"{constraints.EDGE_NS + 1.0 - ramp / 2:.6f}n 0.022", hold)
+        self.assertIn("25n 0.568 25.1n 0.022", hold)
+        self.assertIn("10n 0.022 10.1n 0.568", setup)
+
+
 class Kit(unittest.TestCase):
     def test_interpolate(self):
         say("bilinear value at a quarter and a half of the cell, by hand 12.5")
@@ -205,6 +285,18 @@ class Kit(unittest.TestCase):
         self.assertAlmostEqual(kit.static_nw(text.replace("pW", "nW"), "x"), 63)
         with self.assertRaisesRegex(kit.KitError, "no leakage_power_unit"):
             kit.static_nw(text.replace("pW", "kW"), "x")
+
+    def test_kit_setup(self):
+        say("the kit flip-flop's setup at its own grid point gives the table's value, and CLK has none")
+        text = (kit.KIT_LIBS / kit.CORNERS["tt"]).read_text()
+        body = kit.cell_text(text, "sg13g2_dfrbp_1")
+        pin = kit.block(body, body.index("pin (D)"))
+        group = kit.block(pin, pin.rfind("timing ()", 0, pin.index("timing_type : setup_rising")))
+        first, second, rows = kit.indices(group, text, "rise_constraint")
+        self.assertEqual(first, second)
+        self.assertAlmostEqual(kit.constraint(text, "sg13g2_dfrbp_1", "D", "setup", slew=first[1])[0], rows[1][1])
+        with self.assertRaisesRegex(kit.KitError, "no setup_rising group on CLK"):
+            kit.constraint(text, "sg13g2_dfrbp_1", "CLK", "setup")
 
     def test_kit_inverter(self):
         say("the kit's inverter at its own grid point gives the table's value")

@@ -157,11 +157,11 @@ lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
-A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its setup and hold of D, recovery and removal of RESET_B and its least pulse widths are not characterised yet (signoff/pending). Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its setup and hold of D, each for D rising and falling, are tables by the CLK slew and the D slew at two points each (0.15 and 1.5 ns), found by bisection on the time between the half swings of D and CLK with each bracket seeded from its neighbour, and closed to 10 ps or 4%. A value passes when Q starts at its old level, ends at the level that the edge loads, and crosses its half swing no later than the clock to Q table's value plus 10% at the smallest load, so a D that arrives late enough to slow Q by more than that counts as too late, as a block's timing would see it. Recovery and removal of RESET_B and the least pulse widths are not characterised yet (signoff/pending). Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
-`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q and clear tables it prints 17.8 for the five corners and 4.2 for the typical one, against budgets of 60 and 12. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it prints 29.8 for the five corners and 5.7 for the typical one, against budgets of 60 and 12. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
-`python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
+`python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage. It also prints csl_dffr_1's setup and hold beside sg13g2_dfrbp_1's at 0.15 ns on CLK and D: at tt the setup of D rising and falling is 2.17 and 1.61 ns against 0.13 and 0.13 ns, and the hold -0.25 and -0.80 ns against -0.08 and -0.05 ns, and clock to Q at the middle point is 1.75 ns rising and 2.46 ns falling against 0.37 and 0.34 ns.
 
 `STA_CORNER=ss_cold sta -no_init -no_splash -exit block/sta_counter.tcl` (or `make sta`) reads the Liberty of a corner and the hand-mapped counter (block/csl_counter.v) into OpenSTA and reports the worst path from a flip-flop's Q to another's D. csl_dffr_1 has no setup arc yet, so the path is unconstrained and ends at D. At ss_cold it runs from count0's CLK through its clock to Q (2.99 ns) and the carry chain to count3/D in 12.55 ns before any setup time, which is why the counter miscounts at 100 MHz there and the block ripple bench clocks it at 50 MHz at both ss corners.
 
