@@ -9,8 +9,37 @@ sys.path.insert(0, str(ROOT / "block"))
 
 import block_spice  # noqa: E402
 
-CASES = ROOT / "tests/cases/block_spice"
 SCRATCH = ROOT / "build/tests/block_spice"
+
+# A small block: one of each cell the netlister treats apart, and Q[0]
+# with a routing statement that must be left out
+COMPONENTS = [("bias", "csl_bias"), ("flop", "csl_dffr_1"), ("gate", "csl_nand2_1"), ("tap1", "csl_tap"),
+              ("tap2", "csl_tap"), ("fill1", "csl_fill"), ("tie", "csl_tie")]
+PINS = [("CLK", "INPUT"), ("RESET_B", "INPUT"), ("IREF", "INPUT"), ("Q[0]", "OUTPUT")]
+NETS = ["- CLK ( PIN CLK ) ( flop CLK ) + USE SIGNAL ;",
+        "- IREF ( PIN IREF ) ( bias IREF ) + USE SIGNAL ;",
+        "- RESET_B ( PIN RESET_B ) ( flop RESET_B ) + USE SIGNAL ;",
+        "- Q[0] ( PIN Q[0] ) ( flop Q ) ( gate A ) + USE SIGNAL\n      + ROUTED Metal3 ( 6500 2000 ) ( 7000 * ) ;",
+        "- d ( gate Y ) ( flop D ) + USE SIGNAL ;",
+        "- hi ( tie HI ) ( gate B ) + USE SIGNAL ;"]
+
+
+def small_def(components=COMPONENTS, nets=NETS):
+    """The text of the small block's DEF"""
+    lines = ["VERSION 5.8 ;", "DESIGN small ;", "UNITS DISTANCE MICRONS 1000 ;",
+             f"COMPONENTS {len(components)} ;"]
+    lines += [f"    - {name} {cell} + PLACED ( 0 0 ) N ;" for name, cell in components]
+    lines += ["END COMPONENTS", f"PINS {len(PINS)} ;"]
+    lines += [f"    - {pin} + NET {pin} + DIRECTION {direction} + USE SIGNAL ;" for pin, direction in PINS]
+    lines += ["END PINS", f"NETS {len(nets)} ;"] + [f"    {net}" for net in nets] + ["END NETS", "END DESIGN"]
+    return "\n".join(lines) + "\n"
+
+
+def write(name, text):
+    SCRATCH.mkdir(parents=True, exist_ok=True)
+    path = SCRATCH / name
+    path.write_text(text)
+    return str(path)
 
 
 def say(text):
@@ -20,7 +49,7 @@ def say(text):
 class Deck(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.text = block_spice.deck(str(CASES / "small.def"))
+        cls.text = block_spice.deck(write("small.def", small_def()))
 
     def test_csl_instances(self):
         say("each csl cell on its nets in CDL port order, the routing of Q[0] left out")
@@ -48,12 +77,6 @@ class Deck(unittest.TestCase):
 
 
 class Failures(unittest.TestCase):
-    def write(self, name, text):
-        SCRATCH.mkdir(parents=True, exist_ok=True)
-        path = SCRATCH / name
-        path.write_text(text)
-        return str(path)
-
     def test_missing(self):
         say("a missing DEF fails")
         with self.assertRaisesRegex(block_spice.NetlistError, "no DEF"):
@@ -61,46 +84,47 @@ class Failures(unittest.TestCase):
 
     def test_garbled(self):
         say("a DEF without a NETS section fails")
-        text = (CASES / "small.def").read_text()
-        path = self.write("no_nets.def", text[:text.index("NETS 6")])
+        text = small_def()
+        path = write("no_nets.def", text[:text.index("NETS 6")])
         with self.assertRaisesRegex(block_spice.NetlistError, "no NETS section"):
             block_spice.deck(path)
 
     def test_unknown_instance(self):
         say("a net that names an unknown instance fails")
-        text = (CASES / "small.def").read_text().replace("( gate Y )", "( ghost Y )")
+        text = small_def().replace("( gate Y )", "( ghost Y )")
         with self.assertRaisesRegex(block_spice.NetlistError, "unknown instance ghost"):
-            block_spice.deck(self.write("ghost.def", text))
+            block_spice.deck(write("ghost.def", text))
 
     def test_no_kit_cell(self):
         say("a csl cell with no kit cell beside it fails")
-        text = (CASES / "small.def").read_text().replace("- tie csl_tie", "- tie csl_inv_9")
+        text = small_def().replace("- tie csl_tie", "- tie csl_inv_9")
         with self.assertRaisesRegex(block_spice.NetlistError, "csl_inv_9"):
-            block_spice.deck(self.write("unknown.def", text))
+            block_spice.deck(write("unknown.def", text))
 
     def test_two_nets(self):
         say("a pin on two nets fails")
-        text = (CASES / "small.def").read_text().replace("( tie HI ) ( gate B )", "( tie HI ) ( gate A )")
+        text = small_def().replace("( tie HI ) ( gate B )", "( tie HI ) ( gate A )")
         with self.assertRaisesRegex(block_spice.NetlistError, "gate/A is on two nets"):
-            block_spice.deck(self.write("two.def", text))
+            block_spice.deck(write("two.def", text))
 
 
 class Network(unittest.TestCase):
     def test_counts(self):
         say("taps, fillers and the quiet unit currents beside one flip-flop: nand2 1 and tie 2")
-        self.assertEqual(block_spice.ripple_network(str(CASES / "small.def")), {"xtaps": 2, "xfills": 1, "xquiet": 3})
+        self.assertEqual(block_spice.ripple_network(write("small.def", small_def())),
+                         {"xtaps": 2, "xfills": 1, "xquiet": 3})
 
     def test_check(self):
-        SCRATCH.mkdir(parents=True, exist_ok=True)
+        block = write("small.def", small_def())
         for taps, fills, quiet, problems in ((2, 1, 3, 0), (3, 1, 3, 1), (2, 0, 4, 2)):
             with self.subTest(taps=taps, fills=fills, quiet=quiet):
                 say(f"a deck of {taps} taps, {fills} fillers and {quiet} quiet stages has {problems} problems")
                 deck = SCRATCH / "ripple.sp"
                 deck.write_text(f"xtaps vnet 0 0 vbp csl_tap m={taps}\nxfills vnet 0 0 vbp csl_fill m={fills}\n"
                                 f"xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m={quiet}\n")
-                self.assertEqual(len(block_spice.check_ripple(str(CASES / "small.def"), deck)), problems)
+                self.assertEqual(len(block_spice.check_ripple(block, deck)), problems)
         deck.write_text("xtaps vnet 0 0 vbp csl_tap m=2\n")
-        self.assertEqual(len(block_spice.check_ripple(str(CASES / "small.def"), deck)), 2)
+        self.assertEqual(len(block_spice.check_ripple(block, deck)), 2)
 
 
 if __name__ == "__main__":
