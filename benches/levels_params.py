@@ -4,10 +4,14 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char.corners import CornerError  # noqa: E402
+from char.corners import load as read_toml  # noqa: E402
+
 LIMITS = ROOT / "signoff/csl.limits.toml"
 LEVELS = ROOT / "signoff/csl.levels.toml"
 LOGS = ROOT / "build/signoff/csl/spec/levels"
@@ -36,12 +40,9 @@ class LevelsError(Exception):
 def load(path):
     """A TOML file, or a LevelsError naming it"""
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise LevelsError(f"{path}: cannot read: {error.strerror}")
-    except tomllib.TOMLDecodeError as error:
-        raise LevelsError(f"{path}: garbled: {error}")
+        return read_toml(path)
+    except CornerError as error:
+        raise LevelsError(str(error)) from None
 
 
 def corners(limits):

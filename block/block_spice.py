@@ -25,9 +25,10 @@ KIT = {
 # Cells with no signal pin, which the kit block leaves out
 NO_SIGNAL = {"csl_tap", "csl_fill"}
 
-# Ports that the bench drives and reads
+# Ports that the bench drives and reads, and the supply nodes of each block
 INPUTS = ("CLK", "RESET_B")
-SUPPLY = {"VDD", "GND", "SUB", "VBP"}
+CSL_SUPPLIES = {"VDD": "vcsl", "GND": "0", "SUB": "0", "VBP": "vbp"}
+KIT_SUPPLIES = {"VDD": "vkit", "VSS": "0"}
 
 PREAMBLE = """\
 * Block supply current: the routed counter in csl cells beside the same logic in kit cells
@@ -153,34 +154,38 @@ def connections(instances, nets):
     return found
 
 
+def nodes_of(ports, pins, prefix, supplies, spare):
+    """Nodes of one instance's ports; a signal port on no net gets an open node of its own"""
+    nodes = []
+    for port in ports:
+        if port in supplies:
+            nodes.append(supplies[port])
+        elif port in pins:
+            nodes.append(prefix + node(pins[port]))
+        else:
+            spare.append(port)
+            nodes.append(f"{prefix}open{len(spare)}")
+    return nodes
+
+
 def csl_lines(instances, pins_of, ports_of):
     """Instance lines of the csl block, and the cells with no signal as one line each"""
-    lines = []
-    spare = 0
+    lines, spare = [], []
     for instance in sorted(instances):
         cell = instances[instance]
-        if cell in NO_SIGNAL:
-            continue
-        nodes = []
-        for port in ports_of[cell]:
-            if port in SUPPLY:
-                nodes.append({"VDD": "vcsl", "GND": "0", "SUB": "0", "VBP": "vbp"}[port])
-            elif port in pins_of[instance]:
-                nodes.append("c_" + node(pins_of[instance][port]))
-            else:
-                spare += 1
-                nodes.append(f"c_open{spare}")
-        lines.append(f"xcsl_{instance} {' '.join(nodes)} {cell}")
+        if cell not in NO_SIGNAL:
+            nodes = nodes_of(ports_of[cell], pins_of[instance], "c_", CSL_SUPPLIES, spare)
+            lines.append(f"xcsl_{instance} {' '.join(nodes)} {cell}")
     counts = Counter(cell for cell in instances.values() if cell in NO_SIGNAL)
     for cell in sorted(counts):
-        nodes = {"VDD": "vcsl", "GND": "0", "SUB": "0", "VBP": "vbp"}
-        lines.append(f"xcsl_all_{cell} {' '.join(nodes[port] for port in ports_of[cell])} {cell} m={counts[cell]}")
+        nodes = nodes_of(ports_of[cell], {}, "c_", CSL_SUPPLIES, spare)
+        lines.append(f"xcsl_all_{cell} {' '.join(nodes)} {cell} m={counts[cell]}")
     return lines
 
 
 def kit_lines(instances, pins_of):
-    lines = []
-    spare = 0
+    """Instance lines of the same logic in kit cells, without bias, taps and fillers"""
+    lines, spare = [], []
     for instance in sorted(instances):
         cell = instances[instance]
         if cell in NO_SIGNAL or cell == "csl_bias":
@@ -188,18 +193,7 @@ def kit_lines(instances, pins_of):
         if cell not in KIT:
             raise NetlistError(f"no kit cell stands for {cell} ({instance})")
         kit, ports = KIT[cell]
-        nodes = []
-        for port in ports:
-            if port == "VDD":
-                nodes.append("vkit")
-            elif port == "VSS":
-                nodes.append("0")
-            elif port in pins_of[instance]:
-                nodes.append("k_" + node(pins_of[instance][port]))
-            else:
-                spare += 1
-                nodes.append(f"k_open{spare}")
-        lines.append(f"xkit_{instance} {' '.join(nodes)} {kit}")
+        lines.append(f"xkit_{instance} {' '.join(nodes_of(ports, pins_of[instance], 'k_', KIT_SUPPLIES, spare))} {kit}")
     return lines
 
 

@@ -54,6 +54,36 @@ def levels(corner):
     return {"vol": vol, "voh": voh, "mid": vol + 0.5 * swing, "low": vol + 0.2 * swing, "high": vol + 0.8 * swing}
 
 
+def sweep(stop_ns, max_step_ps, body, figures):
+    """The control section that runs every table point in one process
+
+    Each point sets slew and load, runs the transient, the body's measures,
+    and prints 'point', its indices and the figures named.
+    """
+    slews = " ".join(f"{value * 1e-9:g}" for value in SLEWS_NS)
+    loads = " ".join(f"{value * 1e-15:g}" for value in LOADS_FF)
+    printed = " ".join(f"$&{name}" for name in figures)
+    return f"""
+.control
+set noaskquit
+let slew_index = 0
+foreach slew {slews}
+  let load_index = 0
+  foreach load {loads}
+    alterparam slew = $slew
+    alterparam load = $load
+    reset
+    tran 5p {stop_ns}n 0 {max_step_ps}p
+{body}    echo point $&slew_index $&load_index {printed}
+    let load_index = load_index + 1
+  end
+  let slew_index = slew_index + 1
+end
+.endc
+.end
+"""
+
+
 def arc_deck(cell, arc, corner, netlists):
     """One input's table sweep, both edges in one run, every point in one process
 
@@ -81,20 +111,7 @@ def arc_deck(cell, arc, corner, netlists):
     begin = FIRST_NS - 0.5
     mark1 = SECOND_NS - 0.05
     mark2 = STOP_NS - 0.05
-    slews = " ".join(f"{value * 1e-9:g}" for value in SLEWS_NS)
-    loads = " ".join(f"{value * 1e-15:g}" for value in LOADS_FF)
-    text += f"""
-.control
-set noaskquit
-let slew_index = 0
-foreach slew {slews}
-  let load_index = 0
-  foreach load {loads}
-    alterparam slew = $slew
-    alterparam load = $load
-    reset
-    tran 5p {STOP_NS}n 0 10p
-    meas tran in1 when v({source})={level['mid']} rise=1
+    body = f"""    meas tran in1 when v({source})={level['mid']} rise=1
     meas tran in2 when v({source})={level['mid']} fall=1
     meas tran level0 find v({out}) at={begin}n
     meas tran level1 find v({out}) at={mark1}n
@@ -132,15 +149,9 @@ foreach slew {slews}
     let slew2 = abs(b2 - a2)
     let energy1 = -{vdd} * (q1 - i0 * {FIRST_NS - begin}e-9 - i1 * {mark1 - FIRST_NS}e-9)
     let energy2 = -{vdd} * (q2 - i1 * {SECOND_NS - mark1}e-9 - i2 * {mark2 - SECOND_NS}e-9)
-    echo point $&slew_index $&load_index $&delay1 $&slew1 $&delay2 $&slew2 $&energy1 $&energy2 $&i0 $&i1 $&i2 $&qin1 $&qin2
-    let load_index = load_index + 1
-  end
-  let slew_index = slew_index + 1
-end
-.endc
-.end
 """
-    return text
+    figures = ("delay1", "slew1", "delay2", "slew2", "energy1", "energy2", "i0", "i1", "i2", "qin1", "qin2")
+    return text + sweep(STOP_NS, 10, body, figures)
 
 
 def pin_deck(cell, pin, corner, netlists, held):
@@ -241,29 +252,16 @@ def flop_deck(cell, corner, netlists):
              f"{{{CLEAR_NS}n+slew*{RAMP:.6f}}} {vol})\n")
     text += instance(cell)
     text += "cload q 0 {load}\n"
-    slews = " ".join(f"{value * 1e-9:g}" for value in SLEWS_NS)
-    loads = " ".join(f"{value * 1e-15:g}" for value in LOADS_FF)
     settle = [edge - 0.5 for edge in CLK_EDGES_NS] + [CLEAR_NS - 0.5, SEQUENCE_STOP_NS - 0.5]
-    text += f"""
-.control
-set noaskquit
-let slew_index = 0
-foreach slew {slews}
-  let load_index = 0
-  foreach load {loads}
-    alterparam slew = $slew
-    alterparam load = $load
-    reset
-    tran 5p {SEQUENCE_STOP_NS}n 0 20p
-"""
+    body = ""
     for index, moment in enumerate(settle):
-        text += f"    meas tran q{index} find v(q) at={moment}n\n"
+        body += f"    meas tran q{index} find v(q) at={moment}n\n"
     # Edges: CLK rise to Q rise, to Q fall, RESET_B fall to Q fall
     edges = (("rise", 1, "clk", "rise", 1, 0, 1), ("fall", 1, "clk", "rise", 2, 1, 2),
              ("clear", 2, "reset_b", "fall", 1, 3, 4))
     for name, cross, pin, pin_edge, pin_cross, before, after in edges:
         sense = "rise" if name == "rise" else "fall"
-        text += f"""    let swing = q{after} - q{before}
+        body += f"""    let swing = q{after} - q{before}
     let mid = q{before} + 0.5 * swing
     let low = q{before} + 0.2 * swing
     let high = q{before} + 0.8 * swing
@@ -277,12 +275,6 @@ foreach slew {slews}
     let {name}_delay = {name}_out - {name}_in
     let {name}_slew = abs({name}_b - {name}_a)
 """
-    text += """    echo point $&slew_index $&load_index $&rise_delay $&rise_slew $&fall_delay $&fall_slew $&clear_delay $&clear_slew $&q0 $&q1 $&q2 $&q3 $&q4
-    let load_index = load_index + 1
-  end
-  let slew_index = slew_index + 1
-end
-.endc
-.end
-"""
-    return text
+    figures = ("rise_delay", "rise_slew", "fall_delay", "fall_slew", "clear_delay", "clear_slew",
+               "q0", "q1", "q2", "q3", "q4")
+    return text + sweep(SEQUENCE_STOP_NS, 20, body, figures)

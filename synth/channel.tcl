@@ -205,8 +205,7 @@ proc layout::neighbours_of {node net} {
 
     # Keep clock nets off the tracks beside VBP where another track will do,
     # because every clock edge couples charge into VBP through them
-    variable g
-    if {$kind in {U P1} && [dict exists $g clock_nets] && $net in [dict get $g clock_nets]} {
+    if {$kind in {U P1} && $net in $route(clock_nets)} {
         set weight [expr {$weight * $route(clock_factor)}]
     }
     foreach step {-1 1} {
@@ -356,7 +355,9 @@ proc layout::route_channel {runs jumper_xs reserved} {
     set route(weights) {L1 10 L2 10 U 12 T 16 P1 8 P2 8}
 
     # A clock net pays six times as much on the tracks beside VBP
+    variable g
     set route(clock_factor) 6
+    set route(clock_nets) [expr {[dict exists $g clock_nets] ? [dict get $g clock_nets] : {}}]
 
     # Columns at pads and jumper places
     set xs {}
