@@ -22,7 +22,7 @@ MAGS := $(CELLS:%=build/mag/%.mag)
 LEFS := $(CELLS:%=build/lef/%.lef)
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised period lib libtt sta clean
+.PHONY: all rules cells views test unit model study repeat review mirror block signoff levels corners raised period lib libtt holdtime sta clean
 
 all: rules cells
 
@@ -114,9 +114,29 @@ lib: all
 libtt: all
 	python3 -m char --corners tt --out build/lib
 
-# Worst path of the hand-mapped counter in OpenSTA at STA_CORNER (ss_cold)
+# Hold of csl_dffr_1's D in a bench of csl_inv_1 drivers against the
+# typical Liberty, on netlists of its own so that it runs beside make libtt
+holdtime:
+	signoff extract signoff/csl.toml csl_dffr_1 csl_inv_1 csl_bias --to build/holdtime/extracted \
+	  --out build/holdtime/extract
+	python3 benches/hold_time.py --lib lib/skelvo_csl_tt.lib --netlists build/holdtime/extracted \
+	  --out build/holdtime/runs
+
+# Routed counter in OpenSTA with its parasitics at every corner, and the
+# register bench's csl_buf_1 branch at ss_cold, logs and table in build/sta.
+# It reads the views of make block.
+STA_CORNERS := tt ss ss_cold ff_hot ff_cold
 sta:
-	sta -no_init -no_splash -exit block/sta_counter.tcl
+	@rm -rf build/sta && mkdir -p build/sta
+	@for corner in $(STA_CORNERS); do \
+	  echo "== sta: counter at $$corner"; \
+	  STA_CORNER=$$corner sta -no_init -no_splash -exit block/sta_counter.tcl > build/sta/counter_$$corner.log 2>&1 \
+	    || { tail -n 20 build/sta/counter_$$corner.log; echo "== sta: STA FAIL at $$corner"; exit 1; }; \
+	done
+	@echo "== sta: register_buf at ss_cold"
+	@STA_CORNER=ss_cold sta -no_init -no_splash -exit block/sta_register.tcl > build/sta/register_ss_cold.log 2>&1 \
+	  || { tail -n 20 build/sta/register_ss_cold.log; echo "== sta: STA FAIL for register_buf"; exit 1; }
+	python3 block/sta_report.py --logs build/sta --out build/sta/sta_counter.md
 
 # Least period of the two-flop register at tt and ss, -40 C for each clock
 # driver, by bisection on the committed views
@@ -129,7 +149,7 @@ raised: rules
 
 # Run each part of the test and print its wall time
 test:
-	@for target in unit model all repeat review mirror block libtt signoff levels raised; do \
+	@for target in unit model all repeat review mirror block sta libtt holdtime signoff levels raised; do \
 	  begin=$$(date +%s); \
 	  $(MAKE) --no-print-directory $$target || exit 1; \
 	  echo "== make $$target took $$(( $$(date +%s) - begin )) s"; \

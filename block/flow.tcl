@@ -7,6 +7,7 @@ set rules_path [file normalize $::env(BLOCK_RULES)]
 set out [file normalize $::env(BLOCK_WORK)]
 set reports [file join $out reports]
 set tech_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
+set rcx_rules [file normalize $::env(BLOCK_RCX_RULES)]
 set cells {}
 foreach path [lsort [glob -directory $lef_dir csl_*.lef]] {
     if {[file tail $path] ne "csl_site.lef"} {
@@ -174,4 +175,14 @@ close $summary
 step write
 write_db [file join $out $block_name.odb]
 write_def [file join $out $block_name.def]
+
+# Extract the routed wiring with the kit platform's OpenRCX rules, after
+# the views are written, so that nothing it adds to the database reaches them
+step extract
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $rcx_rules
+write_spef [file join $out $block_name.spef]
+
+# Write the routed netlist without taps and fillers, which have no timing
+write_verilog -remove_cells {csl_tap csl_fill} [file join $out $block_name.v]
 puts "flow: done"

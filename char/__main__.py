@@ -71,7 +71,7 @@ def figures_of(cell, corner, results):
 
 
 def constraint_tables(described, names, known, paths, results, workers):
-    """Setup and hold tables of every flip-flop at every corner, one job a table; and the core seconds"""
+    """Constraint tables of every flip-flop at every corner, one job a table; and the core seconds"""
     jobs = []
     for name in names:
         for cell in described:
@@ -80,8 +80,8 @@ def constraint_tables(described, names, known, paths, results, workers):
             points = results[(name, cell["name"], "flop", "")]
             netlists = [paths["csl_bias"], paths[cell["name"]]]
             for case in constraints.CASES:
-                figure = "rise_delay" if case[3] else "fall_delay"
-                references = [points[(decks.SLEWS_NS.index(slew), 0)][figure] for slew in constraints.SLEWS_NS]
+                figure, load = constraints.reference_figure(case), constraints.load_index(case)
+                references = [points[(decks.SLEWS_NS.index(slew), load)][figure] for slew in constraints.SLEWS_NS]
                 folder = ROOT / "build/char" / name / f"{cell['name']}_{case[0]}_{case[1]}"
                 jobs.append(((name, cell["name"], case[0], case[1]),
                              (cell, known[name], netlists, case, references, folder)))

@@ -20,6 +20,10 @@ PAIRS = [("csl_inv_1", "sg13g2_inv_1", "A", "Y"), ("csl_inv_2", "sg13g2_inv_2", 
 CORNERS = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
            "ff_cold": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
+# Corners of the flip-flop table. The kit ships no slow corner at -40 C,
+# so ss_cold stands beside its slow corner at 125 C.
+FLOP_CORNERS = {"tt": CORNERS["tt"], "ss_cold": CORNERS["ss"]}
+
 # The middle point: 0.5 ns input slew, 17.2 fF load; constraints at 0.15 ns
 # on both pins
 SLEW_NS = 0.5
@@ -95,6 +99,13 @@ def arc_delays(liberty_text, cell, related, output):
 
 def constraint(liberty_text, cell, pin, kind, slew=CONSTRAINT_SLEW_NS):
     """Rise and fall constraint of a pin's setup_rising or hold_rising group, at one slew of both pins"""
+    group = group_of(liberty_text, cell, pin, f"{kind}_rising")
+    return tuple(interpolate(*indices(group, liberty_text, name), slew, slew)
+                 for name in ("rise_constraint", "fall_constraint"))
+
+
+def group_of(liberty_text, cell, pin, kind, related=None):
+    """The timing group of a pin by its timing_type, and related pin where two share a type"""
     body = cell_text(liberty_text, cell)
     found = re.search(rf"\bpin\s*\(\s*\"?{pin}\"?\s*\)", body)
     if not found:
@@ -102,10 +113,70 @@ def constraint(liberty_text, cell, pin, kind, slew=CONSTRAINT_SLEW_NS):
     pin_body = block(body, found.start())
     for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
         group = block(pin_body, timing.start())
-        if re.search(rf"timing_type\s*:\s*\"?{kind}_rising\b", group):
-            return tuple(interpolate(*indices(group, liberty_text, name), slew, slew)
-                         for name in ("rise_constraint", "fall_constraint"))
-    raise KitError(f"{cell}: no {kind}_rising group on {pin}")
+        if not re.search(rf"timing_type\s*:\s*\"?{kind}\b", group):
+            continue
+        if related and not re.search(rf'related_pin\s*:\s*"{related}"', group):
+            continue
+        return group
+    raise KitError(f"{cell}: no {kind} group on {pin}")
+
+
+def line_value(group, template_text, name, x):
+    """A one-index table at x, by straight interpolation"""
+    match = re.search(rf"\b{name}\s*\((\w+)\)\s*\{{(.*?)\}}", group, re.S)
+    if not match:
+        raise KitError(f"no {name} table")
+    index = re.search(r'index_1\s*\("([^"]*)"\)', match.group(2))
+    if not index:
+        template = re.search(rf"\blu_table_template\s*\({match.group(1)}\)\s*\{{(.*?)\}}", template_text, re.S)
+        index = template and re.search(r'index_1\s*\("([^"]*)"\)', template.group(1))
+    if not index:
+        raise KitError(f"{name}: no index_1")
+    first = [float(word) for word in index.group(1).split(",")]
+    values = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\);", match.group(2), re.S).group(1))
+    if len(values) != 1:
+        raise KitError(f"{name}: {len(values)} rows in a one-index table")
+    row = [float(word) for word in values[0].split(",")]
+    if len(row) != len(first):
+        raise KitError(f"{name}: values do not fit the index")
+    i = bracket(first, x)
+    share = (x - first[i]) / (first[i + 1] - first[i])
+    return (1 - share) * row[i] + share * row[i + 1]
+
+
+def flop_rows(csl_text, kit_text, csl="csl_dffr_1", kit="sg13g2_dfrbp_1", slew=CONSTRAINT_SLEW_NS, load=LOAD_PF):
+    """Clock to Q, constraints and least pulse widths of both flip-flops, rise then fall, in ns"""
+    found = []
+
+    def both(name, pin, kind, related, tables, at):
+        pair = []
+        for text, cell in ((csl_text, csl), (kit_text, kit)):
+            group = group_of(text, cell, pin, kind, related)
+            pair.append(tuple(at(group, text, table) for table in tables))
+        found.append((name, pair[0], pair[1]))
+
+    def grid(x, y):
+        return lambda group, text, name: interpolate(*indices(group, text, name), x, y)
+
+    def line(group, text, name):
+        return line_value(group, text, name, slew)
+
+    both("clock to Q", "Q", "rising_edge", "CLK", ("cell_rise", "cell_fall"), grid(slew, load))
+    both("setup of D", "D", "setup_rising", "CLK", ("rise_constraint", "fall_constraint"), grid(slew, slew))
+    both("hold of D", "D", "hold_rising", "CLK", ("rise_constraint", "fall_constraint"), grid(slew, slew))
+    both("recovery of RESET_B", "RESET_B", "recovery_rising", "CLK", ("rise_constraint",), grid(slew, slew))
+    both("removal of RESET_B", "RESET_B", "removal_rising", "CLK", ("rise_constraint",), grid(slew, slew))
+    both("least CLK high and low", "CLK", "min_pulse_width", "CLK", ("rise_constraint", "fall_constraint"), line)
+    both("least RESET_B low", "RESET_B", "min_pulse_width", "RESET_B", ("fall_constraint",), line)
+    return found
+
+
+def flop_table(found):
+    lines = ["| Figure | csl_dffr_1 (ns) | sg13g2_dfrbp_1 (ns) |", "|---|---|---|"]
+    for name, ours, theirs in found:
+        lines.append(f"| {name} | {' / '.join(f'{value:.3f}' for value in ours)} | "
+                     f"{' / '.join(f'{value:.3f}' for value in theirs)} |")
+    return "\n".join(lines)
 
 
 def static_nw(liberty_text, cell):
@@ -145,6 +216,7 @@ def table(corner, found):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="csl delays and static power beside the kit's")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--flop-corners", default=",".join(FLOP_CORNERS))
     options = parser.parse_args(argv)
     try:
         for corner in options.corners.split(","):
@@ -154,13 +226,14 @@ def main(argv=None):
             kit_text = (KIT_LIBS / CORNERS[corner]).read_text()
             print(f"### {corner} beside {CORNERS[corner]}, {SLEW_NS} ns input slew, {LOAD_PF * 1e3:g} fF load\n")
             print(table(corner, rows(corner, csl_text, kit_text)) + "\n")
-            print(f"csl_dffr_1 beside sg13g2_dfrbp_1, D rising / falling, {CONSTRAINT_SLEW_NS} ns on CLK and D\n")
-            print("| Constraint | csl_dffr_1 (ns) | sg13g2_dfrbp_1 (ns) |\n|---|---|---|")
-            for kind in ("setup", "hold"):
-                ours = constraint(csl_text, "csl_dffr_1", "D", kind)
-                theirs = constraint(kit_text, "sg13g2_dfrbp_1", "D", kind)
-                print(f"| {kind} | {ours[0]:.3f} / {ours[1]:.3f} | {theirs[0]:.3f} / {theirs[1]:.3f} |")
-            print()
+        for corner in options.flop_corners.split(","):
+            if corner not in FLOP_CORNERS:
+                raise KitError(f"no kit Liberty is set beside corner {corner}")
+            csl_text = (ROOT / f"lib/skelvo_csl_{corner}.lib").read_text()
+            kit_text = (KIT_LIBS / FLOP_CORNERS[corner]).read_text()
+            print(f"### csl_dffr_1 at {corner} beside sg13g2_dfrbp_1 of {FLOP_CORNERS[corner]}, {CONSTRAINT_SLEW_NS} ns "
+                  f"on CLK, D and RESET_B, {LOAD_PF * 1e3:g} fF on Q; rise / fall of Q, D or the pulse\n")
+            print(flop_table(flop_rows(csl_text, kit_text)) + "\n")
     except (KitError, OSError, ValueError) as error:
         print(f"kit: error: {error}", file=sys.stderr)
         return 1

@@ -90,10 +90,54 @@ def constraint_timing(cell, tables):
 """
         for edge in ("rise", "fall"):
             values = tables[(kind, edge)]
-            size = int(len(values) ** 0.5)
+            size = len(CONSTRAINT_SLEWS_NS)
             text += table(f"{edge}_constraint", "csl_constraint",
                           [[values[(i, j)] for j in range(size)] for i in range(size)])
         text += "      }\n"
+    return text
+
+
+def pulse_widths(tables, kind):
+    """A least pulse width at each slew, the wider of the two Q edges"""
+    edges = [values for (name, _), values in tables.items() if name == kind]
+    if not edges:
+        raise ValueError(f"no {kind} table")
+    return [[max(values[(i,)] for values in edges) for i in range(len(CONSTRAINT_SLEWS_NS))]]
+
+
+def clock_timing(cell, tables):
+    """Least CLK high (rise_constraint) and low (fall_constraint) pulse widths"""
+    clock = cell["ff"]["clocked_on"]
+    return (f"""      timing () {{
+        related_pin : "{clock}";
+        timing_type : min_pulse_width;
+"""
+            + table("rise_constraint", "csl_pulse", pulse_widths(tables, "clk_high"))
+            + table("fall_constraint", "csl_pulse", pulse_widths(tables, "clk_low"))
+            + "      }\n")
+
+
+def clear_timing(cell, tables):
+    """Recovery and removal of the clear pin against CLK, and its least low pulse"""
+    clock = cell["ff"]["clocked_on"]
+    clear = cell["ff"]["clear"].lstrip("!")
+    text = ""
+    for kind in ("recovery", "removal"):
+        values = tables[(kind, "rise")]
+        size = len(CONSTRAINT_SLEWS_NS)
+        text += f"""      timing () {{
+        related_pin : "{clock}";
+        timing_type : {kind}_rising;
+"""
+        text += table("rise_constraint", "csl_constraint",
+                      [[values[(i, j)] for j in range(size)] for i in range(size)])
+        text += "      }\n"
+    text += f"""      timing () {{
+        related_pin : "{clear}";
+        timing_type : min_pulse_width;
+"""
+    text += table("fall_constraint", "csl_pulse", pulse_widths(tables, "reset_low"))
+    text += "      }\n"
     return text
 
 
@@ -148,6 +192,10 @@ def cell_group(cell, figures, corner, fingerprint, lef_folder):
             text += flop_timing(cell, figures["flop"])
         if cell["ff"] and pin == cell["ff"]["next_state"]:
             text += constraint_timing(cell, figures["constraints"])
+        if cell["ff"] and pin == cell["ff"]["clocked_on"]:
+            text += clock_timing(cell, figures["constraints"])
+        if cell["ff"] and pin == cell["ff"]["clear"].lstrip("!"):
+            text += clear_timing(cell, figures["constraints"])
         for arc in cell["arcs"]:
             source, output, sense, _ = arc
             if output != pin:
@@ -238,6 +286,10 @@ library ({name}) {{
     variable_2 : constrained_pin_transition;
     index_1 ("{constraint_slews}");
     index_2 ("{constraint_slews}");
+  }}
+  lu_table_template (csl_pulse) {{
+    variable_1 : constrained_pin_transition;
+    index_1 ("{constraint_slews}");
   }}
   power_lut_template (csl_energy) {{
     variable_1 : input_transition_time;

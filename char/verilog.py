@@ -8,7 +8,8 @@ from pathlib import Path
 from . import decks
 
 ROOT = Path(__file__).resolve().parent.parent
-NOTE = "// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog"
+NOTE = ("// Specify delays: the middle point of the typical Liberty's tables, and timing checks: the largest "
+        "value of each constraint table, written by python3 -m char.verilog")
 
 
 class VerilogError(Exception):
@@ -64,7 +65,60 @@ def delays(liberty):
     return found
 
 
-def rewrite(path, arcs):
+def greatest(group, name):
+    """The largest value of a constraint table, or None when the group has none"""
+    match = re.search(rf"\b{name}\s*\(\w+\)\s*\{{\s*(?:index_\d\s*\([^)]*\)\s*;\s*)*values\s*\((.*?)\);", group, re.S)
+    if not match:
+        return None
+    rows = re.findall(r'"([^"]*)"', match.group(1))
+    if not rows:
+        raise VerilogError(f"{name} table has no values")
+    return max(float(word) for row in rows for word in row.split(","))
+
+
+def checks(liberty):
+    """Cell to its timing check lines, each the largest value of its Liberty table"""
+    text = Path(liberty).read_text()
+    found = {}
+    for match in re.finditer(r"\bcell\s*\((\w+)\)", text):
+        cell = match.group(1)
+        body = block(text, match.start())
+        figures = {}
+        for pin in re.finditer(r"\bpin\s*\((\w+)\)", body):
+            pin_body = block(body, pin.start())
+            for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
+                group = block(pin_body, timing.start())
+                kind = re.search(r"timing_type\s*:\s*(\w+)\s*;", group)
+                related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
+                if not kind or kind.group(1) not in ("setup_rising", "hold_rising", "recovery_rising",
+                                                     "removal_rising", "min_pulse_width"):
+                    continue
+                if not related:
+                    raise VerilogError(f"{cell}: a {kind.group(1)} group of {pin.group(1)} has no related_pin")
+                for edge in ("rise", "fall"):
+                    value = greatest(group, f"{edge}_constraint")
+                    if value is not None:
+                        figures[(kind.group(1), pin.group(1), related.group(1), edge)] = value
+        lines = []
+        for (kind, pin, related, edge), setup in sorted(figures.items()):
+            sense = "posedge" if edge == "rise" else "negedge"
+            if kind == "setup_rising":
+                hold = figures.get(("hold_rising", pin, related, edge))
+                if hold is None:
+                    raise VerilogError(f"{cell}: setup of {pin} {edge} has no hold")
+                lines.append(f"$setuphold(posedge {related}, {sense} {pin}, {setup:.4f}, {hold:.4f});")
+            elif kind == "recovery_rising":
+                removal = figures.get(("removal_rising", pin, related, edge))
+                if removal is None:
+                    raise VerilogError(f"{cell}: recovery of {pin} has no removal")
+                lines.append(f"$recrem({sense} {pin}, posedge {related}, {setup:.4f}, {removal:.4f});")
+            elif kind == "min_pulse_width":
+                lines.append(f"$width({sense} {pin}, {setup:.4f});")
+        found[cell] = lines
+    return found
+
+
+def rewrite(path, arcs, checks=()):
     """Put the delays into every specify path of a model that has them"""
     text = Path(path).read_text()
     count = 0
@@ -82,6 +136,11 @@ def rewrite(path, arcs):
     used = {key for key in arcs if re.search(rf"\b{key[0]} => \({key[1]} :", text)}
     if count == 0 or used != set(arcs):
         raise VerilogError(f"{path}: {count} specify paths, and no path for {sorted(set(arcs) - used)}")
+    text = re.sub(r"^\t\t\$(setuphold|recrem|width)\(.*\n", "", text, flags=re.M)
+    if checks:
+        if text.count("\tendspecify") != 1:
+            raise VerilogError(f"{path}: no single endspecify for the timing checks")
+        text = text.replace("\tendspecify", "".join(f"\t\t{line}\n" for line in checks) + "\tendspecify")
     text = re.sub(r"^\t// (Zero until the characteriser writes the typical Liberty|Specify delays: .*)$",
                   "\t" + NOTE, text, flags=re.M)
     Path(path).write_text(text)
@@ -93,14 +152,15 @@ def main(argv=None):
     parser.add_argument("--folder", default=str(ROOT / "verilog"))
     options = parser.parse_args(argv)
     try:
+        limits = checks(options.liberty)
         for cell, arcs in delays(options.liberty).items():
             path = Path(options.folder) / f"{cell}.v"
             if not arcs:
                 continue
             if not path.is_file():
                 raise VerilogError(f"{path}: no model")
-            rewrite(path, arcs)
-            print(f"verilog: {path.name}: {len(arcs)} arcs")
+            rewrite(path, arcs, limits.get(cell, ()))
+            print(f"verilog: {path.name}: {len(arcs)} arcs, {len(limits.get(cell, ()))} timing checks")
     except (VerilogError, OSError, ValueError) as error:
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1

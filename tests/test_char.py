@@ -260,10 +260,170 @@ class Constraints(unittest.TestCase):
         setup = constraints.case_deck(cell, corner, [], ("setup", "fall", 1, 0), 0.15, 0.15, 1.0)
         hold = constraints.case_deck(cell, corner, [], ("hold", "rise", 1, 0), 0.15, 0.15, 1.0)
         ramp = 0.15 * decks.RAMP
-        self.assertIn(f"{constraints.EDGE_NS - 1.0 - ramp / 2:.6f}n 0.568", setup)
-        self.assertIn(f"{constraints.EDGE_NS + 1.0 - ramp / 2:.6f}n 0.022", hold)
-        self.assertIn("25n 0.568 25.1n 0.022", hold)
-        self.assertIn("10n 0.022 10.1n 0.568", setup)
+        edge = constraints.EDGE_NS
+        self.assertIn(f"{edge - 1.0 - ramp / 2:.6f}n 0.568", setup)
+        self.assertIn(f"{edge + 1.0 - ramp / 2:.6f}n 0.022", hold)
+        self.assertIn(f"{edge - 5.05:.6f}n 0.568 {edge - 4.95:.6f}n 0.022", hold)
+        load = constraints.LOAD_NS[0]
+        self.assertIn(f"{load - 0.05:.6f}n 0.022 {load + 0.05:.6f}n 0.568", setup)
+
+    def test_reset_decks(self):
+        say("recovery and removal move RESET_B's rise before and after CLK's, a reset pulse leaves CLK low")
+        low, high = 0.02, 0.57
+        recovery = constraints.stimuli(("recovery", "rise", 0, 1), 0.15, 1.5, 0.7, low, high)
+        removal = constraints.stimuli(("removal", "rise", 0, 0), 0.15, 1.5, 0.7, low, high)
+        ramp = 1.5 * decks.RAMP
+        edge = constraints.EDGE_NS
+        self.assertAlmostEqual(recovery["reset_b"][1][0], edge - 0.7 - ramp / 2)
+        self.assertAlmostEqual(removal["reset_b"][1][0], edge + 0.7 - ramp / 2)
+        self.assertEqual(recovery["reset_b"][-1][1], high)
+        pulse = constraints.stimuli(("reset_low", "fall", 1, 0), 0.15, 0.15, 1.0, low, high)
+        self.assertEqual(pulse["clk"][-1], (constraints.LOAD_NS[1] + constraints.QUICK_NS / 2, low))
+        self.assertEqual([level for _, level in pulse["reset_b"][-4:]], [high, low, low, high])
+        held = constraints.stimuli(("reset_low", "clock_high", 1, 0), 0.15, 0.15, 1.0, low, high)
+        self.assertEqual(held["clk"][-1], (constraints.LOAD_NS[0] + constraints.QUICK_NS / 2, high))
+        self.assertEqual(held["reset_b"], pulse["reset_b"])
+
+    def test_short_pulse(self):
+        say("a pulse shorter than its ramp peaks where the ramps cross: 0.4 ns on a 1 ns ramp reaches 0.7")
+        pairs = constraints.points(0.0, [(20.0, 1.0, 1.0), (20.4, 0.0, 1.0)])
+        self.assertAlmostEqual(pairs[2][0], 20.2)
+        self.assertAlmostEqual(pairs[2][1], 0.7)
+        flat = constraints.points(0.0, [(20.0, 1.0, 1.0), (18.9, 0.0, 1.0)])
+        self.assertTrue(all(level == 0.0 for _, level in flat))
+        with self.assertRaisesRegex(constraints.ConstraintError, "overlap"):
+            constraints.points(0.0, [(20.0, 1.0, 1.0), (20.4, 1.0, 1.0)])
+        with self.assertRaisesRegex(constraints.ConstraintError, "past the run's end"):
+            constraints.points(0.0, [(constraints.STOP_NS, 1.0, 0.1)])
+
+    def test_clock_low_bound(self):
+        say("a CLK low pulse that would start before D has moved fails")
+        case = ("clk_low", "rise", 0, 1)
+        limit = constraints.EDGE_NS - constraints.LOAD_NS[1] - constraints.QUICK_NS - 0.15 * decks.RAMP / 2
+        constraints.stimuli(case, 0.15, 0.15, limit - 0.01, 0.02, 0.57)
+        with self.assertRaisesRegex(constraints.ConstraintError, "before D has moved"):
+            constraints.stimuli(case, 0.15, 0.15, limit + 0.01, 0.02, 0.57)
+
+    def test_judge_removal(self):
+        say("removal passes while Q stays low, and fails on a glitch past the half swing or a Q that ends high")
+        corner = corners.corners()["tt"]
+        case = ("removal", "rise", 0, 0)
+        mid = decks.levels(corner)["mid"]
+        quiet = self.q_trace(2.0, end=0.02)
+        self.assertTrue(constraints.judge(self.write_q("quiet.txt", quiet), case, 2e-9, corner, 0.15))
+        glitch = [(moment, mid + 0.01 if abs(moment - 23e-9) < 0.1e-9 else value) for moment, value in quiet]
+        self.assertFalse(constraints.judge(self.write_q("glitch.txt", glitch), case, 2e-9, corner, 0.15))
+        below = [(moment, mid - 0.01 if abs(moment - 23e-9) < 0.1e-9 else value) for moment, value in quiet]
+        self.assertTrue(constraints.judge(self.write_q("below.txt", below), case, 2e-9, corner, 0.15))
+        self.assertFalse(constraints.judge(self.write_q("rose.txt", self.q_trace(2.0)), case, 2e-9, corner, 0.15))
+
+    def test_references(self):
+        say("every constraint is judged at the smallest load, a reset pulse on the clear delay")
+        self.assertEqual(constraints.load_index(("clk_high", "rise", 0, 1)), 0)
+        self.assertEqual(constraints.load_index(("recovery", "rise", 0, 1)), 0)
+        self.assertEqual(constraints.reference_figure(("reset_low", "fall", 1, 0)), "clear_delay")
+        self.assertEqual(constraints.reference_figure(("clk_low", "fall", 1, 0)), "fall_delay")
+        self.assertEqual(constraints.reference_figure(("recovery", "rise", 0, 1)), "rise_delay")
+
+
+class TimingChecks(unittest.TestCase):
+    GROUPS = """cell (csl_dffr_1) {
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (csl_pulse) { values ( "2.5, 3.3" ); }
+        fall_constraint (csl_pulse) { values ( "2.5, 1.25" ); }
+      }
+    }
+    pin (D) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (csl_constraint) { values ( "2.1, 2.6", "1.5, 1.9" ); }
+        fall_constraint (csl_constraint) { values ( "1.6, 1.3", "0.8, 0.5" ); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (csl_constraint) { values ( "-0.2, -0.8", "0.3, -0.3" ); }
+        fall_constraint (csl_constraint) { values ( "-0.8, -0.5", "-0.1, 0.1" ); }
+      }
+    }
+    pin (RESET_B) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (csl_constraint) { values ( "1.8, 2.4", "1.2, 1.8" ); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (csl_constraint) { values ( "-0.07, -0.57", "0.6, 0.03" ); }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (csl_pulse) { values ( "2.06, 1.21" ); }
+      }
+    }
+  }
+"""
+
+    def write(self, text):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / "checks.lib"
+        path.write_text(text)
+        return path
+
+    def test_checks(self):
+        say("each timing check is the largest value of its table, whichever entry holds it")
+        lines = verilog.checks(self.write(self.GROUPS))["csl_dffr_1"]
+        self.assertIn("$setuphold(posedge CLK, posedge D, 2.6000, 0.3000);", lines)
+        self.assertIn("$setuphold(posedge CLK, negedge D, 1.6000, 0.1000);", lines)
+        self.assertIn("$recrem(posedge RESET_B, posedge CLK, 2.4000, 0.6000);", lines)
+        self.assertIn("$width(posedge CLK, 3.3000);", lines)
+        self.assertIn("$width(negedge CLK, 2.5000);", lines)
+        self.assertIn("$width(negedge RESET_B, 2.0600);", lines)
+        self.assertEqual(len(lines), 6)
+
+    def test_unpaired(self):
+        say("a setup with no hold, or a recovery with no removal, fails")
+        no_hold = self.GROUPS.replace("timing_type : hold_rising", "timing_type : hold_falling")
+        with self.assertRaisesRegex(verilog.VerilogError, "has no hold"):
+            verilog.checks(self.write(no_hold))
+        no_removal = self.GROUPS.replace("timing_type : removal_rising", "timing_type : removal_falling")
+        with self.assertRaisesRegex(verilog.VerilogError, "has no removal"):
+            verilog.checks(self.write(no_removal))
+
+    def test_garbled(self):
+        say("a constraint table with a garbled number or no values fails")
+        with self.assertRaises(ValueError):
+            verilog.checks(self.write(self.GROUPS.replace('"2.06, 1.21"', '"2.06, 1.2x"')))
+        with self.assertRaisesRegex(verilog.VerilogError, "no values"):
+            verilog.checks(self.write(self.GROUPS.replace('( "2.06, 1.21" )', "( )")))
+
+    def test_rewrite(self):
+        say("the checks go into the specify block once, and a second run replaces them")
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / "csl_dffr_1.v"
+        shutil.copy(ROOT / "verilog/csl_dffr_1.v", path)
+        arcs = {("CLK", "Q"): (1.5, 2.3), ("RESET_B", "Q"): (1.6, 1.6)}
+        verilog.rewrite(path, arcs, ["$width(posedge CLK, 3.3000);"])
+        verilog.rewrite(path, arcs, ["$width(posedge CLK, 3.4000);"])
+        text = path.read_text()
+        self.assertEqual(text.count("$width("), 1)
+        self.assertIn("\t\t$width(posedge CLK, 3.4000);\n\tendspecify", text)
+
+    def test_pulse_widths(self):
+        say("a pulse width is the wider of its two Q edges at each slew, in either order")
+        rise = {(0,): 2.5, (1,): 1.0}
+        fall = {(0,): 1.5, (1,): 2.6}
+        for tables in ({("clk_high", "rise"): rise, ("clk_high", "fall"): fall},
+                       {("clk_high", "fall"): fall, ("clk_high", "rise"): rise}):
+            self.assertEqual(liberty.pulse_widths(tables, "clk_high"), [[2.5, 2.6]])
+        with self.assertRaisesRegex(ValueError, "no clk_low table"):
+            liberty.pulse_widths({("clk_high", "rise"): rise}, "clk_low")
 
 
 class Kit(unittest.TestCase):
@@ -297,6 +457,27 @@ class Kit(unittest.TestCase):
         self.assertAlmostEqual(kit.constraint(text, "sg13g2_dfrbp_1", "D", "setup", slew=first[1])[0], rows[1][1])
         with self.assertRaisesRegex(kit.KitError, "no setup_rising group on CLK"):
             kit.constraint(text, "sg13g2_dfrbp_1", "CLK", "setup")
+
+    def test_line_value(self):
+        say("a one-index table a quarter of the way between its points, by hand 1.25, and a point past it")
+        group = 'rise_constraint (pulse) { index_1 ("0.1, 0.5"); values ( "1.0, 2.0" ); }'
+        self.assertAlmostEqual(kit.line_value(group, "", "rise_constraint", 0.2), 1.25)
+        with self.assertRaisesRegex(kit.KitError, "outside the index"):
+            kit.line_value(group, "", "rise_constraint", 0.51)
+        with self.assertRaisesRegex(kit.KitError, "do not fit"):
+            kit.line_value(group.replace('"1.0, 2.0"', '"1.0, 2.0, 3.0"'), "", "rise_constraint", 0.2)
+
+    def test_kit_flop_rows(self):
+        say("the kit flip-flop beside itself gives equal figures, and its CLK high pulse at an index point")
+        text = (kit.KIT_LIBS / kit.CORNERS["tt"]).read_text()
+        found = kit.flop_rows(text, text, csl="sg13g2_dfrbp_1", slew=0.51636)
+        self.assertEqual(len(found), 7)
+        for name, ours, theirs in found:
+            self.assertEqual(ours, theirs, name)
+        group = kit.group_of(text, "sg13g2_dfrbp_1", "CLK", "min_pulse_width")
+        values = re.search(r"rise_constraint.*?values\s*\(\s*\\?\s*\"([^\"]*)\"", group, re.S).group(1)
+        rows = {name: ours for name, ours, _ in found}
+        self.assertAlmostEqual(rows["least CLK high and low"][0], float(values.split(",")[1]))
 
     def test_kit_inverter(self):
         say("the kit's inverter at its own grid point gives the table's value")

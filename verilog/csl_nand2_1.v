@@ -11,7 +11,7 @@ module csl_nand2_1 (Y, A, B);
 	and (both, A, B);
 	not (Y, both);
 
-	// Specify delays: the middle point of the typical Liberty's tables, written by python3 -m char.verilog
+	// Specify delays: the middle point of the typical Liberty's tables, and timing checks: the largest value of each constraint table, written by python3 -m char.verilog
 	specify
 		(posedge A => (Y : A)) = (0.7488, 0.4546);
 		(negedge A => (Y : A)) = (0.7488, 0.4546);

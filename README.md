@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC of csl_inv_1 the unit current of IREF within 2% at tt (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), characterises the typical corner into build/lib (`make libtt`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
+`make` builds the rule table, synthesises every drawn cell into build/mag and build/lef, and writes the site abstract. `make test` runs the unit tests (tcltest, `tests/run_unit.tcl`), runs the stage model tests (`make model`), builds every cell a second time and compares the bytes, runs the inverter chain of the design review (`benches/review/run_chain.sh`) with its own checks, checks that the csl_bias mirror gives an MP_SRC of csl_inv_1 the unit current of IREF within 2% at tt (`benches/bias/run_mirror.sh`), places and routes the block (`make block`), times it in OpenSTA at every corner (`make sta`), characterises the typical corner into build/lib (`make libtt`), compares csl_dffr_1's hold of D in the typical Liberty with a bench (`make holdtime`), runs the sign-off, checks the CSL levels of every corner against it (`make levels`), and ends with the raised-spacing run. Each part prints its wall time. `python3 -m model --corner tt --iunit 4e-6 --diode 0.30,0.13 --input 1.56,0.13 --source 0.8,1.5 --cl 6e-15` extracts the NMOS and PMOS parameters at a corner with ngspice and prints the stage's levels, noise margins and delays from the formulas of the slides (model.evaluate gives the same figures as a dict). The formulas hold in strong inversion, so you should check a sizing near the small end of the range in simulation. `make views` copies the built views over the committed ones in mag/ and lef/, which you do after a change to the synthesiser, the template or a CDL file, because the sign-off compares the committed views with the ones just built.
 
 ## Tools
 
@@ -22,6 +22,7 @@ make test
 | KLayout | the kit's DRC deck inside the sign-off | the machine image (PATH) |
 | ngspice 45 | benches and the characteriser (char/) | the machine image (PATH) |
 | OpenROAD | the block flow | the machine image (PATH) |
+| OpenROAD-flow-scripts | the ihp-sg13g2 platform's OpenRCX rules, for the block's parasitics | `$FLOW_HOME` (defaults to /opt/orfs/flow) |
 | OpenSTA (sta) | reads the Liberty inside the sign-off, and times the counter (`make sta`) | the machine image (PATH) |
 | Yosys | reads the Liberty inside the sign-off; the block's synthesis later | the machine image (PATH) |
 | Tcl 8.6 and tcllib | rule table, template, tests | the machine image, or Debian's tcl and tcllib packages |
@@ -59,6 +60,15 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
+
+`make holdtime` measures the hold of csl_dffr_1's D in a bench of the hold bench's form and compares it with the typical Liberty. In benches/hold_time.sp one flip-flop has D and RESET_B each driven through two csl_inv_1 from a rail source, CLK through a csl_inv_1 of its own behind a like stage, and Q into one csl_inv_1. D rising after the CLK edge is tested with Q going from 1 to 0, and D falling with Q going from 0 to 1, the cases of the Liberty's rise_constraint and fall_constraint. benches/hold_time.py first runs each case with D's edge 6 ns after CLK's, which gives the bench's own clock to Q and the delays of the two stages in front of each pin. It then bisects the time from CLK's half swing to D's at the pins to 10 ps with the characteriser's criterion (Liberty), in at most 24 runs a case. The Liberty's hold table is interpolated bilinearly at the CLK and D slews of the least passing run, and a slew outside the table's index is refused. A bench hold agrees when it lies within max(50 ps, 15%) of the Liberty's value. The script exits with 1 on a miss that signoff/pending does not list under plan:liberty:hold_time, and also when that row stands while both edges agree, and with 2 when it cannot judge: a missing or garbled Liberty, log or trace, a failed ngspice run, a bisection that does not close, or a Liberty characterised on another netlist of csl_dffr_1. tests/test_hold_time.py checks the interpolation against a hand value, the bar, the table of each D edge and these refusals.
+
+| D edge | CLK slew (ns) | D slew (ns) | Bench clock to Q (ns) | Liberty (ns) | Bench (ns) | Straight ramps at the bench's slews (ns) |
+|---|---|---|---|---|---|---|
+| rising, Q from 1 to 0 | 0.733 | 0.690 | 2.548 | -0.252 | -0.285 | -0.242 |
+| falling, Q from 0 to 1 | 0.789 | 0.297 | 1.441 | -0.457 | -0.269 | -0.406 |
+
+These are the figures of `make holdtime` on the Liberty of the commit that added the recovery, removal and pulse width tables, and the bench's own figures are those of 61f47b2, which they equal. Its 24 ngspice runs took 1.4 to 1.8 core-minutes in three runs, and the target took 44 to 61 s of wall time on two cores. D rising agrees, and D falling misses by 0.19 ns against a bar of 0.069 ns (plan:liberty:hold_time), so the Liberty lets D fall earlier after the edge than a block's own edges allow. The last column comes from a copy of the characteriser's straight-ramp deck at 61f47b2, run at the bench's slews by scratch scripts that are not in the repository. At 0.15 ns on both pins the copy gave the Liberty's values within 10 ps, so about 60 ps of the miss is the bilinear interpolation of the two-point table. The rest is the shape of the edges. A CSL output rises slowly near VOH, and the bench's CLK takes 0.51 ns from 50 to 80% of its swing where a straight ramp of the same slew takes 0.40 ns, so CKB falls and CK rises later, and D must stay 0.12 ns longer. With CLK from its stages and D from a straight ramp the hold of D falling is -0.287 ns, and with the reverse -0.386 ns. The criterion is not the cause, because the failing runs of D falling store the wrong bit rather than a late Q, and moving D's earlier edge from 25 to 20 ns moved the result by 9 ps, within the bisection's 10 ps.
 
 ### Bias start
 
@@ -103,7 +113,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 
 ### Block supply current
 
-benches/block_ripple.sp meters the whole routed counter beside the same logic in kit cells, each block on one VDD of its own. `make block` writes it with block/block_spice.py from the DEF of the routed block: every csl instance on its nets in its CDL port order (taps and fillers as one line each), and the same instances mapped to sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and sg13g2_tiehi. The cells are the extracted ones, but the block's own wiring is left out, because neither signoff nor the flow extracts the routed block's parasitics. The sign-off's rebuilt check compares the committed deck with the one just written. Both blocks count from reset at 100 MHz at tt and ff and at 50 MHz at both ss corners, where the csl carry chain takes about 10 ns at -40 C, and their CLK, RESET_B and Q loads come from cells of their own family on separate supplies. benches/block_ripple.py checks every count, and over one whole count cycle of 16 clock periods after 8 periods of settling it prints each block's mean, peak to peak, RMS about the mean, peak to peak after a 1 ns moving average, the line at the clock frequency, the largest line up to 1 GHz, and VBP's peak to peak. tests/test_block_ripple.py checks the figures against a square wave's 2A/pi line and refuses short, missing and garbled traces.
+benches/block_ripple.sp meters the whole routed counter beside the same logic in kit cells, each block on one VDD of its own. `make block` writes it with block/block_spice.py from the DEF of the routed block: every csl instance on its nets in its CDL port order (taps and fillers as one line each), and the same instances mapped to sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and sg13g2_tiehi. The cells are the extracted ones, but the block's own wiring is left out, because the netlister reads the DEF alone. The SPEF of `make block` holds the signal wiring for OpenSTA, but not VBP's, which is a special net. The sign-off's rebuilt check compares the committed deck with the one just written. Both blocks count from reset at 100 MHz at tt and ff and at 50 MHz at both ss corners, where the csl carry chain takes about 10 ns at -40 C, and their CLK, RESET_B and Q loads come from cells of their own family on separate supplies. benches/block_ripple.py checks every count, and over one whole count cycle of 16 clock periods after 8 periods of settling it prints each block's mean, peak to peak, RMS about the mean, peak to peak after a 1 ns moving average, the line at the clock frequency, the largest line up to 1 GHz, and VBP's peak to peak. tests/test_block_ripple.py checks the figures against a square wave's 2A/pi line and refuses short, missing and garbled traces.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -133,7 +143,7 @@ These are the figures at the commit that put a VBP capacitor into csl_dffr_1 (2b
 
 ## Function
 
-Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. Each path carries the delays of the middle point of its tables in the typical Liberty, which `make lib` writes with `python3 -m char.verilog`; csl_dffr_1 has no $setuphold, $recrem or $width yet (plan:views:verilog_delays). csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
+Every drawn cell has a Verilog model, verilog/CELL.v, written in the form of the kit's own models: a module with the signal pins, the function (gate primitives, and an always block for the flip-flop), and a specify block with one path for each timing arc. csl_dffr_1 is a rising-edge flip-flop that clears while RESET_B is low. Each path carries the delays of the middle point of its tables in the typical Liberty, which `make lib` writes with `python3 -m char.verilog`. csl_dffr_1's model also has $setuphold for D rising and falling, $recrem for RESET_B and $width for CLK high, CLK low and RESET_B low, each the largest value of its table in the typical Liberty, so a simulation with timing checks flags every violation that any table point would. csl_bias, csl_tap and csl_fill have no function, and their modules have no logic.
 
 signoff's logic check simulates each extracted cell through every input vector and state and compares its outputs with the model. A CSL input is never driven to a rail and a CSL output never reaches one, so each corner of signoff/csl.limits.toml carries the CSL levels as params, and the `levels` key of signoff/csl.toml names them for every pin. Inputs are driven between csl_vol and csl_voh, the VOL and VOH of a stage driven by a like stage. A low output must stay under csl_vil and a high one over csl_vih, the unity-gain points of the stage that would receive it. The fixture feeds csl_bias from an ideal IREF at the unit current for VBP, and the `bias` key ties GND and SUB to 0 V.
 
@@ -157,13 +167,43 @@ lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
-A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its setup and hold of D, each for D rising and falling, are tables by the CLK slew and the D slew at two points each (0.15 and 1.5 ns), found by bisection on the time between the half swings of D and CLK with each bracket seeded from its neighbour, and closed to 10 ps or 4%. A value passes when Q starts at its old level, ends at the level that the edge loads, and crosses its half swing no later than the clock to Q table's value plus 10% at the smallest load, so a D that arrives late enough to slow Q by more than that counts as too late, as a block's timing would see it. Recovery and removal of RESET_B and the least pulse widths are not characterised yet (signoff/pending). Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its constraints are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
-`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it prints 29.8 for the five corners and 5.7 for the typical one, against budgets of 60 and 12. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each corner runs about 290 constraint simulations of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
-`python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage. It also prints csl_dffr_1's setup and hold beside sg13g2_dfrbp_1's at 0.15 ns on CLK and D: at tt the setup of D rising and falling is 2.17 and 1.61 ns against 0.13 and 0.13 ns, and the hold -0.25 and -0.80 ns against -0.08 and -0.05 ns, and clock to Q at the middle point is 1.75 ns rising and 2.46 ns falling against 0.37 and 0.34 ns.
+`python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
 
-`STA_CORNER=ss_cold sta -no_init -no_splash -exit block/sta_counter.tcl` (or `make sta`) reads the Liberty of a corner and the hand-mapped counter (block/csl_counter.v) into OpenSTA and reports the worst path from a flip-flop's Q to another's D. csl_dffr_1 has no setup arc yet, so the path is unconstrained and ends at D. At ss_cold it runs from count0's CLK through its clock to Q (2.99 ns) and the carry chain to count3/D in 12.55 ns before any setup time, which is why the counter miscounts at 100 MHz there and the block ripple bench clocks it at 50 MHz at both ss corners.
+### Flip-flop beside the kit
+
+`python3 -m char.kit` also prints csl_dffr_1's clock to Q, constraints and least pulse widths beside sg13g2_dfrbp_1's, with 0.15 ns on CLK, D and RESET_B and 17.2 fF on Q. A pair gives Q rising and falling for clock to Q, D rising and falling for setup and hold, and the high and low phase for CLK. The kit ships no slow corner at -40 C, so ss, 1.08 V, -40 C stands beside the kit's slow corner at 1.08 V and 125 C. These figures are from the Liberty files of the commit that added the recovery, removal and pulse width tables.
+
+At tt, 1.2 V, 27 C beside the kit's typical corner (1.2 V, 25 C):
+
+| Figure | csl_dffr_1 (ns) | sg13g2_dfrbp_1 (ns) |
+|---|---|---|
+| clock to Q | 1.593 / 2.284 | 0.288 / 0.265 |
+| setup of D | 2.219 / 1.562 | 0.135 / 0.129 |
+| hold of D | -0.242 / -0.781 | -0.077 / -0.047 |
+| recovery of RESET_B | 1.844 | 0.141 |
+| removal of RESET_B | -0.075 | -0.125 |
+| least CLK high and low | 1.094 / 3.000 | 0.307 / 0.321 |
+| least RESET_B low | 1.938 | 0.307 |
+
+At ss, 1.08 V, -40 C beside the kit's slow corner (1.08 V, 125 C):
+
+| Figure | csl_dffr_1 (ns) | sg13g2_dfrbp_1 (ns) |
+|---|---|---|
+| clock to Q | 1.896 / 2.574 | 0.427 / 0.398 |
+| setup of D | 2.594 / 1.797 | 0.216 / 0.197 |
+| hold of D | -0.371 / -0.898 | -0.120 / -0.061 |
+| recovery of RESET_B | 2.219 | 0.227 |
+| removal of RESET_B | -0.301 | -0.198 |
+| least CLK high and low | 1.094 / 3.625 | 0.354 / 0.383 |
+| least RESET_B low | 2.125 | 0.350 |
+
+csl_dffr_1's setup, recovery and pulse widths are 3 to 16 times the kit's, because each is taken where Q is still no more than 10% late and a CSL stage moves its output with one unit current. Its hold of D is negative and lies below the kit's, so D may change earlier after the edge. Every constraint is taken with Q at 4.3 fF (Liberty).
+
+OpenSTA times the routed counter with these files at every corner (Block timing).
 
 ## Sizing study
 
@@ -255,7 +295,7 @@ These are the figures of `signoff run signoff/csl.toml` at 48d4faf, and into the
 
 ### Clock rate
 
-csl_dffr_1's CLK pin drives its clock inverter (CKB) and the slave's two true-clock legs, four 1.56 um gates in all. CKB carries two unit currents into the master's data legs, the slave's hold legs and a unit stage CK, and CK clocks the master's hold legs. The two latches are open together only from CLK rising to CKB falling, as with one clock inverter. The gap between CKB falling and CK rising is held by the master's consensus legs (D & M), and the gap between CLK falling and CKB rising by the slave's (M & Q). A D of 1 must therefore stay until CK rises, one stage later than with a single clock inverter. No bench measures that hold time yet (plan:liberty:hold_time), and only the register bench, whose D comes straight from a like flip-flop's Q, exercises it. benches/register.sp clocks two flip-flops as a shift register from one driver.
+csl_dffr_1's CLK pin drives its clock inverter (CKB) and the slave's two true-clock legs, four 1.56 um gates in all. CKB carries two unit currents into the master's data legs, the slave's hold legs and a unit stage CK, and CK clocks the master's hold legs. The two latches are open together only from CLK rising to CKB falling, as with one clock inverter. The gap between CKB falling and CK rising is held by the master's consensus legs (D & M), and the gap between CLK falling and CKB rising by the slave's (M & Q). A D of 1 must therefore stay until CK rises, one stage later than with a single clock inverter. `make holdtime` measures that hold time with csl_inv_1 drivers and compares it with the Liberty (Sign-off), and the register bench, whose D comes straight from a like flip-flop's Q, exercises it. benches/register.sp clocks two flip-flops as a shift register from one driver.
 
 | Corner | Wrong bits at 100 MHz, csl_inv_1 | Wrong bits at 200 MHz, csl_buf_1 | Clock to Q, Q rising | Clock to Q, Q falling |
 |---|---|---|---|---|
@@ -271,10 +311,10 @@ These are the figures of `signoff run signoff/csl.toml` on the cells of eca32b7.
 
 | Driver | tt, 1.2 V, 27 C | ss, 1.08 V, -40 C | Before: tt | Before: ss, -40 C |
 |---|---|---|---|---|
-| csl_inv_1 | 4.50 ns | 5.06 ns | 5.25 ns | 6.00 ns |
-| csl_buf_1 | 3.94 ns | 4.50 ns | 3.94 ns | 4.69 ns |
+| csl_inv_1 | 4.50 ns | 4.88 ns | 5.25 ns | 6.00 ns |
+| csl_buf_1 | 3.94 ns | 4.69 ns | 3.94 ns | 4.69 ns |
 
-The first two columns are the results of `make period` at eca32b7. The last two are those at 76b45a3, when CLK drove a unit CKB and the true-clock legs of both latches, five gates.
+The first two columns are the results of `python3 benches/period.py --workers 2` at 61f47b2, which took 800 s on two cores while other files of the tree had uncommitted changes (none that the bench reads). At eca32b7 `make period` gave 5.06 ns with csl_inv_1 and 4.50 ns with csl_buf_1 at ss, 1.08 V, -40 C, and the same figures at tt. The last two are those at 76b45a3, when CLK drove a unit CKB and the true-clock legs of both latches, five gates.
 
 The clock path was chosen from five, run on the schematic with `signoff sim signoff/csl.toml register --schematic` and `ripple --schematic` on trial CDLs in scratch copies, which are not in the repository. The least periods are the shortest of 4.5, 5.0, 5.5 and 6.0 ns (csl_inv_1) and of 3.5, 4.0, 4.5 and 5.0 ns (csl_buf_1) at which the register had no wrong bit, and ≤ 4.5 means that the shortest trial passed. Sites are the planner's width, with the VBP capacitor shortened to fit the widest free span of each trial but the earlier path's. The ripple column uses the ripple bench's VBP network as it stood before eca32b7 brought it up to the counter's present cells, and – marks a figure that was not run.
 
@@ -325,11 +365,12 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 | Q[3:0] | output | the count |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
-The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
+The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. After it has written the ODB and DEF, it extracts the routed wiring with OpenRCX and writes the SPEF and the routed netlist (Block timing). The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
 
 | File | Contents |
 |---|---|
 | build/block/csl_counter.odb, .def, .gds | the routed block, present only after a pass |
+| build/block/csl_counter.spef, .v | the routed block's parasitics and its netlist without csl_tap and csl_fill, for `make sta` |
 | build/block/work/flow.log | the OpenROAD log |
 | build/block/work/reports | the router's final report, the supply report, the instance and area summary, and the congestion report |
 
@@ -372,6 +413,47 @@ The gate counts three things and passes only when each is zero. A missing or unp
 
 tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `signoff run signoff/csl.toml --only routed` judges the routed block ([routed] in signoff/csl.toml): it checks that the block uses every row cell as now drawn, and runs the kit's DRC deck and LVS on its GDS.
 
+## Block timing
+
+`make sta` times the routed counter in OpenSTA at every corner, with the Liberty of the corner and the parasitics of the routed wiring, and then times the register bench's csl_buf_1 branch at ss, 1.08 V, -40 C. It reads the views of `make block`, so you run it after `make block`. It writes a log of each run and the report (sta_counter.md) into build/sta, and it takes about a second.
+
+The block flow extracts the wiring after it has written the ODB and DEF, so the placement and route are those of the DEF. It uses OpenRCX with the rules of the kit's platform in OpenROAD-flow-scripts ($FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules, with FLOW_HOME at /opt/orfs/flow unless set), and `make block` fails when the rules are missing or the SPEF holds no net. The SPEF holds the 29 signal nets. VBP and the supplies are special nets, which OpenRCX does not extract. The routed netlist (build/block/csl_counter.v) leaves out csl_tap and csl_fill, which have no timing.
+
+block/sta_counter.tcl times the counter at the corner named by STA_CORNER, with these constraints.
+
+| Constraint | Value |
+|---|---|
+| CLK | 20 ns period, propagated through the two csl_buf_1 |
+| Input delay of IREF, output delay of Q[3:0] | 0 ns from the rising CLK edge at the block's pins |
+| Input delay of RESET_B | 0 ns from the falling CLK edge, as a reset synchroniser releases it |
+| Input slew | 0.15 ns |
+| Output load | pin A of csl_inv_1 in the corner's Liberty (4.34 fF at tt, 4.19 fF at ss, 1.08 V, -40 C) |
+
+The script stops with an error when OpenSTA prints a message that it does not expect while reading the Liberty, the netlist or the SPEF, when an instance has no Liberty cell, when a cell lacks one of the arcs listed in block/sta_common.tcl, and when `check_setup` finds an unconstrained endpoint. Every CSL cell has a VBP pin, which no Liberty holds, so OpenSTA drops each VBP connection of the netlist with Warning 201, and these warnings are expected. VBP is a DC bias, so no arc is lost with it. csl_bias holds VBP as an output without arcs, and VDD, GND and SUB are not in the netlist. Two drivers have no net in the SPEF, csl_bias's VBP and csl_tie's open LO, and any other unannotated driver stops the run. Arcs beyond the list, such as recovery, removal and pulse widths, are read when a Liberty has them. You can run the scripts on other Liberty files with STA_LIB_DIR.
+
+Each run prints the worst setup and hold slack with their end points (output ports included), the worst recovery, removal and pulse width slack, or none while the Liberty has no such arc, and the least period. The least period is found by bisection to 1 ps, on every setup, hold and pulse width check. block/sta_report.py reads the logs and writes the table. It fails on a missing corner, an unparsed line, an unlinked cell or a negative slack of any check. A least period outside 15% of the register bench's passes only while plan:block:sta_routed stands in signoff/pending, and the row must go once both agree. RESET_B is released on the falling CLK edge, because released on the rising edge at the block's pins it arrives ahead of the flip-flops' CLK by the clock tree's delay (0.81 to 1.05 ns over the corners) and misses removal by 1.05 to 1.68 ns.
+
+| Corner | Setup slack (ns) | Hold slack (ns) | Recovery slack (ns) | Removal slack (ns) | Pulse width slack (ns) | Least period (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 6.594 | 3.095 | 9.394 | 8.770 | 7.739 | 13.406 |
+| ss, 1.08 V, 125 C | 5.064 | 3.404 | 9.268 | 8.317 | 7.387 | 14.936 |
+| ss, 1.08 V, -40 C | 4.048 | 3.688 | 9.350 | 8.826 | 7.367 | 15.952 |
+| ff, 1.32 V, 125 C | 8.352 | 2.569 | 9.252 | 8.435 | 7.766 | 11.648 |
+| ff, 1.32 V, -40 C | 7.845 | 2.812 | 9.434 | 8.952 | 7.958 | 12.155 |
+
+These are the figures of `make sta` on the commit that added the recovery, removal and pulse width tables, with the Liberty files of that commit. At every corner the worst setup path runs from count0's Q through the carry chain to count3/D, the worst hold is count2's Q at the port Q[2], and the worst pulse width is a CLK low phase. At ss, 1.08 V, -40 C, D of count3 settles 13.39 ns after count0's CLK pin, 3.17 ns of it for Q falling and the rest for the chain's nine gates, and its setup is 2.55 ns. `python3 block/sta_report.py --out doc/sta_counter.md` writes the same table with the end points into doc/sta_counter.md.
+
+The least period is compared with the register bench's (Clock rate) at ss, 1.08 V, -40 C, where `make period` gave 4.69 ns with csl_buf_1 as the driver. The counter's carry chain lies between its flip-flops and a bare register has none, so the register is timed as well. block/register_buf.v is the bench's csl_buf_1 branch: a csl_buf_1 that shapes the clock source, a csl_buf_1 that drives both CLK pins, D through a csl_inv_1 into the first flip-flop, its Q into the second's D, and the second's Q into a csl_inv_1. It has no wiring, as the bench has none. block/sta_register.tcl launches D on the falling clock edge, because the bench changes D half a period ahead of each rising edge, reads Q 0.5 ns ahead of the next edge at the CLK pins as benches/register.py does, gives both sources 0.05 ns edges and holds RESET_B high.
+
+| Least period at ss, 1.08 V, -40 C | OpenSTA | Register bench, csl_buf_1 | Ratio | Within 15% |
+|---|---|---|---|---|
+| register_buf | 6.085 ns | 4.69 ns | 1.30 | no |
+| csl_counter, routed | 15.952 ns | 4.69 ns | 3.40 | no |
+
+In register_buf the CLK low phase binds: at 6.085 ns the first flip-flop's CLK is low for 3.04 ns, the Liberty's least CLK low pulse at that pin's slew (0.95 ns). Before the pulse width tables were written, the second flip-flop's setup of D bound at 4.99 ns, 1.065 times the bench's. The Liberty's constraints are the values at which Q still ends right and crosses its half swing no later than clock to Q plus 10%, whereas the bench counts only wrong bits, so a CLK low phase or a D that slows Q by more than 10% without a wrong bit passes the bench and is too short for OpenSTA. The bench passes at 4.69 ns with a CLK low phase of 2.35 ns. Both least periods miss 15%, the register's because of that criterion and the counter's because of its carry chain, so plan:block:sta_routed stays in signoff/pending with these figures.
+
+The counter's 13.41 ns at tt is longer than the 10 ns at which the block ripple bench counts without a wrong count (Block supply current). The same setup criterion applies at count3/D, and OpenSTA takes the slower edge and slew at every gate of the chain. No run has measured how much of the difference each part makes.
+
 ## Folders
 
 | Folder | Contents |
@@ -381,9 +463,9 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 | synth/ | the Magic Tcl synthesiser (skelvo.tcl), the CDL reader and the layout planner (planner.tcl and a file for each step) |
 | mag/, lef/ | committed views |
 | verilog/ | Verilog models, one per drawn cell |
-| block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, and the platform scripts (block/platform) |
+| block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, the platform scripts (block/platform), the OpenSTA scripts and their table writer, and the netlist of the register bench's csl_buf_1 branch |
 | signoff/ | sign-off configuration, its variants and the pending list |
 | model/ | stage model (Python, NumPy), sizing study and the writer of doc/model.md |
 | benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap and hold for csl_bias, csl_tap and csl_dffr_1, the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
-| doc/ | rule table report, design review table, sizing study table and model report (both generated) |
+| doc/ | rule table report, design review table, sizing study table, model report and the counter's timing (the last three generated) |
