@@ -10,11 +10,11 @@ HOME ?= /tmp
 export PDK_ROOT PDK HOME
 
 # Cells the synthesiser draws today; the rest of the library is in signoff/pending
-CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie
+CELLS := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie csl_dffs_1 csl_edff_1
 
 # Cells of the raised-spacing run. A listed cell without its CDL fails the
 # run, so the list is never cut down to the drawn cells.
-CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie
+CENTRAL := csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie csl_dffs_1 csl_edff_1
 
 RULES := build/rules/sg13g2.tcl
 SYNTH := $(wildcard synth/*.tcl) tech/template.tcl
@@ -40,11 +40,11 @@ build/lef/csl_site.lef: tech/site_lef.tcl tech/template.tcl
 # One Magic process per cell, so make -j builds cells in parallel
 build/mag/%.mag build/lef/%.lef: cells/%.cdl cells/csl_inv_1.cdl $(RULES) $(SYNTH)
 	@echo "== synthesise $*"
-	SKELVO_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null
+	SKELVO_CELL='$*' magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null
 
 # Cell GDS, written by Magic from the built layout
 build/gds/%.gds: build/mag/%.mag tech/write_gds.tcl
-	GDS_CELL=$* GDS_MAG=build/mag GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) tech/write_gds.tcl </dev/null
+	GDS_CELL='$*' GDS_MAG=build/mag GDS_OUT='$@' magic -dnull -noconsole -rcfile $(MAGICRC) tech/write_gds.tcl </dev/null
 
 # Copy the built views over the committed ones
 views: cells
@@ -67,7 +67,7 @@ repeat: cells
 	@echo "== repeat build"
 	rm -rf build/repeat
 	for cell in $(CELLS); do \
-	  SKELVO_CELL=$$cell SKELVO_OUT=build/repeat/mag SKELVO_LEF=build/repeat/lef \
+	  SKELVO_CELL="$$cell" SKELVO_OUT=build/repeat/mag SKELVO_LEF=build/repeat/lef \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) synth/skelvo.tcl </dev/null >/dev/null || exit 1; \
 	  cmp build/mag/$$cell.mag build/repeat/mag/$$cell.mag || exit 1; \
 	  cmp build/lef/$$cell.lef build/repeat/lef/$$cell.lef || exit 1; \

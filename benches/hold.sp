@@ -1,4 +1,4 @@
-* csl_dffr_1 holds Q = 1 and Q = 0 across falling CLK edges, with 20 fF more on CKB
+* csl_dffr_1, csl_dffs_1 and csl_edff_1 hold Q = 1 and Q = 0 across falling CLK edges, with 20 fF more on CKB
 
 * Supply and bias from the unit reference current
 vsup vdd 0 {vdd}
@@ -39,6 +39,30 @@ xq0l q0l clk0l d0 reset_b vdd 0 0 vbp csl_dffr_1
 xl1 l1 q1l vdd 0 0 vbp csl_inv_1 m=8
 xl0 l0 q0l vdd 0 0 vbp csl_inv_1 m=8
 
+* The set and enable flip-flops in the same four places, with SET_B and DE
+* on the reset line: csl_dffs_1 starts set and csl_edff_1 loads from the
+* first rising edge on
+xcs1s clks1s clkb vdd 0 0 vbp csl_inv_1
+xcs1l clks1l clkb vdd 0 0 vbp csl_inv_1
+xcs0s clks0s clkb vdd 0 0 vbp csl_inv_1
+xcs0l clks0l clkb vdd 0 0 vbp csl_inv_1
+xce1s clke1s clkb vdd 0 0 vbp csl_inv_1
+xce1l clke1l clkb vdd 0 0 vbp csl_inv_1
+xce0s clke0s clkb vdd 0 0 vbp csl_inv_1
+xce0l clke0l clkb vdd 0 0 vbp csl_inv_1
+xs1s s1s clks1s d1 reset_b vdd 0 0 vbp csl_dffs_1
+xs1l s1l clks1l d1 reset_b vdd 0 0 vbp csl_dffs_1
+xs0s s0s clks0s d0 reset_b vdd 0 0 vbp csl_dffs_1
+xs0l s0l clks0l d0 reset_b vdd 0 0 vbp csl_dffs_1
+xe1s e1s clke1s d1 reset_b vdd 0 0 vbp csl_edff_1
+xe1l e1l clke1l d1 reset_b vdd 0 0 vbp csl_edff_1
+xe0s e0s clke0s d0 reset_b vdd 0 0 vbp csl_edff_1
+xe0l e0l clke0l d0 reset_b vdd 0 0 vbp csl_edff_1
+xls1 ls1 s1l vdd 0 0 vbp csl_inv_1 m=8
+xls0 ls0 s0l vdd 0 0 vbp csl_inv_1 m=8
+xle1 le1 e1l vdd 0 0 vbp csl_inv_1 m=8
+xle0 le0 e0l vdd 0 0 vbp csl_inv_1 m=8
+
 * 10 fF more for each unit current of the clock inverter on its output
 * (CKB carries two), which widens the gap after CLK falls by as much as
 * 10 fF did on a clock inverter of one unit current
@@ -47,6 +71,14 @@ c1s xq1s.ckb 0 {ckb_load}
 c1l xq1l.ckb 0 {ckb_load}
 c0s xq0s.ckb 0 {ckb_load}
 c0l xq0l.ckb 0 {ckb_load}
+cs1s xs1s.ckb 0 {ckb_load}
+cs1l xs1l.ckb 0 {ckb_load}
+cs0s xs0s.ckb 0 {ckb_load}
+cs0l xs0l.ckb 0 {ckb_load}
+ce1s xe1s.ckb 0 {ckb_load}
+ce1l xe1l.ckb 0 {ckb_load}
+ce0s xe0s.ckb 0 {ckb_load}
+ce0l xe0l.ckb 0 {ckb_load}
 
 * The receiving stage's unity-gain points, readable after the run
 vvil vil 0 {csl_vil}
@@ -86,5 +118,32 @@ if q0s_max < low_in & q0l_max < low_in & d0_fall > high_in & d0_fall2 > high_in
   let q0_held = 1
 end
 print q1_held q0_held
+
+* The set and enable flip-flops, Q = 0 read once the first rising edge has loaded it
+meas tran s1_min min v(s1s) from=37n to=125n
+meas tran s1l_min min v(s1l) from=37n to=125n
+meas tran s0_max max v(s0s) from=30n to=125n
+meas tran s0l_max max v(s0l) from=30n to=125n
+meas tran e1_min min v(e1s) from=37n to=125n
+meas tran e1l_min min v(e1l) from=37n to=125n
+meas tran e0_max max v(e0s) from=30n to=125n
+meas tran e0l_max max v(e0l) from=30n to=125n
+let dffs_q1_held = 0
+if s1_min > high_in & s1l_min > high_in & d1_fall < low_in & d1_fall2 < low_in
+  let dffs_q1_held = 1
+end
+let dffs_q0_held = 0
+if s0_max < low_in & s0l_max < low_in & d0_fall > high_in & d0_fall2 > high_in
+  let dffs_q0_held = 1
+end
+let edff_q1_held = 0
+if e1_min > high_in & e1l_min > high_in & d1_fall < low_in & d1_fall2 < low_in
+  let edff_q1_held = 1
+end
+let edff_q0_held = 0
+if e0_max < low_in & e0l_max < low_in & d0_fall > high_in & d0_fall2 > high_in
+  let edff_q0_held = 1
+end
+print dffs_q1_held dffs_q0_held edff_q1_held edff_q0_held
 .endc
 .end

@@ -12,7 +12,7 @@ EDGES = 42
 CHECKED = 40
 START = 15e-9
 SAMPLE_BEFORE = 0.5e-9
-REGISTERS = ("inv", "buf")
+REGISTERS = ("inv", "buf", "dffs", "edff")
 REGISTERS_PERIODS = (("inv", "period_inv"), ("buf", "period_buf"))
 LFSR_SEED = 0b1011001
 

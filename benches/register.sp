@@ -54,6 +54,21 @@ xff1_buf q1_buf clk_buf d1_buf reset_b vdd 0 0 vbp csl_dffr_1
 xff2_buf q2_buf clk_buf q1_buf reset_b vdd 0 0 vbp csl_dffr_1
 xload_buf qload_buf q2_buf vdd 0 0 vbp csl_inv_1
 
+* Registers of csl_dffs_1 and csl_edff_1 at the csl_inv_1 register's
+* period, each on a csl_inv_1 driver of its own, with SET_B and DE high
+xshape_dffs clkin_dffs clksrc_inv vdd 0 0 vbp csl_inv_1
+xdriver_dffs clk_dffs clkin_dffs vdd 0 0 vbp csl_inv_1
+xdata_dffs d1_dffs pat_inv vdd 0 0 vbp csl_inv_1
+xff1_dffs q1_dffs clk_dffs d1_dffs reset_b vdd 0 0 vbp csl_dffs_1
+xff2_dffs q2_dffs clk_dffs q1_dffs reset_b vdd 0 0 vbp csl_dffs_1
+xload_dffs qload_dffs q2_dffs vdd 0 0 vbp csl_inv_1
+xshape_edff clkin_edff clksrc_inv vdd 0 0 vbp csl_inv_1
+xdriver_edff clk_edff clkin_edff vdd 0 0 vbp csl_inv_1
+xdata_edff d1_edff pat_inv vdd 0 0 vbp csl_inv_1
+xff1_edff q1_edff clk_edff d1_edff reset_b vdd 0 0 vbp csl_edff_1
+xff2_edff q2_edff clk_edff q1_edff reset_b vdd 0 0 vbp csl_edff_1
+xload_edff qload_edff q2_edff vdd 0 0 vbp csl_inv_1
+
 .control
 op
 
@@ -68,9 +83,9 @@ let stop = 20n + 43 * v(period)
 tran 10p $&stop 0 50p
 
 * CLK pins and outputs on an even 10 ps grid for benches/register.py
-linearize v(clk_inv) v(q1_inv) v(q2_inv) v(clk_buf) v(q1_buf) v(q2_buf)
+linearize v(clk_inv) v(q1_inv) v(q2_inv) v(clk_buf) v(q1_buf) v(q2_buf) v(clk_dffs) v(q1_dffs) v(q2_dffs) v(clk_edff) v(q1_edff) v(q2_edff)
 set wr_singlescale
 set wr_vecnames
-wrdata register.txt v(clk_inv) v(q1_inv) v(q2_inv) v(clk_buf) v(q1_buf) v(q2_buf)
+wrdata register.txt v(clk_inv) v(q1_inv) v(q2_inv) v(clk_buf) v(q1_buf) v(q2_buf) v(clk_dffs) v(q1_dffs) v(q2_dffs) v(clk_edff) v(q1_edff) v(q2_edff)
 .endc
 .end

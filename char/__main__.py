@@ -12,10 +12,12 @@ from . import cells, constraints, corners, decks, liberty, run
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ["csl_inv_1", "csl_inv_2", "csl_buf_1", "csl_nand2_1", "csl_tie", "csl_dffr_1",
-           "csl_bias", "csl_tap", "csl_fill"]
+           "csl_bias", "csl_tap", "csl_fill", "csl_dffs_1", "csl_edff_1"]
 
 # Levels of the other inputs while a pin without an arc is ramped
-HELD = {"csl_dffr_1": {"CLK": {"RESET_B": 1}, "D": {"RESET_B": 1}, "RESET_B": {}}}
+HELD = {"csl_dffr_1": {"CLK": {"RESET_B": 1}, "D": {"RESET_B": 1}, "RESET_B": {}},
+        "csl_dffs_1": {"CLK": {"SET_B": 1}, "D": {"SET_B": 1}, "SET_B": {}},
+        "csl_edff_1": {"CLK": {"DE": 1}, "D": {"DE": 1}, "DE": {}}}
 
 
 def jobs_of(cell, corner, netlists, folder):
@@ -28,7 +30,9 @@ def jobs_of(cell, corner, netlists, folder):
         found.append((key, folder / f"{name}_{arc[0]}", text, run.parse_arc))
     if cell["ff"]:
         key = (corner["name"], name, "flop", "")
-        found.append((key, folder / f"{name}_flop", decks.flop_deck(cell, corner, netlists), run.parse_flop))
+        kind = cells.flop_async(cell)[1]
+        found.append((key, folder / f"{name}_flop", decks.flop_deck(cell, corner, netlists),
+                      lambda output, where, kind=kind: run.parse_flop(output, where, kind)))
     covered = {arc[0] for arc in cell["arcs"]}
     for pin in cell["inputs"]:
         if pin not in covered:
@@ -79,7 +83,7 @@ def constraint_tables(described, names, known, paths, results, workers):
                 continue
             points = results[(name, cell["name"], "flop", "")]
             netlists = [paths["csl_bias"], paths[cell["name"]]]
-            for case in constraints.CASES:
+            for case in constraints.cases(cell):
                 figure, load = constraints.reference_figure(case), constraints.load_index(case)
                 references = [points[(decks.SLEWS_NS.index(slew), load)][figure] for slew in constraints.SLEWS_NS]
                 folder = ROOT / "build/char" / name / f"{cell['name']}_{case[0]}_{case[1]}"
@@ -136,7 +140,7 @@ def main(argv=None):
                 figures = figures_of(cell, corner, results)
                 if cell["ff"]:
                     figures["constraints"] = {(kind, edge): tables[(name, cell["name"], kind, edge)]
-                                              for kind, edge, _, _ in constraints.CASES}
+                                              for kind, edge, _, _ in constraints.cases(cell)}
                 groups.append(liberty.cell_group(cell, figures, corner, prints[cell["name"]], ROOT / options.lef))
             path = out / f"skelvo_csl_{name}.lib"
             path.write_text(liberty.library(corner, groups, "python3 -m char (char/)"))

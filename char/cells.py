@@ -16,6 +16,10 @@ LOGIC = {
     "csl_tie": {"function": {"HI": "1", "LO": "0"}, "arcs": []},
     "csl_dffr_1": {"function": {"Q": "IQ"}, "arcs": [],
                    "ff": {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}},
+    "csl_dffs_1": {"function": {"Q": "IQ"}, "arcs": [],
+                   "ff": {"clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"}},
+    "csl_edff_1": {"function": {"Q": "IQ"}, "arcs": [],
+                   "ff": {"clocked_on": "CLK", "next_state": "(D&DE)|(IQ&!DE)", "enable": "DE"}},
     "csl_bias": {"function": {}, "arcs": []},
     "csl_tap": {"function": {}, "arcs": []},
     "csl_fill": {"function": {}, "arcs": []},
@@ -87,6 +91,21 @@ def unit_currents(devices, unit_width):
     if abs(units - round(units)) > 1e-6:
         raise CellError(f"source width {width * 1e6:.3f} um is no whole number of unit sources")
     return round(units)
+
+
+def flop_async(cell):
+    """A flip-flop's asynchronous pin and what it does to Q, or (None, None)"""
+    ff = cell["ff"] or {}
+    for kind in ("clear", "preset"):
+        if kind in ff:
+            return ff[kind].lstrip("!"), kind
+    return None, None
+
+
+def data_pins(cell):
+    """Pins that the next state reads: D, and the enable where there is one"""
+    ff = cell["ff"]
+    return ["D"] + ([ff["enable"]] if "enable" in ff else [])
 
 
 def describe(cell, folder=ROOT / "cells"):

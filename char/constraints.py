@@ -1,17 +1,18 @@
 # Constraints of a flip-flop by bisection
 
 from . import decks, run
+from .cells import flop_async
 from .decks import RAMP, instance, levels, preamble
 
 # Constraint tables: two points of each slew
 SLEWS_NS = (decks.SLEWS_NS[1], decks.SLEWS_NS[3])
 
 # The edge under test has its half swing at EDGE_NS. Before it, RESET_B
-# rises at 1 ns, D can rise at 1.5 ns, and a CLK pulse from 3 to 8.5 ns
-# loads Q = 1 where a case needs it.
+# rises at 1 ns, D can rise at 1.2 ns, and a CLK pulse from 4.5 to 9 ns
+# loads Q where a case needs it, more than a setup time after D.
 RESET_NS = 1.0
-DATA_NS = 1.5
-LOAD_NS = (3.0, 8.5)
+DATA_NS = 1.2
+LOAD_NS = (4.5, 9.0)
 EDGE_NS = 15.0
 STOP_NS = EDGE_NS + 9.0
 QUICK_NS = 0.1
@@ -24,17 +25,34 @@ SEEDED_NS = 0.4
 WIDTH_PS = 2.0
 WIDTH_SHARE = 0.05
 STEPS = 24
+RETRY_STEP_PS = 19
 
 # Each case: (kind, edge, Q before the edge under test, Q after it). The
 # edge is that of the constrained pin for setup, hold, recovery and
-# removal, and that of Q for a pulse width. The RESET_B pulse is run with
-# CLK low and with CLK high, where the master's D & M legs can restore M.
-CASES = (("setup", "rise", 0, 1), ("setup", "fall", 1, 0), ("hold", "rise", 1, 0), ("hold", "fall", 0, 1),
-         ("recovery", "rise", 0, 1), ("removal", "rise", 0, 0),
-         ("clk_high", "rise", 0, 1), ("clk_high", "fall", 1, 0),
-         ("clk_low", "rise", 0, 1), ("clk_low", "fall", 1, 0),
-         ("reset_low", "fall", 1, 0), ("reset_low", "clock_high", 1, 0))
-PULSES = ("clk_high", "clk_low", "reset_low")
+# removal, and that of Q for a pulse width. The pulse of the asynchronous
+# pin is run with CLK low and with CLK high, where the master's D & M legs
+# can restore M. An enable's cases keep Q or load a D of the other level.
+CLOCK_CASES = (("clk_high", "rise", 0, 1), ("clk_high", "fall", 1, 0),
+               ("clk_low", "rise", 0, 1), ("clk_low", "fall", 1, 0))
+DATA_CASES = (("setup", "rise", 0, 1), ("setup", "fall", 1, 0), ("hold", "rise", 1, 0), ("hold", "fall", 0, 1))
+ENABLE_CASES = (("enable_setup", "rise", 0, 1), ("enable_setup", "fall", 0, 0),
+                ("enable_hold", "rise", 0, 0), ("enable_hold", "fall", 0, 1))
+CLEAR_CASES = (("recovery", "rise", 0, 1), ("removal", "rise", 0, 0),
+               ("reset_low", "fall", 1, 0), ("reset_low", "clock_high", 1, 0))
+PRESET_CASES = (("recovery", "rise", 1, 0), ("removal", "rise", 1, 1),
+                ("set_low", "rise", 0, 1), ("set_low", "clock_high", 0, 1))
+CASES = DATA_CASES + CLEAR_CASES[:2] + CLOCK_CASES + CLEAR_CASES[2:]
+PULSES = ("clk_high", "clk_low", "reset_low", "set_low")
+
+
+def cases(cell):
+    """Every constraint case of a flip-flop"""
+    _, kind = flop_async(cell)
+    found = list(DATA_CASES)
+    if "enable" in cell["ff"]:
+        found += ENABLE_CASES
+    asynchronous = {"clear": CLEAR_CASES, "preset": PRESET_CASES}.get(kind, ())
+    return tuple(found + list(asynchronous[:2]) + list(CLOCK_CASES) + list(asynchronous[2:]))
 
 
 class ConstraintError(Exception):
@@ -58,6 +76,8 @@ def reference_figure(case):
     """The flip-flop table whose delay bounds the case's Q edge"""
     if case[0] == "reset_low":
         return "clear_delay"
+    if case[0] == "set_low":
+        return "preset_delay"
     return "rise_delay" if case[3] else "fall_delay"
 
 
@@ -101,26 +121,36 @@ def points(start, events):
 
 
 def source(name, node, pairs):
+    if len(pairs) == 1:
+        return f"{name} {node} 0 {pairs[0][1]:.6g}\n"
     return f"{name} {node} 0 pwl({' '.join(f'{moment:.6f}n {level:.6g}' for moment, level in pairs)})\n"
 
 
-def stimuli(case, clk_slew, pin_slew, value, vol, voh):
-    """CLK, D and RESET_B events of one run
+def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None):
+    """CLK, D, asynchronous pin and enable events of one run, by node
 
-    Setup and hold move D value ns before or after CLK's rising half swing,
-    recovery and removal move RESET_B's rising half swing so, and a pulse
-    width is value ns between the half swings of its two edges.
+    Setup and hold move D (or the enable) value ns before or after CLK's
+    rising half swing, recovery and removal move the asynchronous pin's
+    rising half swing so, and a pulse width is value ns between the half
+    swings of its two edges. The asynchronous pin, RESET_B by default
+    (clear) or SET_B (preset), is active until 1 ns and gives Q its first
+    level. Without one, or where Q must start at the other level, a CLK
+    pulse from 3 to 8.5 ns loads it.
     """
-    kind, edge, before, after = case
+    name, edge, before, after = case
     clk_ramp, pin_ramp = clk_slew * RAMP, pin_slew * RAMP
-    load = [(LOAD_NS[0], voh, QUICK_NS), (LOAD_NS[1], vol, QUICK_NS)] if before else []
+    initial = {"clear": 0, "preset": 1, None: None}[kind]
+    loads = initial is None or bool(before) != bool(initial)
+    load = [(LOAD_NS[0], voh, QUICK_NS), (LOAD_NS[1], vol, QUICK_NS)] if loads else []
     clk = load + [(EDGE_NS, voh, clk_ramp)]
     data = [(DATA_NS, voh, QUICK_NS)] if before else []
-    reset = [(RESET_NS, voh, QUICK_NS)]
+    held = [(RESET_NS, voh, QUICK_NS)]
+    gate = []
+    other = vol if before else voh
 
-    if kind in ("setup", "hold"):
+    if name in ("setup", "hold"):
         rising = edge == "rise"
-        if kind == "hold":
+        if name == "hold":
             # D first takes the level that the edge loads, then leaves it
             loaded = vol if rising else voh
             if (voh if before else vol) != loaded:
@@ -130,48 +160,65 @@ def stimuli(case, clk_slew, pin_slew, value, vol, voh):
             if bool(before) == rising:
                 raise ConstraintError(f"case {case}: D does not start at Q's level")
             data.append((EDGE_NS - value, voh if rising else vol, pin_ramp))
-    elif kind in ("recovery", "removal"):
-        data = [(DATA_NS, voh, QUICK_NS)]
-        moment = EDGE_NS - value if kind == "recovery" else EDGE_NS + value
-        reset = [(moment, voh, pin_ramp)]
-    elif kind == "clk_high":
-        # Q = 1 goes to 0 with D low, Q = 0 to 1 with D high
-        if before:
-            data.append((LOAD_NS[1] + 2.0, vol, QUICK_NS))
+    elif name in ("enable_setup", "enable_hold"):
+        # Q is loaded low, D then goes high, and the enable decides whether the edge takes it
+        if not enable:
+            raise ConstraintError(f"case {case}: the cell has no enable")
+        data = [(LOAD_NS[1] + 1.5, voh, QUICK_NS)]
+        setup = name == "enable_setup"
+        if edge == "rise":
+            gate = [(LOAD_NS[1] + 1.0, vol, QUICK_NS)]
+            gate.append((EDGE_NS - value if setup else EDGE_NS + value, voh, pin_ramp))
         else:
-            data = [(DATA_NS, voh, QUICK_NS)]
+            gate = [(EDGE_NS - value if setup else EDGE_NS + value, vol, pin_ramp)]
+    elif name in ("recovery", "removal"):
+        # D is the level that the inactive pin lets the edge load
+        data = [] if kind == "preset" else [(DATA_NS, voh, QUICK_NS)]
+        moment = EDGE_NS - value if name == "recovery" else EDGE_NS + value
+        held = [(moment, voh, pin_ramp)]
+    elif name == "clk_high":
+        # Q goes to the other level at the edge, and CLK falls value ns later
+        if loads:
+            data.append((LOAD_NS[1] + 2.0, other, QUICK_NS))
+        else:
+            data = [(DATA_NS, voh, QUICK_NS)] if other == voh else []
         clk = load + [(EDGE_NS, voh, clk_ramp), (EDGE_NS + value, vol, clk_ramp)]
-    elif kind == "clk_low":
+    elif name == "clk_low":
         # CLK rises at LOAD_NS[0], D then moves while the master is shut,
         # and CLK falls value ns before the edge
         clk = [(LOAD_NS[0], voh, QUICK_NS), (EDGE_NS - value, vol, clk_ramp), (EDGE_NS, voh, clk_ramp)]
-        data.append((LOAD_NS[1], vol if before else voh, QUICK_NS))
+        data.append((LOAD_NS[1], other, QUICK_NS))
         if EDGE_NS - value - clk_ramp / 2 <= LOAD_NS[1] + QUICK_NS:
             raise ConstraintError(f"a CLK low pulse of {value:g} ns starts before D has moved")
-    elif kind == "reset_low":
-        # D stays high, so the master drives M back to 1 once RESET_B rises
-        clk = load if edge == "fall" else load[:1]
-        reset += [(EDGE_NS, vol, pin_ramp), (EDGE_NS + value, voh, pin_ramp)]
+    elif name in ("reset_low", "set_low"):
+        # D stays at Q's level, so the master drives M back once the pin rises
+        clk = load if edge != "clock_high" else load[:1]
+        held += [(EDGE_NS, vol, pin_ramp), (EDGE_NS + value, voh, pin_ramp)]
     else:
         raise ConstraintError(f"unknown case {case}")
-    return {"clk": points(vol, clk), "d": points(vol, data), "reset_b": points(vol, reset)}
+    waves = {"clk": points(vol, clk), "d": points(vol, data)}
+    if kind:
+        waves[{"clear": "reset_b", "preset": "set_b"}[kind]] = points(vol, held)
+    if enable:
+        waves[enable.lower()] = points(voh, gate)
+    return waves
 
 
-def case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value):
+def case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value, max_step_ps=20):
     """One run of a case at a value in ns"""
     level = levels(corner)
-    waves = stimuli(case, clk_slew, pin_slew, value, level["vol"], level["voh"])
+    pin, kind = flop_async(cell)
+    waves = stimuli(case, clk_slew, pin_slew, value, level["vol"], level["voh"], kind, cell["ff"].get("enable"))
     text = preamble(f"{cell['name']} {case[0]} {case[1]} at {corner['name']}", corner, netlists)
     text += decks.BIAS
-    text += source("vclk", "clk", waves["clk"])
-    text += source("vd", "d", waves["d"])
-    text += source("vreset_b", "reset_b", waves["reset_b"])
+    for node, pairs in waves.items():
+        text += source(f"v{node}", node, pairs)
     text += instance(cell)
     text += f"cload q 0 {decks.LOADS_FF[load_index(case)]}f\n"
     text += f"""
 .control
 set noaskquit
-tran 5p {STOP_NS}n 0 20p
+tran 5p {STOP_NS}n 0 {max_step_ps}p
 linearize v(q)
 set wr_singlescale
 wrdata q.txt v(q)
@@ -280,7 +327,14 @@ def table(cell, corner, netlists, case, references, folder):
             nonlocal seconds, count
             count += 1
             place = folder / f"{case[0]}_{case[1]}_{''.join(map(str, index))}_{count}"
-            _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value))
+            try:
+                _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value))
+            except run.RunError:
+                # A run can stop on a too small timestep at its very end; run it again with a finer step
+                if "Timestep too small" not in (place / "deck.log").read_text(errors="replace"):
+                    raise
+                _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value,
+                                                        RETRY_STEP_PS))
             seconds += used
             return judge(place / "q.txt", case, reference, corner, edge_slew)
 

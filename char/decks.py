@@ -227,40 +227,71 @@ CLEAR_NS = 76.0
 SEQUENCE_STOP_NS = 100.0
 
 
-def flop_deck(cell, corner, netlists):
-    """Clock to Q and RESET_B to Q tables of a flip-flop, every point in one process
+def flop_figures(kind):
+    """Figures that a flip-flop deck prints, by what its asynchronous pin does"""
+    async_figures = (f"{kind}_delay", f"{kind}_slew") if kind else ()
+    return ("rise_delay", "rise_slew", "fall_delay", "fall_slew") + async_figures + ("q0", "q1", "q2", "q3", "q4")
 
-    The CLK and RESET_B ramps share the slew of each point. Each point
+
+def flop_deck(cell, corner, netlists):
+    """Clock to Q tables of a flip-flop, and its clear or preset table, every point in one process
+
+    The CLK and asynchronous ramps share the slew of each point. Each point
     prints the clock to Q delay and slew of the rising and falling Q, and
-    the delay and slew of Q falling from RESET_B.
+    the delay and slew of Q falling from RESET_B or rising from SET_B.
+    A set at the start leaves Q high, so D then loads 0, 1 and 0 and Q is
+    low before SET_B falls. An enable is held high throughout.
     """
+    from .cells import flop_async
+    pin, kind = flop_async(cell)
     level = levels(corner)
     vol, voh = level["vol"], level["voh"]
     quick = 0.1
-    text = preamble(f"{cell['name']} clock and reset arcs at {corner['name']}", corner, netlists)
+    text = preamble(f"{cell['name']} clock and {kind or 'clock'} arcs at {corner['name']}", corner, netlists)
     text += f".param slew=1e-10 load=1e-15\n{BIAS}"
     clock = [f"0 {vol}"]
+
+    # Without a clear or a set, a short CLK pulse with D low gives Q its first level
+    early = 0 if kind else 1
+    if early:
+        clock += [f"1n {vol}", f"{1 + quick}n {voh}", f"3.4n {voh}", f"{3.4 + quick}n {vol}"]
     for edge in CLK_EDGES_NS:
         clock += [f"{edge}n {vol}", f"{{{edge}n+slew*{RAMP:.6f}}} {voh}",
                   f"{edge + HIGH_NS}n {voh}", f"{{{edge + HIGH_NS}n+slew*{RAMP:.6f}}} {vol}"]
     text += f"vclk clk 0 pwl({' '.join(clock)})\n"
-    data = [f"0 {vol}", f"4n {vol}", f"{4 + quick}n {voh}",
-            f"{CLK_EDGES_NS[0] + HIGH_NS + 6}n {voh}", f"{CLK_EDGES_NS[0] + HIGH_NS + 6 + quick}n {vol}",
-            f"{CLK_EDGES_NS[1] + HIGH_NS + 6}n {vol}", f"{CLK_EDGES_NS[1] + HIGH_NS + 6 + quick}n {voh}"]
+    # D loads 1, 0, 1 at the three edges, or 0, 1, 0 after a set at the start
+    first, second = (vol, voh) if kind == "preset" else (voh, vol)
+    data = [f"0 {vol}", f"4n {vol}", f"{4 + quick}n {first}",
+            f"{CLK_EDGES_NS[0] + HIGH_NS + 6}n {first}", f"{CLK_EDGES_NS[0] + HIGH_NS + 6 + quick}n {second}",
+            f"{CLK_EDGES_NS[1] + HIGH_NS + 6}n {second}", f"{CLK_EDGES_NS[1] + HIGH_NS + 6 + quick}n {first}"]
     text += f"vd d 0 pwl({' '.join(data)})\n"
-    text += (f"vreset_b reset_b 0 pwl(0 {vol} 2n {vol} {2 + quick}n {voh} {CLEAR_NS}n {voh} "
-             f"{{{CLEAR_NS}n+slew*{RAMP:.6f}}} {vol})\n")
+    if pin:
+        name = pin.lower()
+        text += (f"v{name} {name} 0 pwl(0 {vol} 2n {vol} {2 + quick}n {voh} {CLEAR_NS}n {voh} "
+                 f"{{{CLEAR_NS}n+slew*{RAMP:.6f}}} {vol})\n")
+    if "enable" in cell["ff"]:
+        text += f"v{cell['ff']['enable'].lower()} {cell['ff']['enable'].lower()} 0 {voh}\n"
     text += instance(cell)
     text += "cload q 0 {load}\n"
     settle = [edge - 0.5 for edge in CLK_EDGES_NS] + [CLEAR_NS - 0.5, SEQUENCE_STOP_NS - 0.5]
     body = ""
     for index, moment in enumerate(settle):
         body += f"    meas tran q{index} find v(q) at={moment}n\n"
-    # Edges: CLK rise to Q rise, to Q fall, RESET_B fall to Q fall
-    edges = (("rise", 1, "clk", "rise", 1, 0, 1), ("fall", 1, "clk", "rise", 2, 1, 2),
-             ("clear", 2, "reset_b", "fall", 1, 3, 4))
-    for name, cross, pin, pin_edge, pin_cross, before, after in edges:
-        sense = "rise" if name == "rise" else "fall"
+
+    # Edges: CLK rise to Q rise, to Q fall, and RESET_B fall to Q fall. After
+    # the set at the start Q falls at the first edge and rises at the second,
+    # and SET_B's fall gives its second rise.
+    if kind == "preset":
+        edges = [("fall", 1, "clk", "rise", 1, 0, 1), ("rise", 1, "clk", "rise", 2, 1, 2),
+                 ("preset", 2, pin.lower(), "fall", 1, 3, 4)]
+    else:
+        edges = [("rise", 1, "clk", "rise", 1 + early, 0, 1), ("fall", 1, "clk", "rise", 2 + early, 1, 2)]
+    if kind == "clear":
+        edges.append(("clear", 2, pin.lower(), "fall", 1, 3, 4))
+    # Q's edges are counted after the first pulse, whatever its level at power-up
+    after_early = f" td={CLK_EDGES_NS[0] - 0.5}n" if early else ""
+    for name, cross, source, pin_edge, pin_cross, before, after in edges:
+        sense = "fall" if name in ("fall", "clear") else "rise"
         body += f"""    let swing = q{after} - q{before}
     let mid = q{before} + 0.5 * swing
     let low = q{before} + 0.2 * swing
@@ -268,13 +299,11 @@ def flop_deck(cell, corner, netlists):
     set mid = "$&mid"
     set low = "$&low"
     set high = "$&high"
-    meas tran {name}_in when v({pin})={level['mid']} {pin_edge}={pin_cross}
-    meas tran {name}_out when v(q)=$mid {sense}={cross}
-    meas tran {name}_a when v(q)=$low {sense}={cross}
-    meas tran {name}_b when v(q)=$high {sense}={cross}
+    meas tran {name}_in when v({source})={level['mid']} {pin_edge}={pin_cross}
+    meas tran {name}_out when v(q)=$mid {sense}={cross}{after_early}
+    meas tran {name}_a when v(q)=$low {sense}={cross}{after_early}
+    meas tran {name}_b when v(q)=$high {sense}={cross}{after_early}
     let {name}_delay = {name}_out - {name}_in
     let {name}_slew = abs({name}_b - {name}_a)
 """
-    figures = ("rise_delay", "rise_slew", "fall_delay", "fall_slew", "clear_delay", "clear_slew",
-               "q0", "q1", "q2", "q3", "q4")
-    return text + sweep(SEQUENCE_STOP_NS, 20, body, figures)
+    return text + sweep(SEQUENCE_STOP_NS, 20, body, flop_figures(kind))

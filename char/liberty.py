@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import decks
+from .cells import data_pins, flop_async
 from .constraints import SLEWS_NS as CONSTRAINT_SLEWS_NS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,9 +57,9 @@ def when(inputs, state):
 
 
 def flop_timing(cell, points):
-    """Clock to Q and clear arcs of a flip-flop's output"""
+    """Clock to Q arcs of a flip-flop's output, and its clear or preset arc"""
     clock = cell["ff"]["clocked_on"]
-    clear = cell["ff"]["clear"].lstrip("!")
+    pin, kind = flop_async(cell)
     text = f"""      timing () {{
         related_pin : "{clock}";
         timing_sense : non_unate;
@@ -68,20 +69,23 @@ def flop_timing(cell, points):
     text += table("rise_transition", "csl_delay", grid(points, "rise_slew", 1e9))
     text += table("cell_fall", "csl_delay", grid(points, "fall_delay", 1e9))
     text += table("fall_transition", "csl_delay", grid(points, "fall_slew", 1e9))
-    text += f"""      }}
-      timing () {{
-        related_pin : "{clear}";
-        timing_sense : positive_unate;
-        timing_type : clear;
-"""
-    text += table("cell_fall", "csl_delay", grid(points, "clear_delay", 1e9))
-    text += table("fall_transition", "csl_delay", grid(points, "clear_slew", 1e9))
     text += "      }\n"
+    if kind:
+        sense, edge = ("positive_unate", "fall") if kind == "clear" else ("negative_unate", "rise")
+        text += f"""      timing () {{
+        related_pin : "{pin}";
+        timing_sense : {sense};
+        timing_type : {kind};
+"""
+        text += table(f"cell_{edge}", "csl_delay", grid(points, f"{kind}_delay", 1e9))
+        text += table(f"{edge}_transition", "csl_delay", grid(points, f"{kind}_slew", 1e9))
+        text += "      }\n"
     return text
 
 
-def constraint_timing(cell, tables):
-    """Setup and hold groups of a flip-flop's data pin, D rising and falling in each"""
+def constraint_timing(cell, tables, pin="D"):
+    """Setup and hold groups of a flip-flop's data or enable pin, the pin rising and falling in each"""
+    prefix = "" if pin == "D" else "enable_"
     text = ""
     for kind in ("setup", "hold"):
         text += f"""      timing () {{
@@ -89,7 +93,7 @@ def constraint_timing(cell, tables):
         timing_type : {kind}_rising;
 """
         for edge in ("rise", "fall"):
-            values = tables[(kind, edge)]
+            values = tables[(prefix + kind, edge)]
             size = len(CONSTRAINT_SLEWS_NS)
             text += table(f"{edge}_constraint", "csl_constraint",
                           [[values[(i, j)] for j in range(size)] for i in range(size)])
@@ -117,17 +121,17 @@ def clock_timing(cell, tables):
             + "      }\n")
 
 
-def clear_timing(cell, tables):
-    """Recovery and removal of the clear pin against CLK, and its least low pulse"""
+def async_timing(cell, tables):
+    """Recovery and removal of the clear or preset pin against CLK, and its least low pulse"""
     clock = cell["ff"]["clocked_on"]
-    clear = cell["ff"]["clear"].lstrip("!")
+    clear, kind = flop_async(cell)
     text = ""
-    for kind in ("recovery", "removal"):
-        values = tables[(kind, "rise")]
+    for check in ("recovery", "removal"):
+        values = tables[(check, "rise")]
         size = len(CONSTRAINT_SLEWS_NS)
         text += f"""      timing () {{
         related_pin : "{clock}";
-        timing_type : {kind}_rising;
+        timing_type : {check}_rising;
 """
         text += table("rise_constraint", "csl_constraint",
                       [[values[(i, j)] for j in range(size)] for i in range(size)])
@@ -136,7 +140,8 @@ def clear_timing(cell, tables):
         related_pin : "{clear}";
         timing_type : min_pulse_width;
 """
-    text += table("fall_constraint", "csl_pulse", pulse_widths(tables, "reset_low"))
+    text += table("fall_constraint", "csl_pulse",
+                  pulse_widths(tables, "reset_low" if kind == "clear" else "set_low"))
     text += "      }\n"
     return text
 
@@ -174,9 +179,11 @@ def cell_group(cell, figures, corner, fingerprint, lef_folder):
         text += f"""    ff (IQ, IQN) {{
       clocked_on : "{ff['clocked_on']}";
       next_state : "{ff['next_state']}";
-      clear : "{ff['clear']}";
-    }}
 """
+        for kind in ("clear", "preset"):
+            if kind in ff:
+                text += f'      {kind} : "{ff[kind]}";\n'
+        text += "    }\n"
     for pin in cell["pins"]:
         direction = {"I": "input", "O": "output", "B": "inout"}[cell["directions"][pin]]
         text += f"    pin ({pin}) {{\n      direction : {direction};\n"
@@ -190,12 +197,12 @@ def cell_group(cell, figures, corner, fingerprint, lef_folder):
             text += f'      function : "{cell["function"][pin]}";\n'
         if cell["ff"] and pin in cell["function"]:
             text += flop_timing(cell, figures["flop"])
-        if cell["ff"] and pin == cell["ff"]["next_state"]:
-            text += constraint_timing(cell, figures["constraints"])
+        if cell["ff"] and pin in data_pins(cell):
+            text += constraint_timing(cell, figures["constraints"], pin)
         if cell["ff"] and pin == cell["ff"]["clocked_on"]:
             text += clock_timing(cell, figures["constraints"])
-        if cell["ff"] and pin == cell["ff"]["clear"].lstrip("!"):
-            text += clear_timing(cell, figures["constraints"])
+        if cell["ff"] and pin == flop_async(cell)[0]:
+            text += async_timing(cell, figures["constraints"])
         for arc in cell["arcs"]:
             source, output, sense, _ = arc
             if output != pin:

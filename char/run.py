@@ -108,10 +108,9 @@ def parse_arc(output, where):
     return points
 
 
-def parse_flop(output, where):
-    """The 25 points of a flip-flop deck: clock to Q rising and falling, and RESET_B to Q"""
-    names = ("rise_delay", "rise_slew", "fall_delay", "fall_slew", "clear_delay", "clear_slew",
-             "q0", "q1", "q2", "q3", "q4")
+def parse_flop(output, where, kind="clear"):
+    """The 25 points of a flip-flop deck: clock to Q rising and falling, and RESET_B or SET_B to Q"""
+    names = decks.flop_figures(kind)
     points = {}
     for line in output.splitlines():
         if line.startswith("point"):
@@ -123,14 +122,25 @@ def parse_flop(output, where):
     if len(points) != POINTS:
         raise RunError(f"{where}: {len(points)} of {POINTS} points printed")
     for key, point in points.items():
-        if not (point["q0"] < point["q1"] > point["q2"] < point["q3"] > point["q4"]):
-            raise RunError(f"{where}: Q did not rise, fall, rise and clear at point {key}")
-        for name in ("rise_slew", "fall_slew", "clear_slew"):
+        q = [point[f"q{index}"] for index in range(5)]
+        if kind == "preset":
+            moved = q[0] > q[1] < q[2] > q[3] < q[4]
+            sequence = "fall, rise, fall and set"
+        elif kind == "clear":
+            moved = q[0] < q[1] > q[2] < q[3] > q[4]
+            sequence = "rise, fall, rise and clear"
+        else:
+            moved = q[0] < q[1] > q[2] < q[3]
+            sequence = "rise, fall and rise"
+        if not moved:
+            raise RunError(f"{where}: Q did not {sequence} at point {key}")
+        slews = [name for name in names if name.endswith("_slew")]
+        for name in slews:
             if not 0 < point[name] < decks.SEQUENCE_STEP_NS * 1e-9:
                 raise RunError(f"{where}: {name} of point {key} is {point[name]:g} s")
 
         # A slow RESET_B can clear Q before its own half swing, as a slow input does in an inverter
-        for name in ("rise_delay", "fall_delay", "clear_delay"):
+        for name in [name for name in names if name.endswith("_delay")]:
             if not abs(point[name]) < decks.SEQUENCE_STEP_NS * 1e-9:
                 raise RunError(f"{where}: {name} of point {key} is {point[name]:g} s")
     return points

@@ -56,8 +56,11 @@ def delays(liberty):
                 related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
                 if not related:
                     raise VerilogError(f"{cell}: a timing group of {pin.group(1)} has no related_pin")
-                fall = middle(group, "cell_fall")
-                rise = middle(group, "cell_rise") if re.search(r"\bcell_rise\s*\(", group) else fall
+                has_rise = bool(re.search(r"\bcell_rise\s*\(", group))
+                has_fall = bool(re.search(r"\bcell_fall\s*\(", group))
+                rise = middle(group, "cell_rise") if has_rise else None
+                fall = middle(group, "cell_fall") if has_fall else None
+                rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
                 arcs[(related.group(1), pin.group(1))] = (rise, fall)
         found[cell] = arcs
     if not found:

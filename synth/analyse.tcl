@@ -48,6 +48,21 @@ proc layout::analyse {netlist {sized 1}} {
         }
     }
 
+    # A PMOS from VDD into a node with a diode is that node's MP_SRC, and
+    # must mirror VBP
+    foreach device $devices {
+        if {[dict get $device type] ne "pmos" || [dict get $device source] ne "VDD"} continue
+        set node [dict get $device drain]
+        if {$node in $rails || [dict get $device gate] eq "VBP"} continue
+        foreach other $devices {
+            if {[dict get $other type] eq "nmos" && [dict get $other gate] eq $node
+                && [dict get $other drain] eq $node && [dict get $other source] eq "GND"} {
+                error "device [dict get $device name]: the MP_SRC of node $node has its gate on\
+                    [dict get $device gate], not VBP"
+            }
+        }
+    }
+
     # Current sources by output node
     set sources {}
     foreach device $devices {
@@ -115,6 +130,16 @@ proc layout::analyse {netlist {sized 1}} {
             error "device $name fits neither path: it reaches no stage output"
         }
         dict with stages $owner {lappend pulldown $device}
+    }
+
+    # Every gate is driven by a stage or a port
+    dict for {node stage} $stages {
+        foreach device [dict get $stage pulldown] {
+            set gate [dict get $device gate]
+            if {![dict exists $stages $gate] && $gate ni $ports} {
+                error "device [dict get $device name]: gate net $gate is driven by no stage and is no port"
+            }
+        }
     }
 
     # Unit currents of each stage

@@ -24,6 +24,12 @@ proc cdl::logical_lines {path} {
     foreach raw [split $text "\n"] {
         incr number
         set line [string trim $raw]
+
+        # Keep .PININFO, which CDL writes as a comment
+        if {[regexp -nocase {^\*\.pininfo(\s|$)} $line]} {
+            lappend lines [list $number [string range $line 1 end]]
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
@@ -50,6 +56,9 @@ proc cdl::read {path cell} {
     set found 0
     set ports {}
     set devices {}
+    set names {}
+    set pininfo {}
+    set pininfo_where ""
     foreach entry [logical_lines $path] {
         lassign $entry number line
         set where "$path:$number"
@@ -81,6 +90,18 @@ proc cdl::read {path cell} {
             }
             continue
         }
+        if {$head eq ".pininfo"} {
+            if {$inside && $found} {
+                foreach word [lrange $words 1 end] {
+                    if {![regexp {^([^:]+):[IOBiob]$} $word -> pin]} {
+                        error "$where: cannot read the .PININFO entry '$word'"
+                    }
+                    lappend pininfo $pin
+                }
+                set pininfo_where $where
+            }
+            continue
+        }
         if {!$inside} {
             error "$where: '$line' is outside any subcircuit"
         }
@@ -94,6 +115,10 @@ proc cdl::read {path cell} {
             error "$where: device '[lindex $words 0]' needs drain, gate, source, bulk and a model"
         }
         lassign $words name drain gate source bulk model
+        if {[dict exists $names [string tolower $name]]} {
+            error "$where: device name $name is used twice, first at line [dict get $names [string tolower $name]]"
+        }
+        dict set names [string tolower $name] $number
         if {![dict exists $models $model]} {
             error "$where: device $name uses the unknown model '$model'"
         }
@@ -138,6 +163,14 @@ proc cdl::read {path cell} {
     }
     if {$inside} {
         error "$path: subcircuit $cell has no .ENDS"
+    }
+    if {$pininfo_where ne ""} {
+        set missing [lmap pin $ports {expr {$pin in $pininfo ? [continue] : $pin}}]
+        set extra [lmap pin $pininfo {expr {$pin in $ports ? [continue] : $pin}}]
+        if {[llength $missing] || [llength $extra] || [llength $pininfo] != [llength $ports]} {
+            error "$pininfo_where: .PININFO and .SUBCKT name different pins: .PININFO lacks\
+                \{[join $missing { }]\} and adds \{[join $extra { }]\}"
+        }
     }
     return [dict create cell $cell ports $ports devices $devices]
 }

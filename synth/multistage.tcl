@@ -17,10 +17,24 @@ proc layout::plan_multistage {netlist analysis width_floor} {
     set pins [concat $inputs [lmap port $ports {expr {[dict exists $stages $port] ? $port : [continue]}}]]
 
     # Spread the stages half a site further apart each round when no order
-    # routes, because close stages leave the channel too few free columns
+    # routes, because close stages leave the channel too few free columns.
+    # A net that fails to route moves the orders that keep its stages'
+    # neighbours to the back.
     set reasons {}
-    set orders [stage_orders $stage_islands 12]
-    foreach {spread blocks} [concat {*}[lmap spread {0 0.5 1 1.5 2 3} {concat {*}[lmap order $orders {list $spread $order}]}]] {
+    lassign [stage_orders $stage_islands 12] orders scored
+    set tried 0
+    set avoid {}
+    set queue {}
+    variable stage_spreads
+    set spreads $stage_spreads
+    while {[llength $queue] || [llength $spreads]} {
+        if {![llength $queue]} {
+            set spreads [lassign $spreads spread]
+            set queue [rerank_orders $orders $avoid]
+        }
+        set queue [lassign $queue entry]
+        set blocks [lindex $entry 0]
+        incr tried
         set extra {}
         set first 1
         foreach block $blocks {
@@ -54,6 +68,7 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         lassign [probe_crossings $runs $jumper_xs $pins $pin_rects] failed crossings
         if {$failed ne ""} {
             lappend reasons "net $failed does not route"
+            set queue [avoid_net $queue avoid $entry $failed]
             continue
         }
 
@@ -67,15 +82,28 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         set failed [route_channel [landed_runs $runs $landed] $jumper_xs $reserved]
         if {$failed ne ""} {
             lappend reasons "net $failed does not route beside the pin landings"
+            set queue [avoid_net $queue avoid $entry $failed]
             continue
         }
         set landings [label_pins $inputs $landed]
         place_capacitors [dict get $analysis capacitors] $width
         pmos_to_sides $width
         ring_contacts $width
-        return [dict create width $width landings $landings reserved $reserved]
+        return [dict create width $width landings $landings reserved $reserved orders_scored $scored \
+            orders_tried $tried]
     }
     error "cell [dict get $netlist cell]: no stage order routes; reasons: [join [lsort -unique $reasons] {, }]"
+}
+
+# Avoid the neighbours of a failed net's stages, and rank the orders still to try by them
+proc layout::avoid_net {queue avoidVar entry net} {
+    upvar 1 $avoidVar avoid
+    foreach pair [failed_pairs {*}$entry $net] {
+        if {$pair ni $avoid} {
+            lappend avoid $pair
+        }
+    }
+    return [rerank_orders $queue $avoid]
 }
 
 # Place the blocks and their sources, and return the blocks, the riser and

@@ -9,6 +9,8 @@ namespace eval layout {
     variable shapes {}
     variable labels {}
     variable rails {VDD GND SUB VBP}
+    variable order_beam 5040
+    variable stage_spreads {0 0.5 1 1.5 2 3}
 }
 
 # Source the steps from this file's folder, inside a lambda so that the

@@ -415,6 +415,26 @@ class TimingChecks(unittest.TestCase):
         self.assertEqual(text.count("$width("), 1)
         self.assertIn("\t\t$width(posedge CLK, 3.4000);\n\tendspecify", text)
 
+    def test_flop_groups(self):
+        say("each flip-flop's group has its own asynchronous arc, constraints and pulse widths, whatever the order")
+        corner = corners.corners()["tt"]
+        texts = {}
+        for names in (("csl_dffr_1", "csl_dffs_1", "csl_edff_1"), ("csl_edff_1", "csl_dffs_1", "csl_dffr_1")):
+            for name in names:
+                cell = cells.describe(name)
+                kind = cells.flop_async(cell)[1]
+                points = {(i, j): {figure: 1e-9 for figure in decks.flop_figures(kind)} for i in range(5) for j in range(5)}
+                tables = {(case[0], case[1]): {index: 1.0 + position for position, (index, _, _) in
+                                               enumerate(constraints.grid(case))} for case in constraints.cases(cell)}
+                figures = {"flop": points, "constraints": tables, "static": {"0": 8e-6}, "capacitance": {}, "arcs": {}}
+                text = liberty.cell_group(cell, figures, corner, "x", ROOT / "lef")
+                self.assertEqual(texts.setdefault(name, text), text)
+        self.assertIn("timing_type : clear;", texts["csl_dffr_1"])
+        self.assertIn("timing_type : preset;", texts["csl_dffs_1"])
+        self.assertNotIn("recovery_rising", texts["csl_edff_1"])
+        self.assertEqual(texts["csl_edff_1"].count("setup_rising"), 2)
+        self.assertEqual(texts["csl_dffs_1"].count("min_pulse_width"), 2)
+
     def test_pulse_widths(self):
         say("a pulse width is the wider of its two Q edges at each slew, in either order")
         rise = {(0,): 2.5, (1,): 1.0}

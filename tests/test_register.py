@@ -72,7 +72,7 @@ def ripple_mix(before, after, share, low, high):
 def columns(inv, buf=None):
     buf = buf or inv
     result = {"time": inv[0]}
-    for name, trace in (("inv", inv), ("buf", buf)):
+    for name, trace in (("inv", inv), ("buf", buf), ("dffs", inv), ("edff", inv)):
         result[f"v(clk_{name})"] = trace[1]
         result[f"v(q1_{name})"] = trace[2]
         result[f"v(q2_{name})"] = trace[3]

@@ -222,10 +222,10 @@ proc units {netlist} {
 }
 
 tcltest::test units-library {every stage of the drawn cells has its count of unit currents} -body {
-    lmap cell {csl_inv_1 csl_nand2_1 csl_inv_2 csl_buf_1 csl_tie csl_dffr_1} {
+    lmap cell {csl_inv_1 csl_nand2_1 csl_inv_2 csl_buf_1 csl_tie csl_dffr_1 csl_dffs_1 csl_edff_1} {
         list $cell [units [cell_netlist $cell]]
     }
-} -result {{csl_inv_1 {Y 1}} {csl_nand2_1 {Y 1}} {csl_inv_2 {Y 2}} {csl_buf_1 {X 2 XB 1}} {csl_tie {HI 1 LO 1}} {csl_dffr_1 {CK 1 CKB 2 M 1 MB 1 Q 1 R 1 SB 1}}}
+} -result {{csl_inv_1 {Y 1}} {csl_nand2_1 {Y 1}} {csl_inv_2 {Y 2}} {csl_buf_1 {X 2 XB 1}} {csl_tie {HI 1 LO 1}} {csl_dffr_1 {CK 1 CKB 2 M 1 MB 1 Q 1 R 1 SB 1}} {csl_dffs_1 {CK 1 CKB 2 M 1 MB 1 Q 1 S 1 SB 1}} {csl_edff_1 {CK 1 CKB 2 DEB 1 M 1 MN 1 Q 1 SB 1 XB 1}}}
 
 tcltest::test units-by-fingers {a source of four fingers in one device carries two unit currents} -body {
     units [cdl::read [case_path double_by_fingers] csl_inv_2]
@@ -331,7 +331,7 @@ tcltest::test trails-split {two separate fingers have no trail} -body {
 # Planner
 puts "synth: planner"
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_tap csl_fill csl_inv_2 csl_buf_1 csl_tie csl_dffs_1 csl_edff_1} {
     tcltest::test plan-$cell "$cell plans to whole sites with every shape on the grid" -body {
         set plan [planned $cell]
         set width [dict get $plan width]
@@ -610,7 +610,7 @@ proc missing_landings {cell} {
     return $missing
 }
 
-foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias} {
+foreach cell {csl_inv_1 csl_nand2_1 csl_dffr_1 csl_bias csl_dffs_1 csl_edff_1} {
     tcltest::test pin-landings-$cell "every signal pin of $cell has a clear Metal2 bar on a site column under a Metal3 track" -body {
         missing_landings $cell
     } -result {}
@@ -937,6 +937,84 @@ tcltest::test needed-list {every rule that the planner reads is on the needed li
     }
 } -result {}
 
+# Stage order search
+
+# Stage islands of a cell as the multi-stage planner builds them
+proc stage_islands_of {netlist} {
+    set analysis [layout::analyse $netlist]
+    dict set layout::g strap_bottom [expr {[dict get $layout::g gnd_rail_top] + [dict get $layout::g m1_space]}]
+    set islands {}
+    foreach output [lsort [dict keys [dict get $analysis stages]]] {
+        dict set islands $output [layout::stage_islands [dict get $analysis stages $output] $output [dict get $netlist ports]]
+    }
+    return $islands
+}
+
+tcltest::test stage-orders-whole {up to seven stages the beam drops no order, so csl_dffr_1's first twelve are those of every permutation} -body {
+    geometry
+    set islands [stage_islands_of [cell_netlist csl_dffr_1]]
+    lassign [layout::stage_orders $islands 12] found count
+    set loads [layout::stage_loads $islands]
+    set cache {}
+    set scored {}
+    foreach order [layout::permutations [dict keys $islands]] {
+        set shapes [layout::order_shapes $order $islands $loads cache]
+        lappend scored [list {*}[layout::order_score $shapes] [lmap shape $shapes {lindex $shape 0}]]
+    }
+    set scored [lsort -integer -index 0 [lsort -integer -index 1 $scored]]
+    list $count [expr {[lmap entry $found {lindex $entry 0}] eq [lmap entry [lrange $scored 0 11] {lindex $entry 2}]}]
+} -result {13699 1}
+
+tcltest::test stage-orders-ten {ten stages plan with the beam, which scores at most its width times the stages left at each length} -body {
+    set plan [layout::plan [cdl::read [case_path ten_stages] ten_stages] [geometry]]
+    set bound 0
+    set prefixes 1
+    for {set left 10} {$left > 0} {incr left -1} {
+        incr bound [expr {min($prefixes, $layout::order_beam) * $left}]
+        set prefixes [expr {min($prefixes, $layout::order_beam) * $left}]
+    }
+    list [expr {[dict get $plan width] > 0}] [dict get $plan orders_scored] $bound [dict get $plan orders_tried]
+} -result {1 111700 111700 3}
+
+tcltest::test stage-orders-pairs {a failed net names the neighbours of each stage with a pad on it} -body {
+    set order {{A right} {B left} {C right} {D right}}
+    set shapes {{{A right} {{n1 0} {n2 5}} 10} {{B left} {{n2 0}} 10} {{C right} {{n3 0}} 10} {{D right} {{n1 0}} 10}}
+    list [layout::failed_pairs $order $shapes n1] [layout::failed_pairs $order $shapes n3] \
+        [layout::failed_pairs $order $shapes absent]
+} -result {{{A B} {C D}} {{B C} {C D}} {}}
+
+tcltest::test stage-orders-rerank {orders with fewer avoided neighbour pairs go first, in either order, and ties keep theirs} -body {
+    set first [list {{A right} {B right} {C right}} {}]
+    set second [list {{B right} {C right} {A right}} {}]
+    set third [list {{C right} {A right} {B right}} {}]
+    set names {}
+    foreach orders [list [list $first $second $third] [list $second $first $third]] {
+        lappend names [lmap entry [layout::rerank_orders $orders {{A B}}] {lindex $entry 0 0 0}]
+    }
+    lappend names [lmap entry [layout::rerank_orders [list $first $second $third] {}] {lindex $entry 0 0 0}]
+} -result {{B A C} {B A C} {A B C}}
+
+foreach {name cell message} {
+    undriven_gate csl_inv_1 {device MN_IN: gate net AN is driven by no stage and is no port}
+    source_gate csl_inv_1 {device MP_SRC: the MP_SRC of node Y has its gate on GND, not VBP}
+} {
+    tcltest::test refuse-$name "the planner refuses [string map {_ { }} $name], naming the device and net" -body {
+        geometry
+        catch {layout::plan [cdl::read [case_path $name] $cell] $layout::g} message
+        set message
+    } -result $message
+}
+
+tcltest::test refuse-duplicate-name {the reader refuses a device name used twice, naming it and both lines} -body {
+    catch {cdl::read [case_path duplicate_name] csl_nand2_1} message
+    string map [list [case_path duplicate_name] CASE] $message
+} -result {CASE:8: device name MN_IN_A0 is used twice, first at line 6}
+
+tcltest::test refuse-pininfo {the reader refuses a .PININFO that names other pins than the .SUBCKT line} -body {
+    catch {cdl::read [case_path pininfo_mismatch] csl_inv_1} message
+    string map [list [case_path pininfo_mismatch] CASE] $message
+} -result {CASE:3: .PININFO and .SUBCKT name different pins: .PININFO lacks {A} and adds {B}}
+
 # Magic driver
 puts "synth: Magic driver, kit setup $magicrc"
 
@@ -989,6 +1067,20 @@ tcltest::test magic-garbled {a garbled CDL line stops the run naming the line} -
 tcltest::test magic-two-sources {a node with two MP_SRC devices stops the run naming the node} -body {
     failed_run two_sources [list SKELVO_CDL [file join $cases two_sources.cdl]]
 } -result {exit 1 {skelvo: error: node Y fits neither path: it has 2 MP_SRC devices (MP_SRC0, MP_SRC1)} left {}}
+
+foreach {name message} {
+    undriven_gate {device MN_IN: gate net AN is driven by no stage and is no port}
+    source_gate {device MP_SRC: the MP_SRC of node Y has its gate on GND, not VBP}
+    duplicate_name {CASE:8: device name MN_IN_A0 is used twice, first at line 6}
+    pininfo_mismatch {CASE:3: .PININFO and .SUBCKT name different pins: .PININFO lacks {A} and adds {B}}
+} {
+    tcltest::test magic-refuse-$name "the driver stops on [string map {_ { }} $name] and writes no view" -body {
+        set cell [expr {$name eq "duplicate_name" ? "csl_nand2_1" : "csl_inv_1"}]
+        set run [run_skelvo refuse_$name [list SKELVO_CELL $cell SKELVO_CDL [case_path $name]]]
+        list exit [dict get $run code] [string map [list [case_path $name] CASE] [dict get $run stderr]] \
+            views [files_under [dict get $run mag]] [files_under [dict get $run lef]]
+    } -result [list exit 1 "skelvo: error: $message" views {} {}]
+}
 
 tcltest::test magic-capacitor-no-span {a capacitor that does not fit stops the run naming it} -body {
     failed_run capacitor_too_long [list SKELVO_CELL csl_buf_cap SKELVO_CDL [case_path capacitor_too_long]]

@@ -56,8 +56,8 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/bias.sp | the VDD current of a csl_inv_1 on its own supply over IREF, with its output at VOL (k_low) and at VOH (k_high), and the time after a 100 ns power-up ramp of VDD and IREF until VBP stays within 1 mV of its level, with 64 stages and one csl_tap on VBP | bias_copy_low, bias_copy_high (0.9 to 1.1, and 0.97 to 1.03 as stretch rows), bias_settle (at most 500 ns) |
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
 | benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
-| benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py) | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch) |
-| benches/hold.sp | whether csl_dffr_1 holds Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it | hold_q1, hold_q0 |
+| benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py); two more registers of csl_dffs_1 and csl_edff_1 at 100 MHz, each on a csl_inv_1 of its own | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch), register_dffs_100mhz and register_edff_100mhz (0 wrong bits) |
+| benches/hold.sp | whether csl_dffr_1, csl_dffs_1 and csl_edff_1 hold Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it; csl_dffs_1 and csl_edff_1 in the same four places | hold_q1, hold_q0, hold_dffs_q1, hold_dffs_q0, hold_edff_q1, hold_edff_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
 
@@ -167,9 +167,9 @@ lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
-A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. Its constraints are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. csl_dffs_1 has a preset table in place of the clear one, SET_B falling to Q rising, and its sequence starts set, so Q falls at the first CLK edge, rises at the second, falls at the third and is set again. csl_edff_1 has no clear or preset, so a short CLK pulse with D low gives Q its first level, and DE is held high through its clock to Q tables. Its Liberty also has setup and hold of DE, rising and falling: DE rising must come a setup ahead of the edge for Q to take a D of the other level, and must stay low for a hold after it for Q to keep its level, and DE falling the reverse. The constraints of every flip-flop are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
-`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each corner runs about 290 constraint simulations of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. With csl_dffs_1 and csl_edff_1 it prints 198.6 core-minutes on eight workers, 26.8 minutes of wall time. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each corner runs about 290 constraint simulations of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
 `python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
 
@@ -252,16 +252,22 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | csl_buf_1 | X = A | 1, then 2 | 26 | 62.90 | sg13g2_buf_1 (7.26) | 8.7 |
 | csl_nand2_1 | Y = !(A & B) | 1 | 9 | 21.77 | sg13g2_nand2_1 (7.26) | 3.0 |
 | csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 2 in CKB, 1 in each of six other stages | 76 | 183.86 | sg13g2_dfrbp_1 (52.6) | 3.5 |
+| csl_dffs_1 | rising-edge D flip-flop, active-low SET_B | 2 in CKB, 1 in each of six other stages | 74 | 179.02 | sg13g2_dfrbp_1 (52.6), sg13g2_sdfbbp_1 (63.5) | 3.4, 2.8 |
+| csl_edff_1 | rising-edge D flip-flop, DE high loads D, DE low keeps Q | 2 in CKB, 1 in each of seven other stages | 85 | 205.63 | sg13g2_dfrbp_1 with sg13g2_mux2_1 (70.8) | 2.9 |
 | csl_tie | HI at VOH and LO at VOL | 1 on each output | 18 | 43.55 | sg13g2_tiehi and sg13g2_tielo (7.26 each) | 3.0 |
 | csl_bias | VBP from IREF (K = 1) | – | 13 | 31.45 | – | – |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | – | 4 | 9.68 | – | – |
 | csl_fill | row filler, no devices | – | 1 | 2.42 | – | – |
 
-The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, and csl_dffr_1's since its clock nets left the tracks beside VBP. Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
+The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, csl_dffr_1's since its clock nets left the tracks beside VBP, and those of csl_dffs_1 and csl_edff_1 from the run that drew them. csl_dffs_1 is csl_dffr_1 with a set stage S = !SET_B in place of the reset stage, whose single legs pull both AOI outputs low (MB = !((CKB & D) | (CK & M) | (D & M) | S), SB = !((CLK & M) | (CKB & Q) | (M & Q) | S)), so M and Q are plain inverters. csl_edff_1 muxes D and Q in an AOI stage, XB = !((DE & D) | (DEB & Q)), and its master latches XB, so the master AOI's output carries the muxed data and the consensus branch (XB & MN) is on the muxed data. A mux with its own inverter of XB, nine stages, did not route on the raised rule table (Raised spacing) in 72 tries, while the eight-stage form routes on both tables at the first order. Both have their Liberty at the five corners, hold rows in benches/hold.sp (hold_dffs_q1 and so on, also over 30 mismatch samples at ss, 1.08 V, -40 C) and a two-flop register at 100 MHz in benches/register.sp (register_dffs_100mhz, register_edff_100mhz), with SET_B and DE on the benches' reset line. Neither is in the counter yet (signoff/pending). Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
 Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's seven stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 1.955 um, drain, source and body on VDD), which the synthesiser places after the route in the widest free span of the PMOS band, Act.b from the sources on both sides. L fills that span, and one grid step more is refused (tests/test_synth.tcl). A capacitor that fits no free span stops the synthesiser with a message naming it. No second capacitor is declared. With the earlier clock path, a second one made the operating point of benches/hold.sp at ss, 1.08 V, -40 C fail to converge (plan:bench:hold_operating_point), and a second one has not been tried with this clock path.
+
+A cell of several stages is planned in the order of its stages along the row that the planner's quick score ranks best: the most nets over one point of the channel first, then their summed span. The orders are grown one stage at a time, and at each length only the 5040 best prefixes go on (order_beam in synth/planner.tcl), so a length scores at most 5040 times the stages left. Up to seven stages no order is dropped and the search is the whole one, with ties in the order of the stage names, so csl_dffr_1 keeps the order that the enumeration of every permutation gave, and tests/test_synth.tcl compares both. The ten-stage case tests/cases/cdl/ten_stages.cdl scores 111700 orders and plans in about 40 s on one core, and csl_dffr_1 plans in about 6 s. The twelve best orders are then placed and probe-routed in turn, and the stages are spread half a site further apart each round in which none routes. When a net fails to route, the stages beside each stage with a pad on that net become neighbours to avoid, and the orders still to try are ranked by how many of those neighbour pairs they hold, which took the ten-stage case from eight tries to three.
+
+The synthesiser stops with a message that names the device or net, and writes no view, when a pull-down gate is on a net that no stage drives and no port carries, when a device name is used twice, when .PININFO and the .SUBCKT line name different pins, and when the PMOS from VDD into a stage output (its MP_SRC) has its gate off VBP. tests/cases/cdl holds a case of each, which tests/test_synth.tcl runs through the planner and through the Magic driver.
 
 In a single-stage cell the planner first tries the diode in the network's own active, sharing an end column with it. The active then steps down from the input devices' width to the diode's beside the shared column, and the diode's gate stands Cnt.c + Gat.d from the contact there, so its poly keeps Gat.d from the wider active. When the pins find no landing in that form, the planner falls back to two actives.
 
