@@ -245,3 +245,14 @@ proc least_period {clock period} {
     create_clock -name $clock -period $period [get_ports $clock]
     return $high
 }
+
+# Report the worst paths, print every check's worst slack and the least
+# period of CLK, and return that period
+proc report_design {corner period} {
+    report_checks -path_delay max -fields {slew cap input_pins} -digits 3
+    report_checks -path_delay min -fields {slew cap input_pins} -digits 3
+    print_checks $corner [worst_checks]
+    set least [least_period CLK $period]
+    say [format "result %s period %.3f" $corner $least]
+    return $least
+}

@@ -33,13 +33,9 @@ say [format "constraint reset_delay_after_fall %.3f ns" $reset_delay]
 say [format "constraint output_load %.5f pF" $output_load]
 check_constraints
 
-# Report the worst setup and hold paths
-report_checks -path_delay max -fields {slew cap input_pins} -digits 3
-report_checks -path_delay min -fields {slew cap input_pins} -digits 3
+# Report the asynchronous and pulse width checks, then the worst paths,
+# the checks and the least period
 report_check_types -recovery -removal -min_pulse_width -digits 3
 report_clock_min_period
-
-# Print the worst checks and the least period
-print_checks $corner [worst_checks]
-say [format "result %s period %.3f" $corner [least_period CLK $period]]
+report_design $corner $period
 say "done csl_counter $corner"

@@ -26,14 +26,8 @@ say [format "constraint source_slew %.3f ns" $source_slew]
 say [format "constraint sample_before %.3f ns" $sample_before]
 check_constraints
 
-# Report the worst setup and hold paths
-report_checks -path_delay max -fields {slew cap input_pins} -digits 3
-report_checks -path_delay min -fields {slew cap input_pins} -digits 3
-
-# Print the worst checks and the least period
-print_checks $corner [worst_checks]
-set least [least_period CLK $period]
-say [format "result %s period %.3f" $corner $least]
+# Report the worst paths, the checks and the least period
+set least [report_design $corner $period]
 
 # Report the paths at the least period
 create_clock -name CLK -period $least [get_ports CLK]

@@ -41,7 +41,6 @@ CLEAR_CASES = (("recovery", "rise", 0, 1), ("removal", "rise", 0, 0),
                ("reset_low", "fall", 1, 0), ("reset_low", "clock_high", 1, 0))
 PRESET_CASES = (("recovery", "rise", 1, 0), ("removal", "rise", 1, 1),
                 ("set_low", "rise", 0, 1), ("set_low", "clock_high", 0, 1))
-CASES = DATA_CASES + CLEAR_CASES[:2] + CLOCK_CASES + CLEAR_CASES[2:]
 PULSES = ("clk_high", "clk_low", "reset_low", "set_low")
 
 

@@ -2,6 +2,7 @@
 
 from itertools import product
 
+from .cells import flop_async
 from .corners import header
 
 # Table indices: input slews (20 to 80 % of the CSL swing, ns) that span
@@ -242,7 +243,6 @@ def flop_deck(cell, corner, netlists):
     A set at the start leaves Q high, so D then loads 0, 1 and 0 and Q is
     low before SET_B falls. An enable is held high throughout.
     """
-    from .cells import flop_async
     pin, kind = flop_async(cell)
     level = levels(corner)
     vol, voh = level["vol"], level["voh"]

@@ -97,13 +97,6 @@ def arc_delays(liberty_text, cell, related, output):
     raise KitError(f"{cell}: no arc from {related} to {output}")
 
 
-def constraint(liberty_text, cell, pin, kind, slew=CONSTRAINT_SLEW_NS):
-    """Rise and fall constraint of a pin's setup_rising or hold_rising group, at one slew of both pins"""
-    group = group_of(liberty_text, cell, pin, f"{kind}_rising")
-    return tuple(interpolate(*indices(group, liberty_text, name), slew, slew)
-                 for name in ("rise_constraint", "fall_constraint"))
-
-
 def group_of(liberty_text, cell, pin, kind, related=None):
     """The timing group of a pin by its timing_type, and related pin where two share a type"""
     body = cell_text(liberty_text, cell)

@@ -39,29 +39,37 @@ def middle(group, name):
     return values[decks.MIDDLE[0]][decks.MIDDLE[1]]
 
 
-def delays(liberty):
-    """Cell to {(input, output): (rise, fall)} in ns, from a Liberty file"""
-    text = Path(liberty).read_text()
-    found = {}
+def timing_groups(text):
+    """Each cell of a Liberty text with its (pin, timing group) pairs"""
+    found = []
     for match in re.finditer(r"\bcell\s*\((\w+)\)", text):
-        cell = match.group(1)
         body = block(text, match.start())
-        arcs = {}
+        groups = []
         for pin in re.finditer(r"\bpin\s*\((\w+)\)", body):
             pin_body = block(body, pin.start())
             for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
-                group = block(pin_body, timing.start())
-                if not re.search(r"\bcell_(rise|fall)\s*\(", group):
-                    continue
-                related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
-                if not related:
-                    raise VerilogError(f"{cell}: a timing group of {pin.group(1)} has no related_pin")
-                has_rise = bool(re.search(r"\bcell_rise\s*\(", group))
-                has_fall = bool(re.search(r"\bcell_fall\s*\(", group))
-                rise = middle(group, "cell_rise") if has_rise else None
-                fall = middle(group, "cell_fall") if has_fall else None
-                rise, fall = (rise if rise is not None else fall), (fall if fall is not None else rise)
-                arcs[(related.group(1), pin.group(1))] = (rise, fall)
+                groups.append((pin.group(1), block(pin_body, timing.start())))
+        found.append((match.group(1), groups))
+    return found
+
+
+def delays(liberty):
+    """Cell to {(input, output): (rise, fall)} in ns, from a Liberty file"""
+    found = {}
+    for cell, groups in timing_groups(Path(liberty).read_text()):
+        arcs = {}
+        for pin, group in groups:
+            present = [name for name in ("cell_rise", "cell_fall") if re.search(rf"\b{name}\s*\(", group)]
+            if not present:
+                continue
+            related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
+            if not related:
+                raise VerilogError(f"{cell}: a timing group of {pin} has no related_pin")
+
+            # A clear or preset arc has one edge, which stands for both
+            values = {name: middle(group, name) for name in present}
+            arcs[(related.group(1), pin)] = (values.get("cell_rise", values.get("cell_fall")),
+                                             values.get("cell_fall", values.get("cell_rise")))
         found[cell] = arcs
     if not found:
         raise VerilogError(f"{liberty}: no cells")
@@ -81,27 +89,21 @@ def greatest(group, name):
 
 def checks(liberty):
     """Cell to its timing check lines, each the largest value of its Liberty table"""
-    text = Path(liberty).read_text()
     found = {}
-    for match in re.finditer(r"\bcell\s*\((\w+)\)", text):
-        cell = match.group(1)
-        body = block(text, match.start())
+    for cell, groups in timing_groups(Path(liberty).read_text()):
         figures = {}
-        for pin in re.finditer(r"\bpin\s*\((\w+)\)", body):
-            pin_body = block(body, pin.start())
-            for timing in re.finditer(r"\btiming\s*\(\s*\)", pin_body):
-                group = block(pin_body, timing.start())
-                kind = re.search(r"timing_type\s*:\s*(\w+)\s*;", group)
-                related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
-                if not kind or kind.group(1) not in ("setup_rising", "hold_rising", "recovery_rising",
-                                                     "removal_rising", "min_pulse_width"):
-                    continue
-                if not related:
-                    raise VerilogError(f"{cell}: a {kind.group(1)} group of {pin.group(1)} has no related_pin")
-                for edge in ("rise", "fall"):
-                    value = greatest(group, f"{edge}_constraint")
-                    if value is not None:
-                        figures[(kind.group(1), pin.group(1), related.group(1), edge)] = value
+        for pin, group in groups:
+            kind = re.search(r"timing_type\s*:\s*(\w+)\s*;", group)
+            related = re.search(r'related_pin\s*:\s*"(\w+)"', group)
+            if not kind or kind.group(1) not in ("setup_rising", "hold_rising", "recovery_rising",
+                                                 "removal_rising", "min_pulse_width"):
+                continue
+            if not related:
+                raise VerilogError(f"{cell}: a {kind.group(1)} group of {pin} has no related_pin")
+            for edge in ("rise", "fall"):
+                value = greatest(group, f"{edge}_constraint")
+                if value is not None:
+                    figures[(kind.group(1), pin, related.group(1), edge)] = value
         lines = []
         for (kind, pin, related, edge), setup in sorted(figures.items()):
             sense = "posedge" if edge == "rise" else "negedge"

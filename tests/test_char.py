@@ -474,9 +474,10 @@ class Kit(unittest.TestCase):
         group = kit.block(pin, pin.rfind("timing ()", 0, pin.index("timing_type : setup_rising")))
         first, second, rows = kit.indices(group, text, "rise_constraint")
         self.assertEqual(first, second)
-        self.assertAlmostEqual(kit.constraint(text, "sg13g2_dfrbp_1", "D", "setup", slew=first[1])[0], rows[1][1])
+        found = {name: ours for name, ours, _ in kit.flop_rows(text, text, csl="sg13g2_dfrbp_1", slew=first[1])}
+        self.assertAlmostEqual(found["setup of D"][0], rows[1][1])
         with self.assertRaisesRegex(kit.KitError, "no setup_rising group on CLK"):
-            kit.constraint(text, "sg13g2_dfrbp_1", "CLK", "setup")
+            kit.group_of(text, "sg13g2_dfrbp_1", "CLK", "setup_rising")
 
     def test_line_value(self):
         say("a one-index table a quarter of the way between its points, by hand 1.25, and a point past it")
