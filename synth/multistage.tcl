@@ -85,6 +85,21 @@ proc layout::plan_multistage {netlist analysis width_floor} {
             set queue [avoid_net $queue avoid $entry $failed]
             continue
         }
+
+        # A net's route may pass its own landing closer than the layer's
+        # space; the gap is filled, or the order fails
+        set failed ""
+        foreach layer {m1 m2} {
+            set failed [close_gaps $layer $reserved]
+            if {$failed ne ""} {
+                lappend reasons "net $failed leaves a gap under the [string toupper $layer] space that cannot be filled"
+                break
+            }
+        }
+        if {$failed ne ""} {
+            set queue [avoid_net $queue avoid $entry $failed]
+            continue
+        }
         set landings [label_pins $inputs $landed]
         place_capacitors [dict get $analysis capacitors] $width
         pmos_to_sides $width

@@ -1208,4 +1208,61 @@ tcltest::test fits-unknown-layer {a layer with no spacing rule is an error, not 
     layout::fits nwell {300 0 400 100} VDD
 } -returnCodes error -match glob -result {internal: no spacing rule for nwell}
 
+# Gaps between shapes of one net, which M1.b and M2.b count as spaces or notches
+puts "synth: gaps within a net"
+
+proc gap_case {layer rects} {
+    geometry
+    layout::reset
+    foreach rect $rects {
+        layout::add $layer {*}$rect A
+    }
+    layout::net_gaps $layer
+}
+
+tcltest::test gaps-just-under {two Metal2 shapes of one net one grid step under M2.b apart leave a gap; at M2.b they do not} -body {
+    list [gap_case m2 {{0 0 200 1000} {405 0 605 1000}}] \
+        [gap_case m2 {{0 0 200 1000} {410 0 610 1000}}]
+} -result {{{A {200 0 405 1000} 0}} {}}
+
+tcltest::test gaps-both-orders {the gap is the same whichever shape was drawn first} -body {
+    list [gap_case m2 {{405 0 605 1000} {0 0 200 1000}}] \
+        [gap_case m1 {{0 505 160 1000} {0 0 160 330}}]
+} -result {{{A {200 0 405 1000} 0}} {{A {0 330 160 505} 0}}}
+
+tcltest::test gaps-closed {a third shape of the net over the whole gap closes it; over part of it the notches stay} -body {
+    list [gap_case m2 {{0 0 200 1000} {405 0 605 1000} {100 0 500 1000}}] \
+        [llength [gap_case m2 {{0 0 200 1000} {405 0 605 1000} {100 400 500 600}}]]
+} -result {{} 1}
+
+tcltest::test gaps-corner {shapes that meet only across a corner closer than M2.b leave a corner gap} -body {
+    list [gap_case m2 {{0 0 200 200} {340 340 540 540}}] \
+        [gap_case m2 {{0 0 200 200} {350 350 550 550}}]
+} -result {{{A {200 200 340 340} 1}} {}}
+
+tcltest::test gaps-other-nets {shapes of two nets are the spacing checker's, not gaps} -body {
+    geometry
+    layout::reset
+    layout::add m2 0 0 200 1000 A
+    layout::add m2 405 0 605 1000 B
+    layout::net_gaps m2
+} -result {}
+
+tcltest::test gaps-close {a gap is filled with the rectangle between its shapes, after which none is left} -body {
+    gap_case m2 {{0 0 200 1000} {405 0 605 1000}}
+    list [layout::close_gaps m2 {}] [lindex $layout::shapes end] [layout::net_gaps m2]
+} -result {{} {m2 200 0 405 1000 A} {}}
+
+tcltest::test gaps-close-blocked {a fill that would come too near another net, or a corner gap, is refused naming the net} -body {
+    gap_case m2 {{0 0 200 1000} {405 0 605 1000}}
+    layout::add m2 200 1100 405 1300 B
+    set blocked [layout::close_gaps m2 {}]
+    gap_case m2 {{0 0 200 200} {340 340 540 540}}
+    list $blocked [layout::close_gaps m2 {}]
+} -result {A A}
+
+tcltest::test gaps-unknown-layer {a layer with no spacing rule is an error, not an empty list} -body {
+    gap_case nwell {{0 0 100 100} {150 0 250 100}}
+} -returnCodes error -match glob -result {internal: no spacing rule for nwell}
+
 common::finish synth {file delete -force $::output}
