@@ -134,7 +134,8 @@ def figures(columns, vdd, csl_levels, bits=BITS):
 
 
 def columns_needed(bits=BITS):
-    names = ["time", "i_csl", "i_kit", "v(vbp)", "v(c_clk)", "v(k_clk)"]
+    """Columns of the trace: the block's outputs come in name order, CARRY_B before Q"""
+    names = ["time", "i_csl", "i_kit", "v(vbp)", "v(c_clk)", "v(k_clk)", "v(c_carry_b)", "v(k_carry_b)"]
     for index in range(bits):
         names += [f"v(c_q_{index})", f"v(k_q_{index})"]
     return names

@@ -37,22 +37,23 @@ xr2 reset_b r1 vdrv 0 0 vbpdrv csl_inv_1
 xload qload q vdrv 0 0 vbpdrv csl_inv_1
 
 * The VBP network of the flip-flop's row on a supply of its own: what
-* block/csl_counter.v places beside its four flip-flops in make block, less
-* the flip-flop under test. That is one csl_bias, 116 csl_tap (the tap
-* columns and every gap of four sites), 38 csl_fill and 52 quiet unit
-* stages: 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2 (2), two csl_buf_1 (3
-* each), csl_tie (2) and the other three csl_dffr_1 (8 each), drawn here as
-* csl_inv_1 with their inputs low. make block checks these counts against
-* the routed block.
+* block/csl_counter.v places beside its four csl_dffr_1 in make block, less
+* the flip-flop under test. That is one csl_bias, 111 csl_tap (the tap
+* columns and every gap of four sites), 54 csl_fill and 72 quiet unit
+* stages: 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2 (2), three csl_buf_1 (3
+* each), csl_tie (2), the other three csl_dffr_1 (8 each), the enable
+* register csl_dffs_1 (8) and the carry register csl_edff_1 (9), drawn here
+* as csl_inv_1 with their inputs low. make block checks these counts
+* against the routed block.
 vnet vnet 0 {vdd}
 iref vnet iref {iunit}
 xbias iref vnet 0 0 vbp csl_bias
 * Start the bias at mid-supply: the ideal IREF into its diode also has a
 * root far above VDD, which the operating point can land on at ss, -40 C
 .nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
-xtaps vnet 0 0 vbp csl_tap m=116
-xfills vnet 0 0 vbp csl_fill m=38
-xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=52
+xtaps vnet 0 0 vbp csl_tap m=111
+xfills vnet 0 0 vbp csl_fill m=54
+xquiet quiet 0 vnet 0 0 vbp csl_inv_1 m=72
 
 * Kit flip-flop on its own supply, its drivers and load on another
 vkit vkit 0 {vdd}

@@ -11,15 +11,24 @@ sys.path.insert(0, str(ROOT))
 
 from char.cells import CellError, read_cdl, unit_currents  # noqa: E402
 
-# The same logic in kit cells: csl cell to kit cell and its pins in the
-# kit's port order, csl pin names where they exist
+# The same logic in kit cells: csl cell to the kit cells that stand for it,
+# each with its pins in the kit's port order. A port is a csl pin name where
+# the csl cell has one, VDD or VSS where the kit cell's pin is tied off, and
+# @name for a node inside the csl cell, which gets a node of its own for
+# each instance; any other name is left open. The kit has no set flip-flop
+# but the scan flip-flop with set and reset, and no enable flip-flop, so
+# csl_dffs_1 is sg13g2_sdfbbp_1 with scan and reset off, and csl_edff_1 is
+# sg13g2_mux2_1 into sg13g2_dfrbp_1 with reset off.
 KIT = {
-    "csl_inv_1": ("sg13g2_inv_1", ["Y", "A", "VDD", "VSS"]),
-    "csl_inv_2": ("sg13g2_inv_2", ["Y", "A", "VDD", "VSS"]),
-    "csl_buf_1": ("sg13g2_buf_1", ["X", "A", "VDD", "VSS"]),
-    "csl_nand2_1": ("sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"]),
-    "csl_dffr_1": ("sg13g2_dfrbp_1", ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]),
-    "csl_tie": ("sg13g2_tiehi", ["HI", "VDD", "VSS"]),
+    "csl_inv_1": [("sg13g2_inv_1", ["Y", "A", "VDD", "VSS"])],
+    "csl_inv_2": [("sg13g2_inv_2", ["Y", "A", "VDD", "VSS"])],
+    "csl_buf_1": [("sg13g2_buf_1", ["X", "A", "VDD", "VSS"])],
+    "csl_nand2_1": [("sg13g2_nand2_1", ["Y", "A", "B", "VDD", "VSS"])],
+    "csl_dffr_1": [("sg13g2_dfrbp_1", ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])],
+    "csl_dffs_1": [("sg13g2_sdfbbp_1", ["Q", "Q_N", "CLK", "D", "VDD", "VSS", "VSS", "SET_B", "VDD", "VSS"])],
+    "csl_edff_1": [("sg13g2_mux2_1", ["@muxed", "Q", "D", "DE", "VDD", "VSS"]),
+                   ("sg13g2_dfrbp_1", ["Q", "Q_N", "CLK", "@muxed", "VDD", "VDD", "VSS"])],
+    "csl_tie": [("sg13g2_tiehi", ["HI", "VDD", "VSS"])],
 }
 
 # Cells with no signal pin, which the kit block leaves out
@@ -154,12 +163,16 @@ def connections(instances, nets):
     return found
 
 
-def nodes_of(ports, pins, prefix, supplies, spare):
+def nodes_of(ports, pins, prefix, supplies, spare, instance=""):
     """Nodes of one instance's ports; a signal port on no net gets an open node of its own"""
     nodes = []
     for port in ports:
         if port in supplies:
             nodes.append(supplies[port])
+        elif port.startswith("@"):
+            if not instance:
+                raise NetlistError(f"port {port} names a node inside a cell, and no instance is given")
+            nodes.append(f"{prefix}{node(instance)}_{node(port[1:])}")
         elif port in pins:
             nodes.append(prefix + node(pins[port]))
         else:
@@ -192,8 +205,11 @@ def kit_lines(instances, pins_of):
             continue
         if cell not in KIT:
             raise NetlistError(f"no kit cell stands for {cell} ({instance})")
-        kit, ports = KIT[cell]
-        lines.append(f"xkit_{instance} {' '.join(nodes_of(ports, pins_of[instance], 'k_', KIT_SUPPLIES, spare))} {kit}")
+        parts = KIT[cell]
+        for number, (kit, ports) in enumerate(parts):
+            name = f"xkit_{instance}" + (f"_{number}" if len(parts) > 1 else "")
+            nodes = nodes_of(ports, pins_of[instance], "k_", KIT_SUPPLIES, spare, instance)
+            lines.append(f"{name} {' '.join(nodes)} {kit}")
     return lines
 
 

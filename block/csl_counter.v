@@ -1,15 +1,17 @@
-// 4-bit counter, hand-mapped (the scan-chained counter once the Liberty exists)
+// 4-bit counter with a count enable register and a registered carry out,
+// hand-mapped (the scan-chained counter once the Liberty exists)
 
 module csl_counter (
     input  wire       CLK,
     input  wire       RESET_B,
     input  wire       IREF,
-    output wire [3:0] Q
+    output wire [3:0] Q,
+    output wire       CARRY_B
 );
 
     wire d0, d1, d2, d3;
-    wire enable;
-    wire clock_low, clock_high;
+    wire enable, enable_d;
+    wire clock_low, clock_high, clock_flags;
     wire c1, c2, c3;
     wire c1_n, c2_n, c3_n;
     wire x0_a, x0_b;
@@ -21,12 +23,15 @@ module csl_counter (
     // Bias for every stage's VBP
     csl_bias bias (.IREF(IREF));
 
-    // Count enable, held on
-    csl_tie enable_tie (.HI(enable), .LO());
+    // Count enable register: set while RESET_B is low, then it loads its D,
+    // which csl_tie holds high, so the count runs from the first edge
+    csl_tie enable_tie (.HI(enable_d), .LO());
+    csl_dffs_1 enable_reg (.CLK(clock_flags), .D(enable_d), .SET_B(RESET_B), .Q(enable));
 
     // Clock tree: each buffer drives two CLK pins
     csl_buf_1 clock_buffer_low (.A(CLK), .X(clock_low));
     csl_buf_1 clock_buffer_high (.A(CLK), .X(clock_high));
+    csl_buf_1 clock_buffer_flags (.A(CLK), .X(clock_flags));
 
     // Bit 0: Q0 ^ enable
     csl_nand2_1 x0_and (.A(Q[0]), .B(enable), .Y(c1_n));
@@ -62,5 +67,9 @@ module csl_counter (
     csl_dffr_1 count1 (.CLK(clock_low), .D(d1), .RESET_B(RESET_B), .Q(Q[1]));
     csl_dffr_1 count2 (.CLK(clock_high), .D(d2), .RESET_B(RESET_B), .Q(Q[2]));
     csl_dffr_1 count3 (.CLK(clock_high), .D(d3), .RESET_B(RESET_B), .Q(Q[3]));
+
+    // Carry out, registered: low for the cycle after the count reached 15;
+    // with the enable low it keeps its level
+    csl_edff_1 carry_reg (.CLK(clock_flags), .D(carry3_n), .DE(enable), .Q(CARRY_B));
 
 endmodule

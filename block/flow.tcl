@@ -17,7 +17,7 @@ foreach path [lsort [glob -directory $lef_dir csl_*.lef]] {
 file mkdir $reports
 
 # Floorplan sizes: rows, tap column steps and margins in um
-set rows 6
+set rows 7
 set tap_steps 2
 set margin_x 4.80
 set margin_y 5.04

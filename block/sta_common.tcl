@@ -9,6 +9,8 @@ set sta_arcs {
     csl_buf_1 {{A X combinational 2}}
     csl_nand2_1 {{A Y combinational 2} {B Y combinational 2}}
     csl_dffr_1 {{CLK Q {Reg Clk to Q} 2} {RESET_B Q {Reg Set/Clr} 1} {CLK D setup 2} {CLK D hold 2}}
+    csl_dffs_1 {{CLK Q {Reg Clk to Q} 2} {SET_B Q {Reg Set/Clr} 1} {CLK D setup 2} {CLK D hold 2}}
+    csl_edff_1 {{CLK Q {Reg Clk to Q} 2} {CLK D setup 2} {CLK D hold 2} {CLK DE setup 2} {CLK DE hold 2}}
 }
 
 proc say {message} {

@@ -223,7 +223,7 @@ def report(counter, register, bench, bench_source, tree):
         "",
         f"OpenSTA times the routed csl_counter of `make block` with the parasitics that OpenRCX extracts "
         f"in the same run and with the Liberty of each corner. CLK runs at a period of {clock:g} ns and is "
-        f"propagated through the two csl_buf_1. IREF changes {setting(first, 'port_delay', 'counter'):g} ns after "
+        f"propagated through the three csl_buf_1. IREF changes {setting(first, 'port_delay', 'counter'):g} ns after "
         f"the rising CLK edge and RESET_B {setting(first, 'reset_delay_after_fall', 'counter'):g} ns after the "
         f"falling one at the block's pins, as a reset synchroniser releases it, both with a slew of "
         f"{setting(first, 'input_slew', 'counter'):g} ns, "

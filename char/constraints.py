@@ -31,12 +31,17 @@ RETRY_STEP_PS = 19
 # edge is that of the constrained pin for setup, hold, recovery and
 # removal, and that of Q for a pulse width. The pulse of the asynchronous
 # pin is run with CLK low and with CLK high, where the master's D & M legs
-# can restore M. An enable's cases keep Q or load a D of the other level.
+# can restore M. An enable's cases keep Q or load a D of the other level,
+# once with Q low and D high, and once (the _high kinds) with Q high and D
+# low; the Liberty takes the larger of the two at each point, as it takes
+# the wider of a pulse's two Q edges.
 CLOCK_CASES = (("clk_high", "rise", 0, 1), ("clk_high", "fall", 1, 0),
                ("clk_low", "rise", 0, 1), ("clk_low", "fall", 1, 0))
 DATA_CASES = (("setup", "rise", 0, 1), ("setup", "fall", 1, 0), ("hold", "rise", 1, 0), ("hold", "fall", 0, 1))
 ENABLE_CASES = (("enable_setup", "rise", 0, 1), ("enable_setup", "fall", 0, 0),
-                ("enable_hold", "rise", 0, 0), ("enable_hold", "fall", 0, 1))
+                ("enable_hold", "rise", 0, 0), ("enable_hold", "fall", 0, 1),
+                ("enable_setup_high", "rise", 1, 0), ("enable_setup_high", "fall", 1, 1),
+                ("enable_hold_high", "rise", 1, 1), ("enable_hold_high", "fall", 1, 0))
 CLEAR_CASES = (("recovery", "rise", 0, 1), ("removal", "rise", 0, 0),
                ("reset_low", "fall", 1, 0), ("reset_low", "clock_high", 1, 0))
 PRESET_CASES = (("recovery", "rise", 1, 0), ("removal", "rise", 1, 1),
@@ -159,14 +164,22 @@ def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None
             if bool(before) == rising:
                 raise ConstraintError(f"case {case}: D does not start at Q's level")
             data.append((EDGE_NS - value, voh if rising else vol, pin_ramp))
-    elif name in ("enable_setup", "enable_hold"):
-        # Q is loaded low, D then goes high, and the enable decides whether the edge takes it
+    elif name in ("enable_setup", "enable_hold", "enable_setup_high", "enable_hold_high"):
+        # Q is loaded low (high), D then goes high (low), and the enable
+        # decides whether the edge takes it. D and an enable that starts low
+        # move while the loading CLK pulse is high and the master is shut,
+        # so that the master has settled on the muxed level long before the
+        # enable's edge under test, as in a block where D changed cycles ago
         if not enable:
             raise ConstraintError(f"case {case}: the cell has no enable")
-        data = [(LOAD_NS[1] + 1.5, voh, QUICK_NS)]
-        setup = name == "enable_setup"
+        high = name.endswith("_high")
+        if bool(before) != high:
+            raise ConstraintError(f"case {case}: Q does not start at the level that the case loads")
+        data = [(DATA_NS, voh, QUICK_NS), (LOAD_NS[0] + 1.5, vol, QUICK_NS)] if high \
+            else [(LOAD_NS[0] + 1.5, voh, QUICK_NS)]
+        setup = name.startswith("enable_setup")
         if edge == "rise":
-            gate = [(LOAD_NS[1] + 1.0, vol, QUICK_NS)]
+            gate = [(LOAD_NS[0] + 1.0, vol, QUICK_NS)]
             gate.append((EDGE_NS - value if setup else EDGE_NS + value, voh, pin_ramp))
         else:
             gate = [(EDGE_NS - value if setup else EDGE_NS + value, vol, pin_ramp)]

@@ -83,6 +83,20 @@ def flop_timing(cell, points):
     return text
 
 
+def worst_table(tables, names, edge):
+    """The larger value at each point of the tables of the named cases at one edge
+
+    An enable's setup and hold are taken with Q low and with Q high, and the
+    Liberty holds the larger of the two.
+    """
+    found = []
+    for name in names:
+        if (name, edge) not in tables:
+            raise ValueError(f"no {name} table for the pin {'rising' if edge == 'rise' else 'falling'}")
+        found.append(tables[(name, edge)])
+    return {index: max(values[index] for values in found) for index in found[0]}
+
+
 def constraint_timing(cell, tables, pin="D"):
     """Setup and hold groups of a flip-flop's data or enable pin, the pin rising and falling in each"""
     prefix = "" if pin == "D" else "enable_"
@@ -93,7 +107,8 @@ def constraint_timing(cell, tables, pin="D"):
         timing_type : {kind}_rising;
 """
         for edge in ("rise", "fall"):
-            values = tables[(prefix + kind, edge)]
+            names = [prefix + kind] + ([prefix + kind + "_high"] if prefix else [])
+            values = worst_table(tables, names, edge)
             size = len(CONSTRAINT_SLEWS_NS)
             text += table(f"{edge}_constraint", "csl_constraint",
                           [[values[(i, j)] for j in range(size)] for i in range(size)])

@@ -19,17 +19,24 @@ proc layout::plan_multistage {netlist analysis width_floor} {
     # Spread the stages half a site further apart each round when no order
     # routes, because close stages leave the channel too few free columns.
     # A net that fails to route moves the orders that keep its stages'
-    # neighbours to the back.
+    # neighbours to the back. Every spread is tried first on orders that fit
+    # between a block's tap columns, and only then on wider ones.
     set reasons {}
+    variable stage_spreads
     lassign [stage_orders $stage_islands 12] orders scored
+    set rounds {}
+    foreach bounded {1 0} {
+        foreach spread $stage_spreads {
+            lappend rounds [list $spread $bounded]
+        }
+    }
     set tried 0
     set avoid {}
     set queue {}
-    variable stage_spreads
-    set spreads $stage_spreads
-    while {[llength $queue] || [llength $spreads]} {
+    while {[llength $queue] || [llength $rounds]} {
         if {![llength $queue]} {
-            set spreads [lassign $spreads spread]
+            set rounds [lassign $rounds round]
+            lassign $round spread bounded
             set queue [rerank_orders $orders $avoid]
         }
         set queue [lassign $queue entry]
@@ -48,6 +55,19 @@ proc layout::plan_multistage {netlist analysis width_floor} {
         }
         lassign $placement placed riser_xs vbp_xs pmos_right
         set width [cell_width $placed $pmos_right $width_floor]
+        # An order is not counted as tried where its width keeps it out of
+        # the round: one that fits was tried at this spread in the first rounds
+        set within [expr {$width <= [dict get $g max_cell_width]}]
+        if {$bounded && !$within} {
+            lappend reasons "the order is [expr {$width / $site}] sites wide, over the\
+                [expr {[dict get $g max_cell_width] / $site}] that fit between a block's tap columns"
+            incr tried -1
+            continue
+        }
+        if {!$bounded && $within} {
+            incr tried -1
+            continue
+        }
         dict set g cell_width $width
         draw_stages $placed $width
 

@@ -85,6 +85,10 @@ proc skelvo_main {} {
     set width [dict get $plan width]
     set height [dict get $geometry row_height]
     puts "skelvo: $cell is [expr {$width / [dict get $geometry site_width]}] sites wide"
+    if {$width > [dict get $geometry max_cell_width]} {
+        puts "skelvo: warning: $cell is wider than the\
+            [expr {[dict get $geometry max_cell_width] / [dict get $geometry site_width]}] sites that fit between a block's tap columns"
+    }
 
     # Paint
     drc off

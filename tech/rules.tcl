@@ -13,7 +13,7 @@ namespace eval rules {
         V1.a V1.b V1.c V1.c1 V2.a V2.c1
         NW.a NW.c NW.d NW.e NW.f
         pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.j
-        LU.d
+        LU.a LU.b LU.d
     }
 
     variable kits {

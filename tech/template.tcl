@@ -21,6 +21,7 @@ namespace eval template {
         vbp_half         140
         nmos_finger_max  1680
         pmos_finger_max  800
+        tap_sites        4
     }
 }
 
@@ -229,6 +230,14 @@ proc template::derive {rule_dict {overrides {}}} {
     dict set g m1_wide_space $m1_wide_space
     dict set g m2_space $m2_space
     dict set g endcap [rule Gat.c]
+
+    # Widest cell: a block sets csl_tap (tap_sites wide) in columns that
+    # leave no point of a row further than the latch-up distance from one,
+    # and a cell must fit between two columns (block/platform/tapcell.tcl)
+    set site [dict get $g site_width]
+    set tap [expr {[dict get $g tap_sites] * $site}]
+    set pitch [expr {(2 * min([rule LU.a], [rule LU.b]) + $tap) / $site * $site}]
+    dict set g max_cell_width [expr {$pitch - $tap}]
 
     set geometry $g
     check $g

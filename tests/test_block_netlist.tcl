@@ -15,6 +15,8 @@ set pins {
     csl_nand2_1 {in {A B} out {Y}}
     csl_tie {in {} out {HI LO}}
     csl_dffr_1 {in {CLK D RESET_B} out {Q}}
+    csl_dffs_1 {in {CLK D SET_B} out {Q}}
+    csl_edff_1 {in {CLK D DE} out {Q}}
     csl_bias {in {IREF} out {}}
 }
 
@@ -125,34 +127,44 @@ proc settle {instances state inputs} {
     error "the gates do not settle"
 }
 
-# Run clock cycles from reset and return Q after each rising edge
-proc count {path cycles {reset_at {}}} {
+# Level of each flip-flop as RESET_B is released: cleared, set, or for
+# csl_edff_1, which has no reset, the level its D has in reset (high)
+set reset_levels {csl_dffr_1 0 csl_dffs_1 1 csl_edff_1 1}
+
+# Run clock cycles from reset and return Q after each rising edge, with
+# the named output beside it when one is given
+proc count {path cycles {reset_at {}} {beside {}}} {
     set instances [read_netlist $path]
     check_drivers $instances {CLK RESET_B IREF}
     set flops {}
     foreach instance $instances {
-        if {[lindex $instance 1] eq "csl_dffr_1"} {
+        if {[dict exists $::reset_levels [lindex $instance 1]]} {
             lappend flops $instance
         }
     }
     set state {}
     foreach flop $flops {
-        dict set state [dict get [lindex $flop 2] Q] 0
+        dict set state [dict get [lindex $flop 2] Q] [dict get $::reset_levels [lindex $flop 1]]
     }
     set seen {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         set reset [expr {$cycle in $reset_at ? 0 : 1}]
         set values [settle $instances $state [list CLK 0 RESET_B $reset IREF 1]]
         foreach flop $flops {
-            set map [lindex $flop 2]
-            set next [expr {[dict get $values [dict get $map RESET_B]] ? [dict get $values [dict get $map D]] : 0}]
+            lassign $flop name cell map
+            set d [dict get $values [dict get $map D]]
+            switch -- $cell {
+                csl_dffr_1 {set next [expr {[dict get $values [dict get $map RESET_B]] ? $d : 0}]}
+                csl_dffs_1 {set next [expr {[dict get $values [dict get $map SET_B]] ? $d : 1}]}
+                csl_edff_1 {set next [expr {[dict get $values [dict get $map DE]] ? $d : [dict get $values [dict get $map Q]]}]}
+            }
             dict set state [dict get $map Q] $next
         }
         set value 0
         for {set bit 3} {$bit >= 0} {incr bit -1} {
             set value [expr {2 * $value + [dict get $state "Q\[$bit\]"]}]
         }
-        lappend seen $value
+        lappend seen [expr {$beside eq "" ? $value : [list $value [dict get $state $beside]]}]
     }
     return $seen
 }
@@ -167,13 +179,21 @@ tcltest::test reset {a low RESET_B clears the count} -body {
     count $netlist 8 {5}
 } -result {1 2 3 4 5 0 1 2}
 
-tcltest::test cells {the netlist uses the drawn logic cells, two clock buffers, one tie and one csl_bias} -body {
+tcltest::test carry {CARRY_B is low for the cycle after the count reached 15, and after a reset} -body {
+    count $netlist 18 {} CARRY_B
+} -result {{1 1} {2 1} {3 1} {4 1} {5 1} {6 1} {7 1} {8 1} {9 1} {10 1} {11 1} {12 1} {13 1} {14 1} {15 1} {0 0} {1 1} {2 1}}
+
+tcltest::test carry-reset {a reset at 15 clears the count and sets the enable, and CARRY_B registers the 15} -body {
+    count $netlist 17 {15} CARRY_B
+} -result {{1 1} {2 1} {3 1} {4 1} {5 1} {6 1} {7 1} {8 1} {9 1} {10 1} {11 1} {12 1} {13 1} {14 1} {15 1} {0 0} {1 1}}
+
+tcltest::test cells {the netlist uses the drawn logic cells, three clock buffers, one tie and one csl_bias} -body {
     set used {}
     foreach instance [read_netlist $netlist] {
         dict incr used [lindex $instance 1]
     }
     lsort -stride 2 $used
-} -result {csl_bias 1 csl_buf_1 2 csl_dffr_1 4 csl_inv_1 2 csl_inv_2 1 csl_nand2_1 16 csl_tie 1}
+} -result {csl_bias 1 csl_buf_1 3 csl_dffr_1 4 csl_dffs_1 1 csl_edff_1 1 csl_inv_1 2 csl_inv_2 1 csl_nand2_1 16 csl_tie 1}
 
 # Netlists that must be refused
 puts "block_netlist: netlists that must be refused"

@@ -76,6 +76,35 @@ class Deck(unittest.TestCase):
         self.assertIn("v(c_q_0) v(k_q_0)", self.text)
 
 
+class Flops(unittest.TestCase):
+    """A block with a set and an enable flip-flop, whose kit cells have more pins"""
+
+    @classmethod
+    def setUpClass(cls):
+        components = COMPONENTS + [("hold", "csl_edff_1"), ("start", "csl_dffs_1")]
+        nets = [net.replace("( flop RESET_B )", "( flop RESET_B ) ( start SET_B )")
+                .replace("( flop CLK )", "( flop CLK ) ( hold CLK ) ( start CLK )")
+                .replace("( gate B )", "( gate B ) ( start D )") for net in NETS]
+        nets += ["- carry ( hold Q ) + USE SIGNAL ;", "- dd ( gate Y ) ( hold D ) + USE SIGNAL ;",
+                 "- en ( start Q ) ( hold DE ) + USE SIGNAL ;"]
+        nets = [net.replace("- d ( gate Y ) ( flop D )", "- d ( tie LO ) ( flop D )") for net in nets]
+        cls.text = block_spice.deck(write("flops.def", small_def(components, nets)))
+
+    def test_enable_flop(self):
+        say("csl_edff_1 is a kit mux into a kit flip-flop with reset off, on a node of its own")
+        self.assertIn("xkit_hold_0 k_hold_muxed k_carry k_dd k_en vkit 0 sg13g2_mux2_1", self.text)
+        self.assertRegex(self.text, r"xkit_hold_1 k_carry k_open\d+ k_clk k_hold_muxed vkit vkit 0 sg13g2_dfrbp_1")
+
+    def test_set_flop(self):
+        say("csl_dffs_1 is the kit's scan flip-flop with set and reset, scan and reset off")
+        self.assertRegex(self.text, r"xkit_start k_en k_open\d+ k_clk k_hi vkit 0 0 k_reset_b vkit 0 sg13g2_sdfbbp_1")
+
+    def test_inner_node_needs_instance(self):
+        say("a node inside a cell without an instance to name it fails")
+        with self.assertRaisesRegex(block_spice.NetlistError, "no instance"):
+            block_spice.nodes_of(["@muxed"], {}, "k_", block_spice.KIT_SUPPLIES, [])
+
+
 class Failures(unittest.TestCase):
     def test_missing(self):
         say("a missing DEF fails")

@@ -284,6 +284,32 @@ class Constraints(unittest.TestCase):
         self.assertEqual(held["clk"][-1], (constraints.LOAD_NS[0] + constraints.QUICK_NS / 2, high))
         self.assertEqual(held["reset_b"], pulse["reset_b"])
 
+    def test_enable_decks(self):
+        say("an enable case loads Q low with D rising while CLK is high, its _high twin Q high with D falling")
+        low, high = 0.02, 0.57
+        after = constraints.LOAD_NS[0] + 1.5
+        ramp = 0.15 * decks.RAMP
+        edge = constraints.EDGE_NS
+        keep_low = constraints.stimuli(("enable_setup", "rise", 0, 1), 0.15, 0.15, 0.7, low, high, None, "DE")
+        keep_high = constraints.stimuli(("enable_setup_high", "rise", 1, 0), 0.15, 0.15, 0.7, low, high, None, "DE")
+        self.assertEqual([level for _, level in keep_low["d"]], [low, low, high])
+        self.assertEqual([level for _, level in keep_high["d"]], [low, low, high, high, low])
+        self.assertAlmostEqual(keep_high["d"][-1][0], after + constraints.QUICK_NS / 2)
+        self.assertLess(after, constraints.LOAD_NS[1])
+        self.assertLess(keep_low["de"][2][0], constraints.LOAD_NS[1])
+        self.assertEqual(keep_high["de"], keep_low["de"])
+        self.assertAlmostEqual(keep_high["de"][-2][0], edge - 0.7 - ramp / 2)
+        hold = constraints.stimuli(("enable_hold_high", "fall", 1, 0), 0.15, 0.15, 0.7, low, high, None, "DE")
+        self.assertAlmostEqual(hold["de"][-2][0], edge + 0.7 - ramp / 2)
+        self.assertEqual(hold["de"][-1][1], low)
+        with self.assertRaisesRegex(constraints.ConstraintError, "does not start at the level"):
+            constraints.stimuli(("enable_setup_high", "rise", 0, 1), 0.15, 0.15, 0.7, low, high, None, "DE")
+        with self.assertRaisesRegex(constraints.ConstraintError, "has no enable"):
+            constraints.stimuli(("enable_setup_high", "rise", 1, 0), 0.15, 0.15, 0.7, low, high)
+        names = [case[0] for case in constraints.cases(cells.describe("csl_edff_1"))]
+        self.assertEqual([names.count(kind) for kind in ("enable_setup", "enable_setup_high", "enable_hold",
+                                                         "enable_hold_high")], [2, 2, 2, 2])
+
     def test_short_pulse(self):
         say("a pulse shorter than its ramp peaks where the ramps cross: 0.4 ns on a 1 ns ramp reaches 0.7")
         pairs = constraints.points(0.0, [(20.0, 1.0, 1.0), (20.4, 0.0, 1.0)])
@@ -444,6 +470,18 @@ class TimingChecks(unittest.TestCase):
             self.assertEqual(liberty.pulse_widths(tables, "clk_high"), [[2.5, 2.6]])
         with self.assertRaisesRegex(ValueError, "no clk_low table"):
             liberty.pulse_widths({("clk_high", "rise"): rise}, "clk_low")
+
+
+    def test_worst_enable_table(self):
+        say("an enable's table is the larger of its Q low and Q high runs at each point, in either order")
+        low = {(0, 0): 1.0, (0, 1): 2.0}
+        high = {(0, 0): 1.5, (0, 1): 1.9}
+        for tables in ({("enable_setup", "fall"): low, ("enable_setup_high", "fall"): high},
+                       {("enable_setup_high", "fall"): high, ("enable_setup", "fall"): low}):
+            self.assertEqual(liberty.worst_table(tables, ["enable_setup", "enable_setup_high"], "fall"),
+                             {(0, 0): 1.5, (0, 1): 2.0})
+        with self.assertRaisesRegex(ValueError, "no enable_setup_high table for the pin falling"):
+            liberty.worst_table({("enable_setup", "fall"): low}, ["enable_setup", "enable_setup_high"], "fall")
 
 
 class Kit(unittest.TestCase):

@@ -108,9 +108,9 @@ proc table_of {name} {
 
 puts "rules: tests in $cases, scratch output in $output"
 
-tcltest::test needed-list {the needed list holds every rule the synthesiser uses} -body {
-    list [llength $rules::needed] [lsearch -all -inline $rules::needed {[MV][12].*}]
-} -result {48 {M1.a M1.b M1.c1 M1.d M1.e M1.e_w M2.a M2.b M2.c1 M2.d M2.e M2.e_w V1.a V1.b V1.c V1.c1 V2.a V2.c1}}
+tcltest::test needed-list {the needed list holds every rule the synthesiser uses, LU.a and LU.b for the widest cell among them} -body {
+    list [llength $rules::needed] [lsearch -all -inline $rules::needed LU.*] [lsearch -all -inline $rules::needed {[MV][12].*}]
+} -result {50 {LU.a LU.b LU.d} {M1.a M1.b M1.c1 M1.d M1.e M1.e_w M2.a M2.b M2.c1 M2.d M2.e M2.e_w V1.a V1.b V1.c V1.c1 V2.a V2.c1}}
 
 tcltest::test format-value {values print with at most four decimals} -body {
     lmap value {0.62 800.0 0.144 4 0.12344 0.12346 0.0} {rules::format_value $value}

@@ -994,6 +994,44 @@ tcltest::test stage-orders-rerank {orders with fewer avoided neighbour pairs go 
     lappend names [lmap entry [layout::rerank_orders [list $first $second $third] {}] {lindex $entry 0 0 0}]
 } -result {{B A C} {B A C} {A B C}}
 
+# Widest cell, from the latch-up distance and the tap's width
+tcltest::test widest-cell {a cell fits between tap columns 2 LU + a tap apart: 83 sites on the kit's table} -body {
+    set geometry [geometry]
+    list [expr {[dict get $geometry max_cell_width] / [dict get $geometry site_width]}] [dict get $geometry tap_sites]
+} -result {83 4}
+
+tcltest::test widest-cell-both-orders {the lesser of LU.a and LU.b sets the width, whichever it is} -body {
+    set found {}
+    foreach {a b} {19 20 20 19} {
+        set rules [real_rules]
+        dict set rules LU.a $a
+        dict set rules LU.b $b
+        lappend found [expr {[dict get [template::derive $rules] max_cell_width] / 480}]
+    }
+    set found
+} -result {79 79}
+
+tcltest::test widest-cell-missing {a rule table without LU.b is an error} -body {
+    template::derive [dict remove [real_rules] LU.b]
+} -returnCodes error -result {rule LU.b is missing from the rule table}
+
+tcltest::test widest-cell-tap {csl_tap plans at tap_sites, the width the widest cell leaves room for} -body {
+    expr {[dict get [planned csl_tap] width] / 480}
+} -result 4
+
+tcltest::test widest-cell-flops {every drawn flip-flop fits between tap columns} -body {
+    lmap cell {csl_dffr_1 csl_dffs_1 csl_edff_1} {
+        expr {[dict get [planned $cell] width] <= [dict get $layout::g max_cell_width]}
+    }
+} -result {1 1 1}
+
+tcltest::test widest-cell-fallback {a cell that no order fits routes wider, after the orders that fit are tried} -body {
+    set geometry [geometry]
+    dict set geometry max_cell_width [expr {70 * 480}]
+    set plan [layout::plan [cell_netlist csl_dffs_1] $geometry]
+    list [expr {[dict get $plan width] / 480}] [dict get $plan orders_tried]
+} -result {74 1}
+
 foreach {name cell message} {
     undriven_gate csl_inv_1 {device MN_IN: gate net AN is driven by no stage and is no port}
     source_gate csl_inv_1 {device MP_SRC: the MP_SRC of node Y has its gate on GND, not VBP}

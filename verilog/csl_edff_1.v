@@ -17,13 +17,13 @@ module csl_edff_1 (Q, CLK, D, DE);
 
 	// Specify delays: the middle point of the typical Liberty's tables, and timing checks: the largest value of each constraint table, written by python3 -m char.verilog
 	specify
-		(posedge CLK => (Q : D)) = (1.9075, 2.5988);
+		(posedge CLK => (Q : D)) = (1.9387, 2.5693);
 		$width(negedge CLK, 2.6250);
 		$width(posedge CLK, 2.4125);
-		$setuphold(posedge CLK, negedge D, 2.2188, -0.6094);
-		$setuphold(posedge CLK, posedge D, 2.7250, -0.6750);
-		$setuphold(posedge CLK, negedge DE, 1.6562, -0.3781);
-		$setuphold(posedge CLK, posedge DE, 2.6250, -1.0219);
+		$setuphold(posedge CLK, negedge D, 2.2188, -0.6813);
+		$setuphold(posedge CLK, posedge D, 2.8250, -0.5594);
+		$setuphold(posedge CLK, negedge DE, 2.2188, -0.4469);
+		$setuphold(posedge CLK, posedge DE, 2.8125, -0.9781);
 	endspecify
 
 endmodule

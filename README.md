@@ -78,7 +78,7 @@ Every bench that biases from csl_bias also prints `bias_ok`, which is 1 only whe
 
 ## Switching noise
 
-benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four flip-flops, less the one under test, which is one csl_bias, 116 csl_tap (the tap columns and the fillers of four sites), 38 csl_fill and 52 quiet unit currents (its 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2, two csl_buf_1, csl_tie and the other three flip-flops), drawn as csl_inv_1 with their inputs low. `make block` checks these counts against the routed block and fails when they differ. The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
+benches/ripple.sp clocks csl_dffr_1 and the kit's sg13g2_dfrbp_1 at 100 MHz with D toggling every cycle, both extracted and each on a VDD source of its own. Each flip-flop's CLK, D and RESET_B come from cells of its own family on a separate supply (two csl_inv_1 stages, or one sg13g2_buf_1), and its Q drives one inverter of its family. The CSL drivers take VBP from a csl_bias of their own, because the charge that their edges couple into a shared VBP would show up in the network's supply as the flip-flop's ripple. csl_dffr_1 is biased through the VBP network of a block row on a third supply: what block/csl_counter.v places beside its four csl_dffr_1, less the one under test, which is one csl_bias, 111 csl_tap (the tap columns and the fillers of four sites), 54 csl_fill and 72 quiet unit currents (its 16 csl_nand2_1, 2 csl_inv_1, csl_inv_2, three csl_buf_1, csl_tie, the other three csl_dffr_1, csl_dffs_1 and csl_edff_1), drawn as csl_inv_1 with their inputs low. `make block` checks these counts against the routed block and fails when they differ. The charge that the flip-flop couples into VBP turns into current in every source and capacitor on VBP, so the network's supply carries part of the flip-flop's ripple, and the bench reports the flip-flop's own supply alone and summed with the network's.
 
 benches/ripple.py reads the currents and nodes that the deck writes on an even 10 ps grid and prints, over ten cycles from 100 ns, the peak to peak, mean and RMS about the mean of each supply current, the peak to peak after a 1 ns moving average, VBP's peak to peak, and the count of wrong Q values from 20 ns on. A Q is wrong when it is not the D of the clock edge that starts its cycle, read 0.5 ns before the next edge against the CSL levels (csl_vil and csl_vih) or within 10% of a rail for the kit's cell. tests/test_ripple.py checks every figure against a hand calculation on known traces and refuses a missing, empty or garbled trace.
 
@@ -91,13 +91,13 @@ benches/ripple.py reads the currents and nodes that the deck writes on an even 1
 
 | Corner | sg13g2_dfrbp_1 p-p / mean (uA) | csl_dffr_1 p-p / mean (uA) | With its network p-p / mean (uA) | With its network, 1 ns average p-p (uA) | VBP p-p (mV) | Summed over kit (%) | Summed over own mean (%) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 240.3 / 4.70 | 2.08 / 63.7 | 6.69 / 490 | 3.59 | 0.80 | 2.78 | 10.5 |
-| ss, 1.08 V, 125 C | 137.1 / 4.20 | 2.14 / 59.2 | 5.88 / 454 | 3.74 | 0.90 | 4.29 | 9.9 |
-| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.72 / 60.1 | 8.04 / 460 | 4.66 | 0.93 | 5.64 | 13.4 |
-| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.57 / 66.4 | 4.83 / 512 | 2.54 | 0.68 | 1.35 | 7.3 |
-| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.95 / 67.5 | 6.89 / 520 | 3.25 | 0.70 | 1.78 | 10.2 |
+| tt, 1.2 V, 27 C | 240.3 / 4.70 | 2.04 / 63.7 | 6.82 / 648 | 3.66 | 0.72 | 2.84 | 10.7 |
+| ss, 1.08 V, 125 C | 137.1 / 4.20 | 2.11 / 59.2 | 5.97 / 600 | 3.80 | 0.80 | 4.36 | 10.1 |
+| ss, 1.08 V, -40 C | 142.5 / 4.19 | 2.67 / 60.1 | 8.26 / 608 | 4.78 | 0.83 | 5.79 | 13.7 |
+| ff, 1.32 V, 125 C | 357.1 / 5.59 | 1.55 / 66.4 | 4.90 / 677 | 2.60 | 0.61 | 1.37 | 7.4 |
+| ff, 1.32 V, -40 C | 386.1 / 5.25 | 1.92 / 67.5 | 7.04 / 687 | 3.33 | 0.63 | 1.82 | 10.4 |
 
-These are the figures of `signoff sim signoff/csl.toml ripple` on the cells and network of the change that kept csl_dffr_1's clock nets off the tracks beside VBP and filled the block's gaps with csl_tap, and they are those of one flip-flop in an idle row. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. Before that change, at eca32b7 with 18 taps and 426 fillers, the summed figures were 12.18, 10.76, 15.58, 8.20 and 12.38 uA at the five corners in the order of the table (5.07, 7.85, 10.93, 2.30 and 3.21% of the kit's), with VBP moving 2.89 to 4.10 mV. At the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), with one unit clock inverter, a network of 33 quiet stages and 576 fillers and the 38 fF capacitor, the flip-flop's own peak to peak was 1.88, 1.78, 2.65, 1.37 and 1.92 uA at the five corners in the order of the table, the summed 7.36, 6.28, 9.17, 5.26 and 7.69 uA, and the summed over the kit's 3.06, 4.58, 6.43, 1.47 and 1.99 %. The clock path of two unit currents in CKB and a unit CK stage (Clock rate) raised the summed ripple by 56 to 71 % over the five corners. With the network of 2bd80e8, the cells of eca32b7 gave 15.35 uA summed and 10.77 % of the kit's at ss, 1.08 V, -40 C, so the larger network added little. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
+These are the figures of `signoff sim signoff/csl.toml ripple` on the network of the counter with its enable and carry registers on seven rows (111 csl_tap, 54 csl_fill, 72 quiet unit currents; the commit that placed csl_dffs_1 and csl_edff_1 in the block), and they are those of one flip-flop in an idle row. With the six-row counter of csl_dffr_1 alone (116 csl_tap, 38 csl_fill, 52 quiet unit currents) the summed figures over the kit's were 2.78, 4.29, 5.64, 1.35 and 1.78% in the order of the table: the network's 20 more unit currents add about 150 uA to its mean and little to the peak to peak. Both flip-flops load every D at every corner, the 50 MHz tail included, and both stretch rows are missed. Before that change, at eca32b7 with 18 taps and 426 fillers, the summed figures were 12.18, 10.76, 15.58, 8.20 and 12.38 uA at the five corners in the order of the table (5.07, 7.85, 10.93, 2.30 and 3.21% of the kit's), with VBP moving 2.89 to 4.10 mV. At the commit that put a VBP capacitor into csl_dffr_1 (2bd80e8), with one unit clock inverter, a network of 33 quiet stages and 576 fillers and the 38 fF capacitor, the flip-flop's own peak to peak was 1.88, 1.78, 2.65, 1.37 and 1.92 uA at the five corners in the order of the table, the summed 7.36, 6.28, 9.17, 5.26 and 7.69 uA, and the summed over the kit's 3.06, 4.58, 6.43, 1.47 and 1.99 %. The clock path of two unit currents in CKB and a unit CK stage (Clock rate) raised the summed ripple by 56 to 71 % over the five corners. With the network of 2bd80e8, the cells of eca32b7 gave 15.35 uA summed and 10.77 % of the kit's at ss, 1.08 V, -40 C, so the larger network added little. The kit's figure moves by about 3% with the time step (N5 of doc/design_review.rst), so ripple_vs_kit is good to about 3%.
 
 The capacitor that csl_dffr_1 held at 2bd80e8 beside its clock inverter (MP_DCAP0, W 0.8 um, L 4 um, 38 fF) changed little. Before it, at the same bench, the summed ripple was 7.32, 6.24, 9.12, 5.23 and 7.65 uA at the five corners in the order of the table, the flip-flop's own 1.82, 1.71, 2.54, 1.32 and 1.87 uA, and VBP moved 3.34, 3.56, 3.87, 2.71 and 2.96 mV. A capacitor from VBP to VDD at the flip-flop turns the charge that its edges couple into VBP into current in its own supply instead of the network's, so it moves ripple from one supply to the other rather than removing it.
 
@@ -113,7 +113,7 @@ On an ideal VBP the flip-flop's own supply moves by about 1 uA, most of which su
 
 ### Block supply current
 
-benches/block_ripple.sp meters the whole routed counter beside the same logic in kit cells, each block on one VDD of its own. `make block` writes it with block/block_spice.py from the DEF of the routed block: every csl instance on its nets in its CDL port order (taps and fillers as one line each), and the same instances mapped to sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_dfrbp_1 and sg13g2_tiehi. The cells are the extracted ones, but the block's own wiring is left out, because the netlister reads the DEF alone. The SPEF of `make block` holds the signal wiring for OpenSTA, but not VBP's, which is a special net. The sign-off's rebuilt check compares the committed deck with the one just written. Both blocks count from reset at 100 MHz at tt and ff and at 50 MHz at both ss corners, where the csl carry chain takes about 10 ns at -40 C, and their CLK, RESET_B and Q loads come from cells of their own family on separate supplies. benches/block_ripple.py checks every count, and over one whole count cycle of 16 clock periods after 8 periods of settling it prints each block's mean, peak to peak, RMS about the mean, peak to peak after a 1 ns moving average, the line at the clock frequency, the largest line up to 1 GHz, and VBP's peak to peak. tests/test_block_ripple.py checks the figures against a square wave's 2A/pi line and refuses short, missing and garbled traces.
+benches/block_ripple.sp meters the whole routed counter beside the same logic in kit cells, each block on one VDD of its own. `make block` writes it with block/block_spice.py from the DEF of the routed block: every csl instance on its nets in its CDL port order (taps and fillers as one line each), and the same instances mapped to sg13g2_inv_1, sg13g2_inv_2, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_dfrbp_1, sg13g2_sdfbbp_1 (for csl_dffs_1, scan and reset tied off), sg13g2_mux2_1 into sg13g2_dfrbp_1 (for csl_edff_1, reset tied off) and sg13g2_tiehi. The cells are the extracted ones, but the block's own wiring is left out, because the netlister reads the DEF alone. The SPEF of `make block` holds the signal wiring for OpenSTA, but not VBP's, which is a special net. The sign-off's rebuilt check compares the committed deck with the one just written. Both blocks count from reset at 100 MHz at tt and ff and at 50 MHz at both ss corners, where the csl carry chain takes about 10 ns at -40 C, and their CLK, RESET_B and Q loads come from cells of their own family on separate supplies. benches/block_ripple.py checks every count, and over one whole count cycle of 16 clock periods after 8 periods of settling it prints each block's mean, peak to peak, RMS about the mean, peak to peak after a 1 ns moving average, the line at the clock frequency, the largest line up to 1 GHz, and VBP's peak to peak. tests/test_block_ripple.py checks the figures against a square wave's 2A/pi line and refuses short, missing and garbled traces.
 
 | Row | Figure | Limit |
 |---|---|---|
@@ -121,7 +121,7 @@ benches/block_ripple.sp meters the whole routed counter beside the same logic in
 | block_line_vs_kit (stretch) | csl line at the clock frequency over the kit's, % | at most 10 |
 | block_pp_vs_kit (stretch) | csl peak to peak over the kit's, % | at most 3 |
 
-A run takes 6.5 core-minutes at tt and 13 to 20 at the 50 MHz corners, so the rows run at tt in the sign-off, and `make corners` runs the bench at every corner. doc/vbp_study.md measures what holds VBP still. Two levers are built: the planner keeps each cell's clock nets off the Metal2 tracks beside VBP, which took csl_dffr_1's CKB to VBP wiring from 6.9 to 1.4 fF, and the block flow fills every gap of four sites with csl_tap, whose MP_CAP decouples VBP. With both, `signoff sim signoff/csl.toml block_ripple` gives at tt a line of 1.79 uA at 100 MHz, 12.2% of the kit counter's 14.6 uA, where it was 13.37 uA (91.6%), and a peak to peak of 19.3 uA, 2.45% of the kit's 787 uA, where it was 48.0 uA. At ss, 1.08 V, -40 C and 50 MHz the line is 1.91 uA (30% of the kit counter's 6.3 uA), where it was 16.73 uA, and the peak to peak 22.0 uA (4.8% of 462 uA).
+A run takes 6.5 core-minutes at tt and 13 to 20 at the 50 MHz corners, so the rows run at tt in the sign-off, and `make corners` runs the bench at every corner. doc/vbp_study.md measures what holds VBP still. Two levers are built: the planner keeps each cell's clock nets off the Metal2 tracks beside VBP, which took csl_dffr_1's CKB to VBP wiring from 6.9 to 1.4 fF, and the block flow fills every gap of four sites with csl_tap, whose MP_CAP decouples VBP. With both, `signoff sim signoff/csl.toml block_ripple` gave at tt a line of 1.79 uA at 100 MHz, 12.2% of the kit counter's 14.6 uA, where it was 13.37 uA (91.6%), and a peak to peak of 19.3 uA, 2.45% of the kit's 787 uA, where it was 48.0 uA. The counter with its enable register (csl_dffs_1) and carry register (csl_edff_1), each beside its kit cells (sg13g2_sdfbbp_1 with scan and reset off; sg13g2_mux2_1 into sg13g2_dfrbp_1), gives at tt a line of 3.34 uA, 22.7% of the kit counter's 14.7 uA, and a peak to peak of 31.0 uA, 2.77% of the kit's 1118 uA (`signoff sim signoff/csl.toml block_ripple --corner tt`, on the tree of the commit that placed them). At ss, 1.08 V, -40 C and 50 MHz the line is 1.91 uA (30% of the kit counter's 6.3 uA), where it was 16.73 uA, and the peak to peak 22.0 uA (4.8% of 462 uA).
 
 ### VBP capacitance
 
@@ -167,7 +167,7 @@ lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
-A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. csl_dffs_1 has a preset table in place of the clear one, SET_B falling to Q rising, and its sequence starts set, so Q falls at the first CLK edge, rises at the second, falls at the third and is set again. csl_edff_1 has no clear or preset, so a short CLK pulse with D low gives Q its first level, and DE is held high through its clock to Q tables. Its Liberty also has setup and hold of DE, rising and falling: DE rising must come a setup ahead of the edge for Q to take a D of the other level, and must stay low for a hold after it for Q to keep its level, and DE falling the reverse. The constraints of every flip-flop are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. csl_dffs_1 has a preset table in place of the clear one, SET_B falling to Q rising, and its sequence starts set, so Q falls at the first CLK edge, rises at the second, falls at the third and is set again. csl_edff_1 has no clear or preset, so a short CLK pulse with D low gives Q its first level, and DE is held high through its clock to Q tables. Its Liberty also has setup and hold of DE, rising and falling: DE rising must come a setup ahead of the edge for Q to take a D of the other level, and must stay low for a hold after it for Q to keep its level, and DE falling the reverse. Each DE case runs twice, once with Q low and D high and once with Q high and D low, and the table holds the larger of the two at each point, as a CLK pulse width holds the wider of its two Q edges. The constraints of every flip-flop are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
 `make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. With csl_dffs_1 and csl_edff_1 it prints 198.6 core-minutes on eight workers, 26.8 minutes of wall time. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each corner runs about 290 constraint simulations of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
@@ -253,19 +253,19 @@ $PYTHON_EXE tech/measure_m1_space.py --space 0.23 build/raised/gds/*.gds
 | csl_nand2_1 | Y = !(A & B) | 1 | 9 | 21.77 | sg13g2_nand2_1 (7.26) | 3.0 |
 | csl_dffr_1 | rising-edge D flip-flop, active-low RESET_B | 2 in CKB, 1 in each of six other stages | 76 | 183.86 | sg13g2_dfrbp_1 (52.6) | 3.5 |
 | csl_dffs_1 | rising-edge D flip-flop, active-low SET_B | 2 in CKB, 1 in each of six other stages | 74 | 179.02 | sg13g2_dfrbp_1 (52.6), sg13g2_sdfbbp_1 (63.5) | 3.4, 2.8 |
-| csl_edff_1 | rising-edge D flip-flop, DE high loads D, DE low keeps Q | 2 in CKB, 1 in each of seven other stages | 85 | 205.63 | sg13g2_dfrbp_1 with sg13g2_mux2_1 (70.8) | 2.9 |
+| csl_edff_1 | rising-edge D flip-flop, DE high loads D, DE low keeps Q | 2 in CKB, 1 in each of seven other stages | 82 | 198.37 | sg13g2_dfrbp_1 with sg13g2_mux2_1 (70.8) | 2.8 |
 | csl_tie | HI at VOH and LO at VOL | 1 on each output | 18 | 43.55 | sg13g2_tiehi and sg13g2_tielo (7.26 each) | 3.0 |
 | csl_bias | VBP from IREF (K = 1) | – | 13 | 31.45 | – | – |
 | csl_tap | ring closure, well and substrate ties, VBP decoupling (MP_CAP W 0.8 um, L 1.01 um) | – | 4 | 9.68 | – | – |
 | csl_fill | row filler, no devices | – | 1 | 2.42 | – | – |
 
-The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, csl_dffr_1's since its clock nets left the tracks beside VBP, and those of csl_dffs_1 and csl_edff_1 from the run that drew them. csl_dffs_1 is csl_dffr_1 with a set stage S = !SET_B in place of the reset stage, whose single legs pull both AOI outputs low (MB = !((CKB & D) | (CK & M) | (D & M) | S), SB = !((CLK & M) | (CKB & Q) | (M & Q) | S)), so M and Q are plain inverters. csl_edff_1 muxes D and Q in an AOI stage, XB = !((DE & D) | (DEB & Q)), and its master latches XB, so the master AOI's output carries the muxed data and the consensus branch (XB & MN) is on the muxed data. A mux with its own inverter of XB, nine stages, did not route on the raised rule table (Raised spacing) in 72 tries, while the eight-stage form routes on both tables at the first order. Both have their Liberty at the five corners, hold rows in benches/hold.sp (hold_dffs_q1 and so on, also over 30 mismatch samples at ss, 1.08 V, -40 C) and a two-flop register at 100 MHz in benches/register.sp (register_dffs_100mhz, register_edff_100mhz), with SET_B and DE on the benches' reset line. Neither is in the counter yet (signoff/pending). Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
+The areas are the figures of `signoff run signoff/csl.toml` at 48d4faf, csl_dffr_1's since its clock nets left the tracks beside VBP, those of csl_dffs_1 from the run that drew it, and csl_edff_1's (82 sites, 0.48 um each, by the 5.04 um row) since the planner keeps cells within the tap columns of a block (Synthesiser). csl_dffs_1 is csl_dffr_1 with a set stage S = !SET_B in place of the reset stage, whose single legs pull both AOI outputs low (MB = !((CKB & D) | (CK & M) | (D & M) | S), SB = !((CLK & M) | (CKB & Q) | (M & Q) | S)), so M and Q are plain inverters. csl_edff_1 muxes D and Q in an AOI stage, XB = !((DE & D) | (DEB & Q)), and its master latches XB, so the master AOI's output carries the muxed data and the consensus branch (XB & MN) is on the muxed data. A mux with its own inverter of XB, nine stages, did not route on the raised rule table (Raised spacing) in 72 tries. The eight-stage form routes on the kit's table at the first order of 83 sites or fewer (82 sites; the best-scored order is 85 sites wide), and on the raised table, where none of the orders within 83 sites routes, at 86 sites. Both have their Liberty at the five corners, hold rows in benches/hold.sp (hold_dffs_q1 and so on, also over 30 mismatch samples at ss, 1.08 V, -40 C) and a two-flop register at 100 MHz in benches/register.sp (register_dffs_100mhz, register_edff_100mhz), with SET_B and DE on the benches' reset line. Both are in the routed counter (Block). Every logic cell is three to nine times the kit's, and each stands as an open row in signoff/pending (plan:area). In every stage cell but csl_dffr_1 the PMOS band sets the width, because each unit current is two MP_SRC fingers of L 1.5 um at the band's 0.8 um finger limit, and the NMOS devices take a third to a half of the width.
 
 csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limit and its gate reaches pmos_gate_edge from both sides. csl_fill has no capacitor, because a contacted PMOS needs 0.81 um of active where one site leaves 0.27 um, and the narrowest filler that would hold one is three sites wide.
 
 Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's seven stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 1.955 um, drain, source and body on VDD), which the synthesiser places after the route in the widest free span of the PMOS band, Act.b from the sources on both sides. L fills that span, and one grid step more is refused (tests/test_synth.tcl). A capacitor that fits no free span stops the synthesiser with a message naming it. No second capacitor is declared. With the earlier clock path, a second one made the operating point of benches/hold.sp at ss, 1.08 V, -40 C fail to converge (plan:bench:hold_operating_point), and a second one has not been tried with this clock path.
 
-A cell of several stages is planned in the order of its stages along the row that the planner's quick score ranks best: the most nets over one point of the channel first, then their summed span. The orders are grown one stage at a time, and at each length only the 5040 best prefixes go on (order_beam in synth/planner.tcl), so a length scores at most 5040 times the stages left. Up to seven stages no order is dropped and the search is the whole one, with ties in the order of the stage names, so csl_dffr_1 keeps the order that the enumeration of every permutation gave, and tests/test_synth.tcl compares both. The ten-stage case tests/cases/cdl/ten_stages.cdl scores 111700 orders and plans in about 40 s on one core, and csl_dffr_1 plans in about 6 s. The twelve best orders are then placed and probe-routed in turn, and the stages are spread half a site further apart each round in which none routes. When a net fails to route, the stages beside each stage with a pad on that net become neighbours to avoid, and the orders still to try are ranked by how many of those neighbour pairs they hold, which took the ten-stage case from eight tries to three.
+A cell of several stages is planned in the order of its stages along the row that the planner's quick score ranks best: the most nets over one point of the channel first, then their summed span. The orders are grown one stage at a time, and at each length only the 5040 best prefixes go on (order_beam in synth/planner.tcl), so a length scores at most 5040 times the stages left. Up to seven stages no order is dropped and the search is the whole one, with ties in the order of the stage names, so csl_dffr_1 keeps the order that the enumeration of every permutation gave, and tests/test_synth.tcl compares both. The ten-stage case tests/cases/cdl/ten_stages.cdl scores 111700 orders and plans in about 40 s on one core, and csl_dffr_1 plans in about 6 s. The twelve best orders are then placed and probe-routed in turn, and the stages are spread half a site further apart each round in which none routes. When a net fails to route, the stages beside each stage with a pad on that net become neighbours to avoid, and the orders still to try are ranked by how many of those neighbour pairs they hold, which took the ten-stage case from eight tries to three. Every round first takes only the orders that leave the cell narrow enough to stand between two tap columns of a block: columns at most twice the lesser of LU.a and LU.b plus a csl_tap apart, on whole sites (87 sites on the kit's table), less the tap's four sites, which leaves 83 sites (max_cell_width in tech/template.tcl). An order wider than that is not routed and not counted as tried. Only when no spread of the twelve orders routes within 83 sites are the wider orders tried, in the same rounds, and the synthesiser then prints a warning that the cell does not fit between a block's tap columns. On the kit's table every cell fits; on the raised table csl_edff_1 comes out 86 sites wide with that warning.
 
 The synthesiser stops with a message that names the device or net, and writes no view, when a pull-down gate is on a net that no stage drives and no port carries, when a device name is used twice, when .PININFO and the .SUBCKT line name different pins, and when the PMOS from VDD into a stage output (its MP_SRC) has its gate off VBP. tests/cases/cdl holds a case of each, which tests/test_synth.tcl runs through the planner and through the Magic driver.
 
@@ -357,11 +357,11 @@ P1 and P2 are reached through Metal1 jumpers beside each stage's VBP contact, wh
 
 A block router reaches every signal pin from Metal3. Each pin has a landing, a Metal2 bar 0.29 um wide centred on a site column (x = 0.24 + 0.48 n), joined by a Via1 to the pin's Metal1 on the pad row and long enough to hold a Via2 on the Metal3 track just below the pad row (2.31 um) or just above it (2.73 um). The block's Metal3 tracks must therefore run at a pitch of 0.42 um with an offset of 0.21 um (track_pitch and track_offset in tech/template.tcl). With that offset a flipped row puts a track at 5.04 um less each landing track, which is the other landing track, so the same bar is reached in all four orientations. The lower bar stays M2.b clear of the channel tracks L2 and U and the upper one of the VBP track, and each is at least M2.d in area, which tech/template.tcl checks.
 
-The synthesiser places the landings before it routes the cell's own nets and stops with a message naming the pin when none fits. In a single-stage cell the inputs and the output land over their pad-row Metal1, the output on its diode pad. In a cell of several stages a probe route is made first, each pin then lands where the probe had the fewest other nets, and the final route takes each landing as one more pad of its net. The upper bar crosses the U track, so cells of several stages use the lower one.
+The synthesiser places the landings before it routes the cell's own nets and stops with a message naming the pin when none fits. In a single-stage cell the inputs and the output land over their pad-row Metal1, the output on its diode pad. In a cell of several stages a probe route is made first, each pin then lands where the probe had the fewest other nets, and the final route takes each landing as one more pad of its net. The route keeps its spacing to other nets but may pass its own net's shapes closer than the layer's space, and M1.b and M2.b are space or notch rules whatever nets the shapes carry. After the route, every such gap that no third shape of the net closes is filled with the rectangle between the two shapes, and a fill that would come too near another net, or a gap across a corner, fails the stage order (tests/test_synth.tcl, gaps-*). On the raised table the route of csl_edff_1 left a 0.195 um Metal2 gap between the CLK pin's landing and a via of the CLK route on the same Metal1 bar, which the fill closes; on the kit's table no cell has such a gap and every drawn view is unchanged. The upper bar crosses the U track, so cells of several stages use the lower one.
 
 ## Block
 
-`make block` places and routes a small block on the cells as they are built, so that every row cell is tried by a router, an abutment of hundreds of cells and the kit's decks. The block is csl_counter (block/csl_counter.v), a 4-bit synchronous counter with an asynchronous active-low reset. It is mapped by hand to csl_inv_1, csl_inv_2, csl_nand2_1 and csl_dffr_1 with one csl_bias. Two csl_buf_1 each drive the CLK pins of two flip-flops, csl_tie holds the count enable high, and the carry out of bit 0, which loads two nand2 inputs of two fingers each, comes from csl_inv_2. It becomes the scan-chained counter of the plan once the Liberty exists. OpenROAD links it against the LEF masters alone, so it needs no Liberty yet. tests/test_block_netlist.tcl evaluates the netlist cycle by cycle and checks that it counts and resets.
+`make block` places and routes a small block on the cells as they are built, so that every row cell is tried by a router, an abutment of hundreds of cells and the kit's decks. The block is csl_counter (block/csl_counter.v), a 4-bit synchronous counter with an asynchronous active-low reset, a count enable register and a registered carry out. It is mapped by hand to csl_inv_1, csl_inv_2, csl_nand2_1, csl_dffr_1, csl_dffs_1 and csl_edff_1 with one csl_bias. Three csl_buf_1 each drive the CLK pins of two flip-flops. The count enable comes from csl_dffs_1, which RESET_B sets and which then loads the HI of csl_tie, so the count runs from the first edge after the reset. csl_edff_1 registers the carry out of bit 3 with the enable on DE, so CARRY_B is low for the cycle after the count reached 15 and keeps its level while the enable is low. The carry out of bit 0, which loads two nand2 inputs of two fingers each, comes from csl_inv_2. The core is seven rows of 41.76 + 1.92 um, and the flow fills every gap of four sites with csl_tap (111 of them) and the rest with csl_fill (54). It becomes the scan-chained counter of the plan once the Liberty exists. OpenROAD links it against the LEF masters alone, so it needs no Liberty yet. tests/test_block_netlist.tcl evaluates the netlist cycle by cycle and checks that it counts, resets and registers the carry.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -369,6 +369,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 | RESET_B | input | clears the count while low |
 | IREF | input | reference current of csl_bias (8 uA nominal) |
 | Q[3:0] | output | the count |
+| CARRY_B | output | low for the cycle after the count reached 15 |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
 The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. After it has written the ODB and DEF, it extracts the routed wiring with OpenRCX and writes the SPEF and the routed netlist (Block timing). The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
@@ -423,14 +424,14 @@ tests/test_block_gate.tcl runs the gate on the cases in tests/cases/block. `sign
 
 `make sta` times the routed counter in OpenSTA at every corner, with the Liberty of the corner and the parasitics of the routed wiring, and then times the register bench's csl_buf_1 branch at ss, 1.08 V, -40 C. It reads the views of `make block`, so you run it after `make block`. It writes a log of each run and the report (sta_counter.md) into build/sta, and it takes about a second.
 
-The block flow extracts the wiring after it has written the ODB and DEF, so the placement and route are those of the DEF. It uses OpenRCX with the rules of the kit's platform in OpenROAD-flow-scripts ($FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules, with FLOW_HOME at /opt/orfs/flow unless set), and `make block` fails when the rules are missing or the SPEF holds no net. The SPEF holds the 29 signal nets. VBP and the supplies are special nets, which OpenRCX does not extract. The routed netlist (build/block/csl_counter.v) leaves out csl_tap and csl_fill, which have no timing.
+The block flow extracts the wiring after it has written the ODB and DEF, so the placement and route are those of the DEF. It uses OpenRCX with the rules of the kit's platform in OpenROAD-flow-scripts ($FLOW_HOME/platforms/ihp-sg13g2/IHP_rcx_patterns.rules, with FLOW_HOME at /opt/orfs/flow unless set), and `make block` fails when the rules are missing or the SPEF holds no net. The SPEF holds the 32 signal nets. VBP and the supplies are special nets, which OpenRCX does not extract. The routed netlist (build/block/csl_counter.v) leaves out csl_tap and csl_fill, which have no timing.
 
 block/sta_counter.tcl times the counter at the corner named by STA_CORNER, with these constraints.
 
 | Constraint | Value |
 |---|---|
-| CLK | 20 ns period, propagated through the two csl_buf_1 |
-| Input delay of IREF, output delay of Q[3:0] | 0 ns from the rising CLK edge at the block's pins |
+| CLK | 20 ns period, propagated through the three csl_buf_1 |
+| Input delay of IREF, output delay of Q[3:0] and CARRY_B | 0 ns from the rising CLK edge at the block's pins |
 | Input delay of RESET_B | 0 ns from the falling CLK edge, as a reset synchroniser releases it |
 | Input slew | 0.15 ns |
 | Output load | pin A of csl_inv_1 in the corner's Liberty (4.34 fF at tt, 4.19 fF at ss, 1.08 V, -40 C) |
@@ -441,24 +442,24 @@ Each run prints the worst setup and hold slack with their end points (output por
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Recovery slack (ns) | Removal slack (ns) | Pulse width slack (ns) | Least period (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 6.594 | 3.095 | 9.394 | 8.770 | 7.739 | 13.406 |
-| ss, 1.08 V, 125 C | 5.064 | 3.404 | 9.268 | 8.317 | 7.387 | 14.936 |
-| ss, 1.08 V, -40 C | 4.048 | 3.688 | 9.350 | 8.826 | 7.367 | 15.952 |
-| ff, 1.32 V, 125 C | 8.352 | 2.569 | 9.252 | 8.435 | 7.766 | 11.648 |
-| ff, 1.32 V, -40 C | 7.845 | 2.812 | 9.434 | 8.952 | 7.958 | 12.155 |
+| tt, 1.2 V, 27 C | 5.553 | 2.785 | 9.363 | 8.745 | 7.703 | 14.448 |
+| ss, 1.08 V, 125 C | 3.954 | 3.062 | 9.236 | 8.293 | 7.354 | 16.047 |
+| ss, 1.08 V, -40 C | 2.790 | 3.362 | 9.307 | 8.797 | 7.318 | 17.211 |
+| ff, 1.32 V, 125 C | 7.598 | 2.292 | 9.234 | 8.417 | 7.750 | 12.402 |
+| ff, 1.32 V, -40 C | 6.884 | 2.548 | 9.406 | 8.930 | 8.004 | 13.116 |
 
-These are the figures of `make sta` on the commit that added the recovery, removal and pulse width tables, with the Liberty files of that commit. At every corner the worst setup path runs from count0's Q through the carry chain to count3/D, the worst hold is count2's Q at the port Q[2], and the worst pulse width is a CLK low phase. At ss, 1.08 V, -40 C, D of count3 settles 13.39 ns after count0's CLK pin, 3.17 ns of it for Q falling and the rest for the chain's nine gates, and its setup is 2.55 ns. `python3 block/sta_report.py --out doc/sta_counter.md` writes the same table with the end points into doc/sta_counter.md.
+These are the figures of `make sta` on the commit that placed the enable and carry registers in the counter, with the Liberty files of that commit. At every corner the worst setup path runs from the enable register's Q through the carry chain to count3/D, the worst hold is the carry register's Q at the port CARRY_B, and the worst pulse width is a CLK low phase. At ss, 1.08 V, -40 C, D of count3 settles 14.49 ns after enable_reg's CLK pin, 3.12 ns of it for Q falling and the rest for the chain's nine gates, and its setup is 2.57 ns. OpenSTA times the enable's falling edge although the register is set in reset and then loads HI, so its Q never falls in the block; with count0's Q at the head of the chain, before the registers were placed, the least period at that corner was 15.952 ns. `python3 block/sta_report.py --out doc/sta_counter.md` writes the same table with the end points into doc/sta_counter.md.
 
 The least period is compared with the register bench's (Clock rate) at ss, 1.08 V, -40 C, where `make period` gave 4.69 ns with csl_buf_1 as the driver. The counter's carry chain lies between its flip-flops and a bare register has none, so the register is timed as well. block/register_buf.v is the bench's csl_buf_1 branch: a csl_buf_1 that shapes the clock source, a csl_buf_1 that drives both CLK pins, D through a csl_inv_1 into the first flip-flop, its Q into the second's D, and the second's Q into a csl_inv_1. It has no wiring, as the bench has none. block/sta_register.tcl launches D on the falling clock edge, because the bench changes D half a period ahead of each rising edge, reads Q 0.5 ns ahead of the next edge at the CLK pins as benches/register.py does, gives both sources 0.05 ns edges and holds RESET_B high.
 
 | Least period at ss, 1.08 V, -40 C | OpenSTA | Register bench, csl_buf_1 | Ratio | Within 15% |
 |---|---|---|---|---|
 | register_buf | 6.085 ns | 4.69 ns | 1.30 | no |
-| csl_counter, routed | 15.952 ns | 4.69 ns | 3.40 | no |
+| csl_counter, routed | 17.211 ns | 4.69 ns | 3.67 | no |
 
 In register_buf the CLK low phase binds: at 6.085 ns the first flip-flop's CLK is low for 3.04 ns, the Liberty's least CLK low pulse at that pin's slew (0.95 ns). Before the pulse width tables were written, the second flip-flop's setup of D bound at 4.99 ns, 1.065 times the bench's. The Liberty's constraints are the values at which Q still ends right and crosses its half swing no later than clock to Q plus 10%, whereas the bench counts only wrong bits, so a CLK low phase or a D that slows Q by more than 10% without a wrong bit passes the bench and is too short for OpenSTA. The bench passes at 4.69 ns with a CLK low phase of 2.35 ns. Both least periods miss 15%, the register's because of that criterion and the counter's because of its carry chain, so plan:block:sta_routed stays in signoff/pending with these figures.
 
-The counter's 13.41 ns at tt is longer than the 10 ns at which the block ripple bench counts without a wrong count (Block supply current). The same setup criterion applies at count3/D, and OpenSTA takes the slower edge and slew at every gate of the chain. No run has measured how much of the difference each part makes.
+The counter's 14.45 ns at tt is longer than the 10 ns at which the block ripple bench counts without a wrong count (Block supply current). The same setup criterion applies at count3/D, and OpenSTA takes the slower edge and slew at every gate of the chain. No run has measured how much of the difference each part makes.
 
 ## Folders
 

@@ -62,6 +62,8 @@ The build stops with an error when a rule below is missing from both sources or 
 | pSD.d1 | 0.03 | µm | 0.03\* | 0.03 |
 | pSD.i | 0.3 | µm | 0.3 | 0.3 |
 | pSD.j | 0.3 | µm | 0.3 | 0.3 |
+| LU.a | 20 | µm | - | 20 |
+| LU.b | 20 | µm | - | 20 |
 | LU.d | 6 | µm | - | 6 |
 
 A dash marks a rule that the source does not give. The Magic deck gives some rules only inside a sum or difference, such as V1.a + 2 \* M2.c for the drawn Via1 width. Their Magic value (marked \*) is solved from that expression with the other terms taken from the Magic deck or, failing that, from the KLayout table.

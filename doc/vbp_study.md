@@ -34,7 +34,7 @@ The bias's impedance does not matter at the clock frequency. The counter puts ab
 
 ## What was built
 
-The two levers that cost neither area nor current were built. The planner now prices the two tracks beside VBP (U and P1) six times higher for the clock nets of a cell (CLK and the outputs of stages driven by clock nets alone), so CKB leaves them and only two short jogs of CK remain on U. csl_dffr_1 re-planned in 5 s instead of 100 s, on 76 sites instead of 77, with its VBP capacitor shortened to the 0.94 um that the widest free span now holds. Its CKB to VBP wiring fell from 6.9 to 1.4 fF. The block flow fills every gap of four sites with csl_tap, so the counter holds 116 csl_tap and 38 csl_fill in place of 18 and 426, about 0.9 pF more on VBP. The MIM was not built, because it needs a capacitor layout over routed rows that the flow does not draw, and bias4 was not built, because it gains nothing.
+The two levers that cost neither area nor current were built. The planner now prices the two tracks beside VBP (U and P1) six times higher for the clock nets of a cell (CLK and the outputs of stages driven by clock nets alone), so CKB leaves them and only two short jogs of CK remain on U. csl_dffr_1 re-planned in 5 s instead of 100 s, on 76 sites instead of 77, with its VBP capacitor shortened to the 0.94 um that the widest free span now holds. Its CKB to VBP wiring fell from 6.9 to 1.4 fF. The block flow fills every gap of four sites with csl_tap, so the counter of that study held 116 csl_tap and 38 csl_fill in place of 18 and 426, about 0.9 pF more on VBP (the counter with its enable and carry registers holds 111 and 54 on seven rows). The MIM was not built, because it needs a capacitor layout over routed rows that the flow does not draw, and bias4 was not built, because it gains nothing.
 
 | Counter | tt line (uA, % of kit) | tt p-p (uA, % of kit) | tt VBP p-p (mV) | ss_cold line (uA, % of kit) | ss_cold p-p (uA, % of kit) | ss_cold VBP p-p (mV) |
 |---|---|---|---|---|---|---|
