@@ -10,13 +10,17 @@ xbias iref vdd 0 0 vbp csl_bias
 
 * Rail sources, each through two like stages so every pin sees CSL levels.
 * CLK rises at 20, 56 and 92 ns and falls at 38, 74 and 110 ns.
-* D of the Q = 1 flops is high at each rising edge and low from 5 ns
-* before each falling edge to 5 ns after it, the complement of Q there.
-* D of the Q = 0 flops is the reverse.
+* D of the Q = 1 flops is high at each rising edge and low from 7 ns
+* before each falling edge to 7 ns after it, the complement of Q there.
+* D of the Q = 0 flops is the reverse. Each D line is two csl_inv_1 into
+* the D pins of six flops, whose edge takes about 4 ns at ss, 1.08 V,
+* -40 C, so the sources move 7 ns ahead of the edge and D is read from
+* 1 ns before it. With 5 ns, one of the 30 mismatch samples at that corner
+* had D 1.1 mV under VIH at the read, still rising.
 vrst rst 0 pwl(0 0 6n 0 6.1n {vdd})
 vclk clk 0 pulse(0 {vdd} 20n 100p 100p 18n 36n)
-vdone done 0 pulse({vdd} 0 33n 100p 100p 10n 36n)
-vdzero dzero 0 pulse(0 {vdd} 33n 100p 100p 10n 36n)
+vdone done 0 pulse({vdd} 0 31n 100p 100p 14n 36n)
+vdzero dzero 0 pulse(0 {vdd} 31n 100p 100p 14n 36n)
 xr1 rst1 rst vdd 0 0 vbp csl_inv_1
 xr2 reset_b rst1 vdd 0 0 vbp csl_inv_1
 xd1a done1 done vdd 0 0 vbp csl_inv_1

@@ -57,7 +57,7 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/tap.sp | the VBP to VDD capacitance of the extracted csl_tap at the working VBP, from an AC run at 100 MHz, and that of the CDL's MP_CAP alone | tap_cap (at least 8.5 fF), tap_device_ratio (0.95 to 1.05) |
 | benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
 | benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py); two more registers of csl_dffs_1 and csl_edff_1 at 100 MHz, each on a csl_inv_1 of its own | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch), register_dffs_100mhz and register_edff_100mhz (0 wrong bits) |
-| benches/hold.sp | whether csl_dffr_1, csl_dffs_1 and csl_edff_1 hold Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 5 ns before each falling edge to 5 ns after it; csl_dffs_1 and csl_edff_1 in the same four places | hold_q1, hold_q0, hold_dffs_q1, hold_dffs_q0, hold_edff_q1, hold_edff_q0 |
+| benches/hold.sp | whether csl_dffr_1, csl_dffs_1 and csl_edff_1 hold Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 7 ns before each falling edge to 7 ns after it at its sources, and must stand beyond VIH or VIL from 1 ns before the edge; csl_dffs_1 and csl_edff_1 in the same four places. Each D line drives six D pins, whose edge takes about 4 ns at ss, 1.08 V, -40 C. With the sources 5 ns ahead, mismatch sample 26 at that corner had D at 0.5489 V, 1.1 mV under VIH, still rising at the read, and Q held; the 82-site csl_edff_1 had slowed that edge by 3.3 mV there. With 7 ns the least D high over the 30 samples is 0.6227 V | hold_q1, hold_q0, hold_dffs_q1, hold_dffs_q0, hold_edff_q1, hold_edff_q0 |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
 
