@@ -265,7 +265,7 @@ csl_tap's MP_CAP fills its four sites, because its width is the PMOS finger limi
 
 Every stage runs on a unit current of 8 uA, which csl_bias copies from an IREF of 8 uA. MP_SRC is two fingers of W 0.8 um and L 1.5 um (W 1.6 um), MN_DIODE is W 0.30 um and MN_IN W 1.56 um, both at L 0.26 um, which gives Gv = 5.2. A two-deep branch is two legs of 1.56 um devices. The diode is the narrowest finger that holds a contact, and it keeps the input's length because the kit's NMOS threshold falls with length. The sizes come from the sizing study (doc/sizing.csv and doc/model.md), which chose them for the nm_h_mismatch row. The 0.26 um lengths halve the threshold mismatch of the 0.13 um pair by area, and the doubled current raises NM_H, while a larger Gv would need three legs a branch in csl_dffr_1, which the planner does not route. csl_dffr_1's seven stages stand half a site apart, which the router needs to carry its nets between them. Its NMOS networks set its width, so its CDL also declares a VBP capacitor (MP_DCAP0, W 0.8 um, L 1.955 um, drain, source and body on VDD), which the synthesiser places after the route in the widest free span of the PMOS band, Act.b from the sources on both sides. L fills that span, and one grid step more is refused (tests/test_synth.tcl). A capacitor that fits no free span stops the synthesiser with a message naming it. No second capacitor is declared. With the earlier clock path, a second one made the operating point of benches/hold.sp at ss, 1.08 V, -40 C fail to converge (plan:bench:hold_operating_point), and a second one has not been tried with this clock path.
 
-A cell of several stages is planned in the order of its stages along the row that the planner's quick score ranks best: the most nets over one point of the channel first, then their summed span. The orders are grown one stage at a time, and at each length only the 5040 best prefixes go on (order_beam in synth/planner.tcl), so a length scores at most 5040 times the stages left. Up to seven stages no order is dropped and the search is the whole one, with ties in the order of the stage names, so csl_dffr_1 keeps the order that the enumeration of every permutation gave, and tests/test_synth.tcl compares both. The ten-stage case tests/cases/cdl/ten_stages.cdl scores 111700 orders and plans in about 40 s on one core, and csl_dffr_1 plans in about 6 s. The twelve best orders are then placed and probe-routed in turn, and the stages are spread half a site further apart each round in which none routes. When a net fails to route, the stages beside each stage with a pad on that net become neighbours to avoid, and the orders still to try are ranked by how many of those neighbour pairs they hold, which took the ten-stage case from eight tries to three. Every round first takes only the orders that leave the cell narrow enough to stand between two tap columns of a block: columns at most twice the lesser of LU.a and LU.b plus a csl_tap apart, on whole sites (87 sites on the kit's table), less the tap's four sites, which leaves 83 sites (max_cell_width in tech/template.tcl). An order wider than that is not routed and not counted as tried. Only when no spread of the twelve orders routes within 83 sites are the wider orders tried, in the same rounds, and the synthesiser then prints a warning that the cell does not fit between a block's tap columns. On the kit's table every cell fits; on the raised table csl_edff_1 comes out 86 sites wide with that warning.
+A cell of several stages is planned in the order of its stages along the row that the planner's quick score ranks best: the most nets over one point of the channel first, then their summed span. The orders are grown one stage at a time, and at each length only the 5040 best prefixes go on (order_beam in synth/planner.tcl), so a length scores at most 5040 times the stages left. Up to seven stages no order is dropped and the search is the whole one, with ties in the order of the stage names, so csl_dffr_1 keeps the order that the enumeration of every permutation gave, and tests/test_synth.tcl compares both. The ten-stage case tests/cases/cdl/ten_stages.cdl scores 111700 orders and plans in 48 s on one idle core, and csl_dffr_1 plans in 2.3 s, csl_dffs_1 in 2.9 s and csl_edff_1 in 9.5 s (tclsh on the planner alone at the commit that moved D ahead in the hold bench; the planner before the beam search took 2.1, 2.7 and 11.9 s for the three flip-flops on the same core). The twelve best orders are then placed and probe-routed in turn, and the stages are spread half a site further apart each round in which none routes. When a net fails to route, the stages beside each stage with a pad on that net become neighbours to avoid, and the orders still to try are ranked by how many of those neighbour pairs they hold, which took the ten-stage case from eight tries to three. Every round first takes only the orders that leave the cell narrow enough to stand between two tap columns of a block: columns at most twice the lesser of LU.a and LU.b plus a csl_tap apart, on whole sites (87 sites on the kit's table), less the tap's four sites, which leaves 83 sites (max_cell_width in tech/template.tcl). An order wider than that is not routed and not counted as tried. Only when no spread of the twelve orders routes within 83 sites are the wider orders tried, in the same rounds, and the synthesiser then prints a warning that the cell does not fit between a block's tap columns. On the kit's table every drawn cell fits; on the raised table csl_edff_1 comes out 86 sites wide with that warning, and so does the ten-stage test case (89 sites).
 
 The synthesiser stops with a message that names the device or net, and writes no view, when a pull-down gate is on a net that no stage drives and no port carries, when a device name is used twice, when .PININFO and the .SUBCKT line name different pins, and when the PMOS from VDD into a stage output (its MP_SRC) has its gate off VBP. tests/cases/cdl holds a case of each, which tests/test_synth.tcl runs through the planner and through the Magic driver.
 
