@@ -17,6 +17,15 @@ EDGE_NS = 15.0
 STOP_NS = EDGE_NS + 9.0
 QUICK_NS = 0.1
 
+# Removal runs twice, with CLK low until the tested edge and with a CLK
+# pulse (LOAD_NS) while the asynchronous pin is active. Released early, the
+# pin leaves the master's M to resolve late, on a side that the clock's
+# history decides, so Q can stay cleared in one run and not in the other.
+# A release passes only when, in both runs, M also stays within
+# MASTER_SHARE of the swing from its cleared level, under the 20 % at which
+# the library's slew measure starts an edge.
+MASTER_SHARE = 0.2
+
 # Bisection: the first brackets, the half width of a bracket seeded from a
 # neighbour, and the width at which a search stops
 FIRST = (-2.0, 4.0)
@@ -65,6 +74,16 @@ class ConstraintError(Exception):
 
 def is_pulse(case):
     return case[0] in PULSES
+
+
+def variants(case):
+    """Runs of a case, each False or True for a CLK pulse during the asynchronous pin's active phase"""
+    return (False, True) if case[0] == "removal" else (False,)
+
+
+def probes(case):
+    """Nodes that a case's run writes: Q, and the master's M for removal"""
+    return ("v(q)", "v(xdut.m)") if case[0] == "removal" else ("v(q)",)
 
 
 def load_index(case):
@@ -130,7 +149,7 @@ def source(name, node, pairs):
     return f"{name} {node} 0 pwl({' '.join(f'{moment:.6f}n {level:.6g}' for moment, level in pairs)})\n"
 
 
-def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None):
+def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None, pulsed=False):
     """CLK, D, asynchronous pin and enable events of one run, by node
 
     Setup and hold move D (or the enable) value ns before or after CLK's
@@ -139,9 +158,12 @@ def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None
     swings of its two edges. The asynchronous pin, RESET_B by default
     (clear) or SET_B (preset), is active until 1 ns and gives Q its first
     level. Without one, or where Q must start at the other level, a CLK
-    pulse from 3 to 8.5 ns loads it.
+    pulse at LOAD_NS loads it. pulsed gives a removal run the same CLK
+    pulse while the pin is still active.
     """
     name, edge, before, after = case
+    if pulsed not in variants(case):
+        raise ConstraintError(f"case {case} has no run with a CLK pulse")
     clk_ramp, pin_ramp = clk_slew * RAMP, pin_slew * RAMP
     initial = {"clear": 0, "preset": 1, None: None}[kind]
     loads = initial is None or bool(before) != bool(initial)
@@ -188,6 +210,8 @@ def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None
         data = [] if kind == "preset" else [(DATA_NS, voh, QUICK_NS)]
         moment = EDGE_NS - value if name == "recovery" else EDGE_NS + value
         held = [(moment, voh, pin_ramp)]
+        if pulsed:
+            clk = [(LOAD_NS[0], voh, QUICK_NS), (LOAD_NS[1], vol, QUICK_NS), (EDGE_NS, voh, clk_ramp)]
     elif name == "clk_high":
         # Q goes to the other level at the edge, and CLK falls value ns later
         if loads:
@@ -216,11 +240,13 @@ def stimuli(case, clk_slew, pin_slew, value, vol, voh, kind="clear", enable=None
     return waves
 
 
-def case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value, max_step_ps=20):
+def case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value, max_step_ps=20, pulsed=False):
     """One run of a case at a value in ns"""
     level = levels(corner)
     pin, kind = flop_async(cell)
-    waves = stimuli(case, clk_slew, pin_slew, value, level["vol"], level["voh"], kind, cell["ff"].get("enable"))
+    waves = stimuli(case, clk_slew, pin_slew, value, level["vol"], level["voh"], kind, cell["ff"].get("enable"),
+                    pulsed)
+    written = " ".join(probes(case))
     text = preamble(f"{cell['name']} {case[0]} {case[1]} at {corner['name']}", corner, netlists)
     text += decks.BIAS
     for node, pairs in waves.items():
@@ -231,23 +257,24 @@ def case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value, max_step_
 .control
 set noaskquit
 tran 5p {STOP_NS}n 0 {max_step_ps}p
-linearize v(q)
+linearize {written}
 set wr_singlescale
-wrdata q.txt v(q)
+wrdata q.txt {written}
 .endc
 .end
 """
     return text
 
 
-def read_trace(path):
+def read_trace(path, width=1):
+    """Rows of time and width node values"""
     rows = []
     for line in path.read_text().splitlines():
         words = line.split()
         try:
-            if len(words) != 2:
+            if len(words) != 1 + width:
                 raise ValueError
-            rows.append((float(words[0]), float(words[1])))
+            rows.append(tuple(float(word) for word in words))
         except ValueError:
             raise ConstraintError(f"{path}: unreadable '{line}'") from None
     if len(rows) < 100:
@@ -262,21 +289,28 @@ def judge(path, case, reference, corner, slew):
     for its pulse) starts its ramp of the given slew. Q must start on its
     old level and end on the level that the case expects. Where Q changes,
     it must cross its half swing no later than the reference delay plus
-    10% after that edge's half swing; where it must not (removal), it must
-    stay on the near side of its half swing throughout.
+    10% after that edge's half swing. Where it must not (removal), it must
+    stay on the near side of its half swing throughout, and the master's M
+    within MASTER_SHARE of the swing from that same level.
     """
     kind, edge, before, after = case
-    mid = levels(corner)["mid"]
-    rows = read_trace(path)
+    level = levels(corner)
+    mid = level["mid"]
+    rows = read_trace(path, len(probes(case)))
     start = (EDGE_NS - slew * RAMP / 2 - 0.05) * 1e-9
-    window = [(moment, value) for moment, value in rows if moment >= start]
+    window = [row for row in rows if row[0] >= start]
     if not window:
         raise ConstraintError(f"{path}: the trace ends before {start:g} s")
     if (window[0][1] > mid) != bool(before) or (window[-1][1] > mid) != bool(after):
         return False
     if before == after:
-        return all((value > mid) == bool(after) for _, value in window)
-    for moment, value in window:
+        if kind == "removal":
+            margin = MASTER_SHARE * (level["voh"] - level["vol"])
+            bound = level["voh"] - margin if after else level["vol"] + margin
+            if not all((row[2] > bound) == bool(after) for row in window):
+                return False
+        return all((row[1] > mid) == bool(after) for row in window)
+    for moment, value, *_ in window:
         if (value > mid) == bool(after):
             return moment - EDGE_NS * 1e-9 <= 1.1 * reference
     return False
@@ -337,18 +371,22 @@ def table(cell, corner, netlists, case, references, folder):
         def evaluate(value, index=index, clk_slew=clk_slew, pin_slew=pin_slew, edge_slew=edge_slew,
                      reference=reference):
             nonlocal seconds, count
-            count += 1
-            place = folder / f"{case[0]}_{case[1]}_{''.join(map(str, index))}_{count}"
-            try:
-                _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value))
-            except run.RunError:
-                # A run can stop on a too small timestep at its very end; run it again with a finer step
-                if "Timestep too small" not in (place / "deck.log").read_text(errors="replace"):
-                    raise
-                _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value,
-                                                        RETRY_STEP_PS))
-            seconds += used
-            return judge(place / "q.txt", case, reference, corner, edge_slew)
+            for pulsed in variants(case):
+                count += 1
+                place = folder / f"{case[0]}_{case[1]}_{''.join(map(str, index))}_{count}{'_pulsed' * pulsed}"
+                try:
+                    _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value,
+                                                            pulsed=pulsed))
+                except run.RunError:
+                    # A run can stop on a too small timestep at its very end; run it again with a finer step
+                    if "Timestep too small" not in (place / "deck.log").read_text(errors="replace"):
+                        raise
+                    _, used = run.simulate(place, case_deck(cell, corner, netlists, case, clk_slew, pin_slew, value,
+                                                            RETRY_STEP_PS, pulsed))
+                seconds += used
+                if not judge(place / "q.txt", case, reference, corner, edge_slew):
+                    return False
+            return True
 
         first = FIRST_PULSE if is_pulse(case) else FIRST
         bracket = first if seed is None else (seed - SEEDED_NS, seed + SEEDED_NS)

@@ -581,3 +581,26 @@ and V5 belong to other parts of the plan.
        clock to Q, clear, setup and hold tables. Each table of delays is
        swept in one ngspice process, and each constraint table is found by
        bisection with its brackets seeded from a neighbour.
+
+Findings after landing
+----------------------
+
+Each row below is a fault found in the landed library, with its fix and the
+check that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 31 31
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - csl_dffr_1's removal sat on the master's metastable point, so after
+       a CLK pulse during reset a release at the table took D.
+     - high
+     - Removal keeps M within 20% of its swing, with and without that
+       pulse.
+     - removal_dffr_held and removal_dffs_held.

@@ -16,8 +16,8 @@ CASE = ROOT / "tests/cases/bias_start/csl.toml"
 NO_START = {("vbp_cap.sp", "vbpb"), ("bias.sp", "vbpup")}
 
 # Supplies of the benches, and the bias nodes on each
-SUPPLIES = {"vdd": [("iref", "vbp")], "vdrv": [("irefdrv", "vbpdrv")], "vnet": [("iref", "vbp")],
-            "vcsl": [("c_iref", "vbp")]}
+SUPPLIES = {"vdd": [("iref", "vbp"), ("iref_r", "vbp_r"), ("iref_s", "vbp_s")], "vdrv": [("irefdrv", "vbpdrv")],
+            "vnet": [("iref", "vbp")], "vcsl": [("c_iref", "vbp")]}
 
 
 def say(text):
@@ -55,8 +55,9 @@ def nominal(guard):
         if f"v({supply})" in guard:
             voltages[supply] = 1.2
             for iref, vbp in pairs:
-                voltages[iref] = 0.55
-                voltages[vbp] = 0.45
+                if f"v({vbp})" in guard:
+                    voltages[iref] = 0.55
+                    voltages[vbp] = 0.45
     return voltages
 
 
@@ -92,6 +93,8 @@ class Guard(unittest.TestCase):
                 if f"v({supply})" not in guard:
                     continue
                 for iref, vbp in pairs:
+                    if f"v({vbp})" not in guard:
+                        continue
                     for node, value, expected in ((vbp, 1.201, 0), (vbp, 1.199, 1), (vbp, -0.001, 0),
                                                   (vbp, 0.001, 1), (iref, 1.201, 0), (iref, 1.199, 1)):
                         voltages = nominal(guard)

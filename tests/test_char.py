@@ -330,18 +330,104 @@ class Constraints(unittest.TestCase):
         with self.assertRaisesRegex(constraints.ConstraintError, "before D has moved"):
             constraints.stimuli(case, 0.15, 0.15, limit + 0.01, 0.02, 0.57)
 
+    def write_qm(self, name, rows):
+        SCRATCH.mkdir(parents=True, exist_ok=True)
+        path = SCRATCH / name
+        path.write_text("".join(f" {moment:.6e} {q:.6e} {m:.6e}\n" for moment, q, m in rows))
+        return path
+
+    def removal_trace(self, q_level, m_level, q_glitch=None, m_glitch=None, q_end=None):
+        """Q and M at their levels, each with an optional glitch level at 23 ns, 10 ps apart"""
+        rows = []
+        for index in range(round(constraints.STOP_NS * 100)):
+            moment = index * 1e-11
+            near = abs(moment - 23e-9) < 0.1e-9
+            q = q_glitch if near and q_glitch is not None else q_level
+            if q_end is not None and moment >= 22e-9:
+                q = q_end
+            rows.append((moment, q, m_glitch if near and m_glitch is not None else m_level))
+        return rows
+
     def test_judge_removal(self):
-        say("removal passes while Q stays low, and fails on a glitch past the half swing or a Q that ends high")
+        say("removal passes while Q stays on its cleared half and M within 20 % of the swing, and fails past either")
         corner = corners.corners()["tt"]
+        level = decks.levels(corner)
+        mid, swing = level["mid"], level["voh"] - level["vol"]
+        low = level["vol"] + constraints.MASTER_SHARE * swing
+        high = level["voh"] - constraints.MASTER_SHARE * swing
+        clear, preset = ("removal", "rise", 0, 0), ("removal", "rise", 1, 1)
+        cases = (("quiet", clear, self.removal_trace(0.02, 0.02), True),
+                 ("q past the half swing", clear, self.removal_trace(0.02, 0.02, q_glitch=mid + 0.001), False),
+                 ("q under the half swing", clear, self.removal_trace(0.02, 0.02, q_glitch=mid - 0.001), True),
+                 ("m past 20 %", clear, self.removal_trace(0.02, 0.02, m_glitch=low + 0.001), False),
+                 ("m under 20 %", clear, self.removal_trace(0.02, 0.02, m_glitch=low - 0.001), True),
+                 ("q ends high", clear, self.removal_trace(0.02, 0.02, q_end=0.57), False),
+                 ("set, quiet", preset, self.removal_trace(0.57, 0.57), True),
+                 ("set, m past 20 %", preset, self.removal_trace(0.57, 0.57, m_glitch=high - 0.001), False),
+                 ("set, m under 20 %", preset, self.removal_trace(0.57, 0.57, m_glitch=high + 0.001), True),
+                 ("set, q past the half swing", preset, self.removal_trace(0.57, 0.57, q_glitch=mid - 0.001), False))
+        for label, case, rows, good in cases:
+            with self.subTest(label=label):
+                path = self.write_qm("removal.txt", rows)
+                self.assertEqual(constraints.judge(path, case, 2e-9, corner, 0.15), good)
+
+    def test_judge_removal_without_master(self):
+        say("a removal trace without M's column fails")
+        corner = corners.corners()["tt"]
+        path = self.write_q("no_master.txt", self.q_trace(2.0, end=0.02))
+        with self.assertRaisesRegex(constraints.ConstraintError, "unreadable"):
+            constraints.judge(path, ("removal", "rise", 0, 0), 2e-9, corner, 0.15)
+
+    def test_removal_runs(self):
+        say("removal runs without and with a CLK pulse while RESET_B is low, and writes M; other cases run once")
+        low, high = 0.02, 0.57
         case = ("removal", "rise", 0, 0)
-        mid = decks.levels(corner)["mid"]
-        quiet = self.q_trace(2.0, end=0.02)
-        self.assertTrue(constraints.judge(self.write_q("quiet.txt", quiet), case, 2e-9, corner, 0.15))
-        glitch = [(moment, mid + 0.01 if abs(moment - 23e-9) < 0.1e-9 else value) for moment, value in quiet]
-        self.assertFalse(constraints.judge(self.write_q("glitch.txt", glitch), case, 2e-9, corner, 0.15))
-        below = [(moment, mid - 0.01 if abs(moment - 23e-9) < 0.1e-9 else value) for moment, value in quiet]
-        self.assertTrue(constraints.judge(self.write_q("below.txt", below), case, 2e-9, corner, 0.15))
-        self.assertFalse(constraints.judge(self.write_q("rose.txt", self.q_trace(2.0)), case, 2e-9, corner, 0.15))
+        self.assertEqual(constraints.variants(case), (False, True))
+        self.assertEqual(constraints.variants(("setup", "rise", 0, 1)), (False,))
+        plain = constraints.stimuli(case, 0.15, 0.15, 0.7, low, high)
+        pulsed = constraints.stimuli(case, 0.15, 0.15, 0.7, low, high, pulsed=True)
+        quick = constraints.QUICK_NS / 2
+        self.assertEqual([level for _, level in plain["clk"]], [low, low, high])
+        self.assertEqual(pulsed["clk"][1:5], [(constraints.LOAD_NS[0] - quick, low), (constraints.LOAD_NS[0] + quick, high),
+                                             (constraints.LOAD_NS[1] - quick, high), (constraints.LOAD_NS[1] + quick, low)])
+        self.assertEqual(pulsed["clk"][-1], plain["clk"][-1])
+        self.assertEqual(pulsed["reset_b"], plain["reset_b"])
+        self.assertGreater(pulsed["reset_b"][1][0], constraints.LOAD_NS[1])
+        preset = constraints.stimuli(("removal", "rise", 1, 1), 0.15, 0.15, -0.7, low, high, "preset", pulsed=True)
+        self.assertEqual(preset["set_b"][1][1], low)
+        self.assertEqual(len(preset["clk"]), len(pulsed["clk"]))
+        with self.assertRaisesRegex(constraints.ConstraintError, "no run with a CLK pulse"):
+            constraints.stimuli(("recovery", "rise", 0, 1), 0.15, 0.15, 0.7, low, high, pulsed=True)
+        corner = corners.corners()["tt"]
+        cell = cells.describe("csl_dffr_1")
+        self.assertIn("wrdata q.txt v(q) v(xdut.m)", constraints.case_deck(cell, corner, [], case, 0.15, 0.15, 0.7))
+        self.assertIn("wrdata q.txt v(q)\n", constraints.case_deck(cell, corner, [], ("setup", "rise", 0, 1),
+                                                                   0.15, 0.15, 0.7))
+
+    def test_removal_both_runs(self):
+        say("a removal passes only where both runs pass, whichever of the two passes later")
+        corner = corners.corners()["tt"]
+        cell = cells.describe("csl_dffr_1")
+        case = ("removal", "rise", 0, 0)
+        decks_run = {}
+        saved = run.simulate, constraints.case_deck, constraints.judge
+        try:
+            # Each run's value and variant travel from the deck to the judge by its folder
+            constraints.case_deck = lambda *arguments, pulsed=False, **rest: (arguments[6], pulsed)
+            run.simulate = lambda place, text: (decks_run.__setitem__(place, text), 1.0)
+            for plain, pulsed in ((0.5, 1.0), (1.0, 0.5)):
+                with self.subTest(plain=plain, pulsed=pulsed):
+                    def judge(path, case, reference, corner, slew, plain=plain, pulsed=pulsed):
+                        value, with_pulse = decks_run[path.parent]
+                        return value >= (pulsed if with_pulse else plain)
+                    constraints.judge = judge
+                    values, _, count = constraints.table(cell, corner, [], case, [2e-9, 2e-9], SCRATCH / "both")
+                    self.assertEqual(len(values), 4)
+                    for value in values.values():
+                        self.assertGreaterEqual(value, 1.0)
+                        self.assertLessEqual(value - 1.0, constraints.WIDTH_SHARE * value)
+        finally:
+            run.simulate, constraints.case_deck, constraints.judge = saved
 
     def test_references(self):
         say("every constraint is judged at the smallest load, a reset pulse on the clear delay")

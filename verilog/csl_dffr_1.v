@@ -24,7 +24,7 @@ module csl_dffr_1 (Q, CLK, D, RESET_B);
 		$width(negedge CLK, 3.0000);
 		$width(posedge CLK, 2.2938);
 		$width(negedge RESET_B, 1.9375);
-		$recrem(posedge RESET_B, posedge CLK, 2.4437, 0.5998);
+		$recrem(posedge RESET_B, posedge CLK, 2.4437, 1.6250);
 		$setuphold(posedge CLK, negedge D, 1.5625, 0.1313);
 		$setuphold(posedge CLK, posedge D, 2.6187, 0.3078);
 	endspecify

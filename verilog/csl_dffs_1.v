@@ -24,7 +24,7 @@ module csl_dffs_1 (Q, CLK, D, SET_B);
 		$width(negedge CLK, 2.6250);
 		$width(posedge CLK, 2.2563);
 		$width(negedge SET_B, 1.2500);
-		$recrem(posedge SET_B, posedge CLK, 2.2562, -0.2391);
+		$recrem(posedge SET_B, posedge CLK, 2.2562, -0.1328);
 		$setuphold(posedge CLK, negedge D, 1.7031, 0.0406);
 		$setuphold(posedge CLK, posedge D, 2.2500, 0.3473);
 	endspecify

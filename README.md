@@ -49,7 +49,7 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 
 The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows of csl_inv_1 are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay). A block drives such loads with csl_inv_2, whose rows bind at 1.0 ns. Each delay is taken between the crossings of half the swing of the input and of the output.
 
-Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same five corners.
+Six more benches judge csl_bias, csl_tap, csl_tie and the flip-flops at the same five corners.
 
 | Bench | Prints | Rows |
 |---|---|---|
@@ -58,8 +58,11 @@ Five more benches judge csl_bias, csl_tap, csl_tie and csl_dffr_1 at the same fi
 | benches/tie.sp | HI and LO of csl_tie, each loading one csl_inv_1, beside VOH and VOL of a stage driven by a like stage, and their margins to VIH and VIL of the stage they drive | tie_hi, tie_lo (at most 5 mV short of VOH and VOL), tie_nm_h, tie_nm_l (above 0 V) |
 | benches/register.sp | two csl_dffr_1 as a shift register with both CLK pins on one clock driver, D1 from a fixed 7-bit LFSR pattern through a csl_inv_1 and Q2 into a csl_inv_1, over 40 checked cycles: the wrong bits of Q2 with csl_inv_1 as the driver at 100 MHz and with csl_buf_1 at 200 MHz, and the greatest clock to Q of the first flip-flop, Q rising and Q falling, between half-swing crossings of its CLK pin and Q (benches/register.py); two more registers of csl_dffs_1 and csl_edff_1 at 100 MHz, each on a csl_inv_1 of its own | register_100mhz (0 wrong bits), register_200mhz (0, stretch), clock_to_q_rise and clock_to_q_fall (at most 2.0 ns at ss_cold, stretch), register_dffs_100mhz and register_edff_100mhz (0 wrong bits) |
 | benches/hold.sp | whether csl_dffr_1, csl_dffs_1 and csl_edff_1 hold Q = 1 and Q = 0 across three falling CLK edges with 20 fF more on its CKB node (10 fF for each of its unit currents), with Q alone and with Q into eight csl_inv_1, while D is the complement of Q from 7 ns before each falling edge to 7 ns after it at its sources, and must stand beyond VIH or VIL from 1 ns before the edge; csl_dffs_1 and csl_edff_1 in the same four places. Each D line drives six D pins, whose edge takes about 4 ns at ss, 1.08 V, -40 C. With the sources 5 ns ahead, mismatch sample 26 at that corner had D at 0.5489 V, 1.1 mV under VIH, still rising at the read, and Q held; the 82-site csl_edff_1 had slowed that edge by 3.3 mV there. With 7 ns the least D high over the 30 samples is 0.6227 V | hold_q1, hold_q0, hold_dffs_q1, hold_dffs_q0, hold_edff_q1, hold_edff_q0 |
+| benches/removal.sp, run by benches/removal.py | whether csl_dffr_1 stays cleared and csl_dffs_1 stays set to the end of a 50 ns run with RESET_B or SET_B released the corner's Liberty removal after the CLK edge at 30 ns, at its table point of 0.15 ns on CLK and on the pin. CLK is high from 10 to 18 ns while the pin is low, as a clock that runs through the reset gives, D is at the level that the edge would load, Q is at 4.3 fF, and each flip-flop has a csl_bias of its own on an ideal IREF. It also prints each removal and M's farthest move from its cleared level after the edge, as a share of the swing | removal_dffr_held, removal_dffs_held |
 
 The hold bench drives every pin through two csl_inv_1 from a rail source, and each flip-flop's CLK from its own csl_inv_1, so every edge has the shape it has in a block. A figure is 1 only when Q stays beyond the receiving stage's unity-gain point (VIH for Q = 1, VIL for Q = 0) over the whole run and D was at the complement of Q at the first and the last falling edge, which shows that the race of the second review was run. The planted fault dffr_no_slave_consensus removes the slave's consensus legs (M & Q) from the CDL, and the sign-off's faults check confirms that hold_q1 then fails. The extra load on CKB widens the gap after CLK falls, in which only M & Q holds the slave. On a clock inverter of two unit currents a load widens that gap half as much as on one of one unit current, so the bench loads CKB with 20 fF, 10 fF for each unit current as it had on the unit clock inverter. In `signoff sim signoff/csl.toml hold --at ckb_load=10f,20f,30f` at eca32b7, the flip-flop holds at every corner and every load, and the faulted copy fails hold_q1 at ss, 1.08 V, -40 C and at ff, 1.32 V, -40 C with 20 fF, and at no corner with 10 fF. The rows hold_q1_mismatch and hold_q0_mismatch run the bench on 30 mismatch samples at ss, 1.08 V, -40 C, and every sample must hold.
+
+benches/removal.py runs as a command of the sign-off on the netlists that it extracts. It reads the removal of RESET_B and SET_B from lib/skelvo_csl_CORNER.lib, and it exits with an error when the table or its point of 0.15 ns is missing, the run fails, or the trace does not show the CLK pulse, the tested edge and one release. At each flip-flop's table value M moved 18.3 to 19.9% of the swing over the five corners (`signoff sim signoff/csl.toml removal` at the commit that judged removal on the master's M), just inside the characteriser's 20% in a run of other timing. tests/test_removal.py checks the table point on a case of unequal values, Q 1 mV either side of its half swing for a clear and a set, M's excursion against hand values and these refusals.
 
 `make holdtime` measures the hold of csl_dffr_1's D in a bench of the hold bench's form and compares it with the typical Liberty. In benches/hold_time.sp one flip-flop has D and RESET_B each driven through two csl_inv_1 from a rail source, CLK through a csl_inv_1 of its own behind a like stage, and Q into one csl_inv_1. D rising after the CLK edge is tested with Q going from 1 to 0, and D falling with Q going from 0 to 1, the cases of the Liberty's rise_constraint and fall_constraint. benches/hold_time.py first runs each case with D's edge 6 ns after CLK's, which gives the bench's own clock to Q and the delays of the two stages in front of each pin. It then bisects the time from CLK's half swing to D's at the pins to 10 ps with the characteriser's criterion (Liberty), in at most 24 runs a case. The Liberty's hold table is interpolated bilinearly at the CLK and D slews of the least passing run, and a slew outside the table's index is refused. A bench hold agrees when it lies within max(50 ps, 15%) of the Liberty's value. The script exits with 1 on a miss that signoff/pending does not list under plan:liberty:hold_time, and also when that row stands while both edges agree, and with 2 when it cannot judge: a missing or garbled Liberty, log or trace, a failed ngspice run, a bisection that does not close, or a Liberty characterised on another netlist of csl_dffr_1. tests/test_hold_time.py checks the interpolation against a hand value, the bar, the table of each D edge and these refusals.
 
@@ -167,15 +170,15 @@ lib/skelvo_csl_CORNER.lib holds the Liberty of each of the five corners, written
 
 Each cell is simulated with csl_bias on an ideal IREF at the corner's unit current feeding VBP, so every figure holds for that IREF. Every input is a straight ramp between the corner's csl_vol and csl_voh. Delays are taken at 50% and slews from 20 to 80% of that swing at the input, and of the swing that the output settles to at the output, which is within a few mV of the same levels. signoff's arcs check reads the Liberty's 50, 20 and 80% as shares of those swings, and a header comment in each file says so. The tables are 5 input slews (0.05, 0.15, 0.5, 1.5 and 4 ns, from the fastest falling edge to the slowest rising one at ss_cold) by 5 loads of one to sixteen unit inputs (4.3 fF, csl_inv_1's pin A at tt, to 68.8 fF). One ngspice process sweeps each table with `alterparam`, both edges in one run, and the jobs of all corners run in parallel, one thread each.
 
-A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. csl_dffs_1 has a preset table in place of the clear one, SET_B falling to Q rising, and its sequence starts set, so Q falls at the first CLK edge, rises at the second, falls at the third and is set again. csl_edff_1 has no clear or preset, so a short CLK pulse with D low gives Q its first level, and DE is held high through its clock to Q tables. Its Liberty also has setup and hold of DE, rising and falling: DE rising must come a setup ahead of the edge for Q to take a D of the other level, and must stay low for a hold after it for Q to keep its level, and DE falling the reverse. Each DE case runs twice, once with Q low and D high and once with Q high and D low, and the table holds the larger of the two at each point, as a CLK pulse width holds the wider of its two Q edges. The constraints of every flip-flop are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. Removal passes while Q stays on the cleared side of its half swing through the CLK edge. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
+A CSL stage draws its unit current in every state, so the leakage figures of each cell are its own stages' supply current times VDD, metered on the cell's supply apart from the fixture's. The internal energy of an output edge is what it draws from VDD beyond that static power, less half of the load's C VDD squared. A power tool adds that half for every edge of a net, while a CSL output is charged by its steered source current, so a rise and a fall together come to about -C VDD squared and the tool's total comes out right. csl_dffr_1 is in every Liberty with its function (an `ff` group cleared by RESET_B), its pin capacitances, clock to Q tables for Q rising and falling and a RESET_B to Q (clear) table, each by the slew of CLK or RESET_B and the load on Q. One ngspice process sweeps the 25 points, and in each point Q rises at one CLK edge, falls at the next, rises again and is cleared by RESET_B, with D changing 6 ns after each falling CLK edge. csl_dffs_1 has a preset table in place of the clear one, SET_B falling to Q rising, and its sequence starts set, so Q falls at the first CLK edge, rises at the second, falls at the third and is set again. csl_edff_1 has no clear or preset, so a short CLK pulse with D low gives Q its first level, and DE is held high through its clock to Q tables. Its Liberty also has setup and hold of DE, rising and falling: DE rising must come a setup ahead of the edge for Q to take a D of the other level, and must stay low for a hold after it for Q to keep its level, and DE falling the reverse. Each DE case runs twice, once with Q low and D high and once with Q high and D low, and the table holds the larger of the two at each point, as a CLK pulse width holds the wider of its two Q edges. The constraints of every flip-flop are found by bisection on the time between the half swings of the two pins, with each bracket seeded from its table neighbour and closed to 2 ps or 5%, the sign-off's bar for a figure. Setup and hold of D (for D rising and falling) and recovery and removal of RESET_B's rising edge against CLK are tables by the CLK slew and the constrained pin's slew at 0.15 and 1.5 ns. The least CLK high, CLK low and RESET_B low pulse widths are tables by that pin's slew, and a CLK pulse width is the wider of the Q rising and Q falling runs. Every constraint is taken with Q at the smallest load of the tables (4.3 fF), where the sign-off's arcs check simulates it. A Liberty pulse width has no load index, and the slave holds Q through Q itself, so a heavily loaded Q needs a longer CLK high phase. With Q at 68.8 fF the CLK high pulse came to 2.375 ns at tt and 3.5 ns at ss, 1.08 V, -40 C (0.15 ns slew, a run of `make lib` on the tree before the commit that added these tables), against 1.094 ns at both corners with Q at 4.3 fF, and the sign-off's check found the cell still working 30% short of the 68.8 fF figures at 4.3 fF (plan:review:pulse_width_load). A value passes when Q starts at its old level, ends at the level that the case expects, and crosses its half swing no later than the clock to Q table's value plus 10% after the edge (the clear table's for the RESET_B pulse). A D or RESET_B that arrives late enough to slow Q by more than that counts as too late, because a block's timing would see the slower Q, not a stored bit. The criterion makes the setup longer than a count of wrong bits would, which the period comparison of Block timing shows. Removal runs twice, once with CLK low until the edge and once with a CLK pulse while RESET_B (SET_B) is still low, as a clock that runs through the reset gives. A release passes when in both runs Q stays on the cleared side of its half swing through the CLK edge and the master's M stays within 20% of the swing from its cleared level, short of where the library's slew measure starts an edge. A pin released earlier can leave M to resolve late, on a side that the clock's history decides, so Q alone would put the table on that point. Every cell group records the SHA-256 of the extracted netlist it was characterised on, and tests/test_char.py compares it with a fresh `signoff extract` at every corner and fails on a copy with one capacitor changed.
 
-`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. With csl_dffs_1 and csl_edff_1 it prints 198.6 core-minutes on eight workers, 26.8 minutes of wall time. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each corner runs about 290 constraint simulations of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
+`make lib` printed 6.7 and 7.8 core-minutes of ngspice for the five corners in two runs on this machine, and 1.6 for the typical corner alone, at the commit that added the characteriser. With csl_dffr_1's clock to Q, clear, setup and hold tables it printed 29.8 for the five corners and 5.7 for the typical one. With the recovery, removal and pulse width tables it prints 68.5 core-minutes for the five corners on eight workers, where two jobs share each physical core, and 75.1 on four workers before the constraint runs were shortened from 32 to 24 ns. With csl_dffs_1 and csl_edff_1, and removal run with and without a CLK pulse during the reset, it printed 110.3 core-minutes on seven workers and took 16.8 minutes of wall time on an otherwise idle machine of eight cores, at the commit that judged removal on the master's M. That is over the plan's budget of 60 (plan:ci:characterisation_time). Each flip-flop runs about 300 to 470 constraint simulations a corner, of 2 to 3 s each, and the 2 ps bar makes the tables of near-zero values (hold and removal) the longest. lctime and CharLib from PyPI were read and not used, because both characterise CMOS cells with inputs driven between the supply rails and lctime recognises a cell's function from its pull-up and pull-down networks, whereas a CSL input must swing between csl_vol and csl_voh with a csl_bias fixture and a CSL stage has a current source and a diode where the pull-up network would be. liberty-parser is not used either, because the project only reads back the few tables of its own files and the kit's, which char/verilog.py and char/kit.py do with a brace matcher that tests/test_char.py covers.
 
 `python3 -m char.kit` prints each cell's delay at 0.5 ns input slew and 17.2 fF load and its static power beside the kit's nearest cell, from both Liberty files, at tt, ss and ff_cold, the corners that the kit ships. At tt csl_inv_1 rises in 0.608 ns and falls in 0.463 ns against 0.203 and 0.197 ns for sg13g2_inv_1, and draws 9.54 uW in every state against the kit cell's 0.063 nW of leakage.
 
 ### Flip-flop beside the kit
 
-`python3 -m char.kit` also prints csl_dffr_1's clock to Q, constraints and least pulse widths beside sg13g2_dfrbp_1's, with 0.15 ns on CLK, D and RESET_B and 17.2 fF on Q. A pair gives Q rising and falling for clock to Q, D rising and falling for setup and hold, and the high and low phase for CLK. The kit ships no slow corner at -40 C, so ss, 1.08 V, -40 C stands beside the kit's slow corner at 1.08 V and 125 C. These figures are from the Liberty files of the commit that added the recovery, removal and pulse width tables.
+`python3 -m char.kit` also prints csl_dffr_1's clock to Q, constraints and least pulse widths beside sg13g2_dfrbp_1's, with 0.15 ns on CLK, D and RESET_B and 17.2 fF on Q. A pair gives Q rising and falling for clock to Q, D rising and falling for setup and hold, and the high and low phase for CLK. The kit ships no slow corner at -40 C, so ss, 1.08 V, -40 C stands beside the kit's slow corner at 1.08 V and 125 C. These figures are from the Liberty files of the commit that judged removal on the master's M.
 
 At tt, 1.2 V, 27 C beside the kit's typical corner (1.2 V, 25 C):
 
@@ -185,7 +188,7 @@ At tt, 1.2 V, 27 C beside the kit's typical corner (1.2 V, 25 C):
 | setup of D | 2.219 / 1.562 | 0.135 / 0.129 |
 | hold of D | -0.242 / -0.781 | -0.077 / -0.047 |
 | recovery of RESET_B | 1.844 | 0.141 |
-| removal of RESET_B | -0.075 | -0.125 |
+| removal of RESET_B | 1.000 | -0.125 |
 | least CLK high and low | 1.094 / 3.000 | 0.307 / 0.321 |
 | least RESET_B low | 1.938 | 0.307 |
 
@@ -197,11 +200,11 @@ At ss, 1.08 V, -40 C beside the kit's slow corner (1.08 V, 125 C):
 | setup of D | 2.594 / 1.797 | 0.216 / 0.197 |
 | hold of D | -0.371 / -0.898 | -0.120 / -0.061 |
 | recovery of RESET_B | 2.219 | 0.227 |
-| removal of RESET_B | -0.301 | -0.198 |
-| least CLK high and low | 1.094 / 3.625 | 0.354 / 0.383 |
+| removal of RESET_B | 1.141 | -0.198 |
+| least CLK high and low | 1.062 / 3.625 | 0.354 / 0.383 |
 | least RESET_B low | 2.125 | 0.350 |
 
-csl_dffr_1's setup, recovery and pulse widths are 3 to 16 times the kit's, because each is taken where Q is still no more than 10% late and a CSL stage moves its output with one unit current. Its hold of D is negative and lies below the kit's, so D may change earlier after the edge. Every constraint is taken with Q at 4.3 fF (Liberty).
+csl_dffr_1's setup, recovery and pulse widths are 3 to 16 times the kit's, because each is taken where Q is still no more than 10% late and a CSL stage moves its output with one unit current. Its hold of D is negative and lies below the kit's, so D may change earlier after the edge. Its removal is positive where the kit's is negative, because after the CLK edge the master's MB takes about a nanosecond to rise far enough to hold M low, and until then only the reset inverter holds it. Every constraint is taken with Q at 4.3 fF (Liberty).
 
 OpenSTA times the routed counter with these files at every corner (Block timing).
 
@@ -438,17 +441,17 @@ block/sta_counter.tcl times the counter at the corner named by STA_CORNER, with 
 
 The script stops with an error when OpenSTA prints a message that it does not expect while reading the Liberty, the netlist or the SPEF, when an instance has no Liberty cell, when a cell lacks one of the arcs listed in block/sta_common.tcl, and when `check_setup` finds an unconstrained endpoint. Every CSL cell has a VBP pin, which no Liberty holds, so OpenSTA drops each VBP connection of the netlist with Warning 201, and these warnings are expected. VBP is a DC bias, so no arc is lost with it. csl_bias holds VBP as an output without arcs, and VDD, GND and SUB are not in the netlist. Two drivers have no net in the SPEF, csl_bias's VBP and csl_tie's open LO, and any other unannotated driver stops the run. Arcs beyond the list, such as recovery, removal and pulse widths, are read when a Liberty has them. You can run the scripts on other Liberty files with STA_LIB_DIR.
 
-Each run prints the worst setup and hold slack with their end points (output ports included), the worst recovery, removal and pulse width slack, or none while the Liberty has no such arc, and the least period. The least period is found by bisection to 1 ps, on every setup, hold and pulse width check. block/sta_report.py reads the logs and writes the table. It fails on a missing corner, an unparsed line, an unlinked cell or a negative slack of any check. A least period outside 15% of the register bench's passes only while plan:block:sta_routed stands in signoff/pending, and the row must go once both agree. RESET_B is released on the falling CLK edge, because released on the rising edge at the block's pins it arrives ahead of the flip-flops' CLK by the clock tree's delay (0.81 to 1.05 ns over the corners) and misses removal by 1.05 to 1.68 ns.
+Each run prints the worst setup and hold slack with their end points (output ports included), the worst recovery, removal and pulse width slack, or none while the Liberty has no such arc, and the least period. The least period is found by bisection to 1 ps, on every setup, hold and pulse width check. block/sta_report.py reads the logs and writes the table. It fails on a missing corner, an unparsed line, an unlinked cell or a negative slack of any check. A least period outside 15% of the register bench's passes only while plan:block:sta_routed stands in signoff/pending, and the row must go once both agree. RESET_B is released on the falling CLK edge, because released on the rising edge at the block's pins it arrives ahead of the flip-flops' CLK by the clock tree's delay (0.81 to 1.05 ns over the corners) and misses removal by 1.90 to 2.71 ns.
 
 | Corner | Setup slack (ns) | Hold slack (ns) | Recovery slack (ns) | Removal slack (ns) | Pulse width slack (ns) | Least period (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 5.553 | 2.785 | 9.363 | 8.745 | 7.703 | 14.448 |
-| ss, 1.08 V, 125 C | 3.954 | 3.062 | 9.236 | 8.293 | 7.354 | 16.047 |
-| ss, 1.08 V, -40 C | 2.790 | 3.362 | 9.307 | 8.797 | 7.318 | 17.211 |
-| ff, 1.32 V, 125 C | 7.598 | 2.292 | 9.234 | 8.417 | 7.750 | 12.402 |
-| ff, 1.32 V, -40 C | 6.884 | 2.548 | 9.406 | 8.930 | 8.004 | 13.116 |
+| tt, 1.2 V, 27 C | 5.553 | 2.785 | 9.363 | 7.699 | 7.703 | 14.448 |
+| ss, 1.08 V, 125 C | 3.954 | 3.062 | 9.236 | 7.506 | 7.354 | 16.047 |
+| ss, 1.08 V, -40 C | 2.790 | 3.362 | 9.307 | 7.290 | 7.318 | 17.211 |
+| ff, 1.32 V, 125 C | 7.598 | 2.292 | 9.234 | 8.098 | 7.750 | 12.402 |
+| ff, 1.32 V, -40 C | 6.884 | 2.548 | 9.406 | 7.910 | 8.004 | 13.116 |
 
-These are the figures of `make sta` on the commit that placed the enable and carry registers in the counter, with the Liberty files of that commit. At every corner the worst setup path runs from the enable register's Q through the carry chain to count3/D, the worst hold is the carry register's Q at the port CARRY_B, and the worst pulse width is a CLK low phase. At ss, 1.08 V, -40 C, D of count3 settles 14.49 ns after enable_reg's CLK pin, 3.12 ns of it for Q falling and the rest for the chain's nine gates, and its setup is 2.57 ns. OpenSTA times the enable's falling edge although the register is set in reset and then loads HI, so its Q never falls in the block; with count0's Q at the head of the chain, before the registers were placed, the least period at that corner was 15.952 ns. `python3 block/sta_report.py --out doc/sta_counter.md` writes the same table with the end points into doc/sta_counter.md.
+These are the figures of `make sta` on the commit that judged removal on the master's M, with the Liberty files of that commit. At every corner the worst setup path runs from the enable register's Q through the carry chain to count3/D, the worst hold is the carry register's Q at the port CARRY_B, and the worst pulse width is a CLK low phase. At ss, 1.08 V, -40 C, D of count3 settles 14.49 ns after enable_reg's CLK pin, 3.12 ns of it for Q falling and the rest for the chain's nine gates, and its setup is 2.57 ns. OpenSTA times the enable's falling edge although the register is set in reset and then loads HI, so its Q never falls in the block; with count0's Q at the head of the chain, before the registers were placed, the least period at that corner was 15.952 ns. `python3 block/sta_report.py --out doc/sta_counter.md` writes the same table with the end points into doc/sta_counter.md.
 
 The least period is compared with the register bench's (Clock rate) at ss, 1.08 V, -40 C, where `make period` gave 4.69 ns with csl_buf_1 as the driver. The counter's carry chain lies between its flip-flops and a bare register has none, so the register is timed as well. block/register_buf.v is the bench's csl_buf_1 branch: a csl_buf_1 that shapes the clock source, a csl_buf_1 that drives both CLK pins, D through a csl_inv_1 into the first flip-flop, its Q into the second's D, and the second's Q into a csl_inv_1. It has no wiring, as the bench has none. block/sta_register.tcl launches D on the falling clock edge, because the bench changes D half a period ahead of each rising edge, reads Q 0.5 ns ahead of the next edge at the CLK pins as benches/register.py does, gives both sources 0.05 ns edges and holds RESET_B high.
 
@@ -473,6 +476,6 @@ The counter's 14.45 ns at tt is longer than the 10 ns at which the block ripple 
 | block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, the platform scripts (block/platform), the OpenSTA scripts and their table writer, and the netlist of the register bench's csl_buf_1 branch |
 | signoff/ | sign-off configuration, its variants and the pending list |
 | model/ | stage model (Python, NumPy), sizing study and the writer of doc/model.md |
-| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap and hold for csl_bias, csl_tap and csl_dffr_1, the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
+| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap, hold and removal for csl_bias, csl_tap and the flip-flops, the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | rule table report, design review table, sizing study table, model report and the counter's timing (the last three generated) |
