@@ -8,7 +8,7 @@ xbias iref vdd 0 0 vbp csl_bias
 * root far above VDD, which the operating point can land on at ss, -40 C
 .nodeset v(iref)={vdd/2} v(vbp)={vdd/2}
 
-* Shape the input edge through one like stage
+* Shape the input edge through one like stage, which loads all four drivers
 vin in 0 pulse(0 {vdd} 2n 50p 50p 15n 30n)
 xshape s in vdd 0 0 vbp csl_inv_1
 

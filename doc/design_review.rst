@@ -604,3 +604,10 @@ check that now covers it.
      - Removal keeps M within 20% of its swing, with and without that
        pulse.
      - removal_dffr_held and removal_dffs_held.
+   * - L2
+     - The README gave no wait after power-up before RESET_B's release;
+       released 25 ns after the ramp, the counter miscounted.
+     - medium
+     - The Block section gives the least wait at each corner, 205 ns at
+       tt.
+     - benches/powerup.py.

@@ -45,7 +45,7 @@ The stage rows run on the extracted csl_bias and csl_inv_1 at five corners: tt (
 | benches/headroom.sp | the VDD current of a csl_inv_1 on its own supply with Y forced to VOL and to VOH + 50 mV, and their ratio | headroom |
 | benches/delay.sp | tpHL and tpLH of the third stage of a chain at half its swing, and its node capacitance from an AC run | stage_delay_hl, stage_delay_lh (ss_cold) |
 | benches/fanout.sp | the same delays with every stage loaded by four | fanout_delay_hl, fanout_delay_lh (ss_cold, stretch) |
-| benches/drive.sp | tpHL and tpLH of csl_inv_2 driven by csl_inv_1 into four csl_inv_1, and the rising and falling delays of csl_buf_1 driven by csl_inv_1 into four and eight csl_inv_1 and into the CLK pins of two csl_dffr_1 | inv2_fanout_delay_hl, inv2_fanout_delay_lh (ss_cold); buf_fanout8_delay_rise and _fall, buf_clock_delay_rise and _fall (ss_cold, stretch) |
+| benches/drive.sp | tpHL and tpLH of csl_inv_2 driven by csl_inv_1 into four csl_inv_1, and the rising and falling delays of csl_buf_1 driven by csl_inv_1 into four and eight csl_inv_1 and into the CLK pins of two csl_dffr_1. Each driving csl_inv_1 takes its input from one shaping csl_inv_1, which a rail-to-rail step of 50 ps drives and which loads all four drivers | inv2_fanout_delay_hl, inv2_fanout_delay_lh (ss_cold); buf_fanout8_delay_rise and _fall, buf_clock_delay_rise and _fall (ss_cold, stretch) |
 
 The unity-gain points are where the slope of the transfer curve is -1, and NM_L = VIL - VOL and NM_H = VOH - VIH. The fan-out rows of csl_inv_1 are stretch rows, which are printed but gate nothing, because the unit stage misses them (plan:review:fanout_delay). A block drives such loads with csl_inv_2, whose rows bind at 1.0 ns. Each delay is taken between the crossings of half the swing of the input and of the output.
 
@@ -296,11 +296,11 @@ csl_inv_2 is a stage of two unit currents. csl_buf_1 is a unit stage driving a s
 | Delay at ss, 1.08 V, -40 C, extracted | Value | Limit |
 |---|---|---|
 | csl_inv_1 into four csl_inv_1, driven by a like stage loaded by four: tpHL, tpLH | 1.18 ns, 0.28 ns | 1.0 ns (stretch) |
-| csl_inv_2 into four csl_inv_1, driven by csl_inv_1: tpHL, tpLH | 0.55 ns, 0.14 ns | 1.0 ns |
-| csl_buf_1 into eight csl_inv_1, driven by csl_inv_1: rise, fall | 0.93 ns, 0.79 ns | 1.0 ns (stretch) |
-| csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1: rise, fall | 0.88 ns, 0.75 ns | 1.0 ns (stretch) |
+| csl_inv_2 into four csl_inv_1, driven by csl_inv_1 (input from a stage that loads four drivers): tpHL, tpLH | 0.55 ns, 0.14 ns | 1.0 ns |
+| csl_buf_1 into eight csl_inv_1, driven by csl_inv_1 (input from a stage that loads four drivers): rise, fall | 0.93 ns, 0.79 ns | 1.0 ns (stretch) |
+| csl_buf_1 into the CLK pins of two csl_dffr_1, driven by csl_inv_1 (input from a stage that loads four drivers): rise, fall | 0.88 ns, 0.75 ns | 1.0 ns (stretch) |
 
-These are the figures of `signoff run signoff/csl.toml` at 48d4faf, and into the CLK pins at eca32b7. A CLK pin of csl_dffr_1 is four 1.56 um gates. When it was five, the rise into two pins took 1.04 ns and missed 1.0 ns. csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
+These are the figures of `signoff run signoff/csl.toml` at 48d4faf, and into the CLK pins at eca32b7. In benches/drive.sp the four driving csl_inv_1 share one shaping csl_inv_1 that a rail-to-rail step of 50 ps drives, so each driver's input is the edge of a stage loaded by four, and the figures hold for that input. A driver whose input stage drives it alone sees a different edge, which the bench does not run. A CLK pin of csl_dffr_1 is four 1.56 um gates. When it was five, the rise into two pins took 1.04 ns and missed 1.0 ns. csl_tie's HI and LO are within 1 mV of VOH and VOL at every corner, and HI clears VIH of the stage it drives by 79 mV at ff, 1.32 V, -40 C.
 
 ### Clock rate
 
@@ -369,11 +369,23 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 | Port | Direction | Function |
 |---|---|---|
 | CLK | input | counts on the rising edge |
-| RESET_B | input | clears the count while low |
+| RESET_B | input | clears the count while low; hold it low for at least 205 ns after VDD and IREF reach their levels |
 | IREF | input | reference current of csl_bias (8 uA nominal) |
 | Q[3:0] | output | the count |
 | CARRY_B | output | low for the cycle after the count reached 15 |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
+
+At power-up VBP starts near VDD, and IREF pulls it down to its level through the gate capacitance of every MP_SRC and csl_tap on it, so until it arrives every stage runs on a fraction of its unit current. You must therefore keep RESET_B low for at least 205 ns after VDD and IREF reach their levels. The time grows with the capacitance on VBP, so a block with more stages or taps on one csl_bias needs longer, and you should measure your own. The table gives the least wait at each corner from `python3 benches/powerup.py --corner CORNER --waits ...` at the commit that added it, on the counter of benches/block_ripple.sp (the extracted cells and the 111 csl_tap of the routed block on VBP, without the block's wiring), with csl_bias on an ideal IREF of 8 uA and VDD and IREF ramped together from 0 in 100 ns. CLK and RESET_B come from csl_inv_1 stages on a supply and bias of their own, the clock runs through the power-up at the block ripple bench's rate, and RESET_B is released at a falling clock edge. A wait passes when the 20 counts after the release are right.
+
+| Corner | Clock | Least passing wait (ns) | VBP over its level at the release (mV) | Longest failing wait (ns) | Wrong counts of 20 there |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 100 MHz | 205 | 25.7 | 195 | 6 |
+| ss, 1.08 V, 125 C | 50 MHz | 50 | 233.3 | 30 | 1 |
+| ss, 1.08 V, -40 C | 50 MHz | 30 | 200.5 | 10 | 20 |
+| ff, 1.32 V, 125 C | 100 MHz | 65 | 173.4 | 55 | 18 |
+| ff, 1.32 V, -40 C | 100 MHz | 45 | 139.6 | 35 | 16 |
+
+VBP settles slowest at ff, 1.32 V, 125 C, 4.8 mV over its level 400 ns after the ramp and 1.8 mV after 500 ns in runs released about 600 ns after the ramp, where ss, 1.08 V, 125 C has 4.5 and 1.6 mV and the other corners less. tt needs the longest wait because 10 ns is shorter than the counter's least period in OpenSTA (14.45 ns, Block timing). There the count from 14 to 15 fails when VBP is still about 4 mV over its level at that edge (4.2 mV with a wait of 195 ns, 3.6 mV with 205 ns), so the wait at tt follows VBP's last few mV rather than the reset itself (plan:review:counter_margin_tt).
 
 The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. After it has written the ODB and DEF, it extracts the routed wiring with OpenRCX and writes the SPEF and the routed netlist (Block timing). The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
 
@@ -476,6 +488,6 @@ The counter's 14.45 ns at tt is longer than the 10 ns at which the block ripple 
 | block/ | the counter netlist, its OpenROAD flow, gate and GDS merge, the platform scripts (block/platform), the OpenSTA scripts and their table writer, and the netlist of the register bench's csl_buf_1 branch |
 | signoff/ | sign-off configuration, its variants and the pending list |
 | model/ | stage model (Python, NumPy), sizing study and the writer of doc/model.md |
-| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap, hold and removal for csl_bias, csl_tap and the flip-flops, the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
+| benches/ | SPICE testbenches: levels, headroom, delay and fanout for the sign-off's stage rows, bias, tap, hold and removal for csl_bias, csl_tap and the flip-flops, the counter's power-up study (powerup.py), the writer of the corners' CSL levels, benches/review the chain run of the design review, benches/bias the csl_bias mirror on its hand CDL |
 | tests/ | unit tests, the raised-spacing run, tests/cases (own inputs), tests/faults (planted faults) |
 | doc/ | rule table report, design review table, sizing study table, model report and the counter's timing (the last three generated) |
