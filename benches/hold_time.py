@@ -178,8 +178,8 @@ def read_table(group, templates, where):
     return indices[0], indices[1], values
 
 
-def hold_tables(path):
-    """The hold_rising tables of the flip-flop's D by D edge, and its netlist's SHA-256"""
+def timing_group(path, cell, pin, timing_type):
+    """A pin's one timing group of a type against CLK, the library's templates, and the file's text"""
     path = Path(path)
     try:
         text = path.read_text()
@@ -189,16 +189,21 @@ def hold_tables(path):
     if library.attribute("time_unit") != "1ns":
         raise LibertyError(f"{path}: time_unit is {library.attribute('time_unit')}, not 1ns")
     templates = {group.name: group for group in library.children if group.kind == "lu_table_template"}
-    pin = library.only("cell", CELL).only("pin", "D")
-    holds = [group for group in pin.children
-             if group.kind == "timing" and group.attribute("timing_type") == "hold_rising"]
-    if len(holds) != 1:
-        raise LibertyError(f"{path}: {len(holds)} hold_rising groups on {CELL} pin D")
-    if holds[0].attribute("related_pin") != "CLK":
-        raise LibertyError(f"{path}: the hold of {CELL} pin D is not related to CLK")
+    found = [group for group in library.only("cell", cell).only("pin", pin).children
+             if group.kind == "timing" and group.attribute("timing_type") == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f"{path}: {len(found)} {timing_type} groups on {cell} pin {pin}")
+    if found[0].attribute("related_pin") != "CLK":
+        raise LibertyError(f"{path}: the {timing_type} group of {cell} pin {pin} is not related to CLK")
+    return found[0], templates, text
+
+
+def hold_tables(path):
+    """The hold_rising tables of the flip-flop's D by D edge, and its netlist's SHA-256"""
+    hold, templates, text = timing_group(path, CELL, "D", "hold_rising")
     tables = {}
     for edge in EDGES:
-        group = holds[0].only(f"{edge}_constraint")
+        group = hold.only(f"{edge}_constraint")
         tables[edge] = read_table(group, templates, f"{path}: {CELL} D hold {edge}_constraint")
     found = re.findall(rf"cell\s*\(\s*\"?{CELL}\"?\s*\)\s*\{{\s*/\*\s*netlist sha256 ([0-9a-f]{{64}})\s*\*/", text)
     if len(found) != 1:
@@ -321,19 +326,25 @@ def read_run(output, log, trace):
     return columns
 
 
-def deck_text(template, corner, netlists, values):
-    """The bench with the corner's models, the netlists and the run's params"""
+def title_and_body(template, values, deck=DECK, error=HoldError):
+    """A deck's title line, and its other lines with each '.param NAME = ...' set to its value"""
     lines = template.splitlines()
     if not lines or not lines[0].startswith("*"):
-        raise HoldError(f"{DECK}: no title line")
+        raise error(f"{deck}: no title line")
     body = lines[1:]
     for name, value in values.items():
         hits = [number for number, line in enumerate(body) if re.fullmatch(rf"\.param {name} = \S+", line)]
         if len(hits) != 1:
-            raise HoldError(f"{DECK}: {len(hits)} lines '.param {name} = ...'")
+            raise error(f"{deck}: {len(hits)} lines '.param {name} = ...'")
         body[hits[0]] = f".param {name} = {value}"
+    return lines[0], body
+
+
+def deck_text(template, corner, netlists, values):
+    """The bench with the corner's models, the netlists and the run's params"""
+    title, body = title_and_body(template, values)
     includes = "".join(f".include {netlists[name]}\n" for name in NETLISTS)
-    return lines[0] + "\n" + corners.header(corner) + includes + "\n".join(body) + "\n"
+    return title + "\n" + corners.header(corner) + includes + "\n".join(body) + "\n"
 
 
 class Bench:

@@ -1,7 +1,6 @@
 # Removal of the flip-flops with a running clock, against the Liberty
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from char import run
-from hold_time import HoldError, LibertyError, parse, read_bias, read_table
+from hold_time import HoldError, LibertyError, read_bias, read_table, timing_group, title_and_body
 from ripple import RippleError, environment_number, read_trace
 
 DECK = ROOT / "benches/removal.sp"
@@ -45,26 +44,10 @@ def say(text):
 
 def removal(path, cell, pin, slew=SLEW_NS):
     """The Liberty's removal of a pin against CLK with both slews at slew, in ns"""
-    path = Path(path)
-    try:
-        library = parse(path.read_text()).only("library", what="library")
-    except (OSError, UnicodeDecodeError) as error:
-        raise RemovalError(f"{path}: cannot read: {error}") from None
-    except LibertyError as error:
-        raise RemovalError(f"{path}: {error}") from None
-    if library.attribute("time_unit") != "1ns":
-        raise RemovalError(f"{path}: time_unit is {library.attribute('time_unit')}, not 1ns")
-    templates = {group.name: group for group in library.children if group.kind == "lu_table_template"}
     where = f"{path}: {cell} {pin} removal"
     try:
-        group = library.only("cell", cell).only("pin", pin)
-        timings = [child for child in group.children
-                   if child.kind == "timing" and child.attribute("timing_type") == "removal_rising"]
-        if len(timings) != 1:
-            raise RemovalError(f"{where}: {len(timings)} removal_rising groups")
-        if timings[0].attribute("related_pin") != "CLK":
-            raise RemovalError(f"{where}: not related to CLK")
-        clk_index, pin_index, values = read_table(timings[0].only("rise_constraint"), templates, where)
+        group, templates, _ = timing_group(path, cell, pin, "removal_rising")
+        clk_index, pin_index, values = read_table(group.only("rise_constraint"), templates, where)
     except LibertyError as error:
         raise RemovalError(str(error)) from None
     if slew not in clk_index or slew not in pin_index:
@@ -74,18 +57,10 @@ def removal(path, cell, pin, slew=SLEW_NS):
 
 def deck_text(template, header, netlist, values):
     """The bench with signoff's header and netlist and the run's params"""
-    lines = template.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise RemovalError(f"{DECK}: no title line")
-    body = lines[1:]
-    for name, value in values.items():
-        hits = [number for number, line in enumerate(body) if re.fullmatch(rf"\.param {name} = \S+", line)]
-        if len(hits) != 1:
-            raise RemovalError(f"{DECK}: {len(hits)} lines '.param {name} = ...'")
-        body[hits[0]] = f".param {name} = {value}"
+    title, body = title_and_body(template, values, DECK, RemovalError)
     if body.count(TRAN) != 1:
         raise RemovalError(f"{DECK}: {body.count(TRAN)} lines '{TRAN}'")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(body) + "\n"
+    return f"{title}\n.include {header}\n.include {netlist}\n" + "\n".join(body) + "\n"
 
 
 def simulate(place, text):
