@@ -375,7 +375,7 @@ The synthesiser places the landings before it routes the cell's own nets and sto
 | CARRY_B | output | low for the cycle after the count reached 15 |
 | VDD, GND, SUB | supply | pins on the Metal4 straps |
 
-At power-up VBP starts near VDD, and IREF pulls it down to its level through the gate capacitance of every MP_SRC and csl_tap on it, so until it arrives every stage runs on a fraction of its unit current. You must therefore keep RESET_B low for at least 205 ns after VDD and IREF reach their levels. The time grows with the capacitance on VBP, so a block with more stages or taps on one csl_bias needs longer, and you should measure your own. The table gives the least wait at each corner from `python3 benches/powerup.py --corner CORNER --waits ...` at the commit that added it, on the counter of benches/block_ripple.sp (the extracted cells and the 111 csl_tap of the routed block on VBP, without the block's wiring), with csl_bias on an ideal IREF of 8 uA and VDD and IREF ramped together from 0 in 100 ns. CLK and RESET_B come from csl_inv_1 stages on a supply and bias of their own, the clock runs through the power-up at the block ripple bench's rate, and RESET_B is released at a falling clock edge. A wait passes when the 20 counts after the release are right.
+At power-up VBP starts near VDD, and IREF pulls it down to its level through the gate capacitance of every MP_SRC and csl_tap on it, so until it arrives every stage runs on a fraction of its unit current. You must therefore keep RESET_B low for at least 205 ns after VDD and IREF reach their levels. The time grows with the capacitance on VBP, so a block with more stages or taps on one csl_bias needs longer, and you should measure your own. The table gives the least wait at each corner from `python3 benches/powerup.py --corner CORNER --waits ...` at the commit that added it, which reads the netlists that `signoff extract` leaves in build/extracted, on the counter of benches/block_ripple.sp (the extracted cells and the 111 csl_tap of the routed block on VBP, without the block's wiring), with csl_bias on an ideal IREF of 8 uA and VDD and IREF ramped together from 0 in 100 ns. CLK and RESET_B come from csl_inv_1 stages on a supply and bias of their own, the clock runs through the power-up at the block ripple bench's rate, and RESET_B is released at a falling clock edge. A wait passes when the 20 counts after the release are right.
 
 | Corner | Clock | Least passing wait (ns) | VBP over its level at the release (mV) | Longest failing wait (ns) | Wrong counts of 20 there |
 |---|---|---|---|---|---|
