@@ -387,7 +387,7 @@ At power-up VBP starts near VDD, and IREF pulls it down to its level through the
 
 VBP settles slowest at ff, 1.32 V, 125 C, 4.8 mV over its level 400 ns after the ramp and 1.8 mV after 500 ns in runs released about 600 ns after the ramp, where ss, 1.08 V, 125 C has 4.5 and 1.6 mV and the other corners less. tt needs the longest wait because 10 ns is shorter than the counter's least period in OpenSTA (14.45 ns, Block timing). There the count from 14 to 15 fails when VBP is still about 4 mV over its level at that edge (4.2 mV with a wait of 195 ns, 3.6 mV with 205 ns), so the wait at tt follows VBP's last few mV rather than the reset itself (plan:review:counter_margin_tt).
 
-The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds six flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. After it has written the ODB and DEF, it extracts the routed wiring with OpenRCX and writes the SPEF and the routed netlist (Block timing). The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
+The flow (block/flow.tcl, one OpenROAD thread, fixed seeds) reads the kit's technology LEF, the site and every abstract in build/lef. It builds seven flipped rows of csl_site, places the tap columns, draws the grid, places the pins on Metal3 and Metal4, places and legalises the cells, puts csl_tap into every gap of four sites or more and csl_fill into the rest, and routes. After it has written the ODB and DEF, it extracts the routed wiring with OpenRCX and writes the SPEF and the routed netlist (Block timing). The gate (block/gate.tcl) then judges the run, and only when it passes does block/merge_gds.py (KLayout) stream the routed DEF with each cell's GDS, which Magic writes from build/mag into build/gds. The layer map (block/platform/csl.map) gives each metal and via its drawing layer of the kit, pins the pin purpose (2) and pin labels the text purpose (25).
 
 | File | Contents |
 |---|---|
