@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from block_ripple import wrong_counts  # noqa: E402
 from char import corners, run  # noqa: E402
-from ripple import RippleError, read_trace, value_at  # noqa: E402
+from ripple import RippleError, read_trace, rising_edges, value_at  # noqa: E402
 
 DECK = ROOT / "benches/block_ripple.sp"
 NETLISTS = ("csl_bias", "csl_inv_1", "csl_inv_2", "csl_buf_1", "csl_nand2_1", "csl_dffr_1", "csl_dffs_1",
@@ -101,6 +101,14 @@ def figures(columns, corner, release, period, level):
     times = columns["time"]
     vol, voh = corner["vol"], corner["voh"]
     vil, vih = corner["params"]["csl_vil"], corner["params"]["csl_vih"]
+
+    # Check the deck's own period against the one that placed the release
+    edges = rising_edges(times, columns["v(c_clk)"], (vol + voh) / 2)
+    if len(edges) < 3:
+        raise PowerUpError(f"{len(edges)} rising clock edges in the run")
+    spacing = (edges[-1] - edges[0]) / (len(edges) - 1) * 1e9
+    if abs(spacing - period) > 0.01 * period:
+        raise PowerUpError(f"the deck's clock period is {spacing:.3f} ns, not {period:g} ns")
     start = (release + period / 4) * 1e-9
     kept = [index for index, moment in enumerate(times) if moment >= start]
     if len(kept) < 100:

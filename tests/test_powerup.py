@@ -121,6 +121,17 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(powerup.settle_ns(times, early, LEVEL), 150 - powerup.RAMP_NS)
         self.assertIsNone(powerup.settle_ns(times, inside[:-1] + [LEVEL - 0.0011], LEVEL))
 
+    def test_period(self):
+        say("a run whose clock period is not the one that placed the release fails, at 1.015 and 0.985 times")
+        for factor in (1.015, 0.985):
+            period = 10.0 * factor
+            release = 125.0
+            columns = trace(release, period, release + (powerup.COUNTS + 0.5) * period)
+            with self.assertRaisesRegex(PowerUpError, "clock period is"):
+                powerup.figures(columns, CORNER, release, 10.0, LEVEL)
+        columns = trace(125.0, 10.05, 125.0 + (powerup.COUNTS + 0.5) * 10.05)
+        self.assertEqual(powerup.figures(columns, CORNER, 125.0, 10.0, LEVEL)["cycles"], powerup.COUNTS)
+
     def test_short_trace(self):
         say("a trace that ends before the release, or with too few clock cycles after it, fails")
         with self.assertRaisesRegex(PowerUpError, "ends before the release"):
